@@ -1,0 +1,158 @@
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, vectors):
+    if not os.path.isfile(path):
+        raise MeasureError(f'{path}: no such waveform')
+    columns = [[] for _ in range(vectors + 1)]
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * vectors:
+                raise MeasureError(f'{path}:{number}: {len(fields)} columns, expected {2 * vectors}')
+            try:
+                values = [float(x) for x in fields]
+            except ValueError:
+                raise MeasureError(f'{path}:{number}: not a number')
+            columns[0].append(values[0])
+            for k in range(vectors):
+                columns[k + 1].append(values[2 * k + 1])
+    if len(columns[0]) < 3:
+        raise MeasureError(f'{path}: too few samples')
+    time = columns[0]
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise MeasureError(f'{path}: time runs backwards')
+    return columns
+
+
+def crossings(time, value, level):
+    edges = []
+    for k in range(1, len(time)):
+        a, b = value[k - 1] - level, value[k] - level
+        if (a < 0) != (b < 0):
+            t = time[k - 1] + (time[k] - time[k - 1]) * a / (a - b)
+            edges.append((t, 1 if b >= 0 else -1))
+    return edges
+
+
+def mean_over(time, value, start, stop):
+    area = 0.0
+    for k in range(1, len(time)):
+        a, b = max(time[k - 1], start), min(time[k], stop)
+        if b <= a:
+            continue
+        span = time[k] - time[k - 1]
+        va = value[k - 1] + (value[k] - value[k - 1]) * (a - time[k - 1]) / span
+        vb = value[k - 1] + (value[k] - value[k - 1]) * (b - time[k - 1]) / span
+        area += 0.5 * (va + vb) * (b - a)
+    return area / (stop - start)
+
+
+def clock_edges(time, clock, supply):
+    return crossings(time, clock, 0.5 * supply[-1])
+
+
+def settled(edges):
+    """The last two periods of the run, after at least one whole period to settle."""
+    rising = [t for t, sense in edges if sense > 0]
+    if len(rising) < 4:
+        raise MeasureError(f'{len(rising)} rising clock edges, at least 4 needed')
+    start, stop = rising[-3], rising[-1]
+    high = 0.0
+    for (t, sense), (t_next, _) in zip(edges, edges[1:]):
+        if sense > 0 and t >= start and t_next <= stop:
+            high += t_next - t
+    return start, stop, (stop - start) / 2, 100 * high / (stop - start)
+
+
+def first_period(edges, period):
+    """End of the first two consecutive half periods that sum to the settled period within 1%."""
+    times = [t for t, _ in edges]
+    for k in range(len(times) - 2):
+        if abs(times[k + 2] - times[k] - period) <= 0.01 * period:
+            return times[k + 2]
+    raise MeasureError('no pair of half periods within 1% of the settled period')
+
+
+def frequency(path):
+    time, clock, supply = load(path, 2)
+    _, _, period, _ = settled(clock_edges(time, clock, supply))
+    return 1e-3 / period
+
+
+def osc(folder):
+    time, clock, supply, current = load(os.path.join(folder, 'osc.txt'), 3)
+    edges = clock_edges(time, clock, supply)
+    start, stop, period, duty = settled(edges)
+    power = [-v * i for v, i in zip(supply, current)]
+    return [('freq_khz', 1e-3 / period), ('duty_pct', duty),
+            ('power_uw', 1e6 * mean_over(time, power, start, stop))]
+
+
+def startup(folder):
+    time, clock, supply, _ = load(os.path.join(folder, 'osc.txt'), 3)
+    edges = clock_edges(time, clock, supply)
+    return [('first_period_us', 1e6 * first_period(edges, settled(edges)[2]))]
+
+
+def drift(folder):
+    cold, room, hot = (frequency(os.path.join(folder, f'drift_{name}.txt')) for name in ('cold', 'room', 'hot'))
+    return [('drift_pct', 100 * (cold / room - 1)), ('drift_pct', 100 * (hot / room - 1))]
+
+
+def supply(folder):
+    low, nominal, high = (frequency(os.path.join(folder, f'supply_{name}.txt')) for name in ('low', 'nominal', 'high'))
+    return [('change_pct', 100 * (max(low, nominal, high) - min(low, nominal, high)) / nominal)]
+
+
+def trim(folder):
+    low, default, high = (frequency(os.path.join(folder, f'trim_{code}.txt')) for code in ('0000', '1000', '1111'))
+    return [('low_pct', 100 * (low / default - 1)), ('high_pct', 100 * (high / default - 1))]
+
+
+def trim_steps(ratios):
+    """Frequency steps between adjacent codes from the sharing ratio alone, with the loop delay left out."""
+    logs = [math.log(1 / a) for a in ratios]
+    return [100 * (low / high - 1) for low, high in zip(logs, logs[1:])]
+
+
+def share(folder):
+    ratios = []
+    for code in range(16):
+        time, shared, supply = load(os.path.join(folder, f'share_{code}'), 2)
+        ratio = shared[-1] / supply[-1]
+        if not 0 < ratio < 1:
+            raise MeasureError(f'code {code}: sharing ratio {ratio:.4g} outside 0 to 1')
+        ratios.append(ratio)
+    steps = trim_steps(ratios)
+    return [('ratio_default', ratios[8]), ('step_max_pct', max(steps)), ('step_min_pct', min(steps))]
+
+
+BENCHES = {'osc': osc, 'startup': startup, 'drift': drift, 'supply': supply, 'trim': trim, 'share': share}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f'usage: measure.py {"|".join(BENCHES)}', file=sys.stderr)
+        return 2
+    folder = os.environ.get('SIGNOFF_DIR', '.')
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f'measure {argv[1]}: {error}', file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f'{name} = {value:.6g}')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main(sys.argv))

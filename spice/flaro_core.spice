@@ -1,0 +1,13 @@
+.subckt flaro_core vdd vss voa vob ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0
+xa vdd vss voa shra ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b vlk trim3 trim2 trim1 trim0 flaro_arm
+xb vdd vss vob shrb ph2 ph2b ph1 ph1b pre2 pre2b pre1 pre1b vlk trim3 trim2 trim1 trim0 flaro_arm
+
+* the leakage amplifier follows the reference arm's pair
+xsela vdd vss shra lkin ph2 ph2b vlk flaro_tsw_n
+xselb vdd vss shrb lkin ph1 ph1b vlk flaro_tsw_n
+xlk vdd vss lkin vlk pbias vlk flaro_leakamp
+
+* wire estimates
+cwlkin lkin vss 4f
+cwvlk vlk vss 12f
+.ends

@@ -1,0 +1,184 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, '..', 'benches'))
+import measure  # noqa: E402
+
+SUPPLY = 1.8
+
+
+def clock_wave(half_periods, start=1e-6, edge=20e-9, first_high=True, stop_after=1e-6):
+    """Piecewise-linear clock with the given half periods, starting low or high."""
+    points = [(0.0, 0.0 if first_high else SUPPLY)]
+    level = first_high
+    t = start
+    for half in half_periods:
+        points.append((t, points[-1][1]))
+        points.append((t + edge, SUPPLY if level else 0.0))
+        t += half
+        level = not level
+    points.append((t + stop_after, points[-1][1]))
+    return points
+
+
+def write(path, points, current=None):
+    with open(path, 'w') as f:
+        for t, v in points:
+            columns = [t, v, t, SUPPLY]
+            if current is not None:
+                columns += [t, current(t, v)]
+            f.write(' '.join(f'{x: .10e}' for x in columns) + '\n')
+
+
+def square(frequency, duty, cycles=6):
+    period = 1 / frequency
+    return [period * duty, period * (1 - duty)] * cycles
+
+
+def test_osc_reads_frequency_duty_and_power(tmp_path):
+    write(tmp_path / 'osc.txt', clock_wave(square(32e3, 0.4)), current=lambda t, v: -0.5e-6)
+    figures = dict(measure.osc(str(tmp_path)))
+    assert figures['freq_khz'] == pytest.approx(32.0, rel=1e-4)
+    assert figures['duty_pct'] == pytest.approx(40.0, abs=0.1)
+    assert figures['power_uw'] == pytest.approx(0.9, rel=1e-3)
+
+
+def test_osc_duty_follows_the_high_time_not_the_low_time(tmp_path):
+    write(tmp_path / 'osc.txt', clock_wave(square(32e3, 0.4), first_high=False), current=lambda t, v: -0.5e-6)
+    assert dict(measure.osc(str(tmp_path)))['duty_pct'] == pytest.approx(60.0, abs=0.1)
+
+
+def test_osc_power_averages_over_whole_periods(tmp_path):
+    write(tmp_path / 'osc.txt', clock_wave(square(32e3, 0.5)),
+          current=lambda t, v: -2e-6 if v > SUPPLY / 2 else 0.0)
+    assert dict(measure.osc(str(tmp_path)))['power_uw'] == pytest.approx(1.8, rel=2e-2)
+
+
+def test_osc_ignores_chatter_before_settling(tmp_path):
+    halves = [0.2e-6] * 20 + square(32e3, 0.5)
+    write(tmp_path / 'osc.txt', clock_wave(halves), current=lambda t, v: -1e-6)
+    assert dict(measure.osc(str(tmp_path)))['freq_khz'] == pytest.approx(32.0, rel=1e-4)
+
+
+def test_osc_fails_without_enough_edges(tmp_path):
+    write(tmp_path / 'osc.txt', clock_wave(square(32e3, 0.5, cycles=1)), current=lambda t, v: -1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.osc(str(tmp_path))
+
+
+@pytest.mark.parametrize('first_high', [True, False])
+def test_startup_ends_at_the_first_good_pair(tmp_path, first_high):
+    halves = [4e-6, 21e-6, 15.7e-6, 15.25e-6, 15.25e-6] + [15.25e-6] * 8
+    write(tmp_path / 'osc.txt', clock_wave(halves, start=12e-6, first_high=first_high), current=lambda t, v: -1e-6)
+    # pairs: 25.0, 36.7, 30.95 (off by 1.5%), 30.5: the fourth pair ends at edge 5
+    expected = 12e-6 + sum(halves[:5])
+    figure = dict(measure.startup(str(tmp_path)))['first_period_us']
+    assert figure == pytest.approx(expected * 1e6, abs=0.05)
+
+
+def test_startup_fails_when_no_pair_settles(tmp_path):
+    write(tmp_path / 'osc.txt', clock_wave([10e-6, 30e-6] * 2 + [15e-6, 13e-6] * 2), current=lambda t, v: -1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(str(tmp_path))
+
+
+def write_clock(path, frequency):
+    write(path, clock_wave(square(frequency, 0.5)))
+
+
+@pytest.mark.parametrize('cold, hot', [(33.0e3, 31.0e3), (31.0e3, 33.0e3)])
+def test_drift_prints_cold_then_hot_against_room(tmp_path, cold, hot):
+    for name, f in (('cold', cold), ('room', 32.0e3), ('hot', hot)):
+        write_clock(tmp_path / f'drift_{name}.txt', f)
+    figures = measure.drift(str(tmp_path))
+    assert [name for name, _ in figures] == ['drift_pct', 'drift_pct']
+    assert figures[0][1] == pytest.approx(100 * (cold / 32e3 - 1), abs=1e-3)
+    assert figures[1][1] == pytest.approx(100 * (hot / 32e3 - 1), abs=1e-3)
+
+
+@pytest.mark.parametrize('low, high', [(32.4e3, 31.8e3), (31.8e3, 32.4e3)])
+def test_supply_takes_the_full_spread_in_either_order(tmp_path, low, high):
+    for name, f in (('low', low), ('nominal', 32.0e3), ('high', high)):
+        write_clock(tmp_path / f'supply_{name}.txt', f)
+    figure = dict(measure.supply(str(tmp_path)))['change_pct']
+    assert figure == pytest.approx(100 * 0.6e3 / 32e3, abs=1e-3)
+
+
+def test_trim_range_has_the_right_signs(tmp_path):
+    for code, f in (('0000', 29.0e3), ('1000', 32.0e3), ('1111', 34.8e3)):
+        write_clock(tmp_path / f'trim_{code}.txt', f)
+    figures = dict(measure.trim(str(tmp_path)))
+    assert figures['low_pct'] == pytest.approx(-9.375, abs=1e-3)
+    assert figures['high_pct'] == pytest.approx(8.75, abs=1e-3)
+
+
+def linear_ratios(step=0.0042, default=0.31):
+    return [default + (code - 8) * step for code in range(16)]
+
+
+def test_trim_steps_of_a_linear_bank():
+    steps = measure.trim_steps(linear_ratios())
+    assert len(steps) == 15
+    assert min(steps) > 1.0 and max(steps) < 1.2
+    assert steps[0] > steps[-1]
+
+
+def test_trim_steps_show_swapped_weights():
+    # bits 1 and 2 swapped: code k holds 1*b0 + 4*b1 + 2*b2 + 8*b3 units
+    units = [(k & 1) + 4 * ((k >> 1) & 1) + 2 * ((k >> 2) & 1) + 8 * ((k >> 3) & 1) for k in range(16)]
+    steps = measure.trim_steps([0.31 + (u - 8) * 0.0042 for u in units])
+    assert max(steps) > 3.0
+    assert min(steps) < 0
+
+
+def test_share_reads_sixteen_codes(tmp_path):
+    for code, ratio in enumerate(linear_ratios()):
+        with open(tmp_path / f'share_{code}', 'w') as f:
+            f.write(f' 0.0 0.0 0.0 {SUPPLY}\n 1e-6 {ratio * SUPPLY / 2} 1e-6 {SUPPLY}\n 3e-6 {ratio * SUPPLY} 3e-6 {SUPPLY}\n')
+    figures = dict(measure.share(str(tmp_path)))
+    assert figures['ratio_default'] == pytest.approx(0.31)
+    assert figures['step_max_pct'] == pytest.approx(max(measure.trim_steps(linear_ratios())))
+
+
+def test_share_fails_on_a_missing_code(tmp_path):
+    for code, ratio in enumerate(linear_ratios()[:15]):
+        with open(tmp_path / f'share_{code}', 'w') as f:
+            f.write(f' 0.0 0.0 0.0 {SUPPLY}\n 1e-6 {ratio} 1e-6 {SUPPLY}\n 2e-6 {ratio} 2e-6 {SUPPLY}\n')
+    with pytest.raises(measure.MeasureError):
+        measure.share(str(tmp_path))
+
+
+@pytest.mark.parametrize('case', ['garbled_osc.txt', 'short_row_osc.txt'])
+def test_load_refuses_damaged_waveforms(tmp_path, case):
+    shutil.copy(os.path.join(HERE, 'cases', case), tmp_path / 'osc.txt')
+    with pytest.raises(measure.MeasureError):
+        measure.osc(str(tmp_path))
+
+
+def test_load_refuses_time_running_backwards(tmp_path):
+    write(tmp_path / 'osc.txt', [(0, 0), (2e-6, 1.8), (1e-6, 0)], current=lambda t, v: 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.osc(str(tmp_path))
+
+
+def test_command_fails_loudly_and_prints_no_figure(tmp_path):
+    run = subprocess.run([sys.executable, os.path.join(HERE, '..', 'benches', 'measure.py'), 'osc'],
+                         env={**os.environ, 'SIGNOFF_DIR': str(tmp_path)}, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert run.stdout == ''
+    assert 'no such waveform' in run.stderr
+
+
+def test_command_prints_figures(tmp_path):
+    write(tmp_path / 'osc.txt', clock_wave(square(32e3, 0.5)), current=lambda t, v: -1e-6)
+    run = subprocess.run([sys.executable, os.path.join(HERE, '..', 'benches', 'measure.py'), 'osc'],
+                         env={**os.environ, 'SIGNOFF_DIR': str(tmp_path)}, capture_output=True, text=True)
+    assert run.returncode == 0
+    lines = run.stdout.splitlines()
+    assert lines[0].startswith('freq_khz = 32')
+    assert [line.split(' = ')[0] for line in lines] == ['freq_khz', 'duty_pct', 'power_uw']
