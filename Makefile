@@ -1,10 +1,11 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: netlists sim test signoff clean
+.PHONY: netlists sim test signoff check stall crossings clean
 
 netlists: $(NETLISTS)
 
@@ -20,7 +21,16 @@ test: netlists
 	python3 -m pytest -q tests
 
 signoff: netlists
-	signoff run signoff/flaro.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+stall: netlists
+	signoff sim signoff/flaro.toml stall --corner tt --samples 0 --at decision=0,1.8
+	signoff sim signoff/flaro.toml stall --corner slow_cold --samples 0 --at decision=0,1.62
+	for corner in tt slow_cold fast_hot; do \
+	    signoff sim signoff/flaro.toml timer --corner $$corner --samples 0 --at level=0,1; done
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
 * supply through its source impedance
-vsup src 0 pwl(0 0 {ramp} {vsupply})
+vsup src 0 pwl(0 {vstart} {ramp} {vsupply})
 rsup src vdd 1
 csup vdd 0 10p
 

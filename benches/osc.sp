@@ -2,13 +2,13 @@ flaro free-running clock
 .include ../spice/flaro_arm.spice
 .include ../spice/flaro_core.spice
 .include ../spice/flaro.spice
-.param vsupply={vdd} ramp=10u code=8
+.param vsupply={vdd} vstart=0 ramp=10u code=8
 .include host.inc
 .option num_threads=1
 
 .control
 save clk vdd vsup#branch
-tran 20n 150u
+tran 20n 200u
 wrdata osc.txt v(clk) v(vdd) i(vsup)
 .endc
 .end

@@ -12,11 +12,11 @@ C {ipin.sym} -400 80 0 0 {name=p5 lab=trim3}
 C {ipin.sym} -400 100 0 0 {name=p6 lab=trim2}
 C {ipin.sym} -400 120 0 0 {name=p7 lab=trim1}
 C {ipin.sym} -400 140 0 0 {name=p8 lab=trim0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.83 L=1.83 MF=74 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.83 L=1.83 MF=72 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=top1}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vss}
 T {Cc1 fixed part: with switch junctions, a = 0.31 at code 1000} 120 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C2 model=cap_mim_m3_1 W=1.83 L=1.83 MF=181 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C2 model=cap_mim_m3_1 W=1.83 L=1.83 MF=175 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l3 lab=top2}
 C {lab_pin.sym} 700 30 0 1 {name=l4 lab=vss}
 T {Cc2 fixed part: sets one code to 0.42% of the whole pair} 820 -10 0 0 0.2 0.2 {}

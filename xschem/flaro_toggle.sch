@@ -72,10 +72,10 @@ C {lab_pin.sym} -20 640 0 0 {name=l34 lab=por}
 C {lab_pin.sym} 20 670 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 20 640 0 1 {name=l36 lab=vss}
 T {clears the timer during power-on} 120 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 640 0 0 {name=Ca model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 640 0 0 {name=Ca model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 610 0 1 {name=l37 lab=ta}
 C {lab_pin.sym} 700 670 0 1 {name=l38 lab=vss}
-T {about 40 us to the detector threshold at 10 nA} 820 630 0 0 0.2 0.2 {}
+T {about 55 us to the detector threshold at tt, 37 us at slow_cold} 820 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Xa2n W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l39 lab=tab}
 C {lab_pin.sym} -20 800 0 0 {name=l40 lab=ta}
@@ -130,10 +130,10 @@ C {lab_pin.sym} -20 1440 0 0 {name=l72 lab=por}
 C {lab_pin.sym} 20 1470 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 20 1440 0 1 {name=l74 lab=vss}
 T {clears the timer during power-on} 120 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1440 0 0 {name=Cb model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1440 0 0 {name=Cb model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 1410 0 1 {name=l75 lab=tb}
 C {lab_pin.sym} 700 1470 0 1 {name=l76 lab=vss}
-T {about 40 us to the detector threshold at 10 nA} 820 1430 0 0 0.2 0.2 {}
+T {about 55 us to the detector threshold at tt, 37 us at slow_cold} 820 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=Xb2n W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l77 lab=tbb}
 C {lab_pin.sym} -20 1600 0 0 {name=l78 lab=tb}

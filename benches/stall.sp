@@ -1,0 +1,19 @@
+flaro recovery from a forced stall
+.include ../spice/flaro_arm.spice
+.include ../spice/flaro_core.spice
+.include ../spice/flaro.spice
+* the supply is already up and the power-on clear released, but every capacitor is empty
+.param vsupply={vdd} vstart={vdd} ramp=1u code=8 decision=0
+.include host.inc
+.option num_threads=1
+.ic v(xdut.xcore.xa.cd)=0 v(xdut.xcore.xb.cd)=0 v(xdut.xcore.shra)=0 v(xdut.xcore.shrb)=0
++ v(xdut.xcore.xa.top2)=0 v(xdut.xcore.xb.top2)=0 v(xdut.voa)=0 v(xdut.vob)=0
++ v(xdut.xtoggle.ta)=0 v(xdut.xtoggle.tb)=0 v(xdut.xpor.d2)={vdd} v(xdut.cmp)={decision}
+
+.control
+save clk vdd vsup#branch xdut.voa xdut.vob
+tran 20n 200u
+wrdata osc.txt v(clk) v(vdd) i(vsup)
+wrdata stall_nodes.txt v(xdut.voa) v(xdut.vob)
+.endc
+.end

@@ -1,0 +1,34 @@
+flaro stall timer with a frozen comparator
+.option num_threads=1
+.param level=0
+
+vsup vdd 0 {vdd}
+vhost host 0 1.8
+ihost host hd {ibias}
+xhd hd hd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+xhm ibias hd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+xbias vdd 0 ibias pbias flaro_bias
+
+* the Schmitt trigger output held at one level through 10 kohm
+vin in0 0 {level*vdd}
+rin in0 in 10k
+vpor por0 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+rpor por0 por 10k
+xtoggle vdd 0 in por pbias ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b clk flaro_toggle
+cload1 ph1 0 30f
+cload2 ph2 0 30f
+cclk clk 0 20f
+
+.control
+save ph1 ph2
+tran 50n 100u
+meas tran rise1 when v(ph1)=0.8 rise=last
+meas tran rise2 when v(ph2)=0.8 rise=last
+if rise1 > rise2
+  let swap_us = 1e6*(rise1 - 1.01e-6)
+else
+  let swap_us = 1e6*(rise2 - 1.01e-6)
+end
+echo "swap_us = $&swap_us"
+.endc
+.end
