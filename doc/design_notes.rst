@@ -55,7 +55,7 @@ Uncompensated drift
    ``make sim BENCH=drift CORNER=tt``: +2.86 % at -40 C and -3.08 % at 85 C against 27 C, with the comparator delay as the only loop delay. The whole-run figures at slow_cold and fast_hot are +2.87/-3.08 % and +2.73/-3.19 %. This is the starting point of the delay stage.
 
 Stall forced by initial conditions
-   ``make stall`` runs the stall bench, whose supply is already up with the power-on clear released and every capacitor and both timers at 0 V, with the comparator output started low and high. At tt the loop left the stall by itself after 14.6 us (started low) and 7.3 us (started high), and the first good period ended at 45.1 and 38.0 us. At slow_cold it left after 16.8 and 17.3 us and the first good period ended at 56.8 and 57.4 us. In each case leakage into the floating output nodes moved the comparator before the stall timer fired. The timer bench holds the Schmitt trigger output at one level and shows the forced swap: after 55.7 us at tt, 36.7 us at slow_cold and 61.9 us at fast_hot, for either level. A stall that holds the comparator for longer than the timer was not produced.
+   ``make stall`` runs the stall bench, whose supply is already up with the power-on clear released and every capacitor and both timers at 0 V, with the comparator output started low and high. At tt the loop left the stall by itself after 14.2 us (started low) and 7.2 us (started high), and the first good period ended at 44.8 and 37.9 us. At slow_cold it left after 16.3 and 16.9 us and the first good period ended at 56.4 and 56.9 us. In each case leakage into the floating output nodes moved the comparator before the stall timer fired. The timer bench holds the Schmitt trigger output at one level and shows the forced swap: after 55.7 us at tt, 36.7 us at slow_cold and 61.9 us at fast_hot, for either level. A stall that holds the comparator for longer than the timer was not produced.
 
 Whole sign-off run
    ``signoff run signoff/flaro.toml`` on 8 cores took 2 min 33 s: 133 s for the specification rows and 20 s for the planted fault. It runs 43 whole-circuit transients of 200 us (osc 13 including ten mismatch samples, startup 3, drift 9, supply 9, trim 9), 48 arm transients of 3 us for the share bench and three AC runs.
