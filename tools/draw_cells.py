@@ -75,10 +75,10 @@ c = Cell('flaro_comp')
 for k, n in [('io', 'vdd'), ('io', 'vss'), ('in', 'inp'), ('in', 'inn'), ('in', 'pbias'), ('out', 'out')]:
     c.port(k, n)
 c.p('M1', 'tail', 'pbias', 'vdd', 2, 4, 'tail, one unit mirror: 100 nA')
-c.p('M2', 'n1', 'inn', 'tail', 10, 0.5, 'input pair in its own well; wide for headroom and gm in weak inversion', b='tail')
-c.p('M3', 'o1', 'inp', 'tail', 10, 0.5, 'input pair, output side', b='tail')
-c.n('M4', 'n1', 'n1', 'vss', 0.5, 1, 'mirror load, small to keep o1 light')
-c.n('M5', 'o1', 'n1', 'vss', 0.5, 1, 'mirror load')
+c.p('M2', 'n1', 'inn', 'tail', 10, 1, 'input pair in its own well; wide for headroom and gm in weak inversion', b='tail')
+c.p('M3', 'o1', 'inp', 'tail', 10, 1, 'input pair, output side', b='tail')
+c.n('M4', 'n1', 'n1', 'vss', 2, 4, 'mirror load, 8 um2: it sets most of the offset')
+c.n('M5', 'o1', 'n1', 'vss', 2, 4, 'mirror load')
 c.n('M6', 'out', 'o1', 'vss', 1, 1, 'second stage, twice M5 so that it balances the 100 nA load')
 c.p('M7', 'out', 'pbias', 'vdd', 2, 4, 'second-stage load, one unit mirror')
 cells.append(c)
@@ -131,7 +131,7 @@ for k, n in [('io', 'a'), ('io', 'b'), ('io', 'vss')]:
     c.port(k, n)
 nodes = ['a'] + ['r%d' % i for i in range(1, 8)] + ['r8']
 for i in range(8):
-    c.rh('R%d' % (i + 1), nodes[i], nodes[i + 1], 0.35, 751, 'one of eight equal segments, 0.35 um: 5.8 Mohm in all with the body capacitance spread')
+    c.rh('R%d' % (i + 1), nodes[i], nodes[i + 1], 0.35, 741, 'one of eight equal segments, 0.35 um: 5.8 Mohm in all with the body capacitance spread')
 c.rg('R9', 'r8', 'b', 0.33, 100, 'fine adjustment of Rd')
 cells.append(c)
 
@@ -141,8 +141,8 @@ for k, n in [('io', 'vdd'), ('io', 'vss'), ('io', 'top1'), ('io', 'top2'),
              ('in', 'trim3'), ('in', 'trim2'), ('in', 'trim1'), ('in', 'trim0')]:
     c.port(k, n)
 U = 1.83
-c.c('C1', 'top1', 'vss', U, 72, 'Cc1 fixed part: with switch junctions, a = 0.31 at code 1000')
-c.c('C2', 'top2', 'vss', U, 175, 'Cc2 fixed part: sets one code to 0.42% of the whole pair')
+c.c('C1', 'top1', 'vss', U, 71, 'Cc1 fixed part: with switch junctions, a = 0.31 at code 1000')
+c.c('C2', 'top2', 'vss', U, 172, 'Cc2 fixed part: sets one code to 0.42% of the whole pair')
 for bit in range(4):
     wgt = 1 << bit
     t = 'unit%d' % bit
