@@ -21,4 +21,10 @@ cwpre1 pre1 vss 15f
 cwpre1b pre1b vss 15f
 cwpre2 pre2 vss 15f
 cwpre2b pre2b vss 15f
+cwibias ibias vss 10f
+cwclk clk vss 5f
+cwtrim3 trim3 vss 4f
+cwtrim2 trim2 vss 4f
+cwtrim1 trim1 vss 4f
+cwtrim0 trim0 vss 4f
 .ends

@@ -1,8 +1,8 @@
-* ph is the decay phase of this arm and phx its reference phase; pre and prex add power-on to each
 .subckt flaro_arm vdd vss vo shr ph phb phx phxb pre preb prex prexb vlk trim3 trim2 trim1 trim0
 
 * discharge capacitor, 255 units of the share-bank MIM cell: 2.0 pF
-xcd cd vss sky130_fd_pr__cap_mim_m3_1 W=1.83 L=1.83 MF=255 m=255
+* mult gives the kit the unit count for mismatch, m makes the copies
+xcd cd vss sky130_fd_pr__cap_mim_m3_1 W=1.83 L=1.83 mult=255 m=255
 xrd cd rb vss flaro_rd
 * release switch at the cold end, so that Rd stays at vdd while cd is held
 xrel rb ph vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -14,6 +14,7 @@ xout vdd vss cd vo ph phb vlk flaro_tsw_n
 xshare vdd vss shr top2 trim3 trim2 trim1 trim0 flaro_share
 * share-to-output is long because it is off while vo decays
 xso shr phx vo vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* share switch; both of its nodes are driven whenever it is off
 xsh shr phx top2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 xpc1 vdd vss vdd shr pre preb vlk flaro_tsw_p
 xrc2 vdd vss vss top2 pre preb vlk flaro_tsw_n

@@ -35,7 +35,9 @@ class Cell:
             return (f'name={name} W={w} L={l} nf=1 mult=1 ad={a} as={a} pd={p} ps={p} '
                     f'nrd={round(EXT / w, 4)} nrs={round(EXT / w, 4)} sa=0 sb=0 sd=0 model={sym} spiceprefix=X')
         if sym == 'cap_mim_m3_1':
-            return f'name={name} model=cap_mim_m3_1 W={par["W"]} L={par["L"]} MF={par["MF"]} spiceprefix=X'
+            # the symbol's own format drops mult, and the kit scales the MIM's mismatch by it
+            return (f'name={name} model=cap_mim_m3_1 W={par["W"]} L={par["L"]} MF={par["MF"]} spiceprefix=X '
+                    f'format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"')
         return f'name={name} W={par["W"]} L={par["L"]} model={sym} spiceprefix=X mult=1'
 
     def write(self, path):
@@ -65,7 +67,7 @@ cells = []
 c = Cell('flaro_bias')
 for k, n in [('io', 'vdd'), ('io', 'vss'), ('io', 'ibias'), ('out', 'pbias')]:
     c.port(k, n)
-c.p('M1', 'ibias', 'ibias', 'vdd', 2, 4, 'diode of every mirror; long so that the mirrors match and see little DIBL')
+c.p('M1', 'ibias', 'ibias', 'vdd', 4, 8, 'diode of every mirror; 32 um2, since in weak inversion 1 mV of mismatch is 3 % of current')
 c.rh('R1', 'ibias', 'pbias', 0.35, 100, 'with C1, filters what the host wiring couples onto the pin')
 c.c('C1', 'pbias', 'vdd', 10, 1, 'holds the mirror gates to vdd during supply steps')
 cells.append(c)
@@ -74,13 +76,13 @@ cells.append(c)
 c = Cell('flaro_comp')
 for k, n in [('io', 'vdd'), ('io', 'vss'), ('in', 'inp'), ('in', 'inn'), ('in', 'pbias'), ('out', 'out')]:
     c.port(k, n)
-c.p('M1', 'tail', 'pbias', 'vdd', 2, 4, 'tail, one unit mirror: 100 nA')
+c.p('M1', 'tail', 'pbias', 'vdd', 4, 8, 'tail, one unit mirror: 100 nA; large, as the delay follows this current')
 c.p('M2', 'n1', 'inn', 'tail', 10, 1, 'input pair in its own well; wide for headroom and gm in weak inversion', b='tail')
 c.p('M3', 'o1', 'inp', 'tail', 10, 1, 'input pair, output side', b='tail')
 c.n('M4', 'n1', 'n1', 'vss', 2, 4, 'mirror load, 8 um2: it sets most of the offset')
 c.n('M5', 'o1', 'n1', 'vss', 2, 4, 'mirror load')
 c.n('M6', 'out', 'o1', 'vss', 1, 1, 'second stage, twice M5 so that it balances the 100 nA load')
-c.p('M7', 'out', 'pbias', 'vdd', 2, 4, 'second-stage load, one unit mirror')
+c.p('M7', 'out', 'pbias', 'vdd', 4, 8, 'second-stage load, one unit mirror; it sets the slower output edge')
 cells.append(c)
 
 # schmitt
@@ -131,7 +133,7 @@ for k, n in [('io', 'a'), ('io', 'b'), ('io', 'vss')]:
     c.port(k, n)
 nodes = ['a'] + ['r%d' % i for i in range(1, 8)] + ['r8']
 for i in range(8):
-    c.rh('R%d' % (i + 1), nodes[i], nodes[i + 1], 0.35, 741, 'one of eight equal segments, 0.35 um: 5.8 Mohm in all with the body capacitance spread')
+    c.rh('R%d' % (i + 1), nodes[i], nodes[i + 1], 0.35, 744, 'one of eight equal segments, 0.35 um: 5.8 Mohm in all with the body capacitance spread')
 c.rg('R9', 'r8', 'b', 0.33, 100, 'fine adjustment of Rd')
 cells.append(c)
 
