@@ -192,7 +192,7 @@ for side, on, rst in (('a', 'in', 'in'), ('b', 'd', 'd')):
     c.p(f'T{side}3', f't{side}', on, f't{side}4', 0.42, 0.15, 'charges only while this side is decaying')
     c.n(f'T{side}4', f't{side}', rst, 'vss', 0.42, 0.15, 'clears the timer at every swap')
     c.n(f'T{side}5', f't{side}', 'por', 'vss', 0.42, 0.15, 'clears the timer during power-on')
-    c.c(f'C{side}', f't{side}', 'vss', 20.5, 1, 'about 55 us to the detector threshold at tt, 37 us at slow_cold')
+    c.c(f'C{side}', f't{side}', 'vss', 23.4, 1, 'about 55 us to the detector threshold at tt, 38 us at slow_cold')
     inv(c, f'X{side}2', f't{side}', f't{side}b', 0.42, 0.42, 2, 'long detector: small crowbar current on the slow ramp')
 nand(c, 'X3', 'd', 'tab', 'x1', 'forces a low phase after a stall of arm A')
 nand(c, 'X4', 'x1', 'tbb', 'y', 'forces a high phase after a stall of arm B')
