@@ -20,7 +20,7 @@ The stall timer is two MIM capacitors of 1.1 pF, each charged by about 10 nA whi
 
 The power-on clear detects VDD above about 1.1 V (an NMOS with its gate on VDD over an NMOS diode, against a 40 nA source), then releases por after a ramp of about 2 us on a 150 fF capacitor.
 
-Power at tt is 1.15 uW, of which 0.18 uW is the bias branch and about 0.4 uW the recharge of Cd and Cc1.
+Power at tt is 1.14 uW, of which 0.18 uW is the bias branch and about 0.4 uW the recharge of Cd and Cc1.
 
 Design failures
 ---------------
@@ -35,10 +35,10 @@ Uneven trim steps
    Symptom: the step of a from code 0 to code 1 was 0.0048 and from code 3 to code 4 was 0.0032. Cause: each group carried the junctions of its steering switches, about 0.16 of a unit, whatever its weight. Fix: the steering switches are scaled with the weight.
 
 Trim window at slow_cold
-   Symptom: trim_high read 7.96 % at slow_cold, with steps already near the 1.2 % limit. Cause: the window between range and step is only a few percent wide, and the loop delay takes part of it. Fix: the fixed parts were reduced to 71 and 172 units, which moved trim_high at slow_cold to 8.13 %. The largest step from the bank alone is 1.24 % at tt and 1.26 % at fast_hot with the loop delay left out, so whether the real steps stay within 1.2 % can only be judged by the model.
+   Symptom: trim_high read 7.96 % at slow_cold, with steps already near the 1.2 % limit. Cause: the window between range and step is only a few percent wide, and the loop delay takes part of it. Fix: the fixed parts were reduced to 71 and 172 units, which moved trim_high at slow_cold to 8.14 %. The largest step from the bank alone is 1.24 % at tt and 1.26 % at fast_hot with the loop delay left out, so whether the real steps stay within 1.2 % can only be judged by the model.
 
 Mismatch three times the budget
-   Symptom: sigma/mean of the frequency over ten samples was 0.31 %, with a duty-cycle spread of 1.3 % at 1 sigma. Cause: two faults. The comparator's mirror load was 0.5/1 um, which gave an offset of about 25 mV in the worst sample, large enough that its second-order terms no longer cancel. Larger still, the xschem symbol of the MIM writes m but not mult, and the kit divides the MIM's mismatch by the square root of mult, so each group of units drew the mismatch of a single unit (0.24 % instead of 0.015 % for Cd). Fix: the mirror load is 2/4 um and every MIM instance carries mult with m. sigma/mean is now 0.13 %.
+   Symptom: sigma/mean of the frequency over ten samples was 0.31 %, with a duty-cycle spread of 1.3 % at 1 sigma. Cause: two faults. The comparator's mirror load was 0.5/1 um, which gave an offset of about 25 mV in the worst sample, large enough that its second-order terms no longer cancel. Larger still, the xschem symbol of the MIM writes m but not mult, and the kit divides the MIM's mismatch by the square root of mult, so each group of units drew the mismatch of a single unit (0.24 % instead of 0.015 % for Cd). Fix: the mirror load is 2/4 um and every MIM instance carries mult with m. sigma/mean is now 0.14 %.
 
 Input pair too narrow for slow_cold
    Symptom: with the input pair at 4/2.5 um, trim_high at slow_cold fell to 6.8 % and the supply change at slow_cold rose to 0.95 %. Cause: the narrower pair needs about 65 mV more source-gate voltage, and at 1.62 V with Vref raised by code 1111 its tail leaves saturation. Fix: the pair is back at 10/1 um. The margin at slow_cold is small, and the crossing runs at the ranges' corners are still to be made.
@@ -58,10 +58,10 @@ Recorded runs
 Each run below was made on the schematic with the command shown.
 
 Uncompensated drift
-   ``make sim BENCH=drift CORNER=tt``: +2.96 % at -40 C and -3.06 % at 85 C against 27 C, with the comparator delay as the only loop delay. In the whole run the figures at slow_cold and fast_hot are +2.84/-3.09 % and +2.95/-2.93 %. This is the starting point of the delay stage.
+   The drift bench of the whole run (``make sim BENCH=drift CORNER=tt`` runs the same deck at tt): +2.91 % at -40 C and -2.99 % at 85 C against 27 C at tt, +2.84/-3.08 % at slow_cold and +2.86/-3.10 % at fast_hot, with the comparator delay as the only loop delay. This is the starting point of the delay stage.
 
 Stall forced by initial conditions
    ``make stall`` runs the stall bench, whose supply is already up with the power-on clear released, and every capacitor and both timers at 0 V, with the comparator output started low and high. At tt the loop left the stall after 1.1 us (started low) and 30.9 us (started high), both before the 54 us of the stall timer, through leakage into the floating output nodes. The first good period ended at 44.6 and 61.6 us. At slow_cold, started low, it left after 0.4 us, and started high it held until the stall timer forced the swap at 38.1 us. The first good period ended at 46.5 and 78.2 us. The timer bench holds the Schmitt trigger output at one level and shows the forced swap after 54.1 us at tt, 38.2 us at slow_cold and 58.3 us at fast_hot, for either level.
 
 Whole sign-off run
-   ``signoff run signoff/flaro.toml`` on 8 cores took 3 min 3 s within ``.ci/run`` on a clean clone: 162 s for the specification rows and 19 s for the planted fault. It runs 43 whole-circuit transients of 200 us (osc 13 including ten mismatch samples, startup 3, drift 9, supply 9, trim 9), 48 arm transients of 3 us for the share bench and three AC runs.
+   ``signoff run signoff/flaro.toml`` on 8 cores took 3 min 2 s within ``.ci/run`` on a clean clone: 161 s for the specification rows and 19 s for the planted fault. It runs 43 whole-circuit transients of 200 us (osc 13 including ten mismatch samples, startup 3, drift 9, supply 9, trim 9), 48 arm transients of 3 us for the share bench and three AC runs.

@@ -1,6 +1,6 @@
 # Flaro
 
-Flaro is a crystal-less 32.768 kHz clock for the always-on domain of a SKY130 microcontroller. It is a reference-free capacitive-discharging relaxation oscillator. Two arms take turns: one arm shares the charge of a capacitor pair to set Vref = a·VDD, while the other lets a 2 pF MIM capacitor decay through a poly resistor from VDD. A comparator detects the crossing and the arms swap roles, so the period is T = 2·τ·ln(1/a) + 2·td. VDD cancels from the first term and the comparator offset cancels to first order. The clock runs from one 1.62 to 1.98 V supply and a 100 nA bias current drawn by the host, and draws about 1.1 uW at 1.8 V.
+Flaro is a crystal-less 32.768 kHz clock for the always-on domain of a SKY130 microcontroller. It is a reference-free capacitive-discharging relaxation oscillator. Two arms take turns: one arm shares the charge of a capacitor pair to set Vref = a·VDD, while the other lets a 2 pF MIM capacitor decay through a poly resistor from VDD. A comparator detects the crossing and the arms swap roles, so the period is T = 2·τ·ln(1/a) + 2·td. VDD cancels from the first term and the comparator offset cancels to first order. The clock runs from one 1.62 to 1.98 V supply and a 100 nA bias current drawn by the host, and draws about 1.14 uW at 1.8 V.
 
 ```
 ibias ─► bias ─pbias─┬──────────────────┬──────────────┬────────────┐
@@ -23,23 +23,23 @@ Every figure below is from the schematic (transistor-level netlists with junctio
 <!-- results: written by tools/results.py from build/signoff/flaro -->
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| frequency | ≥ 31.1296 and ≤ 34.4064 | kHz | 32.74 |  |  | pass |
-| function_typical | ≥ 45 and ≤ 55 | % | 49.72 |  |  | pass |
-| function | ≥ 45 and ≤ 55 | % | 49.72 | 49.72 | 49.45 | pass |
-| drift | ≥ -2 and ≤ 2 | % | 2.862 / -3.079 | 2.867 / -3.083 | 2.728 / -3.188 | fail (pending) |
-| drift_tight | ≥ -1 and ≤ 1 | % | 2.862 / -3.079 | 2.867 / -3.083 | 2.728 / -3.188 | fail (stretch) |
-| supply | ≤ 1 | % | 0.05531 | 0.2489 | 0.2134 | pass |
-| mismatch | ≤ 0.0016667 |  | 0.003083 |  |  | fail (pending) |
-| power | ≤ 3 | uW | 1.083 |  |  | pass |
-| startup | ≤ 91.55 | us | 41.38 | 69.27 | 31.89 | pass |
-| stability | ≥ 45 | deg | 86.44 | 87.06 | 85.4 | pass |
-| trim_low | ≤ -8 | % | -8.706 | -8.489 | -8.735 | pass |
-| trim_high | ≥ 8 | % | 8.215 | 7.962 | 8.419 | fail |
+| frequency | ≥ 31.1296 and ≤ 34.4064 | kHz | 32.72 |  |  | pass |
+| function_typical | ≥ 45 and ≤ 55 | % | 49.68 |  |  | pass |
+| function | ≥ 45 and ≤ 55 | % | 49.68 | 49.7 | 49.54 | pass |
+| drift | ≥ -2 and ≤ 2 | % | 2.907 / -2.993 | 2.837 / -3.084 | 2.858 / -3.101 | fail (pending) |
+| drift_tight | ≥ -1 and ≤ 1 | % | 2.907 / -2.993 | 2.837 / -3.084 | 2.858 / -3.101 | fail (stretch) |
+| supply | ≤ 1 | % | 0.2663 | 0.3185 | 0.2781 | pass |
+| mismatch | ≤ 0.0016667 |  | 0.001431 |  |  | pass |
+| power | ≤ 3 | uW | 1.14 |  |  | pass |
+| startup | ≤ 91.55 | us | 43.06 | 52.39 | 35.49 | pass |
+| stability | ≥ 45 | deg | 86.29 | 86.79 | 85.31 | pass |
+| trim_low | ≤ -8 | % | -9.004 | -8.789 | -9.057 | pass |
+| trim_high | ≥ 8 | % | 8.549 | 8.142 | 8.705 | pass |
 | trim_step | ≤ 1.2 | % |  |  |  | fail (pending) |
 | model | ≥ -1 and ≤ 1 | % |  |  |  | fail (pending) |
 | jitter | ≤ 0.05 | % |  |  |  | not run (stretch) |
-| trim_law_step | ≤ 1.3 | % | 1.199 | 1.165 | 1.227 | pass |
-| trim_law_order | ≥ 0.5 | % | 1.144 | 1.111 | 1.157 | pass |
+| trim_law_step | ≤ 1.3 | % | 1.236 | 1.204 | 1.262 | pass |
+| trim_law_order | ≥ 0.5 | % | 1.172 | 1.149 | 1.18 | pass |
 <!-- end of results -->
 
 The rows marked pending are listed, with the reason, in `signoff/pending`. The temperature compensation stage (flaro_delay), the drawn core and the real-number model are not built yet.
