@@ -6,11 +6,7 @@ vsup src 0 pwl(0 {vstart} {ramp} {vsupply})
 rsup src vdd 1
 csup vdd 0 10p
 
-* bias sink: a mirror in the host's own domain
-vhost host 0 1.8
-ihost host hd {ibias}
-xhd hd hd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-xhm ibias hd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+.include bias.inc
 
 * trim pins, tied through 10 kohm to a rail
 rt3h vdd trim3 {10k+1e12*(1-b3)}

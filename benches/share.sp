@@ -5,10 +5,7 @@ flaro charge-sharing ratio at every trim code
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
 vsup vdd 0 {vdd}
-vhost host 0 1.8
-ihost host hd {ibias}
-xhd hd hd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-xhm ibias hd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+.include bias.inc
 xbias vdd 0 ibias pbias flaro_bias
 
 * phases: precharge until 1 us, then the reference role from 1.2 us

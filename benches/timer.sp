@@ -3,10 +3,7 @@ flaro stall timer with a frozen comparator
 .param level=0
 
 vsup vdd 0 {vdd}
-vhost host 0 1.8
-ihost host hd {ibias}
-xhd hd hd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-xhm ibias hd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+.include bias.inc
 xbias vdd 0 ibias pbias flaro_bias
 
 * the Schmitt trigger output held at one level through 10 kohm

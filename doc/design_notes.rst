@@ -4,15 +4,17 @@ Design notes
 Design
 ------
 
+Every figure in these notes is from the schematic, that is the transistor-level netlists with junction areas and estimated wire loads, and names the run that made it.
+
 Each arm holds a discharge capacitor Cd of 255 MIM units (2.0 pF), a discharge resistor Rd, and a charge-sharing pair built from the same MIM unit (1.83 um square, about 7.8 fF). Rd is eight res_high_po segments of 0.35 x 744 um in series with a res_generic_po section of 0.33 x 100 um for fine adjustment, about 5.9 Mohm in all. Splitting Rd into segments spreads its body capacitance along it, as the drawn resistor will.
 
 In its reference phase an arm joins Cc1 (precharged to VDD) and Cc2 (emptied) and passes the shared node to the comparator. In its decay phase it releases Cd through Rd and passes the Cd node to the comparator through an NMOS T-switch, which limits the node to about VDD - Vtn until Cd has fallen below that. The crossing lies near 0.56 V, where the switch is well on. The release switch sits at the cold end of Rd, so Rd stays at VDD while Cd is held and no charge is shared with its body at release.
 
 The comparator's decision is the phase. Its output goes through the Schmitt trigger to the toggle, which makes the non-overlapping phases ph1 (arm A decays) and ph2 (arm B decays), the precharge drivers pre1 = ph1 or por and pre2 = ph2 or por, and the clock. The power-on clear therefore reaches the arms through the precharge drivers. While por is high both pairs precharge, both Cd are held at VDD, and the share and release switches are open. The phases follow por through four inverters, so the precharge switches are open before a share switch closes.
 
-The trim bank steers whole groups of 1, 2, 4 and 8 units to Cc1 or Cc2 by static switches on their top plates. In the reference phase the two top nodes are joined, and in the decay phase both are driven, so the steering switch that is off never holds a voltage across a floating node. The steering switches are scaled with the group weight, so that their junctions scale with it too. Cc1 has 71 fixed units and Cc2 172, which gives a = 0.314 at code 1000 and steps of a of about 0.0043 at tt.
+The trim bank steers whole groups of 1, 2, 4 and 8 units to Cc1 or Cc2 by static switches on their top plates. In the reference phase the two top nodes are joined, and in the decay phase both are driven, so the steering switch that is off never holds a voltage across a floating node. The steering switches are scaled with the group weight, so that their junctions scale with it too. Cc1 has 71 fixed units and Cc2 172, which gives a = 0.314 at code 1000 and steps of a of about 0.0043 at tt (share bench).
 
-The comparator is a PMOS-input pair (10/1 um, in its own well) with an NMOS mirror load (2/4 um) and an NMOS common-source second stage, 100 nA in each stage from the host's bias. pbias sits about 1 V below VDD at 100 nA, so the input pair is wide and has its body tied to its source to keep the tail out of the triode region at 1.62 V. The mirror load is large because in weak inversion its mismatch sets most of the offset. The comparator's delay at tt is 0.54 us on one edge and 0.78 us on the other, a share of 4.3 % of the period. This is above the plan's 0.3 us and leaves less room for the delay stage.
+The comparator is a PMOS-input pair (10/1 um, in its own well) with an NMOS mirror load (2/4 um) and an NMOS common-source second stage, 100 nA in each stage from the host's bias. pbias sits about 1 V below VDD at 100 nA, so the input pair is wide and has its body tied to its source to keep the tail out of the triode region at 1.62 V. The mirror load is large because in weak inversion its mismatch sets most of the offset. The comparator's delay at tt is 0.54 us on one edge and 0.78 us on the other, a share of 4.3 % of the period (the osc deck at tt run by hand with the arm and comparator nodes saved). This is above the plan's 0.3 us and leaves less room for the delay stage.
 
 The leakage amplifier is a 25 nA PMOS-input follower with a 100 fF dominant-pole capacitor. Its input is the reference arm's share node, selected by the phases through T-switches.
 
@@ -20,7 +22,7 @@ The stall timer is two MIM capacitors of 1.1 pF, each charged by about 10 nA whi
 
 The power-on clear detects VDD above about 1.1 V (an NMOS with its gate on VDD over an NMOS diode, against a 40 nA source), then releases por after a ramp of about 2 us on a 150 fF capacitor.
 
-Power at tt is 1.14 uW, of which 0.18 uW is the bias branch and about 0.4 uW the recharge of Cd and Cc1.
+Power at tt is 1.14 uW (osc bench of the whole run), of which 0.18 uW is the bias branch and, by hand calculation, about 0.4 uW the recharge of Cd and Cc1.
 
 Design failures
 ---------------
@@ -62,6 +64,9 @@ Uncompensated drift
 
 Stall forced by initial conditions
    ``make stall`` runs the stall bench, whose supply is already up with the power-on clear released, and every capacitor and both timers at 0 V, with the comparator output started low and high. At tt the loop left the stall after 1.1 us (started low) and 30.9 us (started high), both before the 54 us of the stall timer, through leakage into the floating output nodes. The first good period ended at 44.6 and 61.6 us. At slow_cold, started low, it left after 0.4 us, and started high it held until the stall timer forced the swap at 38.1 us. The first good period ended at 46.5 and 78.2 us. The timer bench holds the Schmitt trigger output at one level and shows the forced swap after 54.1 us at tt, 38.2 us at slow_cold and 58.3 us at fast_hot, for either level.
+
+Crossing of fast transistors, 85 C and 1.62 V
+   ``signoff sim signoff/flaro.toml BENCH --corner fast_hot --at vdd=1.62`` for osc, startup and trim: 44.26 kHz with a duty cycle of 49.6 %, the first full period at 34.4 us, and a trim range of -9.27 and +8.58 %. The crossings of slow transistors with low passives and of fast transistors with high passives need corners that the configuration does not define, and were not run.
 
 Whole sign-off run
    ``signoff run signoff/flaro.toml`` on 8 cores took 3 min 2 s within ``.ci/run`` on a clean clone: 161 s for the specification rows and 19 s for the planted fault. It runs 43 whole-circuit transients of 200 us (osc 13 including ten mismatch samples, startup 3, drift 9, supply 9, trim 9), 48 arm transients of 3 us for the share bench and three AC runs.
