@@ -22,6 +22,8 @@ def load(path, vectors):
                 values = [float(x) for x in fields]
             except ValueError:
                 raise MeasureError(f'{path}:{number}: not a number')
+            if not all(math.isfinite(x) for x in values):
+                raise MeasureError(f'{path}:{number}: not a finite number')
             columns[0].append(values[0])
             for k in range(vectors):
                 columns[k + 1].append(values[2 * k + 1])

@@ -160,6 +160,12 @@ def test_load_refuses_damaged_waveforms(tmp_path, case):
         measure.osc(str(tmp_path))
 
 
+def test_load_refuses_a_nan_sample(tmp_path):
+    write(tmp_path / 'osc.txt', clock_wave(square(32e3, 0.5)), current=lambda t, v: float('nan') if v > 1 else -1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.osc(str(tmp_path))
+
+
 def test_load_refuses_time_running_backwards(tmp_path):
     write(tmp_path / 'osc.txt', [(0, 0), (2e-6, 1.8), (1e-6, 0)], current=lambda t, v: 0.0)
     with pytest.raises(measure.MeasureError):
