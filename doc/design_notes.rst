@@ -69,4 +69,4 @@ Crossing of fast transistors, 85 C and 1.62 V
    ``signoff sim signoff/flaro.toml BENCH --corner fast_hot --at vdd=1.62`` for osc, startup and trim: 44.26 kHz with a duty cycle of 49.6 %, the first full period at 34.4 us, and a trim range of -9.27 and +8.58 %. The crossings of slow transistors with low passives and of fast transistors with high passives need corners that the configuration does not define, and were not run.
 
 Whole sign-off run
-   ``signoff run signoff/flaro.toml`` on 8 cores took 3 min 2 s within ``.ci/run`` on a clean clone: 161 s for the specification rows and 19 s for the planted fault. It runs 43 whole-circuit transients of 200 us (osc 13 including ten mismatch samples, startup 3, drift 9, supply 9, trim 9), 48 arm transients of 3 us for the share bench and three AC runs.
+   ``signoff run signoff/flaro.toml`` on 8 cores took 3 min 13 s within ``.ci/run`` on a clean clone: 171 s for the specification rows and 20 s for the planted fault. It runs 43 whole-circuit transients of 200 us (osc 13 including ten mismatch samples, startup 3, drift 9, supply 9, trim 9), 48 arm transients of 3 us for the share bench and three AC runs.
