@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: netlists sim test signoff check stall crossings clean
+.PHONY: netlists sim test signoff check stall clean
 
 netlists: $(NETLISTS)
 

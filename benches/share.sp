@@ -2,7 +2,6 @@ flaro charge-sharing ratio at every trim code
 .include ../spice/flaro_arm.spice
 .option num_threads=1
 .param vref={0.3*vdd} code=0
-.param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
 vsup vdd 0 {vdd}
 .include bias.inc
@@ -24,14 +23,7 @@ rphxb phxb0 phxb 1k
 vlk0 lk0 0 {vref}
 rlk lk0 vlk 100k
 
-rt3 trim3 0 {10k+1e12*b3}
-rt3h vdd trim3 {10k+1e12*(1-b3)}
-rt2 trim2 0 {10k+1e12*b2}
-rt2h vdd trim2 {10k+1e12*(1-b2)}
-rt1 trim1 0 {10k+1e12*b1}
-rt1h vdd trim1 {10k+1e12*(1-b1)}
-rt0 trim0 0 {10k+1e12*b0}
-rt0h vdd trim0 {10k+1e12*(1-b0)}
+.include trim_pins.inc
 
 xarm vdd 0 vo shr ph phb phx phxb pre preb pre preb vlk trim3 trim2 trim1 trim0 flaro_arm
 * the comparator input is the output node's load
