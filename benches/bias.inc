@@ -1,5 +1,5 @@
-* the host's bias sink: a mirror in the host's own domain draws ibias out of the pin
-vhost host 0 1.8
-ihost host hd {ibias}
-xhd hd hd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-xhm ibias hd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* the host's bias sink: its current is the host's, so it carries no mismatch of its own here,
+* only the 107 Mohm output resistance of the first cut's 2/4 um NMOS mirror at 100 nA and 0.8 V
+ihost ibias 0 {ibias}
+rhost ibias 0 107meg
+chost ibias 0 2f
