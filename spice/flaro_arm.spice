@@ -11,7 +11,7 @@ xpcd cd prexb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.121
 xout vdd vss cd vo ph phb vlk flaro_tsw_n
 
 * charge-sharing pair
-xshare vdd vss shr top2 trim3 trim2 trim1 trim0 flaro_share
+xshare vdd vss shr top2 phx trim3 trim2 trim1 trim0 flaro_share
 * share-to-output is long because it is off while vo decays
 xso shr phx vo vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 * share switch; both of its nodes are driven whenever it is off
