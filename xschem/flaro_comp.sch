@@ -10,12 +10,12 @@ C {ipin.sym} -400 40 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 60 0 0 {name=p4 lab=inn}
 C {ipin.sym} -400 80 0 0 {name=p5 lab=pbias}
 C {opin.sym} -400 100 0 0 {name=p6 lab=out}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {tail, one unit mirror: 100 nA; large, as the delay follows this current} 120 -10 0 0 0.2 0.2 {}
+T {tail, two unit mirrors: 200 nA; the delay falls as the square root of this current} 120 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M2 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 30 0 1 {name=l5 lab=n1}
 C {lab_pin.sym} 680 0 0 0 {name=l6 lab=inn}
@@ -45,10 +45,10 @@ C {lab_pin.sym} 720 290 0 1 {name=l21 lab=out}
 C {lab_pin.sym} 680 320 0 0 {name=l22 lab=o1}
 C {lab_pin.sym} 720 350 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 720 320 0 1 {name=l24 lab=vss}
-T {second stage, twice M5 so that it balances the 100 nA load} 820 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M7 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {second stage, twice M5 so that it balances the 200 nA load at the input balance} 820 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M7 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l25 lab=out}
 C {lab_pin.sym} -20 480 0 0 {name=l26 lab=pbias}
 C {lab_pin.sym} 20 450 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 480 0 1 {name=l28 lab=vdd}
-T {second-stage load, one unit mirror; it sets the slower output edge} 120 470 0 0 0.2 0.2 {}
+T {second-stage load, two unit mirrors: 200 nA} 120 470 0 0 0.2 0.2 {}
