@@ -4,51 +4,72 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 20 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 40 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 60 0 0 {name=p4 lab=inn}
-C {ipin.sym} -400 80 0 0 {name=p5 lab=pbias}
-C {opin.sym} -400 100 0 0 {name=p6 lab=out}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {tail, two unit mirrors: 200 nA; the delay falls as the square root of this current} 120 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M2 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 30 0 1 {name=l5 lab=n1}
-C {lab_pin.sym} 680 0 0 0 {name=l6 lab=inn}
-C {lab_pin.sym} 720 -30 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 720 0 0 1 {name=l8 lab=tail}
-T {input pair in its own well; wide for headroom and gm in weak inversion} 820 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M3 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l9 lab=o1}
-C {lab_pin.sym} -20 160 0 0 {name=l10 lab=inp}
-C {lab_pin.sym} 20 130 0 1 {name=l11 lab=tail}
-C {lab_pin.sym} 20 160 0 1 {name=l12 lab=tail}
-T {input pair, output side} 120 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=M4 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 130 0 1 {name=l13 lab=n1}
-C {lab_pin.sym} 680 160 0 0 {name=l14 lab=n1}
-C {lab_pin.sym} 720 190 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 720 160 0 1 {name=l16 lab=vss}
-T {mirror load, 8 um2: it sets most of the offset} 820 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M5 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l17 lab=o1}
-C {lab_pin.sym} -20 320 0 0 {name=l18 lab=n1}
-C {lab_pin.sym} 20 350 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 20 320 0 1 {name=l20 lab=vss}
-T {mirror load} 120 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=M6 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 290 0 1 {name=l21 lab=out}
-C {lab_pin.sym} 680 320 0 0 {name=l22 lab=o1}
-C {lab_pin.sym} 720 350 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 720 320 0 1 {name=l24 lab=vss}
-T {second stage, twice M5 so that it balances the 200 nA load at the input balance} 820 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M7 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 510 0 1 {name=l25 lab=out}
-C {lab_pin.sym} -20 480 0 0 {name=l26 lab=pbias}
-C {lab_pin.sym} 20 450 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 20 480 0 1 {name=l28 lab=vdd}
-T {second-stage load, two unit mirrors: 200 nA} 120 470 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -440 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 120 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 -220 0 0 {name=p3 lab=inp}
+C {ipin.sym} -300 -180 0 0 {name=p4 lab=inn}
+C {ipin.sym} -300 -320 0 0 {name=p5 lab=pbias}
+C {opin.sym} 800 -90 0 0 {name=p6 lab=out}
+T {The first stage has a diode on each side, so the conducting side always takes the whole tail current. The tail and the reference input then hold still while the other input decays.} -300 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -320 0 0 {name=M1 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 -320 0 0 {name=l1 lab=pbias}
+C {lab_pin.sym} 340 -350 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 340 -320 0 1 {name=l3 lab=vdd}
+T {tail, two unit mirrors: 200 nA} 380 -340 0 0 0.2 0.2 {}
+N 340 -290 340 -240 {lab=tail}
+N 220 -240 340 -240 {lab=tail}
+N 340 -240 460 -240 {lab=tail}
+C {lab_pin.sym} 340 -240 0 0 {name=l22 lab=tail}
+N 220 -240 220 -210 {lab=tail}
+N 460 -240 460 -210 {lab=tail}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -180 0 0 {name=M2 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 -180 0 0 {name=l4 lab=inn}
+C {lab_pin.sym} 220 -180 0 1 {name=l5 lab=tail}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -180 0 1 {name=M3 W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 -180 0 1 {name=l6 lab=inp}
+C {lab_pin.sym} 460 -180 0 0 {name=l7 lab=tail}
+T {input pair in its own well, 10 um2 each: wide for headroom at 1.62 V} 230 -130 0 0 0.2 0.2 {}
+N 220 -150 220 -60 {lab=n1}
+N 220 -60 220 -30 {lab=n1}
+N 180 0 180 -60 {lab=n1}
+N 180 -60 220 -60 {lab=n1}
+C {lab_pin.sym} 220 -60 0 1 {name=l23 lab=n1}
+N 460 -150 460 -60 {lab=n2}
+N 460 -60 460 -30 {lab=n2}
+N 500 0 500 -60 {lab=n2}
+N 500 -60 460 -60 {lab=n2}
+C {lab_pin.sym} 460 -60 0 0 {name=l24 lab=n2}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M4 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 30 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 220 0 0 1 {name=l9 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 1 {name=M5 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 30 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 460 0 0 0 {name=l11 lab=vss}
+T {diode loads, 8 um2: with M6 and M7 they set most of the offset} 230 50 0 0 0.2 0.2 {}
+N 80 0 180 0 {lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 60 0 0 1 {name=M6 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 30 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} 40 0 0 0 {name=l13 lab=vss}
+T {copies the inn current} -120 50 0 0 0.2 0.2 {}
+N 40 -150 40 -120 {lab=n3}
+N 40 -120 40 -30 {lab=n3}
+N 80 -180 80 -120 {lab=n3}
+N 80 -120 40 -120 {lab=n3}
+C {sky130_fd_pr/pfet_01v8.sym} 60 -180 0 1 {name=M8 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 -210 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 40 -180 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 80 -180 0 1 {name=l16 lab=n3}
+T {mirror of the inn current to the output} -160 -250 0 0 0.2 0.2 {}
+N 500 0 620 0 {lab=n2}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M7 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 30 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 660 0 0 1 {name=l18 lab=vss}
+T {pulls out low with the inp current} 680 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -180 0 0 {name=M9 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -180 0 0 {name=l19 lab=n3}
+C {lab_pin.sym} 660 -210 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 660 -180 0 1 {name=l21 lab=vdd}
+T {pulls out high with the inn current} 680 -200 0 0 0.2 0.2 {}
+N 660 -150 660 -90 {lab=out}
+N 660 -90 660 -30 {lab=out}
+N 660 -90 800 -90 {lab=out}
