@@ -5,7 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: netlists sim test signoff check stall clean
+CROSSINGS := slow_cold_passive_low,fast_hot_passive_high,fast_hot_low_supply
+CROSSING_BENCHES := osc startup drift supply trim buffer share comparator decay
+
+.PHONY: netlists sim test signoff check stall crossings clean
 
 netlists: $(NETLISTS)
 
@@ -31,6 +34,10 @@ stall: netlists
 	signoff sim signoff/flaro.toml stall --corner slow_cold --samples 0 --at decision=0,1.62
 	for corner in tt slow_cold fast_hot; do \
 	    signoff sim signoff/flaro.toml timer --corner $$corner --samples 0 --at level=0,1; done
+
+crossings: netlists
+	@mkdir -p build
+	signoff sim crossings/flaro.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 | tee build/crossings.log
 
 clean:
 	rm -rf build

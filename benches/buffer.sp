@@ -29,6 +29,9 @@ xt8 vdd 0 top in vdd 0 vlk flaro_tsw_n
 cwvlk vlk 0 12f
 
 .control
+op
+let offset_mv = 1e3*(v(vlk) - v(in))
+echo "offset_mv = $&offset_mv"
 ac dec 20 10 100meg
 let gain = -v(vlk)/v(fb)
 let magnitude = abs(gain)
