@@ -37,7 +37,8 @@ stall: netlists
 
 crossings: netlists
 	@mkdir -p build
-	signoff sim crossings/flaro.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 | tee build/crossings.log
+	signoff sim crossings/flaro.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 > build/crossings.log 2>&1; \
+	status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
