@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A second reading of the plan and the specification added R9 and R10. Each line gives the failing case, its severity, the fix, and the test or run that covers it.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second reading of the plan and the specification added R9 and R10. R11 to R13 come from the review of the first cut (its netlists, its waveforms and a slow supply ramp), and R14 to R18 from the review of the revised plan (hand calculation and short single-block runs). Each line gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -55,10 +55,50 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - R9
      - With the delay stage in, the delay share s moves from about 10 % at -40 C to about 5 % at 85 C, and trim acts only on 1 - s. Equal units sized for +8 % at code 1111 at -40 C give a 1.215 % step from code 0000 at 85 C.
      - blocks trim_step once the delay stage is in
-     - Not built yet. When the delay stage is added, each bank is split into a Cc1 part and a Cc2 part, with Cc2 units about 1.4 times the Cc1 unit, sized with s at both -40 and 85 C.
-     - listed in the pending list under the delay stage; trim and model benches at every corner
+     - Replaced by R11 and R16. A unit split of 1.4 to 1 would move the ratio between cap corners through the MIM edge term, so one unit size is kept and the delay capacitor carries its own bank.
+     - trim bench at every corner; share bench over all 16 codes; model bench when it exists
    * - R10
      - The trim bench runs only codes 0000, 1000 and 1111, whose totals are unchanged when two weights are swapped, and a model that computes the other codes from a linear law hides the swap.
      - wrongly weighted bits pass every row
      - The share bench measures a at all 16 codes on the transistor bank. Its rows hold the largest step of 2·τ·ln(1/a) to 1.3 % and every step above 0.5 %, which a swap of two weights breaks. The model is to read the measured table of a.
      - share bench at every corner (rows trim_law_step and trim_law_order); unit tests with swapped weights
+   * - R11
+     - With tx falling from -40 to 85 C, a trim that acts on the RC part alone steps 1.24 % at 85 C when sized for +8.1 % at -40 C.
+     - blocks trim_step or trim_high
+     - The delay capacitor Cx carries its own bank on trim[3:0], whose steps follow those of ln(1/a), so that each code scales the RC part and tx by the same ratio.
+     - delay bench (tx at all 16 codes); share and trim benches at every corner; model bench when it exists
+   * - R12
+     - A 1 ms supply ramp at slow_cold makes clk pulse for 0.4 to 6 us while VDD passes 1.0 to 1.2 V, because the power-on clear releases below the comparator's working supply.
+     - degrades function for every user of the clock
+     - clk is held low until decisions come at a plausible pace (R18).
+     - ramp bench at every corner and at codes 0000, 1000 and 1111 (row clock_ramp, shortest clk high or low time at least 40 % of the settled period)
+   * - R13
+     - sigma/mean of the frequency is 0.143 % against a plan of 0.10 %, before the delay stage adds its part.
+     - threatens the mismatch row
+     - The host's bias sink leaves the benches (R15). The comparator's first stage gets a diode load on each side, because with a mirror load the tail rose to VDD while the decaying input was high and then dragged the reference input by several millivolts through the gate-channel capacitance of the input device. Each block's part is measured with the same ten seeds.
+     - osc mismatch run (mismatch row); comparator, decay, share, buffer and delay benches with ten samples, recorded in the design notes
+   * - R14
+     - The delay share was sized as if the comparator delay compensated too. It is nearly flat in temperature, so a total share of 8 % leaves -2.1 to -2.5 % at 85 C.
+     - blocks drift
+     - tx alone takes back the 6 % of T. Its share at 27 C is 6 to 8 % with an exponent of -1.5 to -2, from a PTAT current charging Cx to an NMOS threshold.
+     - drift bench at every corner; delay bench over temperature; reference start-up bench
+   * - R15
+     - The benches' host sink was a pair of kit NMOS whose 3.7 % spread gave 0.095 % of the first cut's 0.143 %. A tx set by a copy of the host's current would add its whole share to the bias sensitivity.
+     - blocks mismatch and the bias figure
+     - The benches draw an ideal 100 nA with the 107 Mohm output resistance of the mirror and no mismatch of their own. tx comes from the delay stage's own reference.
+     - osc mismatch run; a recorded run at 80 and 120 nA at tt
+   * - R16
+     - The bank's largest step is 1.204 % at slow_cold and 1.262 % at fast_hot. The window between range and step cannot hold that spread.
+     - blocks trim_step or trim_high
+     - The cause is the MIM unit, which moves by about 22 % between the cap corners while the junctions of the steering switches that travel with each group (about 15 % of a unit) do not. The bank is now switched at the bottom plates: every trim unit sits on Cc1's node, and a NOR of its bit and the reference phase drives its bottom plate, so no junction moves with the code. The largest step from a is 1.198, 1.190 and 1.181 % at slow_cold, tt and fast_hot. The comparator runs at 200 nA to cut its untrimmed share. The code law is left linear: shaping it would need a unit smaller than one step.
+     - share bench at every corner (trim_law_step, now at most 1.2 %); trim bench at every corner
+   * - R17
+     - Listing the drawn core as one cell removed the leakage amplifier and T-switches that the buffer bench needs, and a and τ from schematic arms miss the extracted period by 1 to 4 %.
+     - blocks stability, the share rows and the model row
+     - The amplifier and the T-switches stay listed with their own layouts. The share and core benches run on the extracted core with phases from the bench.
+     - buffer bench; share bench and core bench on the extracted core; model bench when it exists
+   * - R18
+     - The comparator's tail leaves saturation at 1.50 V at code 1000 and 1.575 V at code 1111 at slow_cold, so no power-on threshold both releases below 1.62 V and avoids chatter at every code.
+     - blocks the ramp row for trimmed parts, or every row at slow_cold
+     - clk is qualified by the loop itself: it stays low until successive half periods are each longer than a pace timer.
+     - ramp bench at codes 0000, 1000 and 1111; startup bench at every corner
