@@ -3,6 +3,9 @@ import os
 import sys
 
 
+RAMP_FLOOR = 0.5
+
+
 class MeasureError(Exception):
     pass
 
@@ -60,6 +63,30 @@ def mean_over(time, value, start, stop):
 
 def clock_edges(time, clock, supply):
     return crossings(time, clock, 0.5 * supply[-1])
+
+
+def ramp_edges(time, clock, supply):
+    """Clock edges against the supply of the moment: an edge is a crossing of half the supply that
+    goes on to pass 70% or 30% of it. Samples below RAMP_FLOOR volts of supply are skipped."""
+    edges = []
+    state = None
+    half = None
+    for k in range(len(time)):
+        if supply[k] < RAMP_FLOOR:
+            continue
+        ratio = clock[k] / supply[k]
+        if k > 0 and supply[k - 1] >= RAMP_FLOOR:
+            a, b = clock[k - 1] - 0.5 * supply[k - 1], clock[k] - 0.5 * supply[k]
+            if (a < 0) != (b < 0):
+                half = time[k - 1] + (time[k] - time[k - 1]) * a / (a - b)
+        if state is None:
+            if ratio > 0.7 or ratio < 0.3:
+                state = ratio > 0.7
+            continue
+        if (ratio > 0.7 and not state) or (ratio < 0.3 and state):
+            state = not state
+            edges.append((half if half is not None else time[k], 1 if state else -1))
+    return edges
 
 
 def settled(edges):
@@ -120,6 +147,20 @@ def trim(folder):
     return [('low_pct', 100 * (low / default - 1)), ('high_pct', 100 * (high / default - 1))]
 
 
+def shortest_pulse(path):
+    """Shortest clock high or low time after the first edge, in % of the settled period."""
+    time, clock, supply = load(path, 2)
+    edges = ramp_edges(time, clock, supply)
+    period = settled(edges)[2]
+    times = [t for t, _ in edges]
+    return 100 * min(b - a for a, b in zip(times, times[1:])) / period
+
+
+def ramp(folder):
+    return [('shortest_pulse_pct', min(shortest_pulse(os.path.join(folder, f'ramp_{code}.txt'))
+                                       for code in ('0000', '1000', '1111')))]
+
+
 def trim_steps(ratios):
     """Frequency steps between adjacent codes from the sharing ratio alone, with the loop delay left out."""
     logs = [math.log(1 / a) for a in ratios]
@@ -138,7 +179,7 @@ def share(folder):
     return [('ratio_default', ratios[8]), ('step_max_pct', max(steps)), ('step_min_pct', min(steps))]
 
 
-BENCHES = {'osc': osc, 'startup': startup, 'drift': drift, 'supply': supply, 'trim': trim, 'share': share}
+BENCHES = {'osc': osc, 'ramp': ramp, 'startup': startup, 'drift': drift, 'supply': supply, 'trim': trim, 'share': share}
 
 
 def main(argv):

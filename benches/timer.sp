@@ -11,10 +11,12 @@ vin in0 0 {level*vdd}
 rin in0 in 10k
 vpor por0 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 rpor por0 por 10k
-xtoggle vdd 0 in por pbias ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b clk flaro_toggle
+xstall vdd 0 in por pbias stall flaro_stall
+xtoggle vdd 0 in por stall pbias ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b clk flaro_toggle
 cload1 ph1 0 30f
 cload2 ph2 0 30f
 cclk clk 0 20f
+cstall stall 0 2f
 
 .control
 save ph1 ph2

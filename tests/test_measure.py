@@ -188,3 +188,110 @@ def test_command_prints_figures(tmp_path):
     lines = run.stdout.splitlines()
     assert lines[0].startswith('freq_khz = 32')
     assert [line.split(' = ')[0] for line in lines] == ['freq_khz', 'duty_pct', 'power_uw']
+
+
+def ramp_wave(half_periods, start, edge=20e-9, ramp=1e-3, final=SUPPLY, stop_after=1e-6):
+    """Clock that swings between the rails of a supply ramping from 0 to final over ramp."""
+    supply = lambda t: final * min(t / ramp, 1.0)
+    times = [0.0]
+    level = False
+    t = start
+    switches = []
+    for half in half_periods:
+        switches.append(t)
+        t += half
+    stop = t + stop_after
+    step = 0.1e-6
+    k = 1
+    while k * step < stop:
+        times.append(k * step)
+        k += 1
+    for s in switches:
+        times += [s, s + edge]
+    times = sorted(set(times))
+    rows = []
+    for t in times:
+        flips = sum(1 for s in switches if s + edge <= t)
+        partial = [s for s in switches if s < t < s + edge]
+        level = flips % 2 == 1
+        value = 1.0 if level else 0.0
+        if partial:
+            fraction = (t - partial[0]) / edge
+            value = fraction if not level else 1 - fraction
+        rows.append((t, value * supply(t), supply(t)))
+    return rows
+
+
+def write_ramp(path, rows):
+    with open(path, 'w') as f:
+        for t, clock, supply in rows:
+            f.write(f'{t: .10e} {clock: .10e} {t: .10e} {supply: .10e}\n')
+
+
+def settled_halves(count=10, half=15.25e-6):
+    return [half] * count
+
+
+def test_ramp_finds_a_short_high_time_during_the_ramp(tmp_path):
+    # the 3 us high pulse starts at 0.5 ms, where the supply is 0.9 V
+    halves = [3e-6, 40e-6] + settled_halves(44)
+    for code in ('0000', '1000', '1111'):
+        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave(halves, start=0.5e-3))
+    figure = dict(measure.ramp(str(tmp_path)))['shortest_pulse_pct']
+    assert figure == pytest.approx(100 * 3e-6 / 30.5e-6, abs=0.2)
+
+
+def test_ramp_finds_a_short_low_time(tmp_path):
+    halves = [20e-6, 4e-6] + settled_halves(44)
+    for code in ('0000', '1000', '1111'):
+        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave(halves, start=0.5e-3))
+    figure = dict(measure.ramp(str(tmp_path)))['shortest_pulse_pct']
+    assert figure == pytest.approx(100 * 4e-6 / 30.5e-6, abs=0.2)
+
+
+def test_ramp_sees_a_pulse_below_half_the_final_supply(tmp_path):
+    # at 0.4 ms the supply is 0.72 V, below half of 1.8 V, and the pulse still counts
+    halves = [5e-6, 100e-6] + settled_halves(40)
+    for code in ('0000', '1000', '1111'):
+        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave(halves, start=0.4e-3))
+    figure = dict(measure.ramp(str(tmp_path)))['shortest_pulse_pct']
+    assert figure == pytest.approx(100 * 5e-6 / 30.5e-6, abs=0.2)
+
+
+def test_ramp_of_a_clean_clock_reads_half_a_period(tmp_path):
+    for code in ('0000', '1000', '1111'):
+        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave(settled_halves(50), start=0.4e-3))
+    figure = dict(measure.ramp(str(tmp_path)))['shortest_pulse_pct']
+    assert figure == pytest.approx(50.0, abs=0.2)
+
+
+@pytest.mark.parametrize('short_code', ['0000', '1111'])
+def test_ramp_takes_the_worst_code(tmp_path, short_code):
+    for code in ('0000', '1000', '1111'):
+        first = 6e-6 if code == short_code else 9e-6 if code == '1000' else 12e-6
+        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave([first, 40e-6] + settled_halves(40), start=0.5e-3))
+    figure = dict(measure.ramp(str(tmp_path)))['shortest_pulse_pct']
+    assert figure == pytest.approx(100 * 6e-6 / 30.5e-6, abs=0.2)
+
+
+def test_ramp_ignores_a_bump_that_stays_below_the_high_level(tmp_path):
+    rows = ramp_wave(settled_halves(50), start=0.4e-3)
+    bumped = [(t, 0.5 * s if 0.2e-3 < t < 0.201e-3 and c < 0.1 * s else c, s) for t, c, s in rows]
+    for code in ('0000', '1000', '1111'):
+        write_ramp(tmp_path / f'ramp_{code}.txt', bumped)
+    figure = dict(measure.ramp(str(tmp_path)))['shortest_pulse_pct']
+    assert figure == pytest.approx(50.0, abs=0.2)
+
+
+def test_ramp_fails_on_a_missing_code(tmp_path):
+    for code in ('0000', '1000'):
+        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave(settled_halves(50), start=0.4e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.ramp(str(tmp_path))
+
+
+def test_ramp_fails_when_the_clock_never_settles(tmp_path):
+    for code in ('0000', '1000', '1111'):
+        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave([15e-6, 15e-6, 15e-6], start=0.9e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.ramp(str(tmp_path))
