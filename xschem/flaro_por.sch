@@ -73,9 +73,9 @@ C {lab_pin.sym} 480 20 0 1 {name=l19 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -240 0 0 {name=M6 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -160 0 0 {name=M7 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {release ramp source, about 40 nA, flows only until the ramp is at vdd} 840 -260 0 0 0.2 0.2 {}
-T {series source} 840 -180 0 0 0.2 0.2 {}
+T {switch: off while vdd is low, so the ramp stays empty even with pbias pulled below vss} 840 -180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 760 -240 0 0 {name=l20 lab=pbias}
-N 760 -240 760 -160 {lab=pbias}
+C {lab_pin.sym} 760 -160 0 0 {name=l44 lab=low}
 N 800 -210 800 -190 {lab=d3}
 C {lab_pin.sym} 800 -190 0 1 {name=l21 lab=d3}
 C {lab_pin.sym} 800 -270 0 1 {name=l22 lab=vdd}
