@@ -74,8 +74,8 @@ T {clears it during power-on} 200 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 160 0 0 {name=l19 lab=por}
 C {lab_pin.sym} 260 190 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 260 160 0 1 {name=l21 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 160 0 0 {name=Ca model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
-T {1.1 pF: 54 us to the detector at tt, 38 us at slow_cold} 330 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 160 0 0 {name=Ca model=cap_mim_m3_1 W=24.1 L=24.1 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
+T {1.2 pF: 56 us to the detector at tt, 39 us at slow_cold} 330 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 190 0 1 {name=l22 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 60 0 0 {name=Xa2p W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 180 0 0 {name=Xa2n W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -157,7 +157,7 @@ T {clears it during power-on} 200 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 1040 0 0 {name=l45 lab=por}
 C {lab_pin.sym} 260 1070 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 260 1040 0 1 {name=l47 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 1040 0 0 {name=Cb model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 1040 0 0 {name=Cb model=cap_mim_m3_1 W=24.1 L=24.1 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 T {1.1 pF, as timer A} 330 1160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 1070 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 940 0 0 {name=Xb2p W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
