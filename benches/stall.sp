@@ -13,9 +13,9 @@ flaro recovery from a forced stall
 + v(xdut.xtoggle.en)=0 v(xdut.xtoggle.tl)=0 v(xdut.xtoggle.th)=0
 
 .control
-save clk vdd vsup#branch xdut.voa xdut.vob
+save clk vdd vsup#branch xdut.voa xdut.vob xdut.sch
 tran 20n 200u
 wrdata osc.txt v(clk) v(vdd) i(vsup)
-wrdata stall_nodes.txt v(xdut.voa) v(xdut.vob)
+wrdata stall_nodes.txt v(xdut.voa) v(xdut.vob) v(xdut.sch)
 .endc
 .end
