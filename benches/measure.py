@@ -138,7 +138,73 @@ def share(folder):
     return [('ratio_default', ratios[8]), ('step_max_pct', max(steps)), ('step_min_pct', min(steps))]
 
 
-BENCHES = {'osc': osc, 'startup': startup, 'drift': drift, 'supply': supply, 'trim': trim, 'share': share}
+def delays(path):
+    """Delay from each edge of in to the next edge of out with the same sense, in order."""
+    time, data_in, data_out, supply = load(path, 3)
+    level = 0.5 * supply[-1]
+    edges_in = crossings(time, data_in, level)
+    edges_out = crossings(time, data_out, level)
+    if len(edges_in) < 2:
+        raise MeasureError(f'{path}: {len(edges_in)} input edges')
+    result = []
+    for t, sense in edges_in:
+        later = [u for u, other in edges_out if u > t and other == sense]
+        if not later:
+            raise MeasureError(f'{path}: no output edge follows the input edge at {t:.4g} s')
+        result.append(later[0] - t)
+    period = (edges_in[-2][0] - edges_in[0][0]) / ((len(edges_in) - 2) / 2) if len(edges_in) > 2 else None
+    return result, period
+
+
+def delay(folder):
+    codes, period = delays(os.path.join(folder, 'delay_codes.txt'))
+    if len(codes) != 64:
+        raise MeasureError(f'delay_codes.txt: {len(codes)} input edges, expected 64')
+    tx = [0.0] * 16
+    for window in range(16):
+        tx[(window + 8) % 16] = sum(codes[4 * window:4 * window + 4]) / 4
+    nominal = tx[8]
+    low, high = (sum(delays(os.path.join(folder, f'delay_{name}.txt'))[0][:4]) / 4 for name in ('low', 'high'))
+    steps = [100 * (tx[k] / tx[k + 1] - 1) for k in range(15)]
+    figures = [(f'tx{code}_us', 1e6 * value) for code, value in enumerate(tx)]
+    figures += [('share_pct', 100 * 2 * nominal / period),
+                ('supply_pct', 100 * (max(low, nominal, high) - min(low, nominal, high)) / nominal),
+                ('step_min_pct', min(steps)), ('step_max_pct', max(steps))]
+    return figures
+
+
+def delay_temp(folder):
+    cold, room, hot = (sum(delays(os.path.join(folder, f'delay_{name}.txt'))[0][:4]) / 4
+                       for name in ('cold', 'room', 'hot'))
+    return [('tx_cold_us', 1e6 * cold), ('tx_room_us', 1e6 * room), ('tx_hot_us', 1e6 * hot),
+            ('exponent_cold', math.log(cold / room) / math.log(233.15 / 300.15)),
+            ('exponent_hot', math.log(hot / room) / math.log(358.15 / 300.15))]
+
+
+def settling(path):
+    """Time after the supply ramp's end at which the reference stays within 1% of its final value."""
+    time, reference, supply = load(path, 2)
+    ramp_end = next(t for t, v in zip(time, supply) if v >= 0.999 * supply[-1])
+    tail = [v for t, v in zip(time, reference) if t >= 0.95 * time[-1]]
+    final = sum(tail) / len(tail)
+    if final < 0.005:
+        raise MeasureError(f'{path}: the reference did not start ({1e3 * final:.3g} mV)')
+    outside = [t for t, v in zip(time, reference) if abs(v - final) > 0.01 * final]
+    last = outside[-1] if outside else time[0]
+    if last >= 0.95 * time[-1]:
+        raise MeasureError(f'{path}: the reference has not settled by the end of the run')
+    return max(last - ramp_end, 0.0), final
+
+
+def reference(folder):
+    fast, final_fast = settling(os.path.join(folder, 'reference_fast.txt'))
+    slow, final_slow = settling(os.path.join(folder, 'reference_slow.txt'))
+    return [('settle_us', 1e6 * fast), ('settle_us', 1e6 * slow), ('ptat_mv', 1e3 * final_fast),
+            ('ptat_mv', 1e3 * final_slow)]
+
+
+BENCHES = {'osc': osc, 'startup': startup, 'drift': drift, 'supply': supply, 'trim': trim, 'share': share,
+           'delay': delay, 'delay_temp': delay_temp, 'reference': reference}
 
 
 def main(argv):

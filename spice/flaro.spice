@@ -4,13 +4,15 @@ xpor vdd vss pbias por flaro_por
 xcore vdd vss voa vob ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 flaro_core
 xcomp vdd vss voa vob pbias cmp flaro_comp
 xschmitt vdd vss cmp sch flaro_schmitt
-xtoggle vdd vss sch por pbias ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b clk flaro_toggle
+xdelay vdd vss sch dly pbias trim3 trim2 trim1 trim0 flaro_delay
+xtoggle vdd vss dly por pbias ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b clk flaro_toggle
 
 * wire estimates
 cwvoa voa vss 10f
 cwvob vob vss 10f
 cwcmp cmp vss 2f
 cwsch sch vss 2f
+cwdly dly vss 2f
 cwpbias pbias vss 20f
 cwpor por vss 4f
 cwph1 ph1 vss 15f

@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import subprocess
@@ -188,3 +189,141 @@ def test_command_prints_figures(tmp_path):
     lines = run.stdout.splitlines()
     assert lines[0].startswith('freq_khz = 32')
     assert [line.split(' = ')[0] for line in lines] == ['freq_khz', 'duty_pct', 'power_uw']
+
+
+def edge_pair_wave(delays, period=30.5e-6, start=150e-6, edge=20e-9, stop_after=2e-6):
+    """in as a square wave from start, out following each edge of in after the given delay."""
+    half = period / 2
+    times_in = [start + k * half for k in range(len(delays))]
+    points_in = [(0.0, 0.0)]
+    points_out = [(0.0, 0.0)]
+    level = 0.0
+    for t, delay in zip(times_in, delays):
+        new = SUPPLY - level
+        points_in += [(t, level), (t + edge, new)]
+        points_out += [(t + delay, level), (t + delay + edge, new)]
+        level = new
+    stop = times_in[-1] + half + stop_after
+    points_in.append((stop, level))
+    points_out.append((stop, level))
+    return points_in, points_out
+
+
+def write_pair(path, delays, **kwargs):
+    points_in, points_out = edge_pair_wave(delays, **kwargs)
+    times = sorted({t for t, _ in points_in} | {t for t, _ in points_out})
+
+    def at(points, t):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= t <= t1:
+                return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+        return points[-1][1]
+
+    with open(path, 'w') as f:
+        for t in times:
+            f.write(f' {t:.10e} {at(points_in, t):.6e} {t:.10e} {at(points_out, t):.6e} {t:.10e} {SUPPLY:.6e}\n')
+
+
+def code_delay(code):
+    return 1.0e-6 * (1.1 - 0.014 * code)
+
+
+def write_delay_codes(folder, nominal_low=0.97e-6, nominal_high=1.03e-6):
+    delays = []
+    for window in range(16):
+        delays += [code_delay((window + 8) % 16)] * 4
+    write_pair(folder / 'delay_codes.txt', delays)
+    write_pair(folder / 'delay_low.txt', [nominal_low] * 4)
+    write_pair(folder / 'delay_high.txt', [nominal_high] * 4)
+
+
+def test_delay_reads_every_code_in_its_window(tmp_path):
+    write_delay_codes(tmp_path)
+    figures = dict(measure.delay(str(tmp_path)))
+    for code in range(16):
+        assert figures[f'tx{code}_us'] == pytest.approx(1e6 * code_delay(code), abs=2e-4)
+    assert figures['share_pct'] == pytest.approx(100 * 2 * code_delay(8) / 30.5e-6, rel=1e-3)
+    # steps of 14 ns on 1.086 us at code 0 and on 0.89 us at code 15
+    assert figures['step_min_pct'] == pytest.approx(100 * 0.014 / 1.086, abs=0.02)
+    assert figures['step_max_pct'] == pytest.approx(100 * 0.014 / 0.89, abs=0.02)
+
+
+@pytest.mark.parametrize('low, high', [(0.97e-6, 1.03e-6), (1.03e-6, 0.97e-6)])
+def test_delay_supply_takes_the_full_spread_in_either_order(tmp_path, low, high):
+    write_delay_codes(tmp_path, nominal_low=low, nominal_high=high)
+    figure = dict(measure.delay(str(tmp_path)))['supply_pct']
+    assert figure == pytest.approx(100 * 0.06e-6 / code_delay(8), rel=1e-3)
+
+
+def test_delay_pairs_each_edge_with_its_own_sense(tmp_path):
+    # an inverted output that falls 0.2 us after in rises must not pass as a delay
+    points_in, _ = edge_pair_wave([1e-6] * 4)
+    points_out = [(t, SUPPLY - v) for t, v in edge_pair_wave([0.2e-6] * 4)[1]]
+    times = sorted({t for t, _ in points_in} | {t for t, _ in points_out})
+    with open(tmp_path / 'delay_room.txt', 'w') as f:
+        for t in times:
+            vin = next(v for s, v in reversed(points_in) if s <= t)
+            vout = next(v for s, v in reversed(points_out) if s <= t)
+            f.write(f' {t:.10e} {vin} {t:.10e} {vout} {t:.10e} {SUPPLY}\n')
+    with pytest.raises(measure.MeasureError):
+        measure.delays(str(tmp_path / 'delay_room.txt'))
+
+
+def test_delay_fails_without_its_supply_runs(tmp_path):
+    write_delay_codes(tmp_path)
+    os.remove(tmp_path / 'delay_high.txt')
+    with pytest.raises(measure.MeasureError):
+        measure.delay(str(tmp_path))
+
+
+def test_delay_fails_on_a_short_run(tmp_path):
+    write_delay_codes(tmp_path)
+    write_pair(tmp_path / 'delay_codes.txt', [1e-6] * 40)
+    with pytest.raises(measure.MeasureError):
+        measure.delay(str(tmp_path))
+
+
+def test_delay_temp_exponent_of_a_power_law(tmp_path):
+    for name, kelvin in (('cold', 233.15), ('room', 300.15), ('hot', 358.15)):
+        write_pair(tmp_path / f'delay_{name}.txt', [1e-6 * (kelvin / 300.15) ** -1.8] * 4)
+    figures = dict(measure.delay_temp(str(tmp_path)))
+    assert figures['exponent_cold'] == pytest.approx(-1.8, abs=0.01)
+    assert figures['exponent_hot'] == pytest.approx(-1.8, abs=0.01)
+    assert figures['tx_cold_us'] > figures['tx_room_us'] > figures['tx_hot_us']
+
+
+def write_reference(path, ramp, tau, final=0.068, stop=None, start_delay=0.0):
+    stop = stop or ramp + 400e-6
+    with open(path, 'w') as f:
+        steps = 4000
+        for k in range(steps + 1):
+            t = stop * k / steps
+            supply = SUPPLY * min(t / ramp, 1.0)
+            running = max(t - ramp - start_delay, 0.0)
+            value = final * (1 - math.exp(-running / tau)) if t > ramp + start_delay else 0.0
+            f.write(f' {t:.10e} {value:.8e} {t:.10e} {supply:.6e}\n')
+
+
+def test_reference_settling_time_after_the_ramp(tmp_path):
+    write_reference(tmp_path / 'reference_fast.txt', 10e-6, 10e-6)
+    write_reference(tmp_path / 'reference_slow.txt', 1e-3, 20e-6)
+    figures = measure.reference(str(tmp_path))
+    assert [name for name, _ in figures] == ['settle_us', 'settle_us', 'ptat_mv', 'ptat_mv']
+    # exp(-t/tau) = 0.01 at t = 4.605 tau
+    assert figures[0][1] == pytest.approx(46.05, abs=0.5)
+    assert figures[1][1] == pytest.approx(92.1, abs=1.0)
+    assert figures[2][1] == pytest.approx(68.0, rel=1e-3)
+
+
+def test_reference_fails_when_it_stays_at_zero(tmp_path):
+    write_reference(tmp_path / 'reference_fast.txt', 10e-6, 10e-6, final=1e-4)
+    write_reference(tmp_path / 'reference_slow.txt', 1e-3, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.reference(str(tmp_path))
+
+
+def test_reference_fails_when_it_has_not_settled(tmp_path):
+    write_reference(tmp_path / 'reference_fast.txt', 10e-6, 300e-6)
+    write_reference(tmp_path / 'reference_slow.txt', 1e-3, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.reference(str(tmp_path))
