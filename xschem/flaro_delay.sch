@@ -70,13 +70,6 @@ N 1430 40 1430 100 {}
 N 1430 100 1430 160 {}
 N 1470 70 1470 100 {}
 N 1470 100 1470 130 {}
-N 1620 70 1620 100 {}
-N 1620 100 1720 100 {}
-N 1720 70 1720 100 {}
-N 1620 230 1620 260 {}
-N 1620 260 1720 260 {}
-N 1720 230 1720 260 {}
-N 1720 100 1830 100 {}
 N 1830 40 1830 100 {}
 N 1830 100 1830 160 {}
 N 1870 70 1870 100 {}
@@ -110,6 +103,18 @@ N -1220 790 -1220 850 {}
 N -1220 850 -1220 910 {}
 N -1300 850 -1220 850 {}
 N -1180 850 -1100 850 {}
+N 1620 50 1620 70 {}
+N 1620 70 1620 90 {}
+N 1720 50 1720 70 {}
+N 1720 70 1720 90 {}
+N 1620 70 1720 70 {}
+N 1620 150 1620 180 {}
+N 1720 150 1720 180 {}
+N 1620 180 1720 180 {}
+N 1620 180 1620 210 {}
+N 1720 180 1720 210 {}
+N 1620 270 1620 310 {}
+N 1720 270 1720 310 {}
 C {iopin.sym} -1400 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1400 1000 0 0 {name=p2 lab=vss}
 C {ipin.sym} -1400 -600 0 0 {name=p3 lab=in}
@@ -315,25 +320,6 @@ C {lab_pin.sym} 1470 190 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 1470 160 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 1430 100 0 0 {name=l125 lab=in}
 C {lab_pin.sym} 1470 100 0 1 {name=l126 lab=inb}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 40 0 0 {name=M42 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 10 0 1 {name=l127 lab=out}
-C {lab_pin.sym} 1580 40 0 0 {name=l128 lab=in}
-C {lab_pin.sym} 1620 40 0 1 {name=l129 lab=vss}
-T {eq is high while in and out agree: out passes while in is high, nq while in is low} 1560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 40 0 0 {name=M43 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 10 0 1 {name=l130 lab=out}
-C {lab_pin.sym} 1680 40 0 0 {name=l131 lab=inb}
-C {lab_pin.sym} 1720 40 0 1 {name=l132 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M44 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 1 {name=l133 lab=nq}
-C {lab_pin.sym} 1580 200 0 0 {name=l134 lab=inb}
-C {lab_pin.sym} 1620 200 0 1 {name=l135 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=M45 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 170 0 1 {name=l136 lab=nq}
-C {lab_pin.sym} 1680 200 0 0 {name=l137 lab=in}
-C {lab_pin.sym} 1720 200 0 1 {name=l138 lab=vdd}
-C {lab_pin.sym} 1720 260 0 1 {name=l139 lab=eq}
-C {lab_pin.sym} 1620 100 0 0 {name=l165 lab=eq}
 C {lab_pin.sym} 790 -340 0 1 {name=l166 lab=cx}
 C {lab_pin.sym} 20 -450 0 0 {name=l167 lab=ix}
 C {sky130_fd_pr/pfet_01v8.sym} 1850 40 0 0 {name=M46 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -383,10 +369,41 @@ C {sky130_fd_pr/nfet_01v8.sym} -1200 910 0 0 {name=M55 W=0.42 L=0.15 nf=1 mult=1
 C {lab_pin.sym} -1180 940 0 1 {name=l162 lab=vss}
 C {lab_pin.sym} -1180 910 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} -1100 850 0 1 {name=l164 lab=tb3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 -60 0 0 {name=C7 model=cap_mim_m3_1 W=1.83 L=1.83 MF=2 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 -60 0 0 {name=C7 model=cap_mim_m3_1 W=1.83 L=1.83 MF=6 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 C {lab_pin.sym} 1540 -90 0 1 {name=l173 lab=nq}
 C {lab_pin.sym} 1540 -30 0 1 {name=l174 lab=vss}
-T {holds the latch through the comparator's edge, which fires a few ns before in moves} 1400 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -200 0 0 {name=C8 model=cap_mim_m3_1 W=1.83 L=1.83 MF=2 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
+T {six units on each latch node: with two, the latch flipped at the comparator edge in 20 ns transient steps} 1400 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -200 0 0 {name=C8 model=cap_mim_m3_1 W=1.83 L=1.83 MF=6 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 C {lab_pin.sym} 1820 -230 0 1 {name=l175 lab=out}
 C {lab_pin.sym} 1820 -170 0 1 {name=l176 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 20 0 0 {name=M42 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -10 0 1 {name=l200 lab=vdd}
+C {lab_pin.sym} 1580 20 0 0 {name=l201 lab=in}
+C {lab_pin.sym} 1620 20 0 1 {name=l202 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 20 0 0 {name=M43 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -10 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 1680 20 0 0 {name=l204 lab=nq}
+C {lab_pin.sym} 1720 20 0 1 {name=l205 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 120 0 0 {name=M44 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 120 0 0 {name=l206 lab=inb}
+C {lab_pin.sym} 1620 120 0 1 {name=l207 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 120 0 0 {name=M45 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 120 0 0 {name=l208 lab=out}
+C {lab_pin.sym} 1720 120 0 1 {name=l209 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 240 0 0 {name=M58 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 240 0 0 {name=l210 lab=in}
+C {lab_pin.sym} 1620 240 0 1 {name=l211 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 340 0 0 {name=M59 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 340 0 0 {name=l212 lab=nq}
+C {lab_pin.sym} 1620 370 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 1620 340 0 1 {name=l214 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 240 0 0 {name=M60 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 240 0 0 {name=l215 lab=inb}
+C {lab_pin.sym} 1720 240 0 1 {name=l216 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 340 0 0 {name=M61 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 340 0 0 {name=l217 lab=out}
+C {lab_pin.sym} 1720 370 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 1720 340 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 1620 180 0 0 {name=l220 lab=eq}
+C {lab_pin.sym} 1830 100 0 0 {name=l221 lab=eq}
+T {static comparison of in and out: eq is high while they agree; gates only, so it never loads the latch} 1560 -80 0 0 0.2 0.2 {}
