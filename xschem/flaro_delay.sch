@@ -179,7 +179,7 @@ C {lab_pin.sym} -270 -400 0 0 {name=l32 lab=st}
 C {lab_pin.sym} -230 -370 0 1 {name=l33 lab=n1}
 C {lab_pin.sym} -230 -400 0 1 {name=l34 lab=vss}
 T {start-up: pulls the PMOS gates down into the pair while st is high} -200 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M12 W=13 L=4 nf=1 mult=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 nrd=0.0223 nrs=0.0223 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M12 W=15 L=4 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l36 lab=pg}
 C {lab_pin.sym} 20 -500 0 1 {name=l37 lab=vdd}
