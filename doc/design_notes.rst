@@ -6,7 +6,7 @@ Design
 
 Every figure in these notes is from the schematic, that is the transistor-level netlists with junction areas and estimated wire loads, and names the run that made it.
 
-Each arm holds a discharge capacitor Cd of 255 MIM units (2.0 pF), a discharge resistor Rd, and a charge-sharing pair built from the same MIM unit (1.83 um square, about 7.8 fF). Rd is eight res_high_po segments of 0.35 x 744 um in series with a res_generic_po section of 0.33 x 100 um for fine adjustment, about 5.9 Mohm in all. Splitting Rd into segments spreads its body capacitance along it, as the drawn resistor will.
+Each arm holds a discharge capacitor Cd of 255 MIM units (2.0 pF), a discharge resistor Rd, and a charge-sharing pair built from the same MIM unit (1.83 um square, about 7.8 fF). Rd is eight res_high_po segments of 0.35 x 694 um in series with a res_generic_po section of 0.33 x 100 um for fine adjustment, about 5.5 Mohm in all. The segments were shortened from 744 um when the delay stage added its share to the period. Splitting Rd into segments spreads its body capacitance along it, as the drawn resistor will.
 
 In its reference phase an arm joins Cc1 (precharged to VDD) and Cc2 (emptied) and passes the shared node to the comparator. In its decay phase it releases Cd through Rd and passes the Cd node to the comparator through an NMOS T-switch, which limits the node to about VDD - Vtn until Cd has fallen below that. The crossing lies near 0.56 V, where the switch is well on. The release switch sits at the cold end of Rd, so Rd stays at VDD while Cd is held and no charge is shared with its body at release.
 
@@ -16,13 +16,19 @@ The trim bank steers whole groups of 1, 2, 4 and 8 units to Cc1 or Cc2 by static
 
 The comparator is a PMOS-input pair (10/1 um, in its own well) with an NMOS mirror load (2/4 um) and an NMOS common-source second stage, 100 nA in each stage from the host's bias. pbias sits about 1 V below VDD at 100 nA, so the input pair is wide and has its body tied to its source to keep the tail out of the triode region at 1.62 V. The mirror load is large because in weak inversion its mismatch sets most of the offset. The comparator's delay at tt is 0.54 us on one edge and 0.78 us on the other, a share of 4.3 % of the period (the osc deck at tt run by hand with the arm and comparator nodes saved). This is above the plan's 0.3 us and leaves less room for the delay stage.
 
+The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 40 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 1 and 8 units (5/20 um) with a 4.3 Mohm res_high_po, whose current, about 16 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 2/20 um devices in series. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, about 8 nA) pulls the PMOS gates down while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs.
+
+Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 16 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind, which holds tx within about 1 % over the supply range (delay bench). Cx is 95 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part is sized so that tx(k)/tx(1000) follows ln(1/a(k))/ln(1/a(1000)) from the share bench: 1.091 at code 0000 and 0.921 at code 1111 against 1.101 and 0.919.
+
+At 27 C and tt the stage gives tx = 0.86 us at code 1000, a share 2·tx/T of 5.6 %, and a temperature exponent of about -1.8. The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 16-unit capacitor. Each latch node carries six MIM units.
+
 The leakage amplifier is a 25 nA PMOS-input follower with a 100 fF dominant-pole capacitor. Its input is the reference arm's share node, selected by the phases through T-switches.
 
 The stall timer is two MIM capacitors of 1.1 pF, each charged by about 10 nA while its arm is decaying and cleared at every decision. A timer that reaches its detector forces the opposite phase until the comparator agrees. It fires after 54 us at tt, 38 us at slow_cold and 58 us at fast_hot (timer bench), against a longest half period of about 22 us at slow_cold with code 0000.
 
 The power-on clear detects VDD above about 1.1 V (an NMOS with its gate on VDD over an NMOS diode, against a 40 nA source), then releases por after a ramp of about 2 us on a 150 fF capacitor.
 
-Power at tt is 1.14 uW (osc bench of the whole run), of which 0.18 uW is the bias branch and, by hand calculation, about 0.4 uW the recharge of Cd and Cc1.
+Power at tt is 1.41 uW with the delay stage (``signoff sim signoff/flaro.toml osc --corner tt``), against 1.14 uW without it, of which 0.18 uW is the bias branch and, by hand calculation, about 0.4 uW the recharge of Cd and Cc1. The delay stage's own share, about 0.26 uW or 140 nA, is above the plan's 100 nA: its reference takes about 32 nA, the start-up path 8 nA, Ix about 40 nA on average, and the switching of the 16-unit capacitor on xb and of the latch capacitors about 25 nA.
 
 Design failures
 ---------------
@@ -53,6 +59,21 @@ Glitches on clk during the supply ramp
 
 First planted fault was not a catch
    Symptom: with the comparator inputs swapped at the top level, the loop stalled and the stall timer swapped it about every 55 us, so the 200 us run had too few edges and gave no duty cycle. Sign-off counts a missing value as an error, not as a catch. Fix: the planted fault is a ten-times-wide device in the comparator's first-stage mirror. Its systematic offset moves the duty cycle to 61.6 %.
+
+Delay stage blocked by a model bin at ss
+   Symptom: ngspice stopped at the ss corner with a fatal parameter check (Pclm not positive) in the detector load and the start-up devices. Cause: the kit's pfet_01v8 bins for W = 0.42 and 1 um at L = 20 um, and W = 1 um at L = 8 um, carry a negative Pclm at ss. Fix: those devices are 0.42/16 and 0.42/8 um, and the mirrors 2/20 um, which load at every corner.
+
+Delay stage current starved at 1.62 V and -40 C
+   Symptom: with PMOS mirrors of five 1/20 um devices in series, tx doubled at 1.62 V and -40 C. Cause: the mirror's source-gate voltage of about 1.2 V left the start-up device and the pair without headroom. Fix: two 2/20 um devices in series.
+
+Delay stage's tx moved 3.5 % over the supply range
+   Symptom: tx fell with the supply by 3.3 to 6 %, more with a larger mirror device. Cause: the drain of the switched mirror device rests at VDD and its charge goes into Cx at every start, and the reference current rises by 2 % over the range. Fix: a 16-unit capacitor from xb to Cx, whose falling edge takes back a charge of the same kind. tx now moves by 0.1 to 1.2 %.
+
+Delay stage passed an edge with no delay in the whole circuit
+   Symptom: in the drift runs some rising edges of the Schmitt trigger output reached the toggle with no delay, so periods alternated by about 1 us and the drift figures read +1.5 and +31 %. Cause: three faults. A transmission-gate comparison of input and output joined the latch nodes through the large load on xb, the fast reset of the detector closed the latch before its output had settled, and, with the default trapezoidal integration and 20 ns steps, the latch flipped at the comparator's edge when its nodes carried only junctions. The last one disappears with 5 ns steps or Gear integration, so it is the simulator's, but every bench runs this way. Fix: a static comparison gate with a buffered output, the detector released only by its slow load, and six MIM units on each latch node (two were not enough at 85 C).
+
+Mismatch above its limit with the delay stage
+   Symptom: sigma/mean of ten samples was 0.169 % with the first sizing. Cause: tx alone spreads by about 2.6 % (ten hand-run samples of the stage), mostly through the 1:40 mirror of a 15 nA reference, whose devices sit in weak to moderate inversion. Fix: the charge current was raised by 15 %, which shortens tx and its share, and sigma/mean is 0.145 %. tx itself is still far from the plan's 0.5 %.
 
 Recorded runs
 -------------

@@ -134,7 +134,7 @@ C {lab_pin.sym} -820 -400 0 0 {name=l4 lab=pg}
 C {lab_pin.sym} -780 -400 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -780 -340 0 1 {name=l6 lab=pg}
 T {reference diode, lower half} -1160 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -280 0 0 {name=M3 W=5 L=20 nf=1 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 -280 0 0 {name=M3 W=5 L=10 nf=1 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -820 -280 0 0 {name=l7 lab=n1}
 C {lab_pin.sym} -780 -280 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} -780 -250 0 1 {name=l9 lab=ptat}
@@ -151,11 +151,11 @@ T {mirror of the reference diode, same stack} -640 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -400 0 0 {name=M5 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -620 -400 0 0 {name=l15 lab=pg}
 C {lab_pin.sym} -580 -400 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -280 0 0 {name=M6 W=5 L=20 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -280 0 0 {name=M6 W=5 L=10 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -280 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} -580 -250 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} -620 -340 0 0 {name=l19 lab=n1}
-T {unit diode of the pair; 100 um2, since its offset over 68 mV is the reference's mismatch} -640 -240 0 0 0.2 0.2 {}
+T {unit diode of the pair: 5/10 um, a compromise between its offset over 68 mV and the settling of the reference from start-up} -640 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -500 0 0 {name=M7 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -530 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} -420 -500 0 0 {name=l21 lab=pbias}

@@ -1,16 +1,16 @@
 # Flaro
 
-Flaro is a crystal-less 32.768 kHz clock for the always-on domain of a SKY130 microcontroller. It is a reference-free capacitive-discharging relaxation oscillator. Two arms take turns: one arm shares the charge of a capacitor pair to set Vref = a·VDD, while the other lets a 2 pF MIM capacitor decay through a poly resistor from VDD. A comparator detects the crossing and the arms swap roles, so the period is T = 2·τ·ln(1/a) + 2·td. VDD cancels from the first term and the comparator offset cancels to first order. The clock runs from one 1.62 to 1.98 V supply and a 100 nA bias current drawn by the host, and draws about 1.14 uW at 1.8 V.
+Flaro is a crystal-less 32.768 kHz clock for the always-on domain of a SKY130 microcontroller. It is a reference-free capacitive-discharging relaxation oscillator. Two arms take turns: one arm shares the charge of a capacitor pair to set Vref = a·VDD, while the other lets a 2 pF MIM capacitor decay through a poly resistor from VDD. A comparator detects the crossing and the arms swap roles, so the period is T = 2·τ·ln(1/a) + 2·td + 2·tx. VDD cancels from the first term and the comparator offset cancels to first order. A delay stage adds tx, which falls with temperature, to each half period and takes back the rise of the poly resistors. The clock runs from one 1.62 to 1.98 V supply and a 100 nA bias current drawn by the host, and draws about 1.4 uW at 1.8 V.
 
 ```
-ibias ─► bias ─pbias─┬──────────────────┬──────────────┬────────────┐
-                     ▼                  ▼              ▼            ▼
-   ┌──────────── core ─────────────┐  comparator ─► Schmitt ─► toggle ──► clk
-   │ arm A ─voa────────────────────┼─► inp                      │
-   │ arm B ─vob────────────────────┼─► inn                      │
-   │ leakage amplifier ─vlk─► T-switch middle nodes             │
-   │ trim[3:0] ─► complementary charge-sharing banks            │
-   └───────────────────────────────┘◄── ph1 ph2 pre1 pre2 ──────┘
+ibias ─► bias ─pbias─┬──────────────────┬──────────────┬───────────┬────────────┐
+                     ▼                  ▼              ▼           ▼            ▼
+   ┌──────────── core ─────────────┐  comparator ─► Schmitt ─► delay ─► toggle ──► clk
+   │ arm A ─voa────────────────────┼─► inp                      ▲        │
+   │ arm B ─vob────────────────────┼─► inn           trim[3:0] ─┘        │
+   │ leakage amplifier ─vlk─► T-switch middle nodes                      │
+   │ trim[3:0] ─► complementary charge-sharing banks                     │
+   └───────────────────────────────┘◄── ph1 ph2 pre1 pre2 ───────────────┘
                                           por ◄── power-on clear
 ```
 
@@ -42,7 +42,7 @@ Every figure below is from the schematic (transistor-level netlists with junctio
 | trim_law_order | ≥ 0.5 | % | 1.172 | 1.149 | 1.18 | pass |
 <!-- end of results -->
 
-The rows marked pending are listed, with the reason, in `signoff/pending`. The temperature compensation stage (flaro_delay), the drawn core and the real-number model are not built yet.
+The rows marked pending are listed, with the reason, in `signoff/pending`. The table is from the last whole run, made before the temperature compensation stage (flaro_delay) was added. The drawn core and the real-number model are not built yet.
 
 ## Running it
 
