@@ -5,28 +5,43 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: netlists sim test signoff check stall clean
+CORE_CELLS := flaro_rd flaro_tsw_n flaro_tsw_p flaro_leakamp flaro_share
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-netlists: $(NETLISTS)
+.PHONY: netlists layout sim test signoff check stall clean
+
+netlists: $(NETLISTS) build/layout/flaro_core.spice
+
+# the drawn core and the subcells that the buffer bench uses on their own
+layout: build/layout/flaro_core.gds
+
+build/layout/flaro_core.gds: layout/flaro_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1
+	@test -s $@
+
+build/layout/flaro_core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/flaro_arm.spice spice/flaro_core.spice
+	@mkdir -p $(@D)
+	cat $^ >$@
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/flaro.toml $(BENCH) --corner $(CORNER)
 
 test: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 check: test signoff
 
-stall: netlists
+stall: netlists layout
 	signoff sim signoff/flaro.toml stall --corner tt --samples 0 --at decision=0,1.8
 	signoff sim signoff/flaro.toml stall --corner slow_cold --samples 0 --at decision=0,1.62
 	for corner in tt slow_cold fast_hot; do \

@@ -11,9 +11,11 @@ set cd_size 15.69
 # discharge resistor: eight res_high_po segments of sixteen strips and one res_generic_po section
 set rd_segments 8
 set rd_strips 16
-set rd_strip_length 46.64
+set rd_strip_length 41.01
 set rd_fine_strips 4
 set rd_fine_length 25.0
+# the implant around each resistor is drawn per cell, so neighbours keep clear of each other's
+set rd_gap 1.8
 
 set unit_size 1.83
 set unit_space 0.84
@@ -373,6 +375,221 @@ proc block {def top bottom ports} {
     set block_pins($def) [lmap pin $block_pins($def) {list [lindex $pin 0] [expr {[lindex $pin 1] - $x1}] [expr {[lindex $pin 2] - $y1}]}]
 }
 
+# a MIM unit cell; its contact row sits on the upper or lower bus track of its row,
+# or in the middle for a dummy, which is tied to the plate through a via in the gap on its right
+proc mim_cell {def w h contact} {
+    global unit_space
+    cellname create $def
+    load $def
+    rect m3 -0.14 -0.14 [expr {$w + 0.14}] [expr {$h + 0.14}]
+    rect mimcap 0 0 $w $h
+    switch $contact {
+        upper {set yc [expr {$h - 0.26}]}
+        lower {set yc 0.26}
+        tie {set yc [expr {$h / 2.0}]}
+    }
+    set x2 [expr {$contact eq "tie" ? $w + 0.575 : $w - 0.095}]
+    rect m4 0.095 [expr {$yc - 0.165}] $x2 [expr {$yc + 0.165}]
+    rect mimcc 0.1 [expr {$yc - 0.16}] [expr {$w - 0.1}] [expr {$yc + 0.16}]
+    if {$contact eq "tie"} {
+        set xv [expr {$w + 0.35}]
+        rect m3 [expr {$xv - 0.3}] [expr {$yc - 0.3}] [expr {$xv + 0.3}] [expr {$yc + 0.3}]
+        rect via3 [expr {$xv - 0.16}] [expr {$yc - 0.16}] [expr {$xv + 0.16}] [expr {$yc + 0.16}]
+    }
+}
+
+# fill rows of n slots per arm with groups in order, at most two groups a row
+# (one reaching the left edge, one the right); returns one list of n nets per row
+proc fill_rows {groups n} {
+    set rows {}
+    set queue {}
+    foreach {net count} $groups {lappend queue [list $net $count]}
+    while {[llength $queue]} {
+        lassign [lindex $queue 0] net count
+        set take [expr {min($count, $n)}]
+        set row [lrepeat $take $net]
+        if {$count > $take} {
+            lset queue 0 [list $net [expr {$count - $take}]]
+        } else {
+            set queue [lrange $queue 1 end]
+            if {$take < $n && [llength $queue]} {
+                lassign [lindex $queue 0] net2 count2
+                set take2 [expr {min($count2, $n - $take)}]
+                set row [concat $row [lrepeat [expr {$n - $take - $take2}] {}] [lrepeat $take2 $net2]]
+                if {$count2 > $take2} {
+                    lset queue 0 [list $net2 [expr {$count2 - $take2}]]
+                } else {
+                    set queue [lrange $queue 1 end]
+                }
+            }
+        }
+        while {[llength $row] < $n} {lappend row {}}
+        lappend rows $row
+    }
+    return $rows
+}
+
+# MIM array of arms a and b, ABBA in each row and mirrored in the next, with a ring of
+# dummies; lower left corner at x0 y0. Returns exits {net side x y} on metal4 at the
+# array's sides, and sets array_box to the plate.
+proc mim_array {prefix groups n w h dw dh x0 y0} {
+    global unit_space array_box
+    set edit [cellname list self]
+    foreach {kind cw ch contact} [list a $w $h upper b $w $h lower d $w $h tie col $dw $h tie row $w $dh tie corner $dw $dh tie] {
+        mim_cell ${prefix}_$kind $cw $ch $contact
+    }
+    load $edit
+    set nets_a [lmap {net count} $groups {list ${net}_a $count}]
+    set nets_b [lmap {net count} $groups {list ${net}_b $count}]
+    set rows_a [fill_rows [concat {*}$nets_a] $n]
+    set rows_b [fill_rows [concat {*}$nets_b] $n]
+    set nrows [llength $rows_a]
+    set columns [expr {2 * $n}]
+    set px [expr {$w + $unit_space}]
+    set py [expr {$h + $unit_space}]
+    set xu [expr {$x0 + $dw + $unit_space}]
+    set yu [expr {$y0 + $dh + $unit_space}]
+    set x_end [expr {$xu + $columns * $px}]
+    set y_end [expr {$yu + $nrows * $py}]
+    set plate_x1 [expr {$x0 - 1.2}]
+    set plate_x2 [expr {$x_end + $dw + 1.2}]
+    rect m3 $plate_x1 [expr {$y0 - 1.2}] $plate_x2 [expr {$y_end + $dh + 1.2}]
+    set array_box [list $plate_x1 [expr {$y0 - 1.2}] $plate_x2 [expr {$y_end + $dh + 1.2}]]
+
+    # dummy ring; the cells' lower left corner is their plate margin, 0.14 outside the MIM
+    foreach y [list $y0 $y_end] {
+        place ${prefix}_corner ${prefix}_c[incr ::serial] [expr {$x0 - 0.14}] [expr {$y - 0.14}]
+        place ${prefix}_corner ${prefix}_c[incr ::serial] [expr {$x_end - 0.14}] [expr {$y - 0.14}]
+        for {set c 0} {$c < $columns} {incr c} {
+            place ${prefix}_row ${prefix}_r[incr ::serial] [expr {$xu + $c * $px - 0.14}] [expr {$y - 0.14}]
+        }
+    }
+    set exits {}
+    for {set r 0} {$r < $nrows} {incr r} {
+        set y [expr {$yu + $r * $py}]
+        place ${prefix}_col ${prefix}_l[incr ::serial] [expr {$x0 - 0.14}] [expr {$y - 0.14}]
+        place ${prefix}_col ${prefix}_l[incr ::serial] [expr {$x_end - 0.14}] [expr {$y - 0.14}]
+        set pattern [expr {$r % 2 ? {b a a b} : {a b b a}}]
+        set slot [dict create a 0 b 0]
+        set columns_of [dict create a {} b {}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set arm [lindex $pattern [expr {$c % 4}]]
+            set k [dict get $slot $arm]
+            dict set slot $arm [expr {$k + 1}]
+            set net [lindex [set rows_$arm] $r $k]
+            set x [expr {$xu + $c * $px}]
+            place ${prefix}_[expr {$net eq "" ? "d" : $arm}] ${prefix}_u[incr ::serial] [expr {$x - 0.14}] [expr {$y - 0.14}]
+            dict lappend columns_of $arm [list $net $x]
+        }
+
+        # one bus a arm: metal4 over the row on that arm's track, cut between its two groups
+        foreach arm {a b} {
+            set yt [expr {$arm eq "a" ? $y + $h - 0.26 : $y + 0.26}]
+            set y1 [expr {$yt - 0.165}]
+            set y2 [expr {$yt + 0.165}]
+            set units [dict get $columns_of $arm]
+            set left [lindex $units 0 0]
+            set right [lindex $units end 0]
+            if {$left ne "" && $left eq $right} {
+                if {$arm eq "a"} {
+                    rect m4 $plate_x1 $y1 [expr {[lindex $units end 1] + $w - 0.095}] $y2
+                    lappend exits [list $left left $plate_x1 $yt]
+                } else {
+                    rect m4 [expr {[lindex $units 0 1] + 0.095}] $y1 $plate_x2 $y2
+                    lappend exits [list $left right $plate_x2 $yt]
+                }
+                continue
+            }
+            if {$left ne ""} {
+                set last 0
+                while {[lindex $units [expr {$last + 1}] 0] eq $left} {incr last}
+                rect m4 $plate_x1 $y1 [expr {[lindex $units $last 1] + $w - 0.095}] $y2
+                lappend exits [list $left left $plate_x1 $yt]
+            }
+            if {$right ne ""} {
+                set first [expr {$n - 1}]
+                while {[lindex $units [expr {$first - 1}] 0] eq $right} {incr first -1}
+                rect m4 [expr {[lindex $units $first 1] + 0.095}] $y1 $plate_x2 $y2
+                lappend exits [list $right right $plate_x2 $yt]
+            }
+        }
+    }
+    return $exits
+}
+
+proc resistor_def {type params} {
+    global resistor_defs
+    set key $type/$params
+    if {![info exists resistor_defs($key)]} {
+        set edit [cellname list self]
+        cellname create scratch_res
+        load scratch_res
+        box 0 0 0 0
+        magic::gencell sky130::$type r[incr ::serial] {*}$params
+        set def [instance list celldef r$::serial]
+        load $def
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        select clear
+        set resistor_defs($key) [list $def [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        load $edit
+    }
+    return $resistor_defs($key)
+}
+
+# a resistor with its two terminals on one end; side down: that end at the bottom and
+# pins below it; side up: turned over, pins above and stacked to metal4
+proc resistor {name kind cx y side nets {dry 0}} {
+    global rd_strips rd_strip_length rd_fine_strips rd_fine_length
+    switch $kind {
+        segment {
+            lassign [resistor_def sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rd_strip_length nx $rd_strips snake 1 guard 0]] def width height
+            set dx [expr {($rd_strips - 1) * 0.415}]
+            set half 0.175
+        }
+        dummy {
+            lassign [resistor_def sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rd_strip_length nx 2 snake 1 guard 0]] def width height
+            set dx 0.415
+            set half 0.175
+        }
+        fine {
+            lassign [resistor_def sky130_fd_pr__res_generic_po [list w 0.33 l $rd_fine_length nx $rd_fine_strips snake 1 guard 0]] def width height
+            set dx [expr {($rd_fine_strips - 1) * 0.27}]
+            set half 0.165
+        }
+    }
+    set x1 [expr {$cx - $width / 2}]
+    set pins {}
+    if {$dry} {
+        foreach t {-1 1} net $nets {lappend pins [list $net [expr {$cx + $t * $dx}]]}
+        return $pins
+    }
+    if {$side eq "down"} {
+        place $def $name $x1 $y
+        set edge [expr {$kind eq "fine" ? $y + 0.08 : $y}]
+        set ym [expr {$y - 0.35}]
+        set yp [expr {$y - 1.1}]
+    } else {
+        place $def $name $x1 [expr {$y - $height}] 180
+        set edge [expr {$kind eq "fine" ? $y - 0.08 : $y}]
+        set ym [expr {$y + 0.35}]
+        set yp [expr {$y + 1.1}]
+    }
+    foreach t {-1 1} net $nets {
+        set x [expr {$cx + $t * $dx}]
+        rect li [expr {$x - $half}] $edge [expr {$x + $half}] [expr {$side eq "down" ? $y - 0.6 : $y + 0.6}]
+        via mcon $x $ym
+        vwire m1 $x $ym $yp 0.23
+        via v1 $x $yp
+        if {$side eq "up"} {
+            via v2 $x $yp
+            via v3 $x $yp
+        }
+        lappend pins [list $net $x $yp [expr {$side eq "down" ? "m2" : "m4"}]]
+    }
+    return $pins
+}
+
 # T-switches and the leakage amplifier
 block flaro_tsw_n {
     {dev m1 nfet 0.42 0.5 {a on mid vss}}
@@ -407,3 +624,291 @@ foreach cell {flaro_tsw_n flaro_tsw_p flaro_leakamp} {
     load $cell
     gds write $out/$cell.gds
 }
+
+# arms: a decays in phase 1, b in phase 2
+set phases {
+    a {ph ph1 phb ph1b phx ph2 phxb ph2b pre pre1 preb pre1b prex pre2 prexb pre2b vo voa}
+    b {ph ph2 phb ph2b phx ph1 phxb ph1b pre pre2 preb pre2b prex pre1 prexb pre1b vo vob}
+}
+
+proc arm_nets {arm nets} {
+    global phases
+    set map [dict get $phases $arm]
+    return [lmap net $nets {
+        if {[dict exists $map $net]} {
+            dict get $map $net
+        } elseif {$net in {vdd vss vlk lkin pbias trim0 trim1 trim2 trim3}} {
+            set net
+        } else {
+            set net ${net}_$arm
+        }
+    }]
+}
+
+proc arm_items {arm items} {
+    set out {}
+    foreach item $items {
+        set nets [arm_nets $arm [lindex $item end]]
+        lappend out [lreplace [lreplace $item end end $nets] 1 1 [lindex $item 1]_$arm]
+    }
+    return [expr {$arm eq "a" ? $out : [lreverse $out]}]
+}
+
+set upper_top {
+    {dev pcd pfet 0.42 4 {cd prexb vdd vdd}}
+    {block out flaro_tsw_n {vdd vss cd vo ph phb vlk}}
+    {block pc1 flaro_tsw_p {vdd vss vdd shr pre preb vlk}}
+    {block rc2 flaro_tsw_n {vdd vss vss top2 pre preb vlk}}
+}
+set upper_bottom {
+    {dev rel nfet 1 0.15 {rb ph vss vss}}
+    {dev so nfet 0.42 2 {shr phx vo vss}}
+    {dev sh nfet 0.42 0.5 {shr phx top2 vss}}
+}
+set lower_top {}
+set lower_bottom {}
+for {set bit 0} {$bit < 4} {incr bit} {
+    set w [lindex $steer_width $bit]
+    lappend lower_top \
+        [list dev tgp$bit pfet $w 0.15 [list unit$bit trimb$bit shr vdd]] \
+        [list dev invp$bit pfet $trim_inverter_width 0.15 [list trimb$bit trim$bit vdd vdd]]
+    lappend lower_bottom \
+        [list dev tgn$bit nfet $w 0.15 [list unit$bit trim$bit shr vss]] \
+        [list dev c2n$bit nfet $w 0.15 [list unit$bit trimb$bit top2 vss]] \
+        [list dev invn$bit nfet $trim_inverter_width 0.15 [list trimb$bit trim$bit vss vss]]
+}
+
+cellname create flaro_core
+load flaro_core
+
+set s1_top [concat [arm_items a $upper_top] {{block lk flaro_leakamp {vdd vss lkin vlk pbias vlk}}} [arm_items b $upper_top]]
+set s1_bottom [concat [arm_items a $upper_bottom] {{block sela flaro_tsw_n {vdd vss shr_a lkin ph2 ph2b vlk}} {block selb flaro_tsw_n {vdd vss shr_b lkin ph1 ph1b vlk}}} [arm_items b $upper_bottom]]
+set s2_top [concat [arm_items a $lower_top] [arm_items b $lower_top]]
+set s2_bottom [concat [arm_items a $lower_bottom] [arm_items b $lower_bottom]]
+
+# sizes of the arrays and the resistor rows
+set share_rows [llength [fill_rows [concat {*}[lmap {net count} $share_groups {list $net $count}]] $share_per_row]]
+set share_width [expr {2 * $share_per_row * ($unit_size + $unit_space) + 2 * $unit_size + $unit_space + 2.4}]
+set cd_width [expr {2 * $cd_units / 2 * ($cd_size + $unit_space) + 2 * 2.0 + $unit_space + 2.4}]
+set segment_width [expr {$rd_strips * 0.83 - 0.48}]
+set rd_middle 8.4
+set rd_width [expr {2 * (1.18 + $rd_segments / 2 * ($segment_width + $rd_gap)) + $rd_middle}]
+
+set half 0
+foreach items [list $s1_top $s1_bottom $s2_top $s2_bottom] {
+    set half [expr {max($half, [row_width $items] / 2)}]
+}
+set half [expr {max($half, $share_width / 2, $cd_width / 2, $rd_width / 2 + 1.0)}]
+
+# nets of each region, and the exits of the arrays, to plan the trunks
+proc row_nets {items} {
+    set nets {}
+    foreach item $items {
+        foreach net [lindex $item end] {lappend nets $net}
+    }
+    return $nets
+}
+set region_nets [dict create]
+dict set region_nets s2 [lsort -unique [concat [row_nets $s2_top] [row_nets $s2_bottom]]]
+dict set region_nets s1 [lsort -unique [concat [row_nets $s1_top] [row_nets $s1_bottom]]]
+dict set region_nets rd {cd_a rb_a cd_b rb_b vss}
+set share_nets {vss}
+foreach {net count} $share_groups {lappend share_nets ${net}_a ${net}_b}
+dict set region_nets share $share_nets
+dict set region_nets cd {cd_a cd_b vss}
+
+set count [dict create]
+dict for {region nets} $region_nets {
+    foreach net $nets {dict incr count $net}
+}
+set trunk_x [dict create]
+set left [expr {-$half - 2.0}]
+set right [expr {$half + 2.0}]
+dict for {net n} $count {
+    if {$n < 2} continue
+    if {[string match *_b $net] && $net ni {shr_b top2_b} && ![string match unit*_b $net]} {
+        set sides right
+    } elseif {[string match *_a $net] && $net ni {shr_a top2_a} && ![string match unit*_a $net]} {
+        set sides left
+    } elseif {$net in {vdd vss} || [string match trim* $net]} {
+        set sides left
+    } else {
+        set sides {left right}
+    }
+    foreach side $sides {
+        if {$side eq "left"} {
+            dict set trunk_x $net/left $left
+            set left [expr {$left - $trunk_pitch}]
+        } else {
+            dict set trunk_x $net/right $right
+            set right [expr {$right + $trunk_pitch}]
+        }
+    }
+}
+set trunk_y [dict create]
+
+proc taps_for {nets} {
+    global trunk_x
+    set taps {}
+    dict for {key x} $trunk_x {
+        set net [lindex [split $key /] 0]
+        if {$net in $nets} {lappend taps [list $net $x]}
+    }
+    return $taps
+}
+
+proc note_taps {taps ys} {
+    global trunk_x trunk_y
+    foreach tap $taps {
+        lassign $tap net x
+        dict for {key tx} $trunk_x {
+            if {$tx == $x} {dict lappend trunk_y $key [dict get $ys $net]}
+        }
+    }
+}
+
+# transistor stacks
+set taps [taps_for [dict get $region_nets s2]]
+set ys2 [stack $s2_top $s2_bottom [expr {-[row_width $s2_top] / 2}] [expr {-[row_width $s2_bottom] / 2}] 0 $taps]
+note_taps $taps $ys2
+set y [expr {$stack_top + 1.0 + [row_height $s1_bottom]}]
+set taps [taps_for [dict get $region_nets s1]]
+set ys1 [stack $s1_top $s1_bottom [expr {-[row_width $s1_top] / 2}] [expr {-[row_width $s1_bottom] / 2}] $y $taps]
+note_taps $taps $ys1
+
+# an array exit: metal4 to its trunk, down to metal2
+proc exit_to_trunk {net side x y} {
+    global trunk_x trunk_y
+    set tx [dict get $trunk_x $net/$side]
+    hwire m4 $y $x $tx 0.33
+    via v3 $tx $y
+    via v2 $tx $y
+    dict lappend trunk_y $net/$side $y
+}
+
+proc plate_to_trunk {x y} {
+    global trunk_x trunk_y
+    set tx [dict get $trunk_x vss/left]
+    hwire m3 $y $tx $x 0.5
+    via v2 $tx $y
+    dict lappend trunk_y vss/left $y
+}
+
+# charge-sharing array, then the discharge capacitors
+set y [expr {$stack_top + 3.0}]
+set exits [mim_array flaro_unit $share_groups $share_per_row $unit_size $unit_size $unit_size $unit_size [expr {-$share_width / 2 + 1.2}] $y]
+foreach exit $exits {exit_to_trunk {*}$exit}
+lassign $array_box x1 y1 x2 y2
+plate_to_trunk $x1 [expr {$y1 + 0.6}]
+set y [expr {$y2 + 3.0}]
+set exits [mim_array flaro_cd [list cd $cd_units] [expr {$cd_units / 2}] $cd_size $cd_size 2.0 2.0 [expr {-$cd_width / 2 + 1.2}] $y]
+foreach exit $exits {exit_to_trunk {*}$exit}
+lassign $array_box x1 y1 x2 y2
+plate_to_trunk $x1 [expr {$y1 + 0.6}]
+
+# resistor rows: ABBA below, BAAB above, each arm chained from its outer end
+set y_low [expr {$y2 + 3.0 + $rd_strip_length}]
+set slots {}
+set x [expr {-$rd_width / 2}]
+lappend slots [list dummy [expr {$x + 0.59}]]
+set x [expr {$x + 1.18 + $rd_gap}]
+for {set k 0} {$k < $rd_segments} {incr k} {
+    if {$k == $rd_segments / 2} {set x [expr {$x - $rd_gap + $rd_middle}]}
+    lappend slots [list segment [expr {$x + $segment_width / 2}] $k]
+    set x [expr {$x + $segment_width + $rd_gap}]
+}
+lappend slots [list dummy [expr {$x + 0.59}]]
+set pattern_low {a b b a a b b a}
+set pattern_high {b a a b b a a b}
+set chain_a {}
+set chain_b {}
+foreach k {0 1 2 3 4 5 6 7} {
+    foreach {row pattern} [list low $pattern_low high $pattern_high] {
+        if {[lindex $pattern $k] eq "a"} {lappend chain_a [list $row $k]}
+    }
+}
+foreach k {7 6 5 4 3 2 1 0} {
+    foreach {row pattern} [list low $pattern_low high $pattern_high] {
+        if {[lindex $pattern $k] eq "b"} {lappend chain_b [list $row $k]}
+    }
+}
+set segment_nets [dict create]
+foreach arm {a b} {
+    set chain [set chain_$arm]
+    set previous cd_$arm
+    set index 0
+    foreach link $chain {
+        incr index
+        set next r${index}_$arm
+        if {$arm eq "a"} {
+            dict set segment_nets $link [list $previous $next]
+        } else {
+            dict set segment_nets $link [list $next $previous]
+        }
+        set previous $next
+    }
+    set fine_in($arm) $previous
+}
+set low_pins {}
+set high_dry {}
+foreach slot $slots {
+    lassign $slot kind cx k
+    foreach row {low high} {
+        if {$kind eq "dummy"} {
+            set nets {vss vss}
+        } else {
+            set nets [dict get $segment_nets [list $row $k]]
+        }
+        if {$row eq "low"} {
+            lappend low_pins {*}[resistor rd_low_[incr serial] $kind $cx $y_low up $nets]
+        } else {
+            lappend high_dry {*}[resistor rd_high $kind $cx 0 down $nets 1]
+        }
+    }
+}
+lappend high_dry {*}[resistor rd_fine_a fine -1.95 0 down [list $fine_in(a) rb_a] 1]
+lappend high_dry {*}[resistor rd_fine_b fine 1.95 0 down [list rb_b $fine_in(b)] 1]
+set taps [taps_for [dict get $region_nets rd]]
+set assignment [assign_tracks [concat $low_pins $high_dry] $taps]
+set ytop [expr {$y_low + 1.5 + [channel_height $assignment]}]
+set y_high [expr {$ytop + 1.5}]
+set high_pins {}
+foreach slot $slots {
+    lassign $slot kind cx k
+    set nets [expr {$kind eq "dummy" ? {vss vss} : [dict get $segment_nets [list high $k]]}]
+    lappend high_pins {*}[resistor rd_high_[incr serial] $kind $cx $y_high down $nets]
+}
+lappend high_pins {*}[resistor rd_fine_a fine -1.95 $y_high down [list $fine_in(a) rb_a]]
+lappend high_pins {*}[resistor rd_fine_b fine 1.95 $y_high down [list rb_b $fine_in(b)]]
+set ys [channel [concat $low_pins $high_pins] $taps $assignment $ytop]
+note_taps $taps $ys
+
+# trunks on metal2 beside everything
+dict for {key x} $trunk_x {
+    if {![dict exists $trunk_y $key]} continue
+    set values [dict get $trunk_y $key]
+    vwire m2 $x [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] 0.2
+}
+
+# ports on their tracks, in the order of the subcircuit
+set index 1
+foreach port {vdd vss voa vob ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0} {
+    set ys [expr {[dict exists $ys1 $port] ? $ys1 : $ys2}]
+    set ty [dict get $ys $port]
+    set x [expr {[dict exists $trunk_x $port/left] ? [dict get $trunk_x $port/left] + 0.6 : 0}]
+    if {![dict exists $trunk_x $port/left]} {
+        foreach pin [concat [row $s1_top [expr {-[row_width $s1_top] / 2}] 0 down 1] [row $s1_bottom [expr {-[row_width $s1_bottom] / 2}] 0 up 1] [row $s2_top [expr {-[row_width $s2_top] / 2}] 0 down 1] [row $s2_bottom [expr {-[row_width $s2_bottom] / 2}] 0 up 1]] {
+            if {[lindex $pin 0] eq $port} {set x [lindex $pin 1]; break}
+        }
+    }
+    box [q [expr {$x - 0.1}]] [q [expr {$ty - 0.1}]] [q [expr {$x + 0.1}]] [q [expr {$ty + 0.1}]]
+    label $port c m3
+    port make $index
+    incr index
+}
+
+select top cell
+puts "core [box values]"
+select clear
+gds write $out/flaro_core.gds
+quit -noprompt

@@ -1,8 +1,8 @@
 .subckt flaro_arm vdd vss vo shr ph phb phx phxb pre preb prex prexb vlk trim3 trim2 trim1 trim0
 
-* discharge capacitor, 255 units of the share-bank MIM cell: 2.0 pF
+* discharge capacitor, four large units with the capacitance of 255 share-bank units: 2.0 pF
 * mult gives the kit the unit count for mismatch, m makes the copies
-xcd cd vss sky130_fd_pr__cap_mim_m3_1 W=1.83 L=1.83 mult=255 m=255
+xcd cd vss sky130_fd_pr__cap_mim_m3_1 W=15.69 L=15.69 mult=4 m=4
 xrd cd rb vss flaro_rd
 * release switch at the cold end, so that Rd stays at vdd while cd is held
 xrel rb ph vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
@@ -19,10 +19,4 @@ xsh shr phx top2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.12
 xpc1 vdd vss vdd shr pre preb vlk flaro_tsw_p
 xrc2 vdd vss vss top2 pre preb vlk flaro_tsw_n
 
-* wire estimates
-cwcd cd vss 8f
-cwrb rb vss 2f
-cwvo vo vss 4f
-cwshr shr vss 6f
-cwtop2 top2 vss 6f
 .ends

@@ -7,7 +7,4 @@ xsela vdd vss shra lkin ph2 ph2b vlk flaro_tsw_n
 xselb vdd vss shrb lkin ph1 ph1b vlk flaro_tsw_n
 xlk vdd vss lkin vlk pbias vlk flaro_leakamp
 
-* wire estimates
-cwlkin lkin vss 4f
-cwvlk vlk vss 12f
 .ends
