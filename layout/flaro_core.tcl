@@ -11,7 +11,7 @@ set cd_size 15.69
 # discharge resistor: eight res_high_po segments of sixteen strips and one res_generic_po section
 set rd_segments 8
 set rd_strips 16
-set rd_strip_length 41.01
+set rd_strip_length 46.64
 set rd_fine_strips 4
 set rd_fine_length 25.0
 # the implant around each resistor is drawn per cell, so neighbours keep clear of each other's
@@ -429,10 +429,10 @@ proc fill_rows {groups n} {
     return $rows
 }
 
-# MIM array of arms a and b, ABBA in each row and mirrored in the next, with a ring of
+# MIM array of arms a and b, the two patterns alternating row by row, with a ring of
 # dummies; lower left corner at x0 y0. Returns exits {net side x y} on metal4 at the
 # array's sides, and sets array_box to the plate.
-proc mim_array {prefix groups n w h dw dh x0 y0} {
+proc mim_array {prefix groups n w h dw dh x0 y0 patterns} {
     global unit_space array_box
     set edit [cellname list self]
     foreach {kind cw ch contact} [list a $w $h upper b $w $h lower d $w $h tie col $dw $h tie row $w $dh tie corner $dw $dh tie] {
@@ -469,7 +469,7 @@ proc mim_array {prefix groups n w h dw dh x0 y0} {
         set y [expr {$yu + $r * $py}]
         place ${prefix}_col ${prefix}_l[incr ::serial] [expr {$x0 - 0.14}] [expr {$y - 0.14}]
         place ${prefix}_col ${prefix}_l[incr ::serial] [expr {$x_end - 0.14}] [expr {$y - 0.14}]
-        set pattern [expr {$r % 2 ? {b a a b} : {a b b a}}]
+        set pattern [lindex $patterns [expr {$r % 2}]]
         set slot [dict create a 0 b 0]
         set columns_of [dict create a {} b {}]
         for {set c 0} {$c < $columns} {incr c} {
@@ -490,12 +490,19 @@ proc mim_array {prefix groups n w h dw dh x0 y0} {
             set units [dict get $columns_of $arm]
             set left [lindex $units 0 0]
             set right [lindex $units end 0]
-            if {$left ne "" && $left eq $right} {
+            set used [lsort -unique [lsearch -all -inline -not -exact [lmap unit $units {lindex $unit 0}] {}]]
+            if {[llength $used] == 0} continue
+            if {[llength $used] == 1} {
+                # a row of one group leaves on its arm's own side
+                set left [lindex $used 0]
+                set first [lsearch -index 0 -exact $units $left]
+                set last [lsearch -index 0 -exact -all $units $left]
+                set last [lindex $last end]
                 if {$arm eq "a"} {
-                    rect m4 $plate_x1 $y1 [expr {[lindex $units end 1] + $w - 0.095}] $y2
+                    rect m4 $plate_x1 $y1 [expr {[lindex $units $last 1] + $w - 0.095}] $y2
                     lappend exits [list $left left $plate_x1 $yt]
                 } else {
-                    rect m4 [expr {[lindex $units 0 1] + 0.095}] $y1 $plate_x2 $y2
+                    rect m4 [expr {[lindex $units $first 1] + 0.095}] $y1 $plate_x2 $y2
                     lappend exits [list $left right $plate_x2 $yt]
                 }
                 continue
@@ -796,12 +803,12 @@ proc plate_to_trunk {x y} {
 
 # charge-sharing array, then the discharge capacitors
 set y [expr {$stack_top + 3.0}]
-set exits [mim_array flaro_unit $share_groups $share_per_row $unit_size $unit_size $unit_size $unit_size [expr {-$share_width / 2 + 1.2}] $y]
+set exits [mim_array flaro_unit $share_groups $share_per_row $unit_size $unit_size $unit_size $unit_size [expr {-$share_width / 2 + 1.2}] $y {{a b b a} {b a a b}}]
 foreach exit $exits {exit_to_trunk {*}$exit}
 lassign $array_box x1 y1 x2 y2
 plate_to_trunk $x1 [expr {$y1 + 0.6}]
 set y [expr {$y2 + 3.0}]
-set exits [mim_array flaro_cd [list cd $cd_units] [expr {$cd_units / 2}] $cd_size $cd_size 2.0 2.0 [expr {-$cd_width / 2 + 1.2}] $y]
+set exits [mim_array flaro_cd [list cd $cd_units] [expr {$cd_units / 2}] $cd_size $cd_size 2.0 2.0 [expr {-$cd_width / 2 + 1.2}] $y {{a b b a} {b a a b}}]
 foreach exit $exits {exit_to_trunk {*}$exit}
 lassign $array_box x1 y1 x2 y2
 plate_to_trunk $x1 [expr {$y1 + 0.6}]
