@@ -1,6 +1,4 @@
 flaro free-running clock
-.include ../spice/flaro_arm.spice
-.include ../spice/flaro_core.spice
 .include ../spice/flaro.spice
 .param vsupply={vdd} vstart=0 ramp=10u code=8
 .include host.inc

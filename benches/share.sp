@@ -1,45 +1,48 @@
 flaro charge-sharing ratio at every trim code
-.include ../spice/flaro_arm.spice
 .option num_threads=1
-.param vref={0.3*vdd} code=0
+.param code=0
 
 vsup vdd 0 {vdd}
 .include bias.inc
 xbias vdd 0 ibias pbias flaro_bias
 
-* phases: precharge until 1 us, then the reference role from 1.2 us
-vph ph0 0 0
-vphb phb0 0 {vdd}
-vpre pre0 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-vpreb preb0 0 pwl(0 0 1u 0 1.001u {vdd})
-vphx phx0 0 pwl(0 0 1.2u 0 1.201u {vdd})
-vphxb phxb0 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
-rph ph0 ph 1k
-rphb phb0 phb 1k
-rpre pre0 pre 1k
-rpreb preb0 preb 1k
-rphx phx0 phx 1k
-rphxb phxb0 phxb 1k
-vlk0 lk0 0 {vref}
-rlk lk0 vlk 100k
+* phases through the toggle's driver resistance: both arms precharge until 1 us,
+* then phase 1 from 1.2 us, in which arm b is the reference arm and shares its pair onto vob
+vph1 ph1s 0 pwl(0 0 1.2u 0 1.201u {vdd})
+vph1b ph1bs 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
+vph2 ph2s 0 0
+vph2b ph2bs 0 {vdd}
+vpre1 pre1s 0 {vdd}
+vpre1b pre1bs 0 0
+vpre2 pre2s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+vpre2b pre2bs 0 pwl(0 0 1u 0 1.001u {vdd})
+rph1 ph1s ph1 1k
+rph1b ph1bs ph1b 1k
+rph2 ph2s ph2 1k
+rph2b ph2bs ph2b 1k
+rpre1 pre1s pre1 1k
+rpre1b pre1bs pre1b 1k
+rpre2 pre2s pre2 1k
+rpre2b pre2bs pre2b 1k
 
 .include trim_pins.inc
 
-xarm vdd 0 vo shr ph phb phx phxb pre preb pre preb vlk trim3 trim2 trim1 trim0 flaro_arm
-* the comparator input is the output node's load
-vinn inn 0 {vref}
-xcomp vdd 0 vo inn pbias cmp flaro_comp
+xcore vdd 0 voa vob ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 flaro_core
+
+* the comparator and the top level's wires load the outputs
+xcomp vdd 0 voa vob pbias cmp flaro_comp
 ccmp cmp 0 5f
-.ic v(vo)={vref}
+cwvoa voa 0 10f
+cwvob vob 0 10f
 
 .control
-save shr vdd
+save vob vdd
 let code = 0
 while code < 16
   alterparam code = $&code
   reset
   tran 2n 3u
-  wrdata share_$&code v(shr) v(vdd)
+  wrdata share_$&code v(vob) v(vdd)
   let code = code + 1
 end
 .endc

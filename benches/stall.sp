@@ -1,6 +1,4 @@
 flaro recovery from a forced stall
-.include ../spice/flaro_arm.spice
-.include ../spice/flaro_core.spice
 .include ../spice/flaro.spice
 * the supply is already up and the power-on clear released, but every capacitor is empty
 .param vsupply={vdd} vstart={vdd} ramp=1u code=8 decision=0

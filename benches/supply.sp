@@ -1,6 +1,4 @@
 flaro frequency against supply
-.include ../spice/flaro_arm.spice
-.include ../spice/flaro_core.spice
 .include ../spice/flaro.spice
 * a 2 us step lets the power-on clear hold the arms, so each run starts from that state
 .param vsupply=1.62 vstart=0 ramp=2u code=8

@@ -1,6 +1,4 @@
 flaro trim range
-.include ../spice/flaro_arm.spice
-.include ../spice/flaro_core.spice
 .include ../spice/flaro.spice
 * a 2 us step lets the power-on clear hold the arms, so each run starts from that state
 .param vsupply={vdd} vstart=0 ramp=2u code=0
