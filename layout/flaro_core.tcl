@@ -1,5 +1,7 @@
-# share bank: units of each group per arm, in fill order, and steering switch widths by bit
-set share_groups {top2 172 shr 71 unit3 8 unit2 4 unit1 2 unit0 1}
+# share bank: units of the fixed groups per arm in fill order, units of each trim group,
+# and steering switch widths by bit
+set share_groups {shr 71 top2 172}
+set trim_units {1 2 4 8}
 set steer_width {0.42 0.84 1.68 3.36}
 set trim_inverter_width 0.42
 set share_per_row 16
@@ -188,6 +190,9 @@ proc item_width {item} {
         mim {
             return [expr {[lindex $item 2] + 3.6 + $device_gap}]
         }
+        space {
+            return [lindex $item 1]
+        }
     }
 }
 
@@ -206,6 +211,7 @@ proc item_height {item} {
         }
         block {return [lindex $block_size([lindex $item 2]) 1]}
         mim {return [expr {[lindex $item 2] + 4.0}]}
+        space {return 0}
     }
 }
 
@@ -246,6 +252,9 @@ proc row {items x0 y side {dry 0}} {
                         lappend p [list $net $px $y]
                     }
                 }
+            }
+            space {
+                set p {}
             }
             mim {
                 lassign $item kind name size top plate
@@ -429,20 +438,57 @@ proc fill_rows {groups n} {
     return $rows
 }
 
+# rows of an arm's units: groups named in alone get rows of their own, the rest fill
+# rows in order; arm b's rows are mirrored so that its lone groups sit at its own side
+proc arm_rows {groups n alone arm} {
+    set rows {}
+    set rest {}
+    foreach {net count} $groups {
+        if {$net in $alone} {
+            lappend rows [concat [lrepeat $count ${net}_$arm] [lrepeat [expr {$n - $count}] {}]]
+        } else {
+            lappend rest ${net}_$arm $count
+        }
+    }
+    set rows [concat $rows [fill_rows $rest $n]]
+    return [expr {$arm eq "a" ? $rows : [lmap row $rows {lreverse $row}]}]
+}
+
+# the sides on which an array's groups leave it, as mim_array draws them: net -> sides
+proc array_exit_sides {rows_a rows_b n patterns} {
+    set sides [dict create]
+    for {set r 0} {$r < [llength $rows_a]} {incr r} {
+        set pattern [lindex $patterns [expr {$r % 2}]]
+        set nets [dict create a {} b {}]
+        for {set c 0} {$c < 2 * $n} {incr c} {
+            set arm [lindex $pattern [expr {$c % 4}]]
+            dict lappend nets $arm [lindex [set rows_$arm] $r [llength [dict get $nets $arm]]]
+        }
+        foreach arm {a b} {
+            set units [dict get $nets $arm]
+            set used [lsort -unique [lsearch -all -inline -not -exact $units {}]]
+            if {[llength $used] == 1} {
+                dict lappend sides [lindex $used 0] [expr {$arm eq "a" ? "left" : "right"}]
+            } elseif {[llength $used] == 2} {
+                dict lappend sides [lindex $units 0] left
+                dict lappend sides [lindex $units end] right
+            }
+        }
+    }
+    dict for {net list} $sides {dict set sides $net [lsort -unique $list]}
+    return $sides
+}
+
 # MIM array of arms a and b, the two patterns alternating row by row, with a ring of
 # dummies; lower left corner at x0 y0. Returns exits {net side x y} on metal4 at the
 # array's sides, and sets array_box to the plate.
-proc mim_array {prefix groups n w h dw dh x0 y0 patterns} {
+proc mim_array {prefix rows_a rows_b n w h dw dh x0 y0 patterns} {
     global unit_space array_box
     set edit [cellname list self]
     foreach {kind cw ch contact} [list a $w $h upper b $w $h lower d $w $h tie col $dw $h tie row $w $dh tie corner $dw $dh tie] {
         mim_cell ${prefix}_$kind $cw $ch $contact
     }
     load $edit
-    set nets_a [lmap {net count} $groups {list ${net}_a $count}]
-    set nets_b [lmap {net count} $groups {list ${net}_b $count}]
-    set rows_a [fill_rows [concat {*}$nets_a] $n]
-    set rows_b [fill_rows [concat {*}$nets_b] $n]
     set nrows [llength $rows_a]
     set columns [expr {2 * $n}]
     set px [expr {$w + $unit_space}]
@@ -672,42 +718,65 @@ set upper_bottom {
     {dev so nfet 0.42 2 {shr phx vo vss}}
     {dev sh nfet 0.42 0.5 {shr phx top2 vss}}
 }
-set lower_top {}
-set lower_bottom {}
+# trim bank: a slice for each trim unit, the unit with its own steering switches, so that every
+# unit carries the same wiring and the groups keep the weights of their unit counts
+set trim_top {}
+set trim_bottom {}
+set slice 0
 for {set bit 0} {$bit < 4} {incr bit} {
-    set w [lindex $steer_width $bit]
-    lappend lower_top \
-        [list dev tgp$bit pfet $w 0.15 [list unit$bit trimb$bit shr vdd]] \
-        [list dev invp$bit pfet $trim_inverter_width 0.15 [list trimb$bit trim$bit vdd vdd]]
-    lappend lower_bottom \
-        [list dev tgn$bit nfet $w 0.15 [list unit$bit trim$bit shr vss]] \
-        [list dev c2n$bit nfet $w 0.15 [list unit$bit trimb$bit top2 vss]] \
-        [list dev invn$bit nfet $trim_inverter_width 0.15 [list trimb$bit trim$bit vss vss]]
+    set units [lindex $trim_units $bit]
+    set w [expr {[lindex $steer_width $bit] / double($units)}]
+    if {$w < 0.42} {error "steering switch of bit $bit is under 0.42 um for each unit"}
+    for {set k 0} {$k < $units} {incr k} {
+        incr slice
+        lappend trim_top [list mim c$slice $unit_size unit$bit vss] \
+            [list dev tgp$slice pfet $w 0.15 [list unit$bit trimb$bit shr vdd]]
+        lappend trim_bottom [list dev tgn$slice nfet $w 0.15 [list unit$bit trim$bit shr vss]] \
+            [list dev c2n$slice nfet $w 0.15 [list unit$bit trimb$bit top2 vss]]
+        lappend trim_bottom [list space [expr {[row_width [lrange $trim_top end-1 end]] - [row_width [lrange $trim_bottom end-1 end]]}]]
+    }
 }
+for {set bit 0} {$bit < 4} {incr bit} {
+    lappend trim_top [list dev invp$bit pfet $trim_inverter_width 0.15 [list trimb$bit trim$bit vdd vdd]]
+    lappend trim_bottom [list dev invn$bit nfet $trim_inverter_width 0.15 [list trimb$bit trim$bit vss vss]]
+}
+block flaro_trim $trim_top $trim_bottom {vdd vss shr top2 trim0 trim1 trim2 trim3}
 
 cellname create flaro_core
 load flaro_core
 
 set s1_top [concat [arm_items a $upper_top] {{block lk flaro_leakamp {vdd vss lkin vlk pbias vlk}}} [arm_items b $upper_top]]
 set s1_bottom [concat [arm_items a $upper_bottom] {{block sela flaro_tsw_n {vdd vss shr_a lkin ph2 ph2b vlk}} {block selb flaro_tsw_n {vdd vss shr_b lkin ph1 ph1b vlk}}} [arm_items b $upper_bottom]]
-set s2_top [concat [arm_items a $lower_top] [arm_items b $lower_top]]
-set s2_bottom [concat [arm_items a $lower_bottom] [arm_items b $lower_bottom]]
+set s2_top {{block trim_a flaro_trim {vdd vss shr_a top2_a trim0 trim1 trim2 trim3}}}
+set s2_bottom {{block trim_b flaro_trim {vdd vss shr_b top2_b trim0 trim1 trim2 trim3}}}
+
+# rows of the arrays
+set share_rows_a [arm_rows $share_groups $share_per_row {} a]
+set share_rows_b [arm_rows $share_groups $share_per_row {} b]
+set cd_rows_a [arm_rows [list cd $cd_units] [expr {$cd_units / 2}] {} a]
+set cd_rows_b [arm_rows [list cd $cd_units] [expr {$cd_units / 2}] {} b]
+set patterns {{a b b a} {b a a b}}
+set exit_sides [dict merge \
+    [array_exit_sides $share_rows_a $share_rows_b $share_per_row $patterns] \
+    [array_exit_sides $cd_rows_a $cd_rows_b [expr {$cd_units / 2}] $patterns]]
 
 # sizes of the arrays and the resistor rows
-set share_rows [llength [fill_rows [concat {*}[lmap {net count} $share_groups {list $net $count}]] $share_per_row]]
 set share_width [expr {2 * $share_per_row * ($unit_size + $unit_space) + 2 * $unit_size + $unit_space + 2.4}]
 set cd_width [expr {2 * $cd_units / 2 * ($cd_size + $unit_space) + 2 * 2.0 + $unit_space + 2.4}]
 set segment_width [expr {$rd_strips * 0.83 - 0.48}]
 set rd_middle 8.4
 set rd_width [expr {2 * (1.18 + $rd_segments / 2 * ($segment_width + $rd_gap)) + $rd_middle}]
 
-set half 0
-foreach items [list $s1_top $s1_bottom $s2_top $s2_bottom] {
+# trunks of the trim groups run only between the charge-sharing array and the switch rows
+# just below it, close in, so that their wiring stays a small part of a unit
+set inner [expr {max([row_width $s2_top], [row_width $s2_bottom], $share_width) / 2 + 1.0}]
+set half $inner
+foreach items [list $s1_top $s1_bottom] {
     set half [expr {max($half, [row_width $items] / 2)}]
 }
-set half [expr {max($half, $share_width / 2, $cd_width / 2, $rd_width / 2 + 1.0)}]
+set half [expr {max($half, $cd_width / 2, $rd_width / 2 + 1.0)}]
 
-# nets of each region, and the exits of the arrays, to plan the trunks
+# nets of each region, to plan the trunks
 proc row_nets {items} {
     set nets {}
     foreach item $items {
@@ -729,27 +798,36 @@ dict for {region nets} $region_nets {
     foreach net $nets {dict incr count $net}
 }
 set trunk_x [dict create]
-set left [expr {-$half - 2.0}]
-set right [expr {$half + 2.0}]
+set sides_of [dict create]
 dict for {net n} $count {
     if {$n < 2} continue
-    if {[string match *_b $net] && $net ni {shr_b top2_b} && ![string match unit*_b $net]} {
+    if {[dict exists $exit_sides $net]} {
+        set sides [dict get $exit_sides $net]
+    } elseif {[string match *_b $net]} {
         set sides right
-    } elseif {[string match *_a $net] && $net ni {shr_a top2_a} && ![string match unit*_a $net]} {
-        set sides left
-    } elseif {$net in {vdd vss} || [string match trim* $net]} {
-        set sides left
     } else {
-        set sides {left right}
+        set sides left
     }
-    foreach side $sides {
-        if {$side eq "left"} {
-            dict set trunk_x $net/left $left
-            set left [expr {$left - $trunk_pitch}]
-        } else {
-            dict set trunk_x $net/right $right
-            set right [expr {$right + $trunk_pitch}]
+    dict set sides_of $net $sides
+}
+foreach zone {inner outer} {
+    set left [expr {$zone eq "inner" ? -$inner - 2.0 : -$half - 2.0}]
+    set right [expr {-$left}]
+    dict for {net sides} $sides_of {
+        set is_inner [expr {[lsort [dict keys [dict filter $region_nets script {region nets} {expr {$net in $nets}}]]] eq {s2 share}}]
+        if {$is_inner != ($zone eq "inner")} continue
+        foreach side $sides {
+            if {$side eq "left"} {
+                dict set trunk_x $net/left $left
+                set left [expr {$left - $trunk_pitch}]
+            } else {
+                dict set trunk_x $net/right $right
+                set right [expr {$right + $trunk_pitch}]
+            }
         }
+    }
+    if {$zone eq "inner"} {
+        set half [expr {max($half, -$left, $right)}]
     }
 }
 set trunk_y [dict create]
@@ -774,14 +852,15 @@ proc note_taps {taps ys} {
     }
 }
 
-# transistor stacks
-set taps [taps_for [dict get $region_nets s2]]
-set ys2 [stack $s2_top $s2_bottom [expr {-[row_width $s2_top] / 2}] [expr {-[row_width $s2_bottom] / 2}] 0 $taps]
-note_taps $taps $ys2
-set y [expr {$stack_top + 1.0 + [row_height $s1_bottom]}]
+# transistor stacks: the switches of the arms below, the charge-sharing switches next to their array
 set taps [taps_for [dict get $region_nets s1]]
+set y [row_height $s1_bottom]
 set ys1 [stack $s1_top $s1_bottom [expr {-[row_width $s1_top] / 2}] [expr {-[row_width $s1_bottom] / 2}] $y $taps]
 note_taps $taps $ys1
+set y [expr {$stack_top + 1.0 + [row_height $s2_bottom]}]
+set taps [taps_for [dict get $region_nets s2]]
+set ys2 [stack $s2_top $s2_bottom [expr {-[row_width $s2_top] / 2}] [expr {-[row_width $s2_bottom] / 2}] $y $taps]
+note_taps $taps $ys2
 
 # an array exit: metal4 to its trunk, down to metal2
 proc exit_to_trunk {net side x y} {
@@ -803,12 +882,12 @@ proc plate_to_trunk {x y} {
 
 # charge-sharing array, then the discharge capacitors
 set y [expr {$stack_top + 3.0}]
-set exits [mim_array flaro_unit $share_groups $share_per_row $unit_size $unit_size $unit_size $unit_size [expr {-$share_width / 2 + 1.2}] $y {{a b b a} {b a a b}}]
+set exits [mim_array flaro_unit $share_rows_a $share_rows_b $share_per_row $unit_size $unit_size $unit_size $unit_size [expr {-$share_width / 2 + 1.2}] $y $patterns]
 foreach exit $exits {exit_to_trunk {*}$exit}
 lassign $array_box x1 y1 x2 y2
 plate_to_trunk $x1 [expr {$y1 + 0.6}]
 set y [expr {$y2 + 3.0}]
-set exits [mim_array flaro_cd [list cd $cd_units] [expr {$cd_units / 2}] $cd_size $cd_size 2.0 2.0 [expr {-$cd_width / 2 + 1.2}] $y {{a b b a} {b a a b}}]
+set exits [mim_array flaro_cd $cd_rows_a $cd_rows_b [expr {$cd_units / 2}] $cd_size $cd_size 2.0 2.0 [expr {-$cd_width / 2 + 1.2}] $y $patterns]
 foreach exit $exits {exit_to_trunk {*}$exit}
 lassign $array_box x1 y1 x2 y2
 plate_to_trunk $x1 [expr {$y1 + 0.6}]
