@@ -110,7 +110,7 @@ proc device_size {type w l} {
 
 # place one transistor centred on x y and bring its terminals out to pins;
 # side down puts the gate and body pins below the device, up above it
-proc device {name type w l nets x y side stack {dry 0}} {
+proc device {name type w l nets x y side stack {dry 0} {mirror 0}} {
     set w [expr {double($w)}]
     set l [expr {double($l)}]
     lassign $nets drain gate source body
@@ -123,9 +123,10 @@ proc device {name type w l nets x y side stack {dry 0}} {
     set ring_side [expr {$y + $s * ($ring_y - 0.085)}]
     set gate_pin [expr {$y + $s * ($ring_y + 0.5)}]
     set body_pin [expr {$y + $s * ($ring_y + 1.3)}]
-    set xs [expr {$x - $ring_x - 0.7}]
-    set xd [expr {$x + $ring_x + 0.7}]
-    set xb [expr {$x + 0.75}]
+    set m [expr {$mirror ? -1 : 1}]
+    set xs [expr {$x - $m * ($ring_x + 0.7)}]
+    set xd [expr {$x + $m * ($ring_x + 0.7)}]
+    set xb [expr {$x + $m * 0.75}]
     set pins [list [list $source $xs $y] [list $drain $xd $y] [list $gate $x $gate_pin] [list $body $xb $body_pin]]
     if {$dry} {return $pins}
 
@@ -133,8 +134,8 @@ proc device {name type w l nets x y side stack {dry 0}} {
     place $def $name [expr {$x + [lindex $fixed 0]}] [expr {$y + [lindex $fixed 1]}]
 
     # source and drain out to the sides
-    hwire m1 $y $xs [expr {$x - $strip}]
-    hwire m1 $y [expr {$x + $strip}] $xd
+    hwire m1 $y $xs [expr {$x - $m * $strip}]
+    hwire m1 $y [expr {$x + $m * $strip}] $xd
 
     # gate from its pad, body from a contact on the guard ring; both gate pads are widened
     # because the generator's pads alone are under the metal1 minimum area
@@ -226,25 +227,27 @@ proc row {items x0 y side {dry 0}} {
         set inner [expr {$width - $device_gap}]
         switch [lindex $item 0] {
             dev {
-                lassign $item kind name type w l nets
+                lassign $item kind name type w l nets mirror
                 set height [lindex [device_size $type $w $l] 1]
                 set yc [expr {$side eq "down" ? $y + $height / 2 + 1.6 : $y - $height / 2 - 1.6}]
-                set p [device $name $type $w $l $nets [expr {$x + $device_gap / 2 + $inner / 2}] $yc $side [expr {$side eq "up"}] $dry]
+                set p [device $name $type $w $l $nets [expr {$x + $device_gap / 2 + $inner / 2}] $yc $side [expr {$side eq "up"}] $dry [expr {$mirror eq "mirror"}]]
             }
             block {
-                lassign $item kind name def nets
+                lassign $item kind name def nets mirror
+                set mirror [expr {$mirror eq "mirror"}]
                 lassign $block_size($def) bw bh
                 set bx [expr {$x + $device_gap / 2}]
                 set p {}
                 if {$side eq "down"} {
-                    if {!$dry} {place $def $name $bx $y}
+                    if {!$dry} {place $def $name $bx $y [expr {$mirror ? "h" : 0}]}
                     foreach pin $block_pins($def) net $nets {
-                        lappend p [list $net [expr {$bx + [lindex $pin 1]}] $y]
+                        set px [lindex $pin 1]
+                        lappend p [list $net [expr {$bx + ($mirror ? $bw - $px : $px)}] $y]
                     }
                 } else {
-                    if {!$dry} {place $def $name $bx [expr {$y - $bh}] v}
+                    if {!$dry} {place $def $name $bx [expr {$y - $bh}] [expr {$mirror ? 180 : "v"}]}
                     foreach pin $block_pins($def) net $nets {
-                        set px [expr {$bx + [lindex $pin 1]}]
+                        set px [expr {$bx + ($mirror ? $bw - [lindex $pin 1] : [lindex $pin 1])}]
                         if {!$dry} {
                             via v2 $px $y
                             via v3 $px $y
@@ -278,11 +281,24 @@ proc row_height {items} {
     return $height
 }
 
-# left-edge assignment of metal3 tracks; pins and taps are {net x ...}
-proc assign_tracks {pins taps} {
+# the net that plays a net's part in the other arm
+proc mirror_net {net} {
+    set pairs {ph1 ph2 ph1b ph2b pre1 pre2 pre1b pre2b voa vob}
+    set k [lsearch -exact $pairs $net]
+    if {$k >= 0} {return [lindex $pairs [expr {$k ^ 1}]]}
+    if {[string match *_a $net]} {return [string range $net 0 end-2]_b}
+    if {[string match *_b $net]} {return [string range $net 0 end-2]_a}
+    return $net
+}
+
+# metal3 tracks, first fit from the left; a net and its other-arm partner share a track where
+# they do not overlap, so that both arms see the same neighbours. flip assigns from the right,
+# which gives a mirrored set of pins the mirror image of the assignment.
+proc assign_tracks {pins taps {flip 0}} {
     set span [dict create]
     foreach pin [concat $pins $taps] {
         lassign $pin net x
+        if {$flip} {set x [expr {-$x}]}
         if {[dict exists $span $net]} {
             lassign [dict get $span $net] a b
             dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
@@ -291,16 +307,43 @@ proc assign_tracks {pins taps} {
         }
     }
     set order [lsort -real -index 1 [lmap {net s} $span {list $net [lindex $s 0] [lindex $s 1]}]]
-    set ends {}
+    set used {}
     set tracks [dict create]
     foreach entry $order {
-        lassign $entry net a b
+        set net [lindex $entry 0]
+        if {[dict exists $tracks $net]} continue
+        set group [list $net]
+        set partner [mirror_net $net]
+        if {$partner ne $net && [dict exists $span $partner] && ![dict exists $tracks $partner]} {
+            lassign [dict get $span $net] a1 b1
+            lassign [dict get $span $partner] a2 b2
+            if {$b1 < $a2 - 1.2 || $b2 < $a1 - 1.2} {lappend group $partner}
+        }
         set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] > $a - 1.2} {incr k}
-        if {$k == [llength $ends]} {lappend ends $b} else {lset ends $k $b}
-        dict set tracks $net [list $k $a $b]
+        while 1 {
+            set free 1
+            foreach member $group {
+                lassign [dict get $span $member] a b
+                foreach interval [lindex [concat $used {{}}] $k] {
+                    lassign $interval c d
+                    if {!($b < $c - 1.2 || $d < $a - 1.2)} {set free 0}
+                }
+            }
+            if {$free} break
+            incr k
+        }
+        while {[llength $used] <= $k} {lappend used {}}
+        foreach member $group {
+            lassign [dict get $span $member] a b
+            lset used $k [concat [lindex $used $k] [list [list $a $b]]]
+            if {$flip} {
+                dict set tracks $member [list $k [expr {-$b}] [expr {-$a}]]
+            } else {
+                dict set tracks $member [list $k $a $b]
+            }
+        }
     }
-    return [list $tracks [llength $ends]]
+    return [list $tracks [llength $used]]
 }
 
 # tracks on metal3 between a row above (metal2 stubs) and a row below (metal4 stubs);
@@ -339,11 +382,11 @@ proc channel_height {assignment} {
 }
 
 # rows around a channel: the lower row's upper edge at y; returns the channel's tracks and the top
-proc stack {top bottom x_top x_bottom y taps} {
+proc stack {top bottom x_top x_bottom y taps {flip 0}} {
     global stack_top
     set bottom_pins [row $bottom $x_bottom $y up]
     set top_dry [row $top $x_top 0 down 1]
-    set assignment [assign_tracks [concat $top_dry $bottom_pins] $taps]
+    set assignment [assign_tracks [concat $top_dry $bottom_pins] $taps $flip]
     set ybottom [expr {$y + 0.4}]
     set ytop [expr {$ybottom + [channel_height $assignment]}]
     set top_pins [row $top $x_top [expr {$ytop + 0.4}] down]
@@ -702,7 +745,9 @@ proc arm_items {arm items} {
     set out {}
     foreach item $items {
         set nets [arm_nets $arm [lindex $item end]]
-        lappend out [lreplace [lreplace $item end end $nets] 1 1 [lindex $item 1]_$arm]
+        set item [lreplace [lreplace $item end end $nets] 1 1 [lindex $item 1]_$arm]
+        if {$arm eq "b"} {lappend item mirror}
+        lappend out $item
     }
     return [expr {$arm eq "a" ? $out : [lreverse $out]}]
 }
@@ -746,9 +791,10 @@ cellname create flaro_core
 load flaro_core
 
 set s1_top [concat [arm_items a $upper_top] {{block lk flaro_leakamp {vdd vss lkin vlk pbias vlk}}} [arm_items b $upper_top]]
-set s1_bottom [concat [arm_items a $upper_bottom] {{block sela flaro_tsw_n {vdd vss shr_a lkin ph2 ph2b vlk}} {block selb flaro_tsw_n {vdd vss shr_b lkin ph1 ph1b vlk}}} [arm_items b $upper_bottom]]
-set s2_top {{block trim_a flaro_trim {vdd vss shr_a top2_a trim0 trim1 trim2 trim3}}}
-set s2_bottom {{block trim_b flaro_trim {vdd vss shr_b top2_b trim0 trim1 trim2 trim3}}}
+set s1_bottom [concat [arm_items a $upper_bottom] {{block sela flaro_tsw_n {vdd vss shr_a lkin ph2 ph2b vlk}} {block selb flaro_tsw_n {vdd vss shr_b lkin ph1 ph1b vlk} mirror}} [arm_items b $upper_bottom]]
+# the trim blocks face their ports to their own arm's trunks
+set s2_top {{block trim_a flaro_trim {vdd vss shr_a top2_a trim0 trim1 trim2 trim3} mirror}}
+set s3_top {{block trim_b flaro_trim {vdd vss shr_b top2_b trim0 trim1 trim2 trim3}}}
 
 # rows of the arrays
 set share_rows_a [arm_rows $share_groups $share_per_row {} a]
@@ -767,25 +813,24 @@ set segment_width [expr {$rd_strips * 0.83 - 0.48}]
 set rd_middle 8.4
 set rd_width [expr {2 * (1.18 + $rd_segments / 2 * ($segment_width + $rd_gap)) + $rd_middle}]
 
-# trunks of the trim groups run only between the charge-sharing array and the switch rows
-# just below it, close in, so that their wiring stays a small part of a unit
-set inner [expr {max([row_width $s2_top], [row_width $s2_bottom], $share_width) / 2 + 1.0}]
-set half $inner
-foreach items [list $s1_top $s1_bottom] {
+set half 0
+foreach items [list $s1_top $s1_bottom $s2_top $s3_top] {
     set half [expr {max($half, [row_width $items] / 2)}]
 }
-set half [expr {max($half, $cd_width / 2, $rd_width / 2 + 1.0)}]
+set half [expr {max($half, $share_width / 2, $cd_width / 2, $rd_width / 2 + 1.0)}]
 
 # nets of each region, to plan the trunks
 proc row_nets {items} {
     set nets {}
     foreach item $items {
-        foreach net [lindex $item end] {lappend nets $net}
+        set index [dict get {dev 5 block 3 mim 3 space 1} [lindex $item 0]]
+        foreach net [lindex $item $index] {lappend nets $net}
     }
     return $nets
 }
 set region_nets [dict create]
-dict set region_nets s2 [lsort -unique [concat [row_nets $s2_top] [row_nets $s2_bottom]]]
+dict set region_nets s2 [lsort -unique [row_nets $s2_top]]
+dict set region_nets s3 [lsort -unique [row_nets $s3_top]]
 dict set region_nets s1 [lsort -unique [concat [row_nets $s1_top] [row_nets $s1_bottom]]]
 dict set region_nets rd {cd_a rb_a cd_b rb_b vss}
 set share_nets {vss}
@@ -797,7 +842,8 @@ set count [dict create]
 dict for {region nets} $region_nets {
     foreach net $nets {dict incr count $net}
 }
-set trunk_x [dict create]
+# trunks in mirrored pairs: arm a's on one side, arm b's at the same distance on the other,
+# and shared nets on both sides, so that neither arm carries more wiring than the other
 set sides_of [dict create]
 dict for {net n} $count {
     if {$n < 2} continue
@@ -805,29 +851,25 @@ dict for {net n} $count {
         set sides [dict get $exit_sides $net]
     } elseif {[string match *_b $net]} {
         set sides right
-    } else {
+    } elseif {[string match *_a $net]} {
         set sides left
+    } else {
+        set sides {left right}
     }
     dict set sides_of $net $sides
 }
-foreach zone {inner outer} {
-    set left [expr {$zone eq "inner" ? -$inner - 2.0 : -$half - 2.0}]
-    set right [expr {-$left}]
-    dict for {net sides} $sides_of {
-        set is_inner [expr {[lsort [dict keys [dict filter $region_nets script {region nets} {expr {$net in $nets}}]]] eq {s2 share}}]
-        if {$is_inner != ($zone eq "inner")} continue
-        foreach side $sides {
-            if {$side eq "left"} {
-                dict set trunk_x $net/left $left
-                set left [expr {$left - $trunk_pitch}]
-            } else {
-                dict set trunk_x $net/right $right
-                set right [expr {$right + $trunk_pitch}]
-            }
+set trunk_x [dict create]
+set x [expr {$half + 2.0}]
+foreach net [lsort [dict keys $sides_of]] {
+    if {[string match *_b $net]} continue
+    foreach side [dict get $sides_of $net] {
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        dict set trunk_x $net/$side [expr {$sign * $x}]
+        if {[string match *_a $net]} {
+            set mirror [expr {$side eq "left" ? "right" : "left"}]
+            dict set trunk_x [string range $net 0 end-2]_b/$mirror [expr {-$sign * $x}]
         }
-    }
-    if {$zone eq "inner"} {
-        set half [expr {max($half, -$left, $right)}]
+        set x [expr {$x + $trunk_pitch}]
     }
 }
 set trunk_y [dict create]
@@ -857,10 +899,15 @@ set taps [taps_for [dict get $region_nets s1]]
 set y [row_height $s1_bottom]
 set ys1 [stack $s1_top $s1_bottom [expr {-[row_width $s1_top] / 2}] [expr {-[row_width $s1_bottom] / 2}] $y $taps]
 note_taps $taps $ys1
-set y [expr {$stack_top + 1.0 + [row_height $s2_bottom]}]
-set taps [taps_for [dict get $region_nets s2]]
-set ys2 [stack $s2_top $s2_bottom [expr {-[row_width $s2_top] / 2}] [expr {-[row_width $s2_bottom] / 2}] $y $taps]
-note_taps $taps $ys2
+
+# the two trim blocks alike, each above a channel of its own
+foreach stack_name {s2 s3} {
+    set items [set ${stack_name}_top]
+    set taps [taps_for [dict get $region_nets $stack_name]]
+    set y [expr {$stack_top + 1.0}]
+    set ys_$stack_name [stack $items {} [expr {-[row_width $items] / 2}] 0 $y $taps [expr {$stack_name eq "s3"}]]
+    note_taps $taps [set ys_$stack_name]
+}
 
 # an array exit: metal4 to its trunk, down to metal2
 proc exit_to_trunk {net side x y} {
@@ -977,15 +1024,21 @@ dict for {key x} $trunk_x {
 }
 
 # ports on their tracks, in the order of the subcircuit
+set s1_pins [concat [row $s1_top [expr {-[row_width $s1_top] / 2}] 0 down 1] [row $s1_bottom [expr {-[row_width $s1_bottom] / 2}] 0 up 1]]
+set s2_pins [row $s2_top [expr {-[row_width $s2_top] / 2}] 0 down 1]
 set index 1
 foreach port {vdd vss voa vob ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0} {
-    set ys [expr {[dict exists $ys1 $port] ? $ys1 : $ys2}]
-    set ty [dict get $ys $port]
-    set x [expr {[dict exists $trunk_x $port/left] ? [dict get $trunk_x $port/left] + 0.6 : 0}]
-    if {![dict exists $trunk_x $port/left]} {
-        foreach pin [concat [row $s1_top [expr {-[row_width $s1_top] / 2}] 0 down 1] [row $s1_bottom [expr {-[row_width $s1_bottom] / 2}] 0 up 1] [row $s2_top [expr {-[row_width $s2_top] / 2}] 0 down 1] [row $s2_bottom [expr {-[row_width $s2_bottom] / 2}] 0 up 1]] {
-            if {[lindex $pin 0] eq $port} {set x [lindex $pin 1]; break}
-        }
+    if {[dict exists $ys1 $port]} {
+        set ty [dict get $ys1 $port]
+        set pins $s1_pins
+    } else {
+        set ty [dict get $ys_s2 $port]
+        set pins $s2_pins
+    }
+    if {[dict exists $trunk_x $port/left]} {
+        set x [expr {[dict get $trunk_x $port/left] + 0.6}]
+    } else {
+        set x [lindex [lsearch -index 0 -exact -inline $pins $port] 1]
     }
     box [q [expr {$x - 0.1}]] [q [expr {$ty - 0.1}]] [q [expr {$x + 0.1}]] [q [expr {$ty + 0.1}]]
     label $port c m3
