@@ -10,6 +10,10 @@ set share_per_row 16
 set cd_units 4
 set cd_size 15.69
 
+# arms of the units along a row, for even and odd rows
+set share_patterns {{a b b a} {b a a b}}
+set cd_patterns {{a b b a} {b a a b}}
+
 # discharge resistor: eight res_high_po segments of sixteen strips and one res_generic_po section
 set rd_segments 8
 set rd_strips 16
@@ -801,10 +805,9 @@ set share_rows_a [arm_rows $share_groups $share_per_row {} a]
 set share_rows_b [arm_rows $share_groups $share_per_row {} b]
 set cd_rows_a [arm_rows [list cd $cd_units] [expr {$cd_units / 2}] {} a]
 set cd_rows_b [arm_rows [list cd $cd_units] [expr {$cd_units / 2}] {} b]
-set patterns {{a b b a} {b a a b}}
 set exit_sides [dict merge \
-    [array_exit_sides $share_rows_a $share_rows_b $share_per_row $patterns] \
-    [array_exit_sides $cd_rows_a $cd_rows_b [expr {$cd_units / 2}] $patterns]]
+    [array_exit_sides $share_rows_a $share_rows_b $share_per_row $share_patterns] \
+    [array_exit_sides $cd_rows_a $cd_rows_b [expr {$cd_units / 2}] $cd_patterns]]
 
 # sizes of the arrays and the resistor rows
 set share_width [expr {2 * $share_per_row * ($unit_size + $unit_space) + 2 * $unit_size + $unit_space + 2.4}]
@@ -929,12 +932,12 @@ proc plate_to_trunk {x y} {
 
 # charge-sharing array, then the discharge capacitors
 set y [expr {$stack_top + 3.0}]
-set exits [mim_array flaro_unit $share_rows_a $share_rows_b $share_per_row $unit_size $unit_size $unit_size $unit_size [expr {-$share_width / 2 + 1.2}] $y $patterns]
+set exits [mim_array flaro_unit $share_rows_a $share_rows_b $share_per_row $unit_size $unit_size $unit_size $unit_size [expr {-$share_width / 2 + 1.2}] $y $share_patterns]
 foreach exit $exits {exit_to_trunk {*}$exit}
 lassign $array_box x1 y1 x2 y2
 plate_to_trunk $x1 [expr {$y1 + 0.6}]
 set y [expr {$y2 + 3.0}]
-set exits [mim_array flaro_cd $cd_rows_a $cd_rows_b [expr {$cd_units / 2}] $cd_size $cd_size 2.0 2.0 [expr {-$cd_width / 2 + 1.2}] $y $patterns]
+set exits [mim_array flaro_cd $cd_rows_a $cd_rows_b [expr {$cd_units / 2}] $cd_size $cd_size 2.0 2.0 [expr {-$cd_width / 2 + 1.2}] $y $cd_patterns]
 foreach exit $exits {exit_to_trunk {*}$exit}
 lassign $array_box x1 y1 x2 y2
 plate_to_trunk $x1 [expr {$y1 + 0.6}]
