@@ -8,7 +8,7 @@ CORNER ?= tt
 CORE_CELLS := flaro_rd flaro_tsw_n flaro_tsw_p flaro_leakamp flaro_share
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlists layout sim test signoff check stall clean
+.PHONY: netlists layout picture sim test signoff check stall clean
 
 netlists: $(NETLISTS) build/layout/flaro_core.spice
 
@@ -17,8 +17,14 @@ layout: build/layout/flaro_core.gds
 
 build/layout/flaro_core.gds: layout/flaro_core.tcl
 	@mkdir -p $(@D)
+	rm -f $(@D)/*.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1
 	@test -s $@
+
+picture: doc/flaro_core.png
+
+doc/flaro_core.png: build/layout/flaro_core.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 build/layout/flaro_core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/flaro_arm.spice spice/flaro_core.spice
 	@mkdir -p $(@D)
