@@ -27,7 +27,7 @@ set unit_size 1.83
 set unit_space 0.84
 set device_gap 2.3
 set track_pitch 0.85
-set trunk_pitch 1.0
+set trunk_pitch 0.6
 
 drc off
 units microns
