@@ -6,7 +6,7 @@ set steer_width {0.42 0.84 1.68 3.36}
 set trim_inverter_width 0.42
 set share_per_row 16
 
-# discharge capacitor: units per arm and their side; the four units match 255 share units
+# discharge capacitor: units per arm and their side length; four units hold the capacitance of 255 share units
 set cd_units 4
 set cd_size 15.69
 
@@ -76,14 +76,6 @@ proc place {def name x y {orient 0}} {
     getcell $def $orient
     identify $name
     select clear
-}
-
-proc bbox {def} {
-    load $def
-    select top cell
-    set b [box values]
-    select clear
-    return $b
 }
 
 # device geometry of the kit's generator, nf = 1, guard ring on
@@ -485,19 +477,10 @@ proc fill_rows {groups n} {
     return $rows
 }
 
-# rows of an arm's units: groups named in alone get rows of their own, the rest fill
-# rows in order; arm b's rows are mirrored so that its lone groups sit at its own side
-proc arm_rows {groups n alone arm} {
-    set rows {}
-    set rest {}
-    foreach {net count} $groups {
-        if {$net in $alone} {
-            lappend rows [concat [lrepeat $count ${net}_$arm] [lrepeat [expr {$n - $count}] {}]]
-        } else {
-            lappend rest ${net}_$arm $count
-        }
-    }
-    set rows [concat $rows [fill_rows $rest $n]]
+# rows of an arm's units; arm b's rows are mirrored, so that a part row keeps its units
+# at the arm's own side
+proc arm_rows {groups n arm} {
+    set rows [fill_rows [concat {*}[lmap {net count} $groups {list ${net}_$arm $count}]] $n]
     return [expr {$arm eq "a" ? $rows : [lmap row $rows {lreverse $row}]}]
 }
 
@@ -575,7 +558,7 @@ proc mim_array {prefix rows_a rows_b n w h dw dh x0 y0 patterns} {
             dict lappend columns_of $arm [list $net $x]
         }
 
-        # one bus a arm: metal4 over the row on that arm's track, cut between its two groups
+        # one bus per arm: metal4 over the row on that arm's track, cut between its two groups
         foreach arm {a b} {
             set yt [expr {$arm eq "a" ? $y + $h - 0.26 : $y + 0.26}]
             set y1 [expr {$yt - 0.165}]
@@ -801,10 +784,10 @@ set s2_top {{block trim_a flaro_trim {vdd vss shr_a top2_a trim0 trim1 trim2 tri
 set s3_top {{block trim_b flaro_trim {vdd vss shr_b top2_b trim0 trim1 trim2 trim3}}}
 
 # rows of the arrays
-set share_rows_a [arm_rows $share_groups $share_per_row {} a]
-set share_rows_b [arm_rows $share_groups $share_per_row {} b]
-set cd_rows_a [arm_rows [list cd $cd_units] [expr {$cd_units / 2}] {} a]
-set cd_rows_b [arm_rows [list cd $cd_units] [expr {$cd_units / 2}] {} b]
+set share_rows_a [arm_rows $share_groups $share_per_row a]
+set share_rows_b [arm_rows $share_groups $share_per_row b]
+set cd_rows_a [arm_rows [list cd $cd_units] [expr {$cd_units / 2}] a]
+set cd_rows_b [arm_rows [list cd $cd_units] [expr {$cd_units / 2}] b]
 set exit_sides [dict merge \
     [array_exit_sides $share_rows_a $share_rows_b $share_per_row $share_patterns] \
     [array_exit_sides $cd_rows_a $cd_rows_b [expr {$cd_units / 2}] $cd_patterns]]
@@ -897,7 +880,7 @@ proc note_taps {taps ys} {
     }
 }
 
-# transistor stacks: the switches of the arms below, the charge-sharing switches next to their array
+# switch rows of the arms
 set taps [taps_for [dict get $region_nets s1]]
 set y [row_height $s1_bottom]
 set ys1 [stack $s1_top $s1_bottom [expr {-[row_width $s1_top] / 2}] [expr {-[row_width $s1_bottom] / 2}] $y $taps]
