@@ -6,7 +6,7 @@ BENCH ?= osc
 CORNER ?= tt
 
 CROSSINGS := slow_cold_passive_low,fast_hot_passive_high,fast_hot_low_supply
-CROSSING_BENCHES := osc startup drift supply trim buffer share comparator decay
+CROSSING_BENCHES := osc startup drift supply trim buffer share ramp delay reference comparator
 CORE_CELLS := flaro_rd flaro_tsw_n flaro_tsw_p flaro_leakamp flaro_share
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -55,10 +55,11 @@ stall: netlists layout
 	for corner in tt slow_cold fast_hot; do \
 	    signoff sim signoff/flaro.toml timer --corner $$corner --samples 0 --at level=0,1; done
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build
 	signoff sim crossings/flaro.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 > build/crossings.log 2>&1; \
-	status=$$?; cat build/crossings.log; exit $$status
+	status=$$?; signoff sim crossings/core.toml core --corner $(CROSSINGS) --samples 0 -j 3 >> build/crossings.log 2>&1 || status=1; \
+	cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

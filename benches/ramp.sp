@@ -1,6 +1,4 @@
 flaro clock through a slow supply ramp
-.include ../spice/flaro_arm.spice
-.include ../spice/flaro_core.spice
 .include ../spice/flaro.spice
 .param vsupply={vdd} vstart=0 ramp=1m code=0
 .include host.inc
