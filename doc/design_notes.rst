@@ -16,11 +16,11 @@ The trim bank steers whole groups of 1, 2, 4 and 8 units to Cc1 or Cc2 by static
 
 The comparator is a PMOS-input pair (10/1 um, in its own well) with an NMOS mirror load (2/4 um) and an NMOS common-source second stage, 100 nA in each stage from the host's bias. pbias sits about 1 V below VDD at 100 nA, so the input pair is wide and has its body tied to its source to keep the tail out of the triode region at 1.62 V. The mirror load is large because in weak inversion its mismatch sets most of the offset. The comparator's delay at tt is 0.54 us on one edge and 0.78 us on the other, a share of 4.3 % of the period (the osc deck at tt run by hand with the arm and comparator nodes saved). This is above the plan's 0.3 us and leaves less room for the delay stage.
 
-The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 40 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 1 and 8 units (5/20 um) with a 4.3 Mohm res_high_po, whose current, about 16 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 2/20 um devices in series. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, about 8 nA) pulls the PMOS gates down while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs.
+The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 40 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 1 and 8 units (5/10 um) with a 4.3 Mohm res_high_po, whose current, about 16 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 2/20 um devices in series. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, about 8 nA) pulls the PMOS gates down while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs.
 
-Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 16 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind, which holds tx within about 1 % over the supply range (delay bench). Cx is 95 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part is sized so that tx(k)/tx(1000) follows ln(1/a(k))/ln(1/a(1000)) from the share bench: 1.091 at code 0000 and 0.921 at code 1111 against 1.101 and 0.919.
+Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 16 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind, which holds the change of tx over the supply range to 1.2 % at tt, 0.4 % at slow_cold and 2.7 % at fast_hot (delay bench). Cx is 95 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part is sized so that tx(k)/tx(1000) follows ln(1/a(k))/ln(1/a(1000)) from the share bench: 1.092 at code 0000 and 0.921 at code 1111 against 1.101 and 0.919.
 
-At 27 C and tt the stage gives tx = 0.86 us at code 1000, a share 2·tx/T of 5.6 %, and a temperature exponent of about -1.8. The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 16-unit capacitor. Each latch node carries six MIM units.
+At 27 C and tt the stage gives tx = 0.89 us at code 1000, a share 2·tx/T of 5.8 %, and a temperature exponent of -1.82 between -40 and 27 C and between 27 and 85 C. The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 16-unit capacitor. Each latch node carries six MIM units.
 
 The leakage amplifier is a 25 nA PMOS-input follower with a 100 fF dominant-pole capacitor. Its input is the reference arm's share node, selected by the phases through T-switches.
 
@@ -28,7 +28,7 @@ The stall timer is two MIM capacitors of 1.1 pF, each charged by about 10 nA whi
 
 The power-on clear detects VDD above about 1.1 V (an NMOS with its gate on VDD over an NMOS diode, against a 40 nA source), then releases por after a ramp of about 2 us on a 150 fF capacitor.
 
-Power at tt is 1.41 uW with the delay stage (``signoff sim signoff/flaro.toml osc --corner tt``), against 1.14 uW without it, of which 0.18 uW is the bias branch and, by hand calculation, about 0.4 uW the recharge of Cd and Cc1. The delay stage's own share, about 0.26 uW or 140 nA, is above the plan's 100 nA: its reference takes about 32 nA, the start-up path 8 nA, Ix about 40 nA on average, and the switching of the 16-unit capacitor on xb and of the latch capacitors about 25 nA.
+Power at tt is 1.41 uW with the delay stage (``signoff sim signoff/flaro.toml osc --corner tt``), against 1.17 uW without it in the same command before the stage was added, of which 0.18 uW is the bias branch and, by hand calculation, about 0.4 uW the recharge of Cd and Cc1. The delay stage's own share, about 0.24 uW or 130 nA, is above the plan's 100 nA. By hand calculation its reference takes about 32 nA, the start-up path 8 nA, Ix about 40 nA on average, and the switching of the 16-unit capacitor on xb and of the latch capacitors about 25 nA.
 
 Design failures
 ---------------
@@ -72,8 +72,11 @@ Delay stage's tx moved 3.5 % over the supply range
 Delay stage passed an edge with no delay in the whole circuit
    Symptom: in the drift runs some rising edges of the Schmitt trigger output reached the toggle with no delay, so periods alternated by about 1 us and the drift figures read +1.5 and +31 %. Cause: three faults. A transmission-gate comparison of input and output joined the latch nodes through the large load on xb, the fast reset of the detector closed the latch before its output had settled, and, with the default trapezoidal integration and 20 ns steps, the latch flipped at the comparator's edge when its nodes carried only junctions. The last one disappears with 5 ns steps or Gear integration, so it is the simulator's, but every bench runs this way. Fix: a static comparison gate with a buffered output, the detector released only by its slow load, and six MIM units on each latch node (two were not enough at 85 C).
 
+Start-up late at slow_cold with the delay stage
+   Symptom: the first full period ended at 127 us at slow_cold, against 91.55 us, and the half periods shrank by 2.5 us over the first 80 us. Cause: the stage's reference took 120 us after the ramp to settle within 1 % at slow_cold. Its start-up path lets go at a small fraction of the final current, and the pair, then nine 5/20 um units, creeps up from there. Fix: the pair is 5/10 um. A hand run of the stage alone at slow_cold then settled in 67 us, and the first full period ends at 80.5 us.
+
 Mismatch above its limit with the delay stage
-   Symptom: sigma/mean of ten samples was 0.169 % with the first sizing. Cause: tx alone spreads by about 2.6 % (ten hand-run samples of the stage), mostly through the 1:40 mirror of a 15 nA reference, whose devices sit in weak to moderate inversion. Fix: the charge current was raised by 15 %, which shortens tx and its share, and sigma/mean is 0.145 %. tx itself is still far from the plan's 0.5 %.
+   Symptom: sigma/mean of ten samples was 0.169 % with the first sizing. Cause: tx alone spreads by about 2.6 % (ten hand-run samples of the stage), mostly through the 1:40 mirror of a 15 nA reference, whose devices sit in weak to moderate inversion, and each device that would match better slows the reference or raises its power. Fix: the charge current was raised by 15 %, which shortens tx and its share, and sigma/mean read 0.145 %. The shorter pair that the start-up needed (above) then gave 0.186 %, which misses the limit. This is open.
 
 Recorded runs
 -------------
@@ -82,6 +85,12 @@ Each run below was made on the schematic with the command shown.
 
 Uncompensated drift
    The drift bench of the whole run (``make sim BENCH=drift CORNER=tt`` runs the same deck at tt): +2.91 % at -40 C and -2.99 % at 85 C against 27 C at tt, +2.84/-3.08 % at slow_cold and +2.86/-3.10 % at fast_hot, with the comparator delay as the only loop delay. This is the starting point of the delay stage.
+
+Delay stage
+   ``signoff sim signoff/flaro.toml osc startup drift supply trim delay reference --corner tt,slow_cold,fast_hot`` on the final cell. tx at code 1000 is 0.887 us at tt, 1.964 us at slow_cold and 0.457 us at fast_hot, a share 2·tx/T of the bench's 30.5 us of 5.8, 12.9 and 3.0 % (the corners are at -40 and 85 C). From code 0000 to 1111, tx runs from 0.969 to 0.817 us at tt, with steps of 1.02 to 1.33 % between adjacent codes. tx moves by 1.20, 0.36 and 2.74 % from 1.62 to 1.98 V. The reference settles within 1 % 72, 67 and 73 us after the end of a 10 us ramp, and 0, 71 and 0 us after a 1 ms ramp, where 0 means that it had settled before the ramp ended. ``signoff sim signoff/flaro.toml delaytemp --corner tt --samples 0`` gives tx = 1.405, 0.887 and 0.643 us at -40, 27 and 85 C, exponents of -1.82 and -1.82. Ten hand runs of the delay bench's tt deck, cut to the settling and two periods at code 1000, with mismatch on and seeds 1 to 10, give tx = 0.890 us with sigma/mean 2.7 %.
+
+Drift with the delay stage
+   The same command: -0.84 % at -40 C and -1.25 % at 85 C at tt, -1.11 and -1.21 % at slow_cold, -0.57 and -1.53 % at fast_hot. Both ends lie below 27 C, as a power law of tx leaves them. The frequency at tt is 33.02 kHz, the supply change 0.08, 0.37 and 0.11 %, the first full period ends at 74.4, 80.5 and 66.1 us, and the trim range is -8.87/+8.44, -8.75/+8.26 and -9.01/+8.82 %. With ``--corner`` the rows held to tt also ran at the other corners, and sigma/mean at tt was 0.186 %.
 
 Stall forced by initial conditions
    ``make stall`` runs the stall bench, whose supply is already up with the power-on clear released, and every capacitor and both timers at 0 V, with the comparator output started low and high. At tt the loop left the stall after 1.1 us (started low) and 30.9 us (started high), both before the 54 us of the stall timer, through leakage into the floating output nodes. The first good period ended at 44.6 and 61.6 us. At slow_cold, started low, it left after 0.4 us, and started high it held until the stall timer forced the swap at 38.1 us. The first good period ended at 46.5 and 78.2 us. The timer bench holds the Schmitt trigger output at one level and shows the forced swap after 54.1 us at tt, 38.2 us at slow_cold and 58.3 us at fast_hot, for either level.

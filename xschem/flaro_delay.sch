@@ -372,7 +372,7 @@ C {lab_pin.sym} -1100 850 0 1 {name=l164 lab=tb3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 -60 0 0 {name=C7 model=cap_mim_m3_1 W=1.83 L=1.83 MF=6 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 C {lab_pin.sym} 1540 -90 0 1 {name=l173 lab=nq}
 C {lab_pin.sym} 1540 -30 0 1 {name=l174 lab=vss}
-T {six units on each latch node: with two, the latch flipped at the comparator edge in 20 ns transient steps} 1400 -10 0 0 0.2 0.2 {}
+T {six units on each latch node hold it through the comparator edge; two were not enough at 85 C} 1400 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -200 0 0 {name=C8 model=cap_mim_m3_1 W=1.83 L=1.83 MF=6 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 C {lab_pin.sym} 1820 -230 0 1 {name=l175 lab=out}
 C {lab_pin.sym} 1820 -170 0 1 {name=l176 lab=vss}
