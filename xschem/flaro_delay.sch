@@ -407,3 +407,42 @@ C {lab_pin.sym} 1720 340 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 1620 180 0 0 {name=l220 lab=eq}
 C {lab_pin.sym} 1830 100 0 0 {name=l221 lab=eq}
 T {static comparison of in and out: eq is high while they agree; gates only, so it never loads the latch} 1560 -80 0 0 0.2 0.2 {}
+T {mirror, lower half} -555 -392 0 0 0.15 0.15 {}
+T {start-up pull-up} -355 -392 0 0 0.15 0.15 {}
+T {start-up pull-up} -355 -292 0 0 0.15 0.15 {}
+T {long, as its PMOS} 1215 -352 0 0 0.15 0.15 {}
+T {minimum: logic} 1345 -352 0 0 0.15 0.15 {}
+T {enable, minimum} 1495 -392 0 0 0.15 0.15 {}
+T {enable, minimum} 1495 -272 0 0 0.15 0.15 {}
+T {data, minimum} 1495 -172 0 0 0.15 0.15 {}
+T {keeper enable} 1645 -392 0 0 0.15 0.15 {}
+T {keeper enable} 1645 -272 0 0 0.15 0.15 {}
+T {keeper data} 1645 -172 0 0 0.15 0.15 {}
+T {driver pull-down} 1765 -272 0 0 0.15 0.15 {}
+T {minimum: logic} 1495 168 0 0 0.15 0.15 {}
+T {minimum: logic} 1895 168 0 0 0.15 0.15 {}
+T {half the PMOS width} 2015 168 0 0 0.15 0.15 {}
+T {drives xb with its 16-unit capacitor} 2015 48 0 0 0.15 0.15 {}
+T {trim inverter} -1155 168 0 0 0.15 0.15 {}
+T {trim inverter} -1155 418 0 0 0.15 0.15 {}
+T {trim inverter} -1155 668 0 0 0.15 0.15 {}
+T {trim inverter} -1155 918 0 0 0.15 0.15 {}
+T {holds an idle group at vss} 425 -52 0 0 0.15 0.15 {}
+T {holds an idle group at vss} 575 -52 0 0 0.15 0.15 {}
+T {holds an idle group at vss} 725 -52 0 0 0.15 0.15 {}
+T {comparison, minimum} 1645 28 0 0 0.15 0.15 {}
+T {comparison, minimum} 1745 28 0 0 0.15 0.15 {}
+T {comparison, minimum} 1645 128 0 0 0.15 0.15 {}
+T {comparison, minimum} 1745 128 0 0 0.15 0.15 {}
+T {comparison, minimum} 1645 248 0 0 0.15 0.15 {}
+T {comparison, minimum} 1645 348 0 0 0.15 0.15 {}
+T {comparison, minimum} 1745 248 0 0 0.15 0.15 {}
+T {comparison, minimum} 1745 348 0 0 0.15 0.15 {}
+T {2 units: one step of ln(1/a)} 385 -152 0 0 0.15 0.15 {}
+T {4 units} 535 -152 0 0 0.15 0.15 {}
+T {8 units} 685 -152 0 0 0.15 0.15 {}
+T {16 units} 835 -152 0 0 0.15 0.15 {}
+T {joins 2 units} 365 -242 0 0 0.15 0.15 {}
+T {joins 4 units} 515 -242 0 0 0.15 0.15 {}
+T {joins 8 units} 665 -242 0 0 0.15 0.15 {}
+T {joins 16 units} 815 -242 0 0 0.15 0.15 {}
