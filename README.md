@@ -18,31 +18,33 @@ The circuit is transistor level on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1,
 
 ## Results
 
-Every figure below is from the schematic (transistor-level netlists with junction areas and estimated wire loads, no layout), made by `signoff run signoff/flaro.toml` as `.ci/run` runs it. Two values in one cell are the figures at -40 and 85 C. Mismatch is sigma/mean of ten fixed-seed samples at tt.
+Every figure below is from the schematic (transistor-level netlists with junction areas and estimated wire loads, no layout), made by `signoff run -j 2 signoff/flaro.toml` in a work tree (not through `.ci/run`). Two values in one cell are the figures at -40 and 85 C, or, for reference_start, after a 10 us and a 1 ms supply ramp, where 0 means settled before the ramp ended. Mismatch is sigma/mean of ten fixed-seed samples at tt.
 
 <!-- results: written by tools/results.py from build/signoff/flaro -->
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| frequency | ≥ 31.1296 and ≤ 34.4064 | kHz | 32.72 |  |  | pass |
-| function_typical | ≥ 45 and ≤ 55 | % | 49.68 |  |  | pass |
-| function | ≥ 45 and ≤ 55 | % | 49.68 | 49.7 | 49.54 | pass |
-| drift | ≥ -2 and ≤ 2 | % | 2.907 / -2.993 | 2.837 / -3.084 | 2.858 / -3.101 | fail (pending) |
-| drift_tight | ≥ -1 and ≤ 1 | % | 2.907 / -2.993 | 2.837 / -3.084 | 2.858 / -3.101 | fail (stretch) |
-| supply | ≤ 1 | % | 0.2663 | 0.3185 | 0.2781 | pass |
-| mismatch | ≤ 0.0016667 |  | 0.001431 |  |  | pass |
-| power | ≤ 3 | uW | 1.14 |  |  | pass |
-| startup | ≤ 91.55 | us | 43.06 | 52.39 | 35.49 | pass |
-| stability | ≥ 45 | deg | 86.29 | 86.79 | 85.31 | pass |
-| trim_low | ≤ -8 | % | -9.004 | -8.789 | -9.057 | pass |
-| trim_high | ≥ 8 | % | 8.549 | 8.142 | 8.705 | pass |
+| frequency | ≥ 31.1296 and ≤ 34.4064 | kHz | 33.02 |  |  | pass |
+| function_typical | ≥ 45 and ≤ 55 | % | 49.56 |  |  | pass |
+| function | ≥ 45 and ≤ 55 | % | 49.56 | 49.67 | 49.51 | pass |
+| drift | ≥ -2 and ≤ 2 | % | -0.8441 / -1.245 | -1.114 / -1.209 | -0.5697 / -1.531 | pass |
+| drift_tight | ≥ -1 and ≤ 1 | % | -0.8441 / -1.245 | -1.114 / -1.209 | -0.5697 / -1.531 | fail (stretch) |
+| supply | ≤ 1 | % | 0.07597 | 0.3686 | 0.1145 | pass |
+| mismatch | ≤ 0.0016667 |  | 0.001861 |  |  | fail (pending) |
+| power | ≤ 3 | uW | 1.409 |  |  | pass |
+| startup | ≤ 91.55 | us | 74.41 | 80.49 | 66.07 | pass |
+| stability | ≥ 45 | deg | 86.28 | 86.76 | 85.3 | pass |
+| trim_low | ≤ -8 | % | -8.872 | -8.751 | -9.007 | pass |
+| trim_high | ≥ 8 | % | 8.445 | 8.261 | 8.816 | pass |
 | trim_step | ≤ 1.2 | % |  |  |  | fail (pending) |
 | model | ≥ -1 and ≤ 1 | % |  |  |  | fail (pending) |
 | jitter | ≤ 0.05 | % |  |  |  | not run (stretch) |
-| trim_law_step | ≤ 1.3 | % | 1.236 | 1.204 | 1.262 | pass |
-| trim_law_order | ≥ 0.5 | % | 1.172 | 1.149 | 1.18 | pass |
+| trim_law_step | ≤ 1.3 | % | 1.236 | 1.203 | 1.262 | pass |
+| trim_law_order | ≥ 0.5 | % | 1.173 | 1.15 | 1.177 | pass |
+| reference_start | ≤ 150 | us | 72.32 / 0 | 67.22 / 70.85 | 73.45 / 0 | pass |
+| delay_supply | ≤ 3 | % | 1.2 | 0.3608 | 2.74 | pass |
 <!-- end of results -->
 
-The rows marked pending are listed, with the reason, in `signoff/pending`. The table is from the last whole run, made before the temperature compensation stage (flaro_delay) was added. The drawn core and the real-number model are not built yet.
+The rows marked pending are listed, with the reason, in `signoff/pending`. The temperature compensation stage (flaro_delay) is in. The drawn core and the real-number model are not built yet.
 
 ## Running it
 
