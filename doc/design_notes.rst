@@ -100,3 +100,4 @@ Crossing of fast transistors, 85 C and 1.62 V
 
 Whole sign-off run
    ``signoff run signoff/flaro.toml`` on 8 cores took 3 min 13 s within ``.ci/run`` on a clean clone: 171 s for the specification rows and 20 s for the planted fault. It runs 43 whole-circuit transients of 200 us (osc 13 including ten mismatch samples, startup 3, drift 9, supply 9, trim 9), 48 arm transients of 3 us for the share bench and three AC runs.
+   With the delay stage, ``signoff run -j 2 signoff/flaro.toml`` on two cores took 865 s for the specification rows and 32 s for the planted fault, and ended SIGNOFF OPEN with mismatch, trim_step and model failing, each on the pending list.
