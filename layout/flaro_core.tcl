@@ -1,10 +1,13 @@
-# share bank: units of the fixed groups per arm in fill order, units of each trim group,
-# and steering switch widths by bit
-set share_groups {shr 71 top2 172}
+# share bank: units of the fixed groups per arm in fill order, units of each trim group, and the
+# bottom-plate NOR of each trim group (two series PMOS, two parallel NMOS)
+set share_groups {shr 62 top2 151}
 set trim_units {1 2 4 8}
-set steer_width {0.42 0.84 1.68 3.36}
-set trim_inverter_width 0.42
+set nor_p_width 0.84
+set nor_n_width 0.42
+set nor_length 0.15
 set share_per_row 16
+# each group starts a row of its own, so that every group leaves the array on its own arm's side only
+set share_own_rows 1
 
 # discharge capacitor: units per arm and their side length; four units hold the capacitance of 255 share units
 set cd_units 4
@@ -154,17 +157,28 @@ proc device {name type w l nets x y side stack {dry 0} {mirror 0}} {
     return $pins
 }
 
-# leakage amplifier capacitor drawn in a row, pins below it
-proc mim_item {size top plate x0 y0} {
+# units of one MIM group side by side on one bottom plate, their top contacts on one metal4 strip;
+# drawn in a row, pins below it
+proc mim_span {size count} {
+    global unit_space
+    return [expr {$count * double($size) + ($count - 1) * $unit_space}]
+}
+
+proc mim_item {size count top plate x0 y0} {
+    global unit_space
     set size [expr {double($size)}]
+    set span [mim_span $size $count]
     set cx [expr {$x0 + 1.0}]
     set cy [expr {$y0 + 2.5}]
-    rect m3 [expr {$cx - 0.6}] [expr {$cy - 0.6}] [expr {$cx + $size + 0.6}] [expr {$cy + $size + 0.6}]
-    rect mimcap $cx $cy [expr {$cx + $size}] [expr {$cy + $size}]
+    rect m3 [expr {$cx - 0.6}] [expr {$cy - 0.6}] [expr {$cx + $span + 0.6}] [expr {$cy + $size + 0.6}]
     set mid [expr {$cy + $size / 2}]
-    rect m4 [expr {$cx + 0.45}] [expr {$mid - 0.25}] [expr {$cx + $size + 2.2}] [expr {$mid + 0.25}]
-    rect mimcc [expr {$cx + 0.5}] [expr {$mid - 0.16}] [expr {$cx + $size - 0.5}] [expr {$mid + 0.16}]
-    set xt [expr {$cx + $size + 2.2}]
+    for {set k 0} {$k < $count} {incr k} {
+        set ux [expr {$cx + $k * ($size + $unit_space)}]
+        rect mimcap $ux $cy [expr {$ux + $size}] [expr {$cy + $size}]
+        rect mimcc [expr {$ux + 0.5}] [expr {$mid - 0.16}] [expr {$ux + $size - 0.5}] [expr {$mid + 0.16}]
+    }
+    rect m4 [expr {$cx + 0.45}] [expr {$mid - 0.25}] [expr {$cx + $span + 2.2}] [expr {$mid + 0.25}]
+    set xt [expr {$cx + $span + 2.2}]
     via v3 $xt $mid
     via v2 $xt $mid
     vwire m2 $xt [expr {$y0 + 0.3}] $mid
@@ -185,7 +199,8 @@ proc item_width {item} {
             return [expr {[lindex $block_size([lindex $item 2]) 0] + $device_gap}]
         }
         mim {
-            return [expr {[lindex $item 2] + 3.6 + $device_gap}]
+            lassign $item kind name size top plate count
+            return [expr {[mim_span $size [expr {$count eq "" ? 1 : $count}]] + 3.6 + $device_gap}]
         }
         space {
             return [lindex $item 1]
@@ -256,12 +271,13 @@ proc row {items x0 y side {dry 0}} {
                 set p {}
             }
             mim {
-                lassign $item kind name size top plate
+                lassign $item kind name size top plate count
+                if {$count eq ""} {set count 1}
                 set x1 [expr {$x + $device_gap / 2}]
                 if {$dry} {
-                    set p [list [list $plate [expr {$x1 + 1.5}] $y] [list $top [expr {$x1 + $size + 3.2}] $y]]
+                    set p [list [list $plate [expr {$x1 + 1.5}] $y] [list $top [expr {$x1 + [mim_span $size $count] + 3.2}] $y]]
                 } else {
-                    set p [mim_item $size $top $plate $x1 $y]
+                    set p [mim_item $size $count $top $plate $x1 $y]
                 }
             }
         }
@@ -447,8 +463,8 @@ proc mim_cell {def w h contact} {
 }
 
 # fill rows of n slots per arm with groups in order, at most two groups a row
-# (one reaching the left edge, one the right); returns one list of n nets per row
-proc fill_rows {groups n} {
+# (one reaching the left edge, one the right), or one with own; returns one list of n nets per row
+proc fill_rows {groups n {own 0}} {
     set rows {}
     set queue {}
     foreach {net count} $groups {lappend queue [list $net $count]}
@@ -460,7 +476,7 @@ proc fill_rows {groups n} {
             lset queue 0 [list $net [expr {$count - $take}]]
         } else {
             set queue [lrange $queue 1 end]
-            if {$take < $n && [llength $queue]} {
+            if {!$own && $take < $n && [llength $queue]} {
                 lassign [lindex $queue 0] net2 count2
                 set take2 [expr {min($count2, $n - $take)}]
                 set row [concat $row [lrepeat [expr {$n - $take - $take2}] {}] [lrepeat $take2 $net2]]
@@ -479,8 +495,8 @@ proc fill_rows {groups n} {
 
 # rows of an arm's units; arm b's rows are mirrored, so that a part row keeps its units
 # at the arm's own side
-proc arm_rows {groups n arm} {
-    set rows [fill_rows [concat {*}[lmap {net count} $groups {list ${net}_$arm $count}]] $n]
+proc arm_rows {groups n arm {own 0}} {
+    set rows [fill_rows [concat {*}[lmap {net count} $groups {list ${net}_$arm $count}]] $n $own]
     return [expr {$arm eq "a" ? $rows : [lmap row $rows {lreverse $row}]}]
 }
 
@@ -750,42 +766,30 @@ set upper_bottom {
     {dev so nfet 0.42 2 {shr phx vo vss}}
     {dev sh nfet 0.42 0.5 {shr phx top2 vss}}
 }
-# trim bank: a slice for each trim unit, the unit with its own steering switches, so that every
-# unit carries the same wiring and the groups keep the weights of their unit counts
+# trim bank: each group's units on one bottom plate, which its NOR drives; the top plates join shr
 set trim_top {}
 set trim_bottom {}
-set slice 0
 for {set bit 0} {$bit < 4} {incr bit} {
-    set units [lindex $trim_units $bit]
-    set w [expr {[lindex $steer_width $bit] / double($units)}]
-    if {$w < 0.42} {error "steering switch of bit $bit is under 0.42 um for each unit"}
-    for {set k 0} {$k < $units} {incr k} {
-        incr slice
-        lappend trim_top [list mim c$slice $unit_size unit$bit vss] \
-            [list dev tgp$slice pfet $w 0.15 [list unit$bit trimb$bit shr vdd]]
-        lappend trim_bottom [list dev tgn$slice nfet $w 0.15 [list unit$bit trim$bit shr vss]] \
-            [list dev c2n$slice nfet $w 0.15 [list unit$bit trimb$bit top2 vss]]
-        lappend trim_bottom [list space [expr {[row_width [lrange $trim_top end-1 end]] - [row_width [lrange $trim_bottom end-1 end]]}]]
-    }
+    lappend trim_top [list mim c$bit $unit_size shr bottom$bit [lindex $trim_units $bit]]
+    lappend trim_bottom \
+        [list dev norp$bit pfet $nor_p_width $nor_length [list stack$bit trim$bit vdd vdd]] \
+        [list dev norpx$bit pfet $nor_p_width $nor_length [list bottom$bit phx stack$bit vdd]] \
+        [list dev norn$bit nfet $nor_n_width $nor_length [list bottom$bit trim$bit vss vss]] \
+        [list dev nornx$bit nfet $nor_n_width $nor_length [list bottom$bit phx vss vss]]
 }
-for {set bit 0} {$bit < 4} {incr bit} {
-    lappend trim_top [list dev invp$bit pfet $trim_inverter_width 0.15 [list trimb$bit trim$bit vdd vdd]]
-    lappend trim_bottom [list dev invn$bit nfet $trim_inverter_width 0.15 [list trimb$bit trim$bit vss vss]]
-}
-block flaro_trim $trim_top $trim_bottom {vdd vss shr top2 trim0 trim1 trim2 trim3}
+block flaro_trim $trim_top $trim_bottom {vdd vss shr phx trim0 trim1 trim2 trim3}
 
 cellname create flaro_core
 load flaro_core
 
 set s1_top [concat [arm_items a $upper_top] {{block lk flaro_leakamp {vdd vss lkin vlk pbias vlk}}} [arm_items b $upper_top]]
 set s1_bottom [concat [arm_items a $upper_bottom] {{block sela flaro_tsw_n {vdd vss shr_a lkin ph2 ph2b vlk}} {block selb flaro_tsw_n {vdd vss shr_b lkin ph1 ph1b vlk} mirror}} [arm_items b $upper_bottom]]
-# the trim blocks face their ports to their own arm's trunks
-set s2_top {{block trim_a flaro_trim {vdd vss shr_a top2_a trim0 trim1 trim2 trim3} mirror}}
-set s3_top {{block trim_b flaro_trim {vdd vss shr_b top2_b trim0 trim1 trim2 trim3}}}
+# the trim blocks side by side, each facing its ports to its own arm's trunks
+set s2_top {{block trim_a flaro_trim {vdd vss shr_a ph2 trim0 trim1 trim2 trim3} mirror} {block trim_b flaro_trim {vdd vss shr_b ph1 trim0 trim1 trim2 trim3}}}
 
 # rows of the arrays
-set share_rows_a [arm_rows $share_groups $share_per_row a]
-set share_rows_b [arm_rows $share_groups $share_per_row b]
+set share_rows_a [arm_rows $share_groups $share_per_row a $share_own_rows]
+set share_rows_b [arm_rows $share_groups $share_per_row b $share_own_rows]
 set cd_rows_a [arm_rows [list cd $cd_units] [expr {$cd_units / 2}] a]
 set cd_rows_b [arm_rows [list cd $cd_units] [expr {$cd_units / 2}] b]
 set exit_sides [dict merge \
@@ -800,7 +804,7 @@ set rd_middle 8.4
 set rd_width [expr {2 * (1.18 + $rd_segments / 2 * ($segment_width + $rd_gap)) + $rd_middle}]
 
 set half 0
-foreach items [list $s1_top $s1_bottom $s2_top $s3_top] {
+foreach items [list $s1_top $s1_bottom $s2_top] {
     set half [expr {max($half, [row_width $items] / 2)}]
 }
 set half [expr {max($half, $share_width / 2, $cd_width / 2, $rd_width / 2 + 1.0)}]
@@ -816,7 +820,6 @@ proc row_nets {items} {
 }
 set region_nets [dict create]
 dict set region_nets s2 [lsort -unique [row_nets $s2_top]]
-dict set region_nets s3 [lsort -unique [row_nets $s3_top]]
 dict set region_nets s1 [lsort -unique [concat [row_nets $s1_top] [row_nets $s1_bottom]]]
 dict set region_nets rd {cd_a rb_a cd_b rb_b vss}
 set share_nets {vss}
@@ -844,16 +847,38 @@ dict for {net n} $count {
     }
     dict set sides_of $net $sides
 }
+# a net and its other-arm partner take the same distance on opposite sides, and a net of both arms
+# the same distance on both sides, so that each arm's trunks have the other's neighbours. The nets of
+# one arm come innermost and the phases outermost, with the quiet nets of both arms between them;
+# tracks are taken from the outside in, so no arm's net lies next to a phase in a channel.
+proc trunk_class {net} {
+    if {[string match *_a $net] || [string match *_b $net]} {return 0}
+    if {[mirror_net $net] eq $net} {return 1}
+    return 2
+}
 set trunk_x [dict create]
 set x [expr {$half + 2.0}]
-foreach net [lsort [dict keys $sides_of]] {
-    if {[string match *_b $net]} continue
+set placed {}
+foreach net [lsort -command {apply {{p q} {
+    set order [expr {[trunk_class $p] - [trunk_class $q]}]
+    expr {$order != 0 ? $order : [string compare $p $q]}
+}}} [dict keys $sides_of]] {
+    if {$net in $placed} continue
+    set partner [mirror_net $net]
+    lappend placed $net $partner
+    if {$partner eq $net} {
+        foreach side [dict get $sides_of $net] {
+            dict set trunk_x $net/$side [expr {$side eq "left" ? -$x : $x}]
+        }
+        set x [expr {$x + $trunk_pitch}]
+        continue
+    }
     foreach side [dict get $sides_of $net] {
         set sign [expr {$side eq "left" ? -1 : 1}]
         dict set trunk_x $net/$side [expr {$sign * $x}]
-        if {[string match *_a $net]} {
+        if {[dict exists $sides_of $partner]} {
             set mirror [expr {$side eq "left" ? "right" : "left"}]
-            dict set trunk_x [string range $net 0 end-2]_b/$mirror [expr {-$sign * $x}]
+            dict set trunk_x $partner/$mirror [expr {-$sign * $x}]
         }
         set x [expr {$x + $trunk_pitch}]
     }
@@ -886,14 +911,11 @@ set y [row_height $s1_bottom]
 set ys1 [stack $s1_top $s1_bottom [expr {-[row_width $s1_top] / 2}] [expr {-[row_width $s1_bottom] / 2}] $y $taps]
 note_taps $taps $ys1
 
-# the two trim blocks alike, each above a channel of its own
-foreach stack_name {s2 s3} {
-    set items [set ${stack_name}_top]
-    set taps [taps_for [dict get $region_nets $stack_name]]
-    set y [expr {$stack_top + 1.0}]
-    set ys_$stack_name [stack $items {} [expr {-[row_width $items] / 2}] 0 $y $taps [expr {$stack_name eq "s3"}]]
-    note_taps $taps [set ys_$stack_name]
-}
+# trim blocks above a channel of their own
+set taps [taps_for [dict get $region_nets s2]]
+set y [expr {$stack_top + 1.0}]
+set ys_s2 [stack $s2_top {} [expr {-[row_width $s2_top] / 2}] 0 $y $taps]
+note_taps $taps $ys_s2
 
 # an array exit: metal4 to its trunk, down to metal2
 proc exit_to_trunk {net side x y} {
