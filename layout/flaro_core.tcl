@@ -158,14 +158,15 @@ proc device {name type w l nets x y side stack {dry 0} {mirror 0}} {
 }
 
 # units of one MIM group side by side on one bottom plate, their top contacts on one metal4 strip;
-# drawn in a row, pins below it
+# drawn in a row, pins below it. A chained group carries its strip on to the next item's and has no
+# top pin, so that groups with one top net share one pin and no channel track runs beside their plates.
 proc mim_span {size count} {
     global unit_space
     return [expr {$count * double($size) + ($count - 1) * $unit_space}]
 }
 
-proc mim_item {size count top plate x0 y0} {
-    global unit_space
+proc mim_item {size count top plate x0 y0 {chain 0}} {
+    global unit_space device_gap
     set size [expr {double($size)}]
     set span [mim_span $size $count]
     set cx [expr {$x0 + 1.0}]
@@ -177,14 +178,18 @@ proc mim_item {size count top plate x0 y0} {
         rect mimcap $ux $cy [expr {$ux + $size}] [expr {$cy + $size}]
         rect mimcc [expr {$ux + 0.5}] [expr {$mid - 0.16}] [expr {$ux + $size - 0.5}] [expr {$mid + 0.16}]
     }
-    rect m4 [expr {$cx + 0.45}] [expr {$mid - 0.25}] [expr {$cx + $span + 2.2}] [expr {$mid + 0.25}]
-    set xt [expr {$cx + $span + 2.2}]
-    via v3 $xt $mid
-    via v2 $xt $mid
-    vwire m2 $xt [expr {$y0 + 0.3}] $mid
     set xp [expr {$cx + 0.5}]
     via v2 $xp [expr {$cy - 0.35}]
     vwire m2 $xp [expr {$y0 + 0.3}] [expr {$cy - 0.35}]
+    set xt [expr {$cx + $span + 2.2}]
+    if {$chain} {
+        rect m4 [expr {$cx + 0.45}] [expr {$mid - 0.25}] [expr {$cx + $span + 3.6 + $device_gap + 0.45}] [expr {$mid + 0.25}]
+        return [list [list $plate $xp [expr {$y0 + 0.3}]]]
+    }
+    rect m4 [expr {$cx + 0.45}] [expr {$mid - 0.25}] $xt [expr {$mid + 0.25}]
+    via v3 $xt $mid
+    via v2 $xt $mid
+    vwire m2 $xt [expr {$y0 + 0.3}] $mid
     return [list [list $plate $xp [expr {$y0 + 0.3}]] [list $top $xt [expr {$y0 + 0.3}]]]
 }
 
@@ -271,13 +276,15 @@ proc row {items x0 y side {dry 0}} {
                 set p {}
             }
             mim {
-                lassign $item kind name size top plate count
+                lassign $item kind name size top plate count chain
                 if {$count eq ""} {set count 1}
+                if {$chain eq ""} {set chain 0}
                 set x1 [expr {$x + $device_gap / 2}]
                 if {$dry} {
-                    set p [list [list $plate [expr {$x1 + 1.5}] $y] [list $top [expr {$x1 + [mim_span $size $count] + 3.2}] $y]]
+                    set p [list [list $plate [expr {$x1 + 1.5}] $y]]
+                    if {!$chain} {lappend p [list $top [expr {$x1 + [mim_span $size $count] + 3.2}] $y]}
                 } else {
-                    set p [mim_item $size $count $top $plate $x1 $y]
+                    set p [mim_item $size $count $top $plate $x1 $y $chain]
                 }
             }
         }
@@ -767,10 +774,11 @@ set upper_bottom {
     {dev sh nfet 0.42 0.5 {shr phx top2 vss}}
 }
 # trim bank: each group's units on one bottom plate, which its NOR drives; the top plates join shr
+# on one metal4 strip through all groups
 set trim_top {}
 set trim_bottom {}
 for {set bit 0} {$bit < 4} {incr bit} {
-    lappend trim_top [list mim c$bit $unit_size shr bottom$bit [lindex $trim_units $bit]]
+    lappend trim_top [list mim c$bit $unit_size shr bottom$bit [lindex $trim_units $bit] [expr {$bit < 3}]]
     lappend trim_bottom \
         [list dev norp$bit pfet $nor_p_width $nor_length [list stack$bit trim$bit vdd vdd]] \
         [list dev norpx$bit pfet $nor_p_width $nor_length [list bottom$bit phx stack$bit vdd]] \
