@@ -720,10 +720,10 @@ block flaro_leakamp {
     {dev m3 pfet 2 4 {t3 pbias t2 vdd}}
     {dev m4 pfet 2 4 {tail pbias t3 vdd}}
 } {
-    {dev m5 pfet 4 1 {n1 in tail tail}}
-    {dev m6 pfet 4 1 {out fb tail tail}}
-    {dev m7 nfet 1 2 {n1 n1 vss vss}}
-    {dev m8 nfet 1 2 {out n1 vss vss}}
+    {dev m5 pfet 8 4 {n1 in tail tail}}
+    {dev m6 pfet 8 4 {out fb tail tail}}
+    {dev m7 nfet 8 4 {n1 n1 vss vss}}
+    {dev m8 nfet 8 4 {out n1 vss vss}}
 } {vdd vss in fb pbias out}
 
 foreach cell {flaro_tsw_n flaro_tsw_p flaro_leakamp} {
