@@ -714,16 +714,16 @@ block flaro_tsw_p {
 } {vdd vss a b on onb vlk}
 
 block flaro_leakamp {
-    {mim c1 7 out vss}
+    {mim c1 11 out vss}
     {dev m1 pfet 2 4 {t1 pbias vdd vdd}}
     {dev m2 pfet 2 4 {t2 pbias t1 vdd}}
     {dev m3 pfet 2 4 {t3 pbias t2 vdd}}
     {dev m4 pfet 2 4 {tail pbias t3 vdd}}
 } {
-    {dev m5 pfet 8 4 {n1 in tail tail}}
-    {dev m6 pfet 8 4 {out fb tail tail}}
-    {dev m7 nfet 8 4 {n1 n1 vss vss}}
-    {dev m8 nfet 8 4 {out n1 vss vss}}
+    {dev m5 pfet 16 4 {n1 in tail tail}}
+    {dev m6 pfet 16 4 {out fb tail tail}}
+    {dev m7 nfet 8 8 {n1 n1 vss vss}}
+    {dev m8 nfet 8 8 {out n1 vss vss}}
 } {vdd vss in fb pbias out}
 
 foreach cell {flaro_tsw_n flaro_tsw_p flaro_leakamp} {

@@ -38,9 +38,9 @@ C {lab_pin.sym} 420 -150 0 1 {name=l14 lab=t2}
 C {lab_pin.sym} 420 -50 0 1 {name=l15 lab=t3}
 C {lab_pin.sym} 420 80 0 1 {name=l16 lab=tail}
 C {lab_pin.sym} 300 240 0 1 {name=l17 lab=n1}
-C {sky130_fd_pr/pfet_01v8.sym} 280 150 0 0 {name=M5 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 520 150 0 0 {name=M6 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {input pair in its own well: 32 um2 each, about 1 mV of the offset} 580 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 280 150 0 0 {name=M5 W=16 L=4 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 150 0 0 {name=M6 W=16 L=4 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input pair in its own well: 64 um2 each, about 1 mV of the offset} 580 110 0 0 0.2 0.2 {}
 N 300 80 540 80 {lab=tail}
 N 300 80 300 120 {lab=tail}
 N 540 80 540 120 {lab=tail}
@@ -52,9 +52,9 @@ N 480 100 480 150 {lab=fb}
 N 480 150 500 150 {lab=fb}
 C {lab_pin.sym} 300 150 0 1 {name=l8 lab=tail}
 C {lab_pin.sym} 540 150 0 1 {name=l9 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 280 300 0 0 {name=M7 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 520 300 0 0 {name=M8 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {mirror load: in weak inversion its threshold mismatch counts in full, so 32 um2 each} 580 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 300 0 0 {name=M7 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 300 0 0 {name=M8 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror load: in weak inversion its threshold mismatch counts in full, so 64 um2 each} 580 320 0 0 0.2 0.2 {}
 N 300 180 300 270 {lab=n1}
 N 540 180 540 270 {lab=out}
 N 240 240 300 240 {lab=n1}
@@ -69,8 +69,8 @@ N 300 420 760 420 {lab=vss}
 C {lab_pin.sym} 300 300 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 540 300 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 300 420 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 300 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
-T {dominant pole: 66 degrees or more of phase margin with the larger mirror's pole} 800 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 300 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
+T {dominant pole, 11 um for 64 degrees or more of phase margin with the large mirror's pole} 800 360 0 0 0.2 0.2 {}
 N 540 220 760 220 {lab=out}
 N 760 220 760 270 {lab=out}
 N 760 220 860 220 {lab=out}
