@@ -1,6 +1,6 @@
 # share bank: units of the fixed groups per arm in fill order, units of each trim group, and the
 # bottom-plate NOR of each trim group (two series PMOS, two parallel NMOS)
-set share_groups {shr 56 top2 140}
+set share_groups {shr 57 top2 134}
 set trim_units {1 2 4 8}
 set nor_p_width 0.84
 set nor_n_width 0.42

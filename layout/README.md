@@ -11,16 +11,22 @@ From the bottom up the core holds the switch rows of the arms, the two trim bloc
 | Discharge resistors | eight res_high_po segments of sixteen 0.35 um strips per arm, one res_generic_po section | two rows, ABBA below and BAAB above, one dummy segment at each row end |
 | Discharge capacitors | four MIM units of 15.69 um per arm | two rows, ABBA and BAAB, ring of 2 um dummies |
 | Charge-sharing array | Cc1 and Cc2 fixed parts in 1.83 um MIM units | rows of 16 units per arm, ABBA and BAAB, ring of dummies |
-| Trim blocks | one slice for every trim unit: the MIM unit, its two NMOS and one PMOS steering switch, and the bit inverters | one block per arm |
+| Trim blocks | the four trim groups of 1, 2, 4 and 8 units of 1.83 um, each group on one bottom plate, and the bottom-plate NOR of each group | one block per arm, side by side, arm a's mirrored |
 | Switch rows | release, precharge and share switches, T-switches, leakage amplifier and its input select | two rows around a channel |
 
 Every device is a subcell. Nets run on metal3 tracks in the channel between two rows, with metal2 stubs from the row above and metal4 stubs from the row below, and on metal2 trunks at both sides of the core between the channels and the arrays. The MIM units of an array share one metal3 bottom plate on vss, and each row carries a metal4 bus for each arm on a track of its own.
 
-A trim unit has its own switches because any wiring on a trim node adds to the weight of its group. With one slice per unit, that wiring grows with the unit count and the binary weights hold. The extracted wiring is about 9.5 fF per trim unit, about the capacitance of the unit itself.
+The trim units' top plates sit on shr, and the bottom plates of each group form one node that its NOR drives, so wiring on a bottom plate does not move the ratio. Only capacitance between a bottom plate and shr adds to a group's weight. The groups' top contacts therefore run on one metal4 strip through all four groups to a single pin at the 8-unit end, and no shr track runs in the block's channel beside the plates. On the extracted core the bottom-plate-to-shr wiring is 0.36, 0.86, 1.63 and 3.84 fF for the groups of 1, 2, 4 and 8 units; the 8-unit group carries the pin and is about 1 fF above its share. The trim units stay out of the charge-sharing array, because the array's units share one metal3 bottom plate on vss; four separately driven bottom plates would need islands in that plate and a metal2 route out of every unit through the 0.84 um gaps.
+
+Each group of the charge-sharing array starts a row of its own, so that every group leaves the array on its own arm's side. A net and its other-arm partner take the same trunk distance on opposite sides, and a net of both arms takes the same distance on both sides. The nets of one arm take the innermost trunks and the phases the outermost, with the quiet nets between them; since channel tracks are taken from the outside in, no arm's net runs next to a phase in a channel.
 
 ## Parameters
 
-The unit counts of the fixed groups and of each trim group, the steering switch widths, the row patterns of the arrays, the Cd unit size and the resistor segments are set at the top of the script. A steering switch is split into one device per unit, so each width must be at least 0.42 um times the group's unit count.
+The unit counts of the fixed groups and of each trim group, the NOR device sizes, the row patterns of the arrays, the Cd unit size and the resistor segments are set at the top of the script. The fixed counts (57 units of Cc1 and 134 of Cc2) are those of `xschem/flaro_share.sch`. They are set from the share bench on the extracted core, in which the wiring and the loads on top1 and top2 add about 11 and 30 units' worth at slow_cold.
+
+## Area
+
+The core is 185 by 289 um, 53,700 um2. The discharge resistors take about a quarter of it (two rows of 46.6 um strips, 130 um wide), and the switch rows with the leakage amplifier about 30%, most of it the height of the leakage amplifier, whose 16 um wide input pair and 8/8 um mirror set the row's height while the T-switches beside it are 12 um tall. The charge-sharing array and the discharge capacitors take about 8% each; the rest is the trunks at both sides and the space beside the arrays, whose width the switch rows set.
 
 ## Checks
 
