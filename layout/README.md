@@ -16,7 +16,7 @@ From the bottom up the core holds the switch rows of the arms, the two trim bloc
 
 Every device is a subcell. Nets run on metal3 tracks in the channel between two rows, with metal2 stubs from the row above and metal4 stubs from the row below, and on metal2 trunks at both sides of the core between the channels and the arrays. The MIM units of an array share one metal3 bottom plate on vss, and each row carries a metal4 bus for each arm on a track of its own.
 
-The trim units' top plates sit on shr, and the bottom plates of each group form one node that its NOR drives, so wiring on a bottom plate does not move the ratio. Only capacitance between a bottom plate and shr adds to a group's weight. The groups' top contacts therefore run on one metal4 strip through all four groups to a single pin at the 8-unit end, and no shr track runs in the block's channel beside the plates. On the extracted core the bottom-plate-to-shr wiring is 0.36, 0.86, 1.63 and 3.84 fF for the groups of 1, 2, 4 and 8 units; the 8-unit group carries the pin and is about 1 fF above its share. The trim units stay out of the charge-sharing array, because the array's units share one metal3 bottom plate on vss; four separately driven bottom plates would need islands in that plate and a metal2 route out of every unit through the 0.84 um gaps.
+The trim units' top plates sit on shr, and the bottom plates of each group form one node that its NOR drives, so wiring on a bottom plate does not move the ratio. Only capacitance between a bottom plate and shr adds to a group's weight. The groups' top contacts therefore run on one metal4 strip through all four groups to a single pin at the 8-unit end, and no shr track runs in the block's channel beside the plates. On the extracted core the bottom-plate-to-shr wiring is 0.36, 0.86, 1.63 and 3.84 fF for the groups of 1, 2, 4 and 8 units; the 8-unit group, which carries the pin, has the most above its share. The trim units stay out of the charge-sharing array, because the array's units share one metal3 bottom plate on vss; four separately driven bottom plates would need islands in that plate and a metal2 route out of every unit through the 0.84 um gaps.
 
 Each group of the charge-sharing array starts a row of its own, so that every group leaves the array on its own arm's side. A net and its other-arm partner take the same trunk distance on opposite sides, and a net of both arms takes the same distance on both sides. The nets of one arm take the innermost trunks and the phases the outermost, with the quiet nets between them; since channel tracks are taken from the outside in, no arm's net runs next to a phase in a channel.
 
@@ -26,7 +26,7 @@ The unit counts of the fixed groups and of each trim group, the NOR device sizes
 
 ## Area
 
-The core is 185 by 289 um, 53,700 um2. The discharge resistors take about a quarter of it (two rows of 46.6 um strips, 130 um wide), and the switch rows with the leakage amplifier about 30%, most of it the height of the leakage amplifier, whose 16 um wide input pair and 8/8 um mirror set the row's height while the T-switches beside it are 12 um tall. The charge-sharing array and the discharge capacitors take about 8% each; the rest is the trunks at both sides and the space beside the arrays, whose width the switch rows set.
+The core is 185 by 289 um, 53,700 um2. The discharge resistors take about a quarter of it (two rows of 46.6 um strips, 129 um wide), and the switch rows with the leakage amplifier another quarter; the leakage amplifier's 16 um wide input pair and 8/8 um mirror set the height of its row, while the T-switches beside it are 12 um tall. The trim row takes about 7%, the charge-sharing array and the discharge capacitors about 6% each, and the rest is trunks at both sides and space beside the arrays, whose width the switch rows set.
 
 ## Checks
 
