@@ -20,7 +20,7 @@ set cd_patterns {{a b b a} {b a a b}}
 # discharge resistor: eight res_high_po segments of sixteen strips and one res_generic_po section
 set rd_segments 8
 set rd_strips 16
-set rd_strip_length 46.64
+set rd_strip_length 44.64
 set rd_fine_strips 4
 set rd_fine_length 25.0
 # the implant around each resistor is drawn per cell, so neighbours keep clear of each other's
