@@ -1,4 +1,4 @@
-"""Writes the results table of README.md from the last `signoff run signoff/flaro.toml`."""
+"""Writes the results table of README.md from the last `signoff run` of each configuration in signoff/."""
 import csv
 import json
 import re
@@ -6,14 +6,15 @@ import sys
 import tomllib
 
 CORNERS = ['tt', 'slow_cold', 'fast_hot']
-RUN = 'build/signoff/flaro'
-BEGIN = '<!-- results: written by tools/results.py from build/signoff/flaro -->'
+CONFIGURATIONS = [('flaro', ['signoff/flaro.limits.toml', 'signoff/flaro.toml']), ('core', ['signoff/core.toml'])]
+BEGIN = '<!-- results: written by tools/results.py from build/signoff/flaro and build/signoff/core -->'
 END = '<!-- end of results -->'
+NETLISTS = {'layout': 'extracted core', 'schematic': 'schematic'}
 
 
-def rows():
+def rows(paths):
     specs = []
-    for path in ('signoff/flaro.limits.toml', 'signoff/flaro.toml'):
+    for path in paths:
         with open(path, 'rb') as f:
             specs += tomllib.load(f).get('spec', [])
     return specs
@@ -28,39 +29,52 @@ def limit(spec):
     return ' and '.join(parts)
 
 
-def table():
+def table_lines(name, paths):
+    run = f'build/signoff/{name}'
     values = {}
-    with open(f'{RUN}/spec/values.csv') as f:
+    netlists = {}
+    with open(f'{run}/spec/values.csv') as f:
         for record in csv.DictReader(f):
             corner = record['where'].split(',')[0]
             values.setdefault((record['row'], corner), []).append(float(record['value']))
-    with open(f'{RUN}/report.json') as f:
+            netlists.setdefault(record['row'], set()).add(NETLISTS.get(record['netlist'], record['netlist']))
+    with open(f'{run}/report.json') as f:
         report = json.load(f)
     status = {item['name']: item for item in report['checks']['spec']['items']}
 
-    lines = ['| Row | Limit | Unit | tt | slow_cold | fast_hot | Status |', '|---|---|---|---|---|---|---|']
-    for spec in rows():
-        name = spec['name']
+    lines = []
+    for spec in rows(paths):
+        row = spec['name']
         cells = []
         for corner in CORNERS:
-            found = values.get((name, corner))
+            found = values.get((row, corner))
             cells.append(' / '.join(f'{v:.4g}' for v in found) if found else '')
-        item = status.get(name, {})
+        item = status.get(row, {})
         state = item.get('status', 'not run')
         if spec.get('stretch'):
-            found = [v for corner in CORNERS for v in values.get((name, corner), [])]
+            found = [v for corner in CORNERS for v in values.get((row, corner), [])]
             inside = all(spec.get('min', -1e300) <= v <= spec.get('max', 1e300) for v in found)
             state = ('pass' if inside else 'fail') + ' (stretch)' if found else 'not run (stretch)'
         elif 'pending' in item:
             state += ' (pending)'
-        lines.append(f'| {name} | {limit(spec)} | {spec.get("unit", "")} | ' + ' | '.join(cells) + f' | {state} |')
+        netlist = ', '.join(sorted(netlists.get(row, []))) or 'none'
+        lines.append(f'| {name} | {row} | {limit(spec)} | {spec.get("unit", "")} | ' + ' | '.join(cells)
+                     + f' | {netlist} | {state} |')
+    return lines
+
+
+def table():
+    lines = ['| Configuration | Row | Limit | Unit | tt | slow_cold | fast_hot | Netlist | Status |',
+             '|---|---|---|---|---|---|---|---|---|']
+    for name, paths in CONFIGURATIONS:
+        lines += table_lines(name, paths)
     return '\n'.join(lines)
 
 
 def main():
     with open('README.md') as f:
         text = f.read()
-    pattern = re.compile(re.escape(BEGIN) + '.*?' + re.escape(END), re.S)
+    pattern = re.compile(r'<!-- results: .*?' + re.escape(END), re.S)
     if not pattern.search(text):
         print('results: README.md has no results markers', file=sys.stderr)
         return 1
