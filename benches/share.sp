@@ -35,6 +35,9 @@ ccmp cmp 0 5f
 cwvoa voa 0 10f
 cwvob vob 0 10f
 
+* in operation vob and the amplifier input come to the share from about Vref, not from rest
+.ic v(vob)={0.31*vdd} v(xcore.lkin)={0.31*vdd}
+
 .control
 save vob vdd
 let code = 0

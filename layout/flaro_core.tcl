@@ -720,8 +720,8 @@ block flaro_leakamp {
     {dev m3 pfet 2 4 {t3 pbias t2 vdd}}
     {dev m4 pfet 2 4 {tail pbias t3 vdd}}
 } {
-    {dev m5 pfet 16 4 {n1 in tail tail}}
-    {dev m6 pfet 16 4 {out fb tail tail}}
+    {dev m5 pfet 4 2 {n1 in tail tail}}
+    {dev m6 pfet 4 2 {out fb tail tail}}
     {dev m7 nfet 8 8 {n1 n1 vss vss}}
     {dev m8 nfet 8 8 {out n1 vss vss}}
 } {vdd vss in fb pbias out}

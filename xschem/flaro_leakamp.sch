@@ -38,9 +38,9 @@ C {lab_pin.sym} 420 -150 0 1 {name=l14 lab=t2}
 C {lab_pin.sym} 420 -50 0 1 {name=l15 lab=t3}
 C {lab_pin.sym} 420 80 0 1 {name=l16 lab=tail}
 C {lab_pin.sym} 300 240 0 1 {name=l17 lab=n1}
-C {sky130_fd_pr/pfet_01v8.sym} 280 150 0 0 {name=M5 W=16 L=4 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 520 150 0 0 {name=M6 W=16 L=4 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {input pair in its own well: 64 um2 each, about 1 mV of the offset} 580 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 280 150 0 0 {name=M5 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 150 0 0 {name=M6 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input pair in its own well, 8 um2 each: its gate loads the reference node, so it stays small} 580 110 0 0 0.2 0.2 {}
 N 300 80 540 80 {lab=tail}
 N 300 80 300 120 {lab=tail}
 N 540 80 540 120 {lab=tail}
