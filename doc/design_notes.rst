@@ -4,31 +4,25 @@ Design notes
 Design
 ------
 
-Every figure in these notes is from the schematic, that is the transistor-level netlists with junction areas and estimated wire loads, and names the run that made it.
+Every figure in these notes names the run that made it and whether it came from the schematic (transistor-level netlists with junction areas and estimated wire loads) or from the extracted core (the drawn core extracted with capacitance only, the other blocks schematic). Figures from before the core was drawn are schematic.
 
-Each arm holds a discharge capacitor Cd of 255 MIM units (2.0 pF), a discharge resistor Rd, and a charge-sharing pair built from the same MIM unit (1.83 um square, about 7.8 fF). Rd is eight res_high_po segments of 0.35 x 694 um in series with a res_generic_po section of 0.33 x 100 um for fine adjustment, about 5.5 Mohm in all. The segments were shortened from 744 um when the delay stage added its share to the period. Splitting Rd into segments spreads its body capacitance along it, as the drawn resistor will.
+Each arm holds a discharge capacitor Cd of four MIM units of 15.69 um (2.0 pF), a discharge resistor Rd, and a charge-sharing pair built from one MIM unit of 1.83 um (about 7.8 fF). Rd is eight res_high_po_0p35 segments of 712 um in series with a res_generic_po section of 0.33 x 100 um, about 5.6 Mohm in all. The kit extracts the drawn 0.35 um resistor as res_high_po_0p35, which in the combined models has the resistance of res_high_po at that width. The segments were shortened from 744 um when the delay stage added its share to the period.
 
 In its reference phase an arm joins Cc1 (precharged to VDD) and Cc2 (emptied) and passes the shared node to the comparator. In its decay phase it releases Cd through Rd and passes the Cd node to the comparator through an NMOS T-switch, which limits the node to about VDD - Vtn until Cd has fallen below that. The crossing lies near 0.56 V, where the switch is well on. The release switch sits at the cold end of Rd, so Rd stays at VDD while Cd is held and no charge is shared with its body at release.
 
-The comparator's decision is the phase. Its output goes through the Schmitt trigger to the toggle, which makes the non-overlapping phases ph1 (arm A decays) and ph2 (arm B decays), the precharge drivers pre1 = ph1 or por and pre2 = ph2 or por, and the clock. The power-on clear therefore reaches the arms through the precharge drivers. While por is high both pairs precharge, both Cd are held at VDD, and the share and release switches are open. The phases follow por through four inverters, so the precharge switches are open before a share switch closes.
+The trim bank is switched at the bottom plates. Every trim unit has its top plate on Cc1's node. The bottom plates of each group of 1, 2, 4 and 8 units are driven by a NOR of the group's trim bit and the arm's reference phase, so during precharge a unit whose bit is low has VDD on both plates and holds no charge, and a unit whose bit is high is charged to VDD. All bottom plates fall to vss when the reference phase begins, after the precharge switch has opened. A unit whose bit is low then counts as part of Cc2 and a unit whose bit is high as part of Cc1, and no switch junction moves with the code. Cc1 has 57 fixed units and Cc2 134 on the drawn core.
 
-The trim bank steers whole groups of 1, 2, 4 and 8 units to Cc1 or Cc2 by static switches on their top plates. In the reference phase the two top nodes are joined, and in the decay phase both are driven, so the steering switch that is off never holds a voltage across a floating node. The steering switches are scaled with the group weight, so that their junctions scale with it too. Cc1 has 71 fixed units and Cc2 172, which gives a = 0.314 at code 1000 and steps of a of about 0.0043 at tt (share bench).
-
-The comparator is a PMOS-input pair (10/1 um, in its own well) with an NMOS mirror load (2/4 um) and an NMOS common-source second stage, 100 nA in each stage from the host's bias. pbias sits about 1 V below VDD at 100 nA, so the input pair is wide and has its body tied to its source to keep the tail out of the triode region at 1.62 V. The mirror load is large because in weak inversion its mismatch sets most of the offset. The comparator's delay at tt is 0.54 us on one edge and 0.78 us on the other, a share of 4.3 % of the period (the osc deck at tt run by hand with the arm and comparator nodes saved). This is above the plan's 0.3 us and leaves less room for the delay stage.
+The comparator is a PMOS-input pair (10/1 um, in its own well, 200 nA tail) with an NMOS diode on each side and a mirror of each side's current to the output. With a diode on each side the conducting device always takes the whole tail current, so the tail and the reference input hold still while the other input decays. The output stage has no static current once it has switched. Its output goes through the Schmitt trigger and the delay stage to the toggle.
 
 The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 40 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 1 and 8 units (5/10 um) with a 4.3 Mohm res_high_po, whose current, about 16 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 2/20 um devices in series. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, about 8 nA) pulls the PMOS gates down while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs.
 
-Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 16 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind, which holds the change of tx over the supply range to 1.2 % at tt, 0.4 % at slow_cold and 2.7 % at fast_hot (delay bench). Cx is 95 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part is sized so that tx(k)/tx(1000) follows ln(1/a(k))/ln(1/a(1000)) from the share bench: 1.092 at code 0000 and 0.921 at code 1111 against 1.101 and 0.919.
+Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 16 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind. Cx is 95 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part is sized so that tx(k)/tx(1000) follows ln(1/a(k))/ln(1/a(1000)) from the share bench: 1.092 at code 0000 and 0.921 at code 1111 against 1.101 and 0.919 (schematic). The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 16-unit capacitor. Each latch node carries six MIM units.
 
-At 27 C and tt the stage gives tx = 0.89 us at code 1000, a share 2·tx/T of 5.8 %, and a temperature exponent of -1.82 between -40 and 27 C and between 27 and 85 C. The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 16-unit capacitor. Each latch node carries six MIM units.
+The toggle makes the non-overlapping phases ph1 (arm A decays) and ph2 (arm B decays), the precharge drivers pre1 = ph1 or por and pre2 = ph2 or por, and the clock. While the stall cell's output is high, the toggle forces the opposite phase from a held copy of the decision, so the forced swap cannot glitch when the comparator comes round to agree. The stall cell holds two timers of 1.2 pF, each charged by about 10 nA while its arm decays and cleared at every decision. clk is qualified by the loop: two pace timers of about 6 us mark a half period as plausibly long, the power-on clear counts as the first long half, and clk is enabled at the next decision once a half period has outlasted its timer. The power-on clear holds clk low directly. It is a level detector that releases at 1.43 V at slow_cold, 1.15 V at tt and 0.91 V at fast_hot on a 1 ms ramp, and holds every Cd and Cc1 at VDD and every Cc2 empty through the precharge drivers.
 
-The leakage amplifier is a 25 nA PMOS-input follower with a 100 fF dominant-pole capacitor. Its input is the reference arm's share node, selected by the phases through T-switches.
+The leakage amplifier is a 25 nA PMOS-input follower with an 8/8 um NMOS mirror load and an 11 um MIM for its dominant pole. Its input pair is 4/2 um, because its gate loads the reference arm's share node through the input select and a larger pair spread the trim steps between the cap corners.
 
-The stall timer is two MIM capacitors of 1.1 pF, each charged by about 10 nA while its arm is decaying and cleared at every decision. A timer that reaches its detector forces the opposite phase until the comparator agrees. It fires after 54 us at tt, 38 us at slow_cold and 58 us at fast_hot (timer bench), against a longest half period of about 22 us at slow_cold with code 0000.
-
-The power-on clear detects VDD above about 1.1 V (an NMOS with its gate on VDD over an NMOS diode, against a 40 nA source), then releases por after a ramp of about 2 us on a 150 fF capacitor.
-
-Power at tt is 1.41 uW with the delay stage (``signoff sim signoff/flaro.toml osc --corner tt``), against 1.17 uW without it in the same command before the stage was added, of which 0.18 uW is the bias branch and, by hand calculation, about 0.4 uW the recharge of Cd and Cc1. The delay stage's own share, about 0.24 uW or 130 nA, is above the plan's 100 nA. By hand calculation its reference takes about 32 nA, the start-up path 8 nA, Ix about 40 nA on average, and the switching of the 16-unit capacitor on xb and of the latch capacitors about 25 nA.
+The core is drawn by one Magic Tcl script, layout/flaro_core.tcl, whose README describes the floorplan. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved ABBA and BAAB with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis. The core measures 51,465 um2 (core configuration), about twice the plan's 25,000 um2, mostly in the resistors, the switch rows and the trunks.
 
 Design failures
 ---------------
@@ -55,7 +49,7 @@ Debug runs outside the sign-off folder disagreed
    Symptom: a deck copied from a sign-off run folder and run by hand gave a period 4.6 % longer. Cause: signoff runs ngspice with a .spiceinit that sets ngbehavior=hsa, which makes the kit's scale option take effect. Fix: hand runs set SPICE_USERINIT_DIR to a folder with that .spiceinit.
 
 Glitches on clk during the supply ramp
-   Symptom: clk pulses for 50 to 700 ns while VDD ramps through 0.4 to 1.4 V, before the first full decision. Cause: below about 1.4 V the comparator has no headroom, and the power-on clear releases at about 1.1 V plus its 2 us ramp. This is still open. A detector threshold that tracks the PMOS threshold would release later, but it must stay below 1.62 V at slow_cold.
+   Symptom: clk pulses for 50 to 700 ns while VDD ramps through 0.4 to 1.4 V, before the first full decision. Cause: below about 1.4 V the comparator has no headroom, and the power-on clear releases at about 1.1 V plus its 2 us ramp. Fix: clk is qualified by the pace of the decisions and held low by the power-on clear (see the next entries). The ramp bench's row clock_ramp watches it.
 
 First planted fault was not a catch
    Symptom: with the comparator inputs swapped at the top level, the loop stalled and the stall timer swapped it about every 55 us, so the 200 us run had too few edges and gave no duty cycle. Sign-off counts a missing value as an error, not as a catch. Fix: the planted fault is a ten-times-wide device in the comparator's first-stage mirror. Its systematic offset moves the duty cycle to 61.6 %.
@@ -77,6 +71,39 @@ Start-up late at slow_cold with the delay stage
 
 Mismatch above its limit with the delay stage
    Symptom: sigma/mean of ten samples was 0.169 % with the first sizing. Cause: tx alone spreads by about 2.6 % (ten hand-run samples of the stage), mostly through the 1:40 mirror of a 15 nA reference, whose devices sit in weak to moderate inversion, and each device that would match better slows the reference or raises its power. Fix: the charge current was raised by 15 %, which shortens tx and its share, and sigma/mean read 0.145 %. The shorter pair that the start-up needed (above) then gave 0.186 %, which misses the limit. This is open.
+
+Trim steps spread between the cap corners
+   Symptom: the largest step from the sharing ratio was 1.204 % at slow_cold and 1.262 % at fast_hot (share bench, schematic). Cause: the MIM unit moves by about 22 % between the cap corners (area term and edge bias), while the junctions of the steering switches that travel with each group, about 15 % of a unit, do not. Split runs of the share bench at fast_hot moved the step by 4.7 % from cap low to cap high and by less than 1 % for process, temperature or supply. Fix: the bank is switched at the bottom plates. The steps became 1.198, 1.190 and 1.181 % at slow_cold, tt and fast_hot (schematic).
+
+Reference input dragged by the comparator's tail
+   Symptom: with the delay stage left out, the two arms' references differed by 13 mV, one of them drooped by 12 mV over the last 10 us of the other arm's decay, and one toggled by 3 mV from cycle to cycle (ten osc samples at tt run by hand with the inputs saved). sigma/mean read 0.108 %. Cause: with a mirror load, the side of the input pair that holds the reference cannot conduct while the other input is high, so the tail rose to VDD. As the decaying input came down, the tail followed it and pulled the reference input through the gate-channel capacitance of its device, about 57 fF on 1.8 pF (a comparator-only run: 7.4 mV of droop with the tail moving from 1.80 to 1.58 V). Fix: a diode load on each side of the first stage. The droop fell to 0.04 mV and sigma/mean to 0.071 %.
+
+Schmitt trigger current with the new comparator
+   Symptom: power at tt rose from 1.30 to 1.53 uW. Cause: the comparator's current-mode output makes slower edges, and the Schmitt trigger drew 109 nA through its crowbar path (hand run with a probe source per cell). Longer outer devices in the Schmitt trigger cut power to 1.44 uW but lowered the frequency by 3 %, and a three times stronger output mirror did not help. Fix: none; the power row has room.
+
+Power-on clear never raised on a slow ramp
+   Symptom: on a 1 ms ramp por stayed low and clk chattered from 0.86 V. Cause: the first cut's circuit only delayed a fast ramp. Fix: a level detector with 4/1 um devices, a cleaned output and a discharge transistor to ground. Its release node then followed the supply at slow_cold below 0.73 V, because the host sink pulls pbias below ground at low supply, so one release-source device is switched off while the supply is low.
+
+Clock-start latch did not hold
+   Symptom: 10 to 100 ns clk glitches at decisions in whole-circuit runs, and a clk glitch at the first decision. Cause: a net name of the start latch collided with a node inside the select gate, and minimum-size latches flipped in one 0.6 ns step while the Schmitt trigger switched, which looks numerical (it persisted with both integration methods and a 10 ns step limit). Fix: the nets were renamed, and the latches have L = 2 um cross-coupled devices with about 140 fF of gate capacitance on their states.
+
+Pace timer too long at fast_hot
+   Symptom: the pace timer took 10.0 us against a shortest half period of 10.3 us at fast_hot. Fix: its capacitor was reduced, giving 6.4, 4.6 and 6.8 us at tt, slow_cold and fast_hot.
+
+Drawn arms decayed unequally
+   Symptom: arm A decayed 0.9 % longer than arm B on the extracted core, and 0.4 % after a first fix. Cause: top2 of arm B ran beside vdd across the switch channel (19 fF against 1 fF), then one-sided trunk spacing and trim blocks at different heights coupled cd and shr to the phases unequally. Fix: each group starts its own array row, arm B is the mirror of arm A with mirrored trunk distances and the phases outermost, and the trim blocks sit side by side. The core bench reads 0.11 % at tt (core configuration).
+
+Trim wiring doubled the steps on the drawn core
+   Symptom: with the top-plate bank drawn, the largest step from a was 2.1 % at tt (share bench, extracted core). Cause: about 9.5 fF of wiring on every trim unit's switched node, about the unit itself. Fix: the bottom-plate bank, whose switched nodes are driven; only the fixed wiring of top1 and top2 remains.
+
+Leakage amplifier input spread the trim steps
+   Symptom: after the amplifier's pair grew to 16/4 um for offset, the largest step from a read 1.18 % at slow_cold and 1.12 % at fast_hot, and trim_high fell to 7.4 % at fast_hot (extracted core). Cause: the pair's gate, about 0.2 pF, joins the reference arm's share node through the input select and does not follow the MIM corner. Fix: the pair is 4/2 um again, with the 8/8 um mirror kept for offset.
+
+Share bench started its outputs from rest
+   Symptom: the sharing ratio moved by several percent with the order of the phases in the bench. Cause: vob and the amplifier input started from the operating point, not from about Vref as in operation, and shared their charge with the pair. Fix: both start at 0.31·VDD.
+
+Periods irregular at code 1111 on the drawn core
+   Symptom: at fast_hot and code 1111 successive half periods read 10.95, 11.53, 11.39 and 11.42 us, not settled pairs, and the trim figures moved non-monotonically with the fixed unit counts (trim bench, extracted core). Cause: not found. This is open, and the trim rows that it touches are on the pending list.
 
 Recorded runs
 -------------
