@@ -108,7 +108,7 @@ Periods irregular at code 1111 on the drawn core
 Recorded runs
 -------------
 
-Each run below was made on the schematic with the command shown.
+Each run below names its command and whether it ran on the schematic or on the extracted core.
 
 Uncompensated drift
    The drift bench of the whole run (``make sim BENCH=drift CORNER=tt`` runs the same deck at tt): +2.91 % at -40 C and -2.99 % at 85 C against 27 C at tt, +2.84/-3.08 % at slow_cold and +2.86/-3.10 % at fast_hot, with the comparator delay as the only loop delay. This is the starting point of the delay stage.
@@ -125,6 +125,17 @@ Stall forced by initial conditions
 Crossing of fast transistors, 85 C and 1.62 V
    ``signoff sim signoff/flaro.toml BENCH --corner fast_hot --at vdd=1.62`` for osc, startup and trim: 44.26 kHz with a duty cycle of 49.6 %, the first full period at 34.4 us, and a trim range of -9.27 and +8.58 %. The crossings of slow transistors with low passives and of fast transistors with high passives need corners that the configuration does not define, and were not run.
 
-Whole sign-off run
-   ``signoff run signoff/flaro.toml`` on 8 cores took 3 min 13 s within ``.ci/run`` on a clean clone: 171 s for the specification rows and 20 s for the planted fault. It runs 43 whole-circuit transients of 200 us (osc 13 including ten mismatch samples, startup 3, drift 9, supply 9, trim 9), 48 arm transients of 3 us for the share bench and three AC runs.
-   With the delay stage, ``signoff run -j 2 signoff/flaro.toml`` on two cores took 865 s for the specification rows and 32 s for the planted fault, and ended SIGNOFF OPEN with mismatch, trim_step and model failing, each on the pending list.
+Drift on the extracted core
+   ``signoff run signoff/flaro.toml`` on the committed design (extracted core): -0.89 % at -40 C and -1.36 % at 85 C at tt, -1.37 and -1.17 % at slow_cold, -0.13 and -1.44 % at fast_hot. The drift row is met at every corner, so no further compensation attempt was needed; the stretch row drift_tight is missed at every corner, as the power law of tx leaves both ends about 1 % low. The same run gives 32.84 kHz at tt, a supply change of 0.12, 0.32 and 0.21 %, the first full period at 75.1, 81.0 and 59.5 us, and 1.80 uW at tt.
+
+Mismatch budget
+   Ten fixed-seed samples at tt in each block bench (``signoff sim signoff/flaro.toml BENCH --corner tt --samples 10``), in the order the blocks were built. Sharing ratio at code 1000 (share bench, schematic, bottom-plate bank): sigma 8.5e-5 on 0.311, which is 0.017 % of the period with both arms. Decay time of one arm (an arm bench before the core was drawn, schematic): sigma 3.6 ns on 14.77 us, 0.016 % of the period with both arms. Comparator (comparator bench, schematic, diode-load comparator): offset sigma 6.8 mV, which cancels to first order, and sigma of the sum of its two delays 36 ns, 0.12 % of the period. Leakage amplifier (buffer bench, extracted cell, 4/2 um pair): offset sigma 3.3 mV against the plan's 2 mV. Delay stage (delay bench, schematic): tx sigma/mean 2.7 %, 0.16 % of the period at its 5.8 % share. In the whole circuit without the delay stage (osc bench, schematic, ten samples run by hand with the comparator inputs and phases saved) the two arms' decay times together spread by 20 ns and the two loop delays together by 29 ns, and sigma/mean of the frequency was 0.071 % (0.087 % over the periods of the hand analysis); the comparator's two delays cancel better in the loop than in its bench. With the delay stage, sigma/mean is 0.191 % on the extracted core (whole run), so the stage alone takes the row over its limit.
+
+Bias sensitivity
+   ``signoff sim signoff/flaro.toml osc --corner tt --at ibias=8e-8,1.2e-7 --samples 0`` (extracted core): 32.677 and 32.978 kHz against 32.837 kHz at 100 nA, -0.49 and +0.43 %.
+
+Stall forced at slow_cold with the clock qualifier
+   ``make stall`` with the stall cell and the qualifying toggle, on the schematic before the delay stage was added. At tt the loop left the stall after 1.08 us (comparator started low) and 31.15 us (started high), both through leakage; the first clk edge came at 29.3 and 46.6 us and the first good period ended at 59.8 and 77.2 us. At slow_cold it left after 0.41 us through leakage, and, started high, at 39.37 us when the stall timer forced the swap; the first clk edge came at 41.5 and 59.5 us and the first good period ended at 81.4 and 99.4 us. The bench starts with no power-on pulse, so the clock needs two long half periods to qualify. The timer bench gives the forced swap after 55.8, 39.4 and 60.0 us at tt, slow_cold and fast_hot.
+
+Ramp
+   ``signoff run signoff/flaro.toml`` (extracted core): the shortest clk high or low time on a 1 ms ramp, worst of codes 0000, 1000 and 1111, is 49.7 % of the settled period at tt and 48.1 % at fast_hot, and 0.078 % at slow_cold, where a short pulse appears. On the schematic, before the delay stage, the ramp bench read 49.6, 49.6 and 46.4 % and 49.65 and 49.46 % with a 10 us ramp at slow_cold and fast_hot.

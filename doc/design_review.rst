@@ -90,7 +90,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - R16
      - The bank's largest step is 1.204 % at slow_cold and 1.262 % at fast_hot. The window between range and step cannot hold that spread.
      - blocks trim_step or trim_high
-     - The cause is the MIM unit, which moves by about 22 % between the cap corners while the junctions of the steering switches that travel with each group (about 15 % of a unit) do not. The bank is now switched at the bottom plates: every trim unit sits on Cc1's node, and a NOR of its bit and the reference phase drives its bottom plate, so no junction moves with the code. The largest step from a is 1.198, 1.190 and 1.181 % at slow_cold, tt and fast_hot. The comparator runs at 200 nA to cut its untrimmed share. The code law is left linear: shaping it would need a unit smaller than one step.
+     - The cause is the MIM unit, which moves by about 22 % between the cap corners while the junctions of the steering switches that travel with each group (about 15 % of a unit) do not. The bank is now switched at the bottom plates: every trim unit sits on Cc1's node, and a NOR of its bit and the reference phase drives its bottom plate, so no junction moves with the code. The largest step from a is 1.198, 1.190 and 1.181 % at slow_cold, tt and fast_hot on the schematic, and 1.216, 1.205 and 1.180 % on the extracted core, where the fixed wiring of the share nodes spreads it again (pending). The comparator runs at 200 nA to cut its untrimmed share. The code law is left linear: shaping it would need a unit smaller than one step.
      - share bench at every corner (trim_law_step, now at most 1.2 %); trim bench at every corner
    * - R17
      - Listing the drawn core as one cell removed the leakage amplifier and T-switches that the buffer bench needs, and a and τ from schematic arms miss the extracted period by 1 to 4 %.
