@@ -91,7 +91,7 @@ Pace timer too long at fast_hot
    Symptom: the pace timer took 10.0 us against a shortest half period of 10.3 us at fast_hot. Fix: its capacitor was reduced, giving 6.4, 4.6 and 6.8 us at tt, slow_cold and fast_hot.
 
 Drawn arms decayed unequally
-   Symptom: arm A decayed 0.9 % longer than arm B on the extracted core, and 0.4 % after a first fix. Cause: top2 of arm B ran beside vdd across the switch channel (19 fF against 1 fF), then one-sided trunk spacing and trim blocks at different heights coupled cd and shr to the phases unequally. Fix: each group starts its own array row, arm B is the mirror of arm A with mirrored trunk distances and the phases outermost, and the trim blocks sit side by side. The core bench reads 0.11 % at tt (core configuration).
+   Symptom: arm A decayed 0.9 % longer than arm B on the extracted core, and 0.4 % after a first fix. Cause: top2 of arm B ran beside vdd across the switch channel (19 fF against 1 fF), then one-sided trunk spacing and trim blocks at different heights coupled cd and shr to the phases unequally. Fix: each group starts its own array row, arm B is the mirror of arm A with mirrored trunk distances and the phases outermost, and the trim blocks sit side by side. The core bench reads 0.13, 0.12 and 0.15 % at tt, slow_cold and fast_hot (core configuration in the clean-clone CI run).
 
 Trim wiring doubled the steps on the drawn core
    Symptom: with the top-plate bank drawn, the largest step from a was 2.1 % at tt (share bench, extracted core). Cause: about 9.5 fF of wiring on every trim unit's switched node, about the unit itself. Fix: the bottom-plate bank, whose switched nodes are driven; only the fixed wiring of top1 and top2 remains.
@@ -139,3 +139,6 @@ Stall forced at slow_cold with the clock qualifier
 
 Ramp
    ``signoff run signoff/flaro.toml`` (extracted core): the shortest clk high or low time on a 1 ms ramp, worst of codes 0000, 1000 and 1111, is 49.7 % of the settled period at tt and 48.1 % at fast_hot, and 0.078 % at slow_cold, where a short pulse appears. On the schematic, before the delay stage, the ramp bench read 49.6, 49.6 and 46.4 % and 49.65 and 49.46 % with a 10 us ramp at slow_cold and fast_hot.
+
+Whole sign-off run
+   ``.ci/run`` on a clean clone on 8 cores took 17 min 54 s, while a crossings run shared the cores: 42 tests, the core configuration (DRC, LVS, extraction, core bench at three corners and the planted layout fault) in under half a minute, and the flaro configuration in 991 s for the specification rows and its planted circuit fault. The earlier ``signoff run signoff/flaro.toml -j 8`` alone took 12 min. The flaro configuration ends SIGNOFF OPEN and the core configuration SIGNOFF PASS.

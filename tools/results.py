@@ -9,7 +9,6 @@ CORNERS = ['tt', 'slow_cold', 'fast_hot']
 CONFIGURATIONS = [('flaro', ['signoff/flaro.limits.toml', 'signoff/flaro.toml']), ('core', ['signoff/core.toml'])]
 BEGIN = '<!-- results: written by tools/results.py from build/signoff/flaro and build/signoff/core -->'
 END = '<!-- end of results -->'
-NETLISTS = {'layout': 'extracted core', 'schematic': 'schematic'}
 
 
 def rows(paths):
@@ -37,7 +36,7 @@ def table_lines(name, paths):
         for record in csv.DictReader(f):
             corner = record['where'].split(',')[0]
             values.setdefault((record['row'], corner), []).append(float(record['value']))
-            netlists.setdefault(record['row'], set()).add(NETLISTS.get(record['netlist'], record['netlist']))
+            netlists.setdefault(record['row'], set()).add(record['netlist'])
     with open(f'{run}/report.json') as f:
         report = json.load(f)
     status = {item['name']: item for item in report['checks']['spec']['items']}
@@ -64,7 +63,7 @@ def table_lines(name, paths):
 
 
 def table():
-    lines = ['| Configuration | Row | Limit | Unit | tt | slow_cold | fast_hot | Netlist | Status |',
+    lines = ['| Configuration | Row | Limit | Unit | tt | slow_cold | fast_hot | Signoff netlist | Status |',
              '|---|---|---|---|---|---|---|---|---|']
     for name, paths in CONFIGURATIONS:
         lines += table_lines(name, paths)

@@ -18,30 +18,32 @@ The circuit is transistor level on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1,
 
 ## Results
 
-The table is written by `tools/results.py` from the `signoff run` of each configuration that `.ci/run` makes on a clean clone. The Netlist column says what each row was simulated on: "extracted core" means the drawn core extracted with capacitance only and every other block from its schematic, and "schematic" means schematics alone. Two values in one cell are the figures at -40 and 85 C, or, for reference_start, after a 10 us and a 1 ms supply ramp, where 0 means settled before the ramp ended. Mismatch is sigma/mean of ten fixed-seed samples at tt.
+The table is written by `tools/results.py` from the `signoff run` of each configuration that `.ci/run` makes on a clean clone. The column Signoff netlist is signoff's own label. In the core configuration, layout means the extracted core alone. In the flaro configuration signoff labels every row schematic, because the blocks other than the core are simulated from their schematics, while every bench that holds the core (osc, startup, drift, supply, trim, ramp, share) and the buffer bench's amplifier and T-switches run on their extracted layouts, with capacitance only. Two values in one cell are the figures at -40 and 85 C, or, for reference_start, after a 10 us and a 1 ms supply ramp, where 0 means settled before the ramp ended. Mismatch is sigma/mean of ten fixed-seed samples at tt.
 
-<!-- results: written by tools/results.py from build/signoff/flaro -->
-| Row | Limit | Unit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|---|
-| frequency | ≥ 31.1296 and ≤ 34.4064 | kHz | 33.02 |  |  | pass |
-| function_typical | ≥ 45 and ≤ 55 | % | 49.56 |  |  | pass |
-| function | ≥ 45 and ≤ 55 | % | 49.56 | 49.67 | 49.51 | pass |
-| drift | ≥ -2 and ≤ 2 | % | -0.8441 / -1.245 | -1.114 / -1.209 | -0.5697 / -1.531 | pass |
-| drift_tight | ≥ -1 and ≤ 1 | % | -0.8441 / -1.245 | -1.114 / -1.209 | -0.5697 / -1.531 | fail (stretch) |
-| supply | ≤ 1 | % | 0.07597 | 0.3686 | 0.1145 | pass |
-| mismatch | ≤ 0.0016667 |  | 0.001861 |  |  | fail (pending) |
-| power | ≤ 3 | uW | 1.409 |  |  | pass |
-| startup | ≤ 91.55 | us | 74.41 | 80.49 | 66.07 | pass |
-| stability | ≥ 45 | deg | 86.28 | 86.76 | 85.3 | pass |
-| trim_low | ≤ -8 | % | -8.872 | -8.751 | -9.007 | pass |
-| trim_high | ≥ 8 | % | 8.445 | 8.261 | 8.816 | pass |
-| trim_step | ≤ 1.2 | % |  |  |  | fail (pending) |
-| model | ≥ -1 and ≤ 1 | % |  |  |  | fail (pending) |
-| jitter | ≤ 0.05 | % |  |  |  | not run (stretch) |
-| trim_law_step | ≤ 1.3 | % | 1.236 | 1.203 | 1.262 | pass |
-| trim_law_order | ≥ 0.5 | % | 1.173 | 1.15 | 1.177 | pass |
-| reference_start | ≤ 150 | us | 72.32 / 0 | 67.22 / 70.85 | 73.45 / 0 | pass |
-| delay_supply | ≤ 3 | % | 1.2 | 0.3608 | 2.74 | pass |
+<!-- results: written by tools/results.py from build/signoff/flaro and build/signoff/core -->
+| Configuration | Row | Limit | Unit | tt | slow_cold | fast_hot | Signoff netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| flaro | frequency | ≥ 31.1296 and ≤ 34.4064 | kHz | 32.84 |  |  | schematic | pass |
+| flaro | function_typical | ≥ 45 and ≤ 55 | % | 49.96 |  |  | schematic | pass |
+| flaro | function | ≥ 45 and ≤ 55 | % | 49.96 | 49.9 | 49.95 | schematic | pass |
+| flaro | drift | ≥ -2 and ≤ 2 | % | -0.8907 / -1.355 | -1.373 / -1.174 | -0.133 / -1.438 | schematic | pass |
+| flaro | drift_tight | ≥ -1 and ≤ 1 | % | -0.8907 / -1.355 | -1.373 / -1.174 | -0.133 / -1.438 | schematic | fail (stretch) |
+| flaro | supply | ≤ 1 | % | 0.1224 | 0.3157 | 0.2143 | schematic | pass |
+| flaro | mismatch | ≤ 0.0016667 |  | 0.001912 |  |  | schematic | fail (pending) |
+| flaro | power | ≤ 3 | uW | 1.804 |  |  | schematic | pass |
+| flaro | startup | ≤ 91.55 | us | 75.05 | 80.98 | 59.47 | schematic | pass |
+| flaro | stability | ≥ 45 | deg | 70.35 | 73.36 | 68.94 | schematic | pass |
+| flaro | trim_low | ≤ -8 | % | -8.245 | -8.502 | -8.004 | schematic | pass |
+| flaro | trim_high | ≥ 8 | % | 7.746 | 7.551 | 8.283 | schematic | fail (pending) |
+| flaro | trim_step | ≤ 1.2 | % |  |  |  | none | fail (pending) |
+| flaro | model | ≥ -1 and ≤ 1 | % |  |  |  | none | fail (pending) |
+| flaro | jitter | ≤ 0.05 | % |  |  |  | none | not run (stretch) |
+| flaro | trim_law_step | ≤ 1.2 | % | 1.205 | 1.216 | 1.18 | schematic | fail (pending) |
+| flaro | trim_law_order | ≥ 0.5 | % | 1.112 | 1.127 | 1.074 | schematic | pass |
+| flaro | clock_ramp | ≥ 40 | % | 49.73 | 0.07827 | 48.05 | schematic | fail (pending) |
+| flaro | reference_start | ≤ 150 | us | 72.32 / 0 | 67.22 / 70.85 | 73.45 / 0 | schematic | pass |
+| flaro | delay_supply | ≤ 3 | % | 1.2 | 0.3608 | 2.74 | schematic | pass |
+| core | asymmetry | ≤ 0.2 | % | 0.1317 | 0.1185 | 0.1466 | layout | pass |
 <!-- end of results -->
 
 The rows marked pending are listed, with the reason, in `signoff/pending`, which also lists the parts not built yet: the real-number model with its bench and planted fault, the jitter estimate and the datasheet.
