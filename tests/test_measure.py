@@ -233,36 +233,34 @@ def settled_halves(count=10, half=15.25e-6):
     return [half] * count
 
 
+def ramp_figure(folder, halves, start):
+    for code in ('0000', '1000', '1111'):
+        write_ramp(folder / f'ramp_{code}.txt', ramp_wave(halves, start=start))
+    return dict(measure.ramp(str(folder)))['shortest_pulse_pct']
+
+
 def test_ramp_finds_a_short_high_time_during_the_ramp(tmp_path):
     # the 3 us high pulse starts at 0.5 ms, where the supply is 0.9 V
     halves = [3e-6, 40e-6] + settled_halves(44)
-    for code in ('0000', '1000', '1111'):
-        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave(halves, start=0.5e-3))
-    figure = dict(measure.ramp(str(tmp_path)))['shortest_pulse_pct']
+    figure = ramp_figure(tmp_path, halves, 0.5e-3)
     assert figure == pytest.approx(100 * 3e-6 / 30.5e-6, abs=0.2)
 
 
 def test_ramp_finds_a_short_low_time(tmp_path):
     halves = [20e-6, 4e-6] + settled_halves(44)
-    for code in ('0000', '1000', '1111'):
-        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave(halves, start=0.5e-3))
-    figure = dict(measure.ramp(str(tmp_path)))['shortest_pulse_pct']
+    figure = ramp_figure(tmp_path, halves, 0.5e-3)
     assert figure == pytest.approx(100 * 4e-6 / 30.5e-6, abs=0.2)
 
 
 def test_ramp_sees_a_pulse_below_half_the_final_supply(tmp_path):
     # at 0.4 ms the supply is 0.72 V, below half of 1.8 V, and the pulse still counts
     halves = [5e-6, 100e-6] + settled_halves(40)
-    for code in ('0000', '1000', '1111'):
-        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave(halves, start=0.4e-3))
-    figure = dict(measure.ramp(str(tmp_path)))['shortest_pulse_pct']
+    figure = ramp_figure(tmp_path, halves, 0.4e-3)
     assert figure == pytest.approx(100 * 5e-6 / 30.5e-6, abs=0.2)
 
 
 def test_ramp_of_a_clean_clock_reads_half_a_period(tmp_path):
-    for code in ('0000', '1000', '1111'):
-        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave(settled_halves(50), start=0.4e-3))
-    figure = dict(measure.ramp(str(tmp_path)))['shortest_pulse_pct']
+    figure = ramp_figure(tmp_path, settled_halves(50), 0.4e-3)
     assert figure == pytest.approx(50.0, abs=0.2)
 
 
