@@ -18,7 +18,7 @@ The delay stage adds tx to each half period, on both edges of the Schmitt trigge
 
 Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 16 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind. Cx is 95 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part is sized so that tx(k)/tx(1000) follows ln(1/a(k))/ln(1/a(1000)) from the share bench: 1.092 at code 0000 and 0.921 at code 1111 against 1.101 and 0.919 (schematic). The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 16-unit capacitor. Each latch node carries six MIM units.
 
-The toggle makes the non-overlapping phases ph1 (arm A decays) and ph2 (arm B decays), the precharge drivers pre1 = ph1 or por and pre2 = ph2 or por, and the clock. While the stall cell's output is high, the toggle forces the opposite phase from a held copy of the decision, so the forced swap cannot glitch when the comparator comes round to agree. The stall cell holds two timers of 1.2 pF, each charged by about 10 nA while its arm decays and cleared at every decision. clk is qualified by the loop: two pace timers of about 6 us mark a half period as plausibly long, the power-on clear counts as the first long half, and clk is enabled at the next decision once a half period has outlasted its timer. The power-on clear holds clk low directly. It is a level detector that releases at 1.43 V at slow_cold, 1.15 V at tt and 0.91 V at fast_hot on a 1 ms ramp, and holds every Cd and Cc1 at VDD and every Cc2 empty through the precharge drivers.
+The toggle makes the non-overlapping phases ph1 (arm A decays) and ph2 (arm B decays), the precharge drivers pre1 = ph1 or por and pre2 = ph2 or por, and the clock. While the stall cell's output is high, the toggle forces the opposite phase from a held copy of the decision, so the forced swap cannot glitch when the comparator comes round to agree. The held copy sits on a latch whose second inverter is 0.42/2 um and whose two states carry an 8 x 8 um MIM each, and the select gate carries the consensus term of the held copy and the new decision, so that its output holds while the stall output falls. The stall cell holds two timers of 1.2 pF, each charged by about 10 nA while its arm decays and cleared at every decision. clk is qualified by the loop: two pace timers of about 6 us mark a half period as plausibly long, the power-on clear counts as the first long half, and clk is enabled at the next decision once a half period has outlasted its timer. The power-on clear holds clk low directly. It is a level detector that releases at 1.43 V at slow_cold, 1.15 V at tt and 0.91 V at fast_hot on a 1 ms ramp, and holds every Cd and Cc1 at VDD and every Cc2 empty through the precharge drivers.
 
 The leakage amplifier is a 25 nA PMOS-input follower with an 8/8 um NMOS mirror load and an 11 um MIM for its dominant pole. Its input pair is 4/2 um, because its gate loads the reference arm's share node through the input select and a larger pair spread the trim steps between the cap corners.
 
@@ -89,6 +89,9 @@ Clock-start latch did not hold
 
 Pace timer too long at fast_hot
    Symptom: the pace timer took 10.0 us against a shortest half period of 10.3 us at fast_hot. Fix: its capacitor was reduced, giving 6.4, 4.6 and 6.8 us at tt, slow_cold and fast_hot.
+
+Short clk pulse after a forced swap on the slow ramp
+   Symptom: on the 1 ms ramp at slow_cold, clk went low for 33 to 36 ns about 5 to 7 us after its first edge, at codes 0000 and 1000 (ramp bench, extracted core: 0.078 % of the period), and for 7 to 52 ns at the crossings (0.026 and 0.116 %). Cause: a hand run of the slow_cold ramp deck at code 0000 with the loop's nodes saved showed the sequence. The power-on clear released at 883 us (1.43 V) and counted as the first long half, so clk was enabled 5 us later. The comparator decided at 902 us, but the delay stage, whose reference was still starting on the ramp, passed that edge only 24 us later, at 926.8 us. The stall timer fired first, at 919.3 us, and the forced swap gave the first clk edge. At 926.76 us, 20 ns before the delay stage's output moved, the held copy of the decision went from high to low within one time step of 3.4 ns, with the pass gate into it off and nothing driving it, and the phase followed until the stall output fell. The crossings showed the same sequence, with the flip on the step in which the delay stage's output fell. The held copy was a latch of minimum devices on about 2 fF, which ngspice's Newton iteration can land in either state of during a large time step, as with the clock-start latch before. The select gate was also a plain multiplexer, which can glitch while its select input changes with both data inputs equal, which is the state in which the stall output falls. Fix: the latch's second inverter is 0.42/2 um and each of its two states carries an 8 x 8 um MIM (about 135 fF), and the select gate has the consensus term (both pull-up and pull-down), with its pull-ups widened to 1.26 um for three in series. The ramp bench then read 49.8 % at slow_cold and 49.5 % at slow_cold_passive_low. Two hand runs of the same deck split the fix: the consensus term alone left the flip (at 927.02 us) and a 60 ns low pulse on clk, and the latch change alone removed the pulse (clk high from 919.33 to 952.53 us). The term stays for the multiplexer hazard.
 
 Drawn arms decayed unequally
    Symptom: arm A decayed 0.9 % longer than arm B on the extracted core, and 0.4 % after a first fix. Cause: top2 of arm B ran beside vdd across the switch channel (19 fF against 1 fF), then one-sided trunk spacing and trim blocks at different heights coupled cd and shr to the phases unequally. Fix: each group starts its own array row, arm B is the mirror of arm A with mirrored trunk distances and the phases outermost, and the trim blocks sit side by side. The core bench reads 0.13, 0.12 and 0.15 % at tt, slow_cold and fast_hot (core configuration in the clean-clone CI run).
