@@ -28,6 +28,10 @@ set rd_gap 1.8
 
 set unit_size 1.83
 set unit_space 0.84
+# charge-sharing array: rows this far apart, each arm's buses in the gaps, clear of the top plates
+set share_row_space 2.2
+set bus_clear 0.5
+set bus_width 0.33
 set device_gap 2.3
 set track_pitch 0.85
 set trunk_pitch 0.6
@@ -310,6 +314,18 @@ proc mirror_net {net} {
     return $net
 }
 
+# the reference arm's share node floats for a whole phase, and the outputs join it at the swap, so no
+# track of these, or of the leakage amplifier's input, lies next to a track of a net that switches
+proc kept_apart {p q} {
+    set p [regsub {_[ab]$} $p {}]
+    set q [regsub {_[ab]$} $q {}]
+    set phases {ph1 ph2 ph1b ph2b pre1 pre2 pre1b pre2b phx phxb}
+    foreach {quiet noisy} [list {shr top2 lkin} [concat cd rb vo voa vob $phases] {vo voa vob} [concat cd rb $phases]] {
+        if {($p in $quiet && $q in $noisy) || ($q in $quiet && $p in $noisy)} {return 1}
+    }
+    return 0
+}
+
 # metal3 tracks, first fit from the left; a net and its other-arm partner share a track where
 # they do not overlap, so that both arms see the same neighbours. flip assigns from the right,
 # which gives a mirrored set of pins the mirror image of the assignment.
@@ -347,6 +363,13 @@ proc assign_tracks {pins taps {flip 0}} {
                     lassign $interval c d
                     if {!($b < $c - 1.2 || $d < $a - 1.2)} {set free 0}
                 }
+                foreach near [list [expr {$k - 1}] [expr {$k + 1}]] {
+                    if {$near < 0} continue
+                    foreach interval [lindex [concat $used {{}}] $near] {
+                        lassign $interval c d other
+                        if {[kept_apart $member $other] && !($b < $c || $d < $a)} {set free 0}
+                    }
+                }
             }
             if {$free} break
             incr k
@@ -354,7 +377,7 @@ proc assign_tracks {pins taps {flip 0}} {
         while {[llength $used] <= $k} {lappend used {}}
         foreach member $group {
             lassign [dict get $span $member] a b
-            lset used $k [concat [lindex $used $k] [list [list $a $b]]]
+            lset used $k [concat [lindex $used $k] [list [list $a $b $member]]]
             if {$flip} {
                 dict set tracks $member [list $k [expr {-$b}] [expr {-$a}]]
             } else {
@@ -447,16 +470,17 @@ proc block {def top bottom ports} {
 }
 
 # a MIM unit cell; its contact row sits on the upper or lower bus track of its row,
-# or in the middle for a dummy, which is tied to the plate through a via in the gap on its right
+# or in the middle for a dummy, which is tied to the plate through a via in the gap on its right.
+# A unit of kind up or down carries a stub from its contact row to a bus in the gap above or below.
 proc mim_cell {def w h contact} {
-    global unit_space
+    global unit_space bus_clear bus_width
     cellname create $def
     load $def
     rect m3 -0.14 -0.14 [expr {$w + 0.14}] [expr {$h + 0.14}]
     rect mimcap 0 0 $w $h
     switch $contact {
-        upper {set yc [expr {$h - 0.26}]}
-        lower {set yc 0.26}
+        upper - up {set yc [expr {$h - 0.26}]}
+        lower - down {set yc 0.26}
         tie {set yc [expr {$h / 2.0}]}
     }
     set x2 [expr {$contact eq "tie" ? $w + 0.575 : $w - 0.095}]
@@ -466,6 +490,13 @@ proc mim_cell {def w h contact} {
         set xv [expr {$w + 0.35}]
         rect m3 [expr {$xv - 0.3}] [expr {$yc - 0.3}] [expr {$xv + 0.3}] [expr {$yc + 0.3}]
         rect via3 [expr {$xv - 0.16}] [expr {$yc - 0.16}] [expr {$xv + 0.16}] [expr {$yc + 0.16}]
+    }
+    set xs1 [expr {$w / 2 - 0.15}]
+    set xs2 [expr {$w / 2 + 0.15}]
+    if {$contact eq "up"} {
+        rect m4 $xs1 $yc $xs2 [expr {$h + $bus_clear + $bus_width}]
+    } elseif {$contact eq "down"} {
+        rect m4 $xs1 [expr {-$bus_clear - $bus_width}] $xs2 $yc
     }
 }
 
@@ -534,26 +565,45 @@ proc array_exit_sides {rows_a rows_b n patterns} {
 
 # MIM array of arms a and b, the two patterns alternating row by row, with a ring of
 # dummies; lower left corner at x0 y0. Returns exits {net side x y} on metal4 at the
-# array's sides, and sets array_box to the plate.
-proc mim_array {prefix rows_a rows_b n w h dw dh x0 y0 patterns} {
-    global unit_space array_box
+# array's sides, and sets array_box to the plate. With gap 0 each row's buses run over the
+# row, across the other arm's top plates. Otherwise the rows are gap apart and the buses run
+# between them: arm a's above even rows and below odd ones, arm b's the other way round, so
+# that a gap holds the buses of one arm only and no bus passes over the other arm's units.
+proc mim_array {prefix rows_a rows_b n w h dw dh x0 y0 patterns {gap 0}} {
+    global unit_space array_box bus_clear bus_width
     set edit [cellname list self]
-    foreach {kind cw ch contact} [list a $w $h upper b $w $h lower d $w $h tie col $dw $h tie row $w $dh tie corner $dw $dh tie] {
+    foreach {kind cw ch contact} [list a $w $h upper b $w $h lower up $w $h up down $w $h down d $w $h tie col $dw $h tie row $w $dh tie corner $dw $dh tie] {
         mim_cell ${prefix}_$kind $cw $ch $contact
     }
     load $edit
     set nrows [llength $rows_a]
     set columns [expr {2 * $n}]
+    set space_y [expr {$gap > 0 ? $gap : $unit_space}]
     set px [expr {$w + $unit_space}]
-    set py [expr {$h + $unit_space}]
+    set py [expr {$h + $space_y}]
     set xu [expr {$x0 + $dw + $unit_space}]
-    set yu [expr {$y0 + $dh + $unit_space}]
+    # a bus next to the ring has no partner in its gap, so the ring stands off further
+    set ring_y [expr {$gap > 0 ? $space_y + 3.0 : $space_y}]
+    set yu [expr {$y0 + $dh + $ring_y}]
     set x_end [expr {$xu + $columns * $px}]
-    set y_end [expr {$yu + $nrows * $py}]
+    set y_end [expr {$yu + $nrows * $py - $space_y + $ring_y}]
     set plate_x1 [expr {$x0 - 1.2}]
     set plate_x2 [expr {$x_end + $dw + 1.2}]
     rect m3 $plate_x1 [expr {$y0 - 1.2}] $plate_x2 [expr {$y_end + $dh + 1.2}]
     set array_box [list $plate_x1 [expr {$y0 - 1.2}] $plate_x2 [expr {$y_end + $dh + 1.2}]]
+
+    # the plate is slotted under the buses, so that they carry little wiring to vss; it stays whole
+    # at both sides and between the columns' ends
+    if {$gap > 0} {
+        set sx1 [expr {$xu - 0.14}]
+        set sx2 [expr {$xu + ($columns - 1) * $px + $w + 0.14}]
+        for {set r -1} {$r < $nrows} {incr r} {
+            set low [expr {$r < 0 ? $y0 + $dh : $yu + $r * $py + $h}]
+            set high [expr {$r == $nrows - 1 ? $y_end : $yu + ($r + 1) * $py}]
+            box [q $sx1] [q [expr {$low + 0.14}]] [q $sx2] [q [expr {$high - 0.14}]]
+            erase m3
+        }
+    }
 
     # dummy ring; the cells' lower left corner is their plate margin, 0.14 outside the MIM
     foreach y [list $y0 $y_end] {
@@ -571,21 +621,37 @@ proc mim_array {prefix rows_a rows_b n w h dw dh x0 y0 patterns} {
         set pattern [lindex $patterns [expr {$r % 2}]]
         set slot [dict create a 0 b 0]
         set columns_of [dict create a {} b {}]
+        if {$gap > 0} {
+            set above [expr {$r % 2 == 0 ? "a" : "b"}]
+            set kinds [dict create a [expr {$above eq "a" ? "up" : "down"}] b [expr {$above eq "b" ? "up" : "down"}]]
+        } else {
+            set kinds [dict create a a b b]
+        }
         for {set c 0} {$c < $columns} {incr c} {
             set arm [lindex $pattern [expr {$c % 4}]]
             set k [dict get $slot $arm]
             dict set slot $arm [expr {$k + 1}]
             set net [lindex [set rows_$arm] $r $k]
             set x [expr {$xu + $c * $px}]
-            place ${prefix}_[expr {$net eq "" ? "d" : $arm}] ${prefix}_u[incr ::serial] [expr {$x - 0.14}] [expr {$y - 0.14}]
+            set kind [expr {$net eq "" ? "d" : [dict get $kinds $arm]}]
+            # a cell is placed by its lower left corner, which a downward stub moves below the plate margin
+            set drop [expr {$kind eq "down" ? $bus_clear + $bus_width : 0.14}]
+            place ${prefix}_$kind ${prefix}_u[incr ::serial] [expr {$x - 0.14}] [expr {$y - $drop}]
             dict lappend columns_of $arm [list $net $x]
         }
 
-        # one bus per arm: metal4 over the row on that arm's track, cut between its two groups
+        # one bus per arm on that arm's track, cut between its two groups
         foreach arm {a b} {
-            set yt [expr {$arm eq "a" ? $y + $h - 0.26 : $y + 0.26}]
-            set y1 [expr {$yt - 0.165}]
-            set y2 [expr {$yt + 0.165}]
+            if {$gap > 0} {
+                set yt [expr {[dict get $kinds $arm] eq "up" ? $y + $h + $bus_clear + $bus_width / 2 : $y - $bus_clear - $bus_width / 2}]
+                set y1 [expr {$yt - $bus_width / 2}]
+                set y2 [expr {$yt + $bus_width / 2}]
+            } else {
+                set yt [expr {$arm eq "a" ? $y + $h - 0.26 : $y + 0.26}]
+                set y1 [expr {$yt - 0.165}]
+                set y2 [expr {$yt + 0.165}]
+            }
+            set ::drawn_bus {}
             set units [dict get $columns_of $arm]
             set left [lindex $units 0 0]
             set right [lindex $units end 0]
@@ -598,29 +664,34 @@ proc mim_array {prefix rows_a rows_b n w h dw dh x0 y0 patterns} {
                 set last [lsearch -index 0 -exact -all $units $left]
                 set last [lindex $last end]
                 if {$arm eq "a"} {
-                    rect m4 $plate_x1 $y1 [expr {[lindex $units $last 1] + $w - 0.095}] $y2
+                    bus_rect $plate_x1 $y1 [expr {[lindex $units $last 1] + $w - 0.095}] $y2
                     lappend exits [list $left left $plate_x1 $yt]
                 } else {
-                    rect m4 [expr {[lindex $units $first 1] + 0.095}] $y1 $plate_x2 $y2
+                    bus_rect [expr {[lindex $units $first 1] + 0.095}] $y1 $plate_x2 $y2
                     lappend exits [list $left right $plate_x2 $yt]
                 }
-                continue
-            }
-            if {$left ne ""} {
-                set last 0
-                while {[lindex $units [expr {$last + 1}] 0] eq $left} {incr last}
-                rect m4 $plate_x1 $y1 [expr {[lindex $units $last 1] + $w - 0.095}] $y2
-                lappend exits [list $left left $plate_x1 $yt]
-            }
-            if {$right ne ""} {
-                set first [expr {$n - 1}]
-                while {[lindex $units [expr {$first - 1}] 0] eq $right} {incr first -1}
-                rect m4 [expr {[lindex $units $first 1] + 0.095}] $y1 $plate_x2 $y2
-                lappend exits [list $right right $plate_x2 $yt]
+            } else {
+                if {$left ne ""} {
+                    set last 0
+                    while {[lindex $units [expr {$last + 1}] 0] eq $left} {incr last}
+                    bus_rect $plate_x1 $y1 [expr {[lindex $units $last 1] + $w - 0.095}] $y2
+                    lappend exits [list $left left $plate_x1 $yt]
+                }
+                if {$right ne ""} {
+                    set first [expr {$n - 1}]
+                    while {[lindex $units [expr {$first - 1}] 0] eq $right} {incr first -1}
+                    bus_rect [expr {[lindex $units $first 1] + 0.095}] $y1 $plate_x2 $y2
+                    lappend exits [list $right right $plate_x2 $yt]
+                }
             }
         }
     }
     return $exits
+}
+
+proc bus_rect {x1 y1 x2 y2} {
+    rect m4 $x1 $y1 $x2 $y2
+    lappend ::drawn_bus [list $x1 $y1 $x2 $y2]
 }
 
 proc resistor_def {type params} {
@@ -858,7 +929,7 @@ dict for {net n} $count {
 # a net and its other-arm partner take the same distance on opposite sides, and a net of both arms
 # the same distance on both sides, so that each arm's trunks have the other's neighbours. The nets of
 # one arm come innermost and the phases outermost, with the quiet nets of both arms between them;
-# tracks are taken from the outside in, so no arm's net lies next to a phase in a channel.
+# since channel tracks are taken from the outside in, no arm's net lies next to a phase in a channel.
 proc trunk_class {net} {
     if {[string match *_a $net] || [string match *_b $net]} {return 0}
     if {[mirror_net $net] eq $net} {return 1}
@@ -874,6 +945,12 @@ foreach net [lsort -command {apply {{p q} {
     if {$net in $placed} continue
     set partner [mirror_net $net]
     lappend placed $net $partner
+    # rb swings from vss to vdd while the reference arm's share node floats, so a vss shield
+    # runs between its trunk and the share node's
+    if {[string match shr_? $net]} {
+        set shield_x $x
+        set x [expr {$x + $trunk_pitch}]
+    }
     if {$partner eq $net} {
         foreach side [dict get $sides_of $net] {
             dict set trunk_x $net/$side [expr {$side eq "left" ? -$x : $x}]
@@ -945,10 +1022,11 @@ proc plate_to_trunk {x y} {
 
 # charge-sharing array, then the discharge capacitors
 set y [expr {$stack_top + 3.0}]
-set exits [mim_array flaro_unit $share_rows_a $share_rows_b $share_per_row $unit_size $unit_size $unit_size $unit_size [expr {-$share_width / 2 + 1.2}] $y $share_patterns]
+set exits [mim_array flaro_unit $share_rows_a $share_rows_b $share_per_row $unit_size $unit_size $unit_size $unit_size [expr {-$share_width / 2 + 1.2}] $y $share_patterns $share_row_space]
 foreach exit $exits {exit_to_trunk {*}$exit}
 lassign $array_box x1 y1 x2 y2
 plate_to_trunk $x1 [expr {$y1 + 0.6}]
+set share_top $y2
 set y [expr {$y2 + 3.0}]
 set exits [mim_array flaro_cd $cd_rows_a $cd_rows_b [expr {$cd_units / 2}] $cd_size $cd_size 2.0 2.0 [expr {-$cd_width / 2 + 1.2}] $y $cd_patterns]
 foreach exit $exits {exit_to_trunk {*}$exit}
@@ -1037,6 +1115,17 @@ dict for {key x} $trunk_x {
     if {![dict exists $trunk_y $key]} continue
     set values [dict get $trunk_y $key]
     vwire m2 $x [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] 0.2
+}
+
+# the shields beside the share node's trunks, tied to the vss trunks between the two arrays
+foreach {side sign} {left -1 right 1} {
+    set values [dict get $trunk_y shr_[expr {$side eq "left" ? "a" : "b"}]/$side]
+    set xs [expr {$sign * $shield_x}]
+    set yj [expr {$share_top + 1.5}]
+    vwire m2 $xs [tcl::mathfunc::min {*}$values] [expr {max([tcl::mathfunc::max {*}$values], $yj)}] 0.2
+    hwire m3 $yj $xs [dict get $trunk_x vss/$side] 0.3
+    via v2 $xs $yj
+    via v2 [dict get $trunk_x vss/$side] $yj
 }
 
 # ports on their tracks, in the order of the subcircuit
