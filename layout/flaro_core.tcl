@@ -2,6 +2,10 @@
 # bottom-plate NOR of each trim group (two series PMOS, two parallel NMOS)
 set share_groups {shr 57 top2 134}
 set trim_units {1 2 4 8}
+# the top pin stands off the 8-unit group, and the 1-unit group's plate reaches further under the
+# top strip, so that each group's wiring to the top strip is in proportion to its units
+set trim_pin_gap 6.0
+set trim_plate_extra {0.5 0 0 0}
 set nor_p_width 0.84
 set nor_n_width 0.42
 set nor_length 0.15
@@ -169,13 +173,13 @@ proc mim_span {size count} {
     return [expr {$count * double($size) + ($count - 1) * $unit_space}]
 }
 
-proc mim_item {size count top plate x0 y0 {chain 0}} {
+proc mim_item {size count top plate x0 y0 {chain 0} {pin_gap 0} {plate_extra 0}} {
     global unit_space device_gap
     set size [expr {double($size)}]
     set span [mim_span $size $count]
     set cx [expr {$x0 + 1.0}]
     set cy [expr {$y0 + 2.5}]
-    rect m3 [expr {$cx - 0.6}] [expr {$cy - 0.6}] [expr {$cx + $span + 0.6}] [expr {$cy + $size + 0.6}]
+    rect m3 [expr {$cx - 0.6}] [expr {$cy - 0.6}] [expr {$cx + $span + 0.6 + $plate_extra}] [expr {$cy + $size + 0.6}]
     set mid [expr {$cy + $size / 2}]
     for {set k 0} {$k < $count} {incr k} {
         set ux [expr {$cx + $k * ($size + $unit_space)}]
@@ -185,7 +189,7 @@ proc mim_item {size count top plate x0 y0 {chain 0}} {
     set xp [expr {$cx + 0.5}]
     via v2 $xp [expr {$cy - 0.35}]
     vwire m2 $xp [expr {$y0 + 0.3}] [expr {$cy - 0.35}]
-    set xt [expr {$cx + $span + 2.2}]
+    set xt [expr {$cx + $span + 2.2 + $pin_gap}]
     if {$chain} {
         rect m4 [expr {$cx + 0.45}] [expr {$mid - 0.25}] [expr {$cx + $span + 3.6 + $device_gap + 0.45}] [expr {$mid + 0.25}]
         return [list [list $plate $xp [expr {$y0 + 0.3}]]]
@@ -208,8 +212,9 @@ proc item_width {item} {
             return [expr {[lindex $block_size([lindex $item 2]) 0] + $device_gap}]
         }
         mim {
-            lassign $item kind name size top plate count
-            return [expr {[mim_span $size [expr {$count eq "" ? 1 : $count}]] + 3.6 + $device_gap}]
+            lassign $item kind name size top plate count chain pin_gap plate_extra
+            if {$pin_gap eq ""} {set pin_gap 0}
+            return [expr {[mim_span $size [expr {$count eq "" ? 1 : $count}]] + 3.6 + $pin_gap + $device_gap}]
         }
         space {
             return [lindex $item 1]
@@ -280,15 +285,17 @@ proc row {items x0 y side {dry 0}} {
                 set p {}
             }
             mim {
-                lassign $item kind name size top plate count chain
+                lassign $item kind name size top plate count chain pin_gap plate_extra
                 if {$count eq ""} {set count 1}
                 if {$chain eq ""} {set chain 0}
+                if {$pin_gap eq ""} {set pin_gap 0}
+                if {$plate_extra eq ""} {set plate_extra 0}
                 set x1 [expr {$x + $device_gap / 2}]
                 if {$dry} {
                     set p [list [list $plate [expr {$x1 + 1.5}] $y]]
-                    if {!$chain} {lappend p [list $top [expr {$x1 + [mim_span $size $count] + 3.2}] $y]}
+                    if {!$chain} {lappend p [list $top [expr {$x1 + [mim_span $size $count] + 3.2 + $pin_gap}] $y]}
                 } else {
-                    set p [mim_item $size $count $top $plate $x1 $y $chain]
+                    set p [mim_item $size $count $top $plate $x1 $y $chain $pin_gap $plate_extra]
                 }
             }
         }
@@ -849,7 +856,7 @@ set upper_bottom {
 set trim_top {}
 set trim_bottom {}
 for {set bit 0} {$bit < 4} {incr bit} {
-    lappend trim_top [list mim c$bit $unit_size shr bottom$bit [lindex $trim_units $bit] [expr {$bit < 3}]]
+    lappend trim_top [list mim c$bit $unit_size shr bottom$bit [lindex $trim_units $bit] [expr {$bit < 3}] [expr {$bit < 3 ? 0 : $trim_pin_gap}] [lindex $trim_plate_extra $bit]]
     lappend trim_bottom \
         [list dev norp$bit pfet $nor_p_width $nor_length [list stack$bit trim$bit vdd vdd]] \
         [list dev norpx$bit pfet $nor_p_width $nor_length [list bottom$bit phx stack$bit vdd]] \
