@@ -1,6 +1,6 @@
 # share bank: units of the fixed groups per arm in fill order, units of each trim group, and the
 # bottom-plate NOR of each trim group (two series PMOS, two parallel NMOS)
-set share_groups {shr 57 top2 138}
+set share_groups {shr 57 top2 137}
 set trim_units {1 2 4 8}
 # the top pin stands off the 8-unit group, and the 1-unit group's plate reaches further under the
 # top strip, so that each group's wiring to the top strip is in proportion to its units
@@ -33,8 +33,8 @@ set rd_gap 1.8
 set unit_size 1.83
 set unit_space 0.84
 # charge-sharing array: rows this far apart, each arm's buses in the gaps, clear of the top plates
-set share_row_space 3.0
-set bus_clear 0.9
+set share_row_space 2.2
+set bus_clear 0.5
 set bus_width 0.33
 set device_gap 2.3
 set track_pitch 0.85

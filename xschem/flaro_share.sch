@@ -138,9 +138,9 @@ N 1800 -130 1800 -300 {lab=top1}
 N 1540 -300 1800 -300 {lab=top1}
 N 1800 -300 2000 -300 {lab=top1}
 C {lab_pin.sym} 1800 -70 0 1 {name=l41 lab=vss}
-T {Cc1 fixed part: a = 0.31 at code 1000 with the drawn core's wiring on top1 and top2} 1820 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -100 0 0 {name=C2 model=cap_mim_m3_1 W=1.83 L=1.83 MF=138 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
+T {Cc1 fixed part: with Cc2 sets the step, largest 1.21% at slow_cold on the drawn core} 1820 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -100 0 0 {name=C2 model=cap_mim_m3_1 W=1.83 L=1.83 MF=137 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 N 2200 -130 2200 -380 {lab=top2}
 N 2200 -380 2400 -380 {lab=top2}
 C {lab_pin.sym} 2200 -70 0 1 {name=l42 lab=vss}
-T {Cc2 fixed part: sets the largest trim step, 1.18% at slow_cold on the drawn core} 2220 -110 0 0 0.2 0.2 {}
+T {Cc2 fixed part: a = 0.33 at code 1000 on the drawn core, Vref low enough for the comparator at code 1111} 2220 -110 0 0 0.2 0.2 {}
