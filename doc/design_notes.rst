@@ -10,7 +10,7 @@ Each arm holds a discharge capacitor Cd of four MIM units of 15.69 um (2.0 pF), 
 
 In its reference phase an arm joins Cc1 (precharged to VDD) and Cc2 (emptied) and passes the shared node to the comparator. In its decay phase it releases Cd through Rd and passes the Cd node to the comparator through an NMOS T-switch, which limits the node to about VDD - Vtn until Cd has fallen below that. The crossing lies near 0.56 V, where the switch is well on. The release switch sits at the cold end of Rd, so Rd stays at VDD while Cd is held and no charge is shared with its body at release.
 
-The trim bank is switched at the bottom plates. Every trim unit has its top plate on Cc1's node. The bottom plates of each group of 1, 2, 4 and 8 units are driven by a NOR of the group's trim bit and the arm's reference phase, so during precharge a unit whose bit is low has VDD on both plates and holds no charge, and a unit whose bit is high is charged to VDD. All bottom plates fall to vss when the reference phase begins, after the precharge switch has opened. A unit whose bit is low then counts as part of Cc2 and a unit whose bit is high as part of Cc1, and no switch junction moves with the code. Cc1 has 57 fixed units and Cc2 134 on the drawn core.
+The trim bank is switched at the bottom plates. Every trim unit has its top plate on Cc1's node. The bottom plates of each group of 1, 2, 4 and 8 units are driven by a NOR of the group's trim bit and the arm's reference phase, so during precharge a unit whose bit is low has VDD on both plates and holds no charge, and a unit whose bit is high is charged to VDD. All bottom plates fall to vss when the reference phase begins, after the precharge switch has opened. A unit whose bit is low then counts as part of Cc2 and a unit whose bit is high as part of Cc1, and no switch junction moves with the code. Cc1 has 57 fixed units and Cc2 137 on the drawn core.
 
 The comparator is a PMOS-input pair (10/1 um, in its own well, 200 nA tail) with an NMOS diode on each side and a mirror of each side's current to the output. With a diode on each side the conducting device always takes the whole tail current, so the tail and the reference input hold still while the other input decays. The output stage has no static current once it has switched. Its output goes through the Schmitt trigger and the delay stage to the toggle.
 
@@ -103,7 +103,16 @@ Share bench started its outputs from rest
    Symptom: the sharing ratio moved by several percent with the order of the phases in the bench. Cause: vob and the amplifier input started from the operating point, not from about Vref as in operation, and shared their charge with the pair. Fix: both start at 0.31·VDD.
 
 Periods irregular at code 1111 on the drawn core
-   Symptom: at fast_hot and code 1111 successive half periods read 10.95, 11.53, 11.39 and 11.42 us, not settled pairs, and the trim figures moved non-monotonically with the fixed unit counts (trim bench, extracted core). Cause: not found. This is open, and the trim rows that it touches are on the pending list.
+   Symptom: at fast_hot and code 1111 successive half periods read 10.95, 11.53, 11.39 and 11.42 us, not settled pairs, and the trim figures moved non-monotonically with the fixed unit counts (trim bench, extracted core). Cause: at some decisions the transient took one step of about 3 ns across the Schmitt trigger's edge, the delay stage and the phase edges. In such a step the delay stage passed the edge with no delay, which cut that half period by tx (0.44 us at fast_hot), and the precharge switches opened while the share switches closed, which left the reference 4 to 6 mV low (0.7001 against 0.7044 V) with the leakage amplifier's output kicked up instead of down. Hand runs of the trim deck at fast_hot and code 1111 with the arms, the phases, the delay stage's Cx and the amplifier saved showed it on the extracted core and on the schematic core alike. With the edges resolved, precharge release leads the share by only about 0.3 ns at fast_hot, so the share result depends on sub-nanosecond timing of the toggle. Fix: the trim bench runs with trtol = 1. The half periods at code 1111 then settle to 11.076 to 11.080 us (the same deck with 5 ns steps gives 11.071 to 11.079 us); the hand run took 79 s, against 136 s with 5 ns steps.
+
+Trim range compressed on the drawn core
+   Symptom: with the half periods settled, trim_high read 7.68, 7.58 and 7.34 % at tt, slow_cold and fast_hot (trim bench, extracted core), while the share bench promised about 8 %. Cause: the reference arm's share node floats for a whole phase while the other arm precharges its pair and while the arm's own rb and cd rise to vdd. Each arm's metal4 buses crossed the other arm's units (74.9 fF between the two top2 nodes, 27.6 fF between the two shr nodes), and the rb trunk ran beside the shr trunk (12.2 fF). The other arm's swing moves the reference by an amount that grows with Vref, which compresses the trim law by about 7 %, and rb adds about 15 mV a few microseconds after the share. The share bench saw neither, because nothing of the other arm and no rb moves in it. Fix: the share array's buses run between the rows, each gap holding one arm's buses, with the plate slotted under them; a vss shield separates rb from shr; the channels keep the share node, the outputs and the leakage amplifier's input off switching tracks. The couplings fell to 23.5, 9.3 and 1.4 fF, and trim_high rose to 8.30, 8.11 and 8.15 % with the fixed parts unchanged.
+
+Most significant trim step larger than the others
+   Symptom: on the redrawn core the step of a from code 0111 to 1000 was 1.253 % at tt against 1.16 to 1.20 % for the others (share bench). Cause: the 8-unit group carried the top pin beside its plate, 3.84 fF of wiring to shr against 0.36 fF for the 1-unit group. Fix: the pin stands 6 um off the group and the 1-unit group's plate reaches 0.5 um further under the top strip, which gives 0.43, 0.86, 1.63 and 3.18 fF for the groups of 1, 2, 4 and 8 units. The steps then fall smoothly along the code.
+
+Arms unequal after rerouting the share nodes
+   Symptom: the core bench read 0.54 to 0.69 % of asymmetry after the share nodes' trunks were moved away from rb, and 0.97 to 1.39 % after a first rule for the channels. Cause: each move changed the neighbours of the tracks in the switch channel. The leakage amplifier's input, which joins the reference arm's share node, came next to ph1 (4.7 fF against 1.7 fF to ph2) and later next to pre2b, and the outputs, which join the share at the swap, sat next to pre2b, so each arm's reference received a different charge. Fix: the trunk order is kept and a shield is added instead, and the channel rule keeps the share node, the outputs and the amplifier's input off tracks of cd, rb and the phases. The core bench reads 0.16, 0.14 and 0.19 % at tt, slow_cold and fast_hot.
 
 Recorded runs
 -------------

@@ -10,13 +10,13 @@ From the bottom up the core holds the switch rows of the arms, the two trim bloc
 |---|---|---|
 | Discharge resistors | eight res_high_po segments of sixteen 0.35 um strips per arm, one res_generic_po section | two rows, ABBA below and BAAB above, one dummy segment at each row end |
 | Discharge capacitors | four MIM units of 15.69 um per arm | two rows, ABBA and BAAB, ring of 2 um dummies |
-| Charge-sharing array | Cc1 and Cc2 fixed parts in 1.83 um MIM units | rows of 16 units per arm, ABBA and BAAB, 4 um apart, ring of dummies |
+| Charge-sharing array | Cc1 and Cc2 fixed parts in 1.83 um MIM units | rows of 16 units per arm, ABBA and BAAB, 2.2 um apart, ring of dummies |
 | Trim blocks | the four trim groups of 1, 2, 4 and 8 units of 1.83 um, each group on one bottom plate, and the bottom-plate NOR of each group | one block per arm, side by side, arm a's mirrored |
 | Switch rows | release, precharge and share switches, T-switches, leakage amplifier and its input select | two rows around a channel |
 
 Every device is a subcell. Nets run on metal3 tracks in the channel between two rows, with metal2 stubs from the row above and metal4 stubs from the row below, and on metal2 trunks at both sides of the core between the channels and the arrays. The MIM units of an array share one metal3 bottom plate on vss. In the discharge-capacitor array each row carries a metal4 bus for each arm over the row. In the charge-sharing array the buses run in the gaps between the rows instead, each 0.5 um clear of the plates: arm a's above the even rows and below the odd ones, arm b's the other way round, so that a gap holds the buses of one arm only and no bus passes over the other arm's units. Each unit reaches its bus through a metal4 stub, and the bottom plate is slotted under the gaps, so that the buses carry little wiring to vss. The gaps next to the dummy ring are 3 um wider, because their bus has no partner.
 
-The reference arm's share node floats for a whole phase while the other arm precharges its own pair and while rb and cd of the reference arm rise to vdd. Any capacitance between the share node and those nets shifts the reference by a code-dependent amount, which the share bench does not see, because nothing of the other arm moves in it. The script therefore keeps them apart: a vss shield runs between the rb and shr trunks and is tied to the vss trunk between the two arrays, and the channels never place a track of the share node, the outputs or the leakage amplifier's input next to a track of cd, rb or a phase. On the extracted core the share nodes of the two arms couple by 7.9 fF (shr) and 20.2 fF (top2), and shr couples to rb by 1.4 fF.
+The reference arm's share node floats for a whole phase while the other arm precharges its own pair and while rb and cd of the reference arm rise to vdd. Any capacitance between the share node and those nets shifts the reference by a code-dependent amount, which the share bench does not see, because nothing of the other arm moves in it. The script therefore keeps them apart: a vss shield runs between the rb and shr trunks and is tied to the vss trunk between the two arrays, and the channels never place a track of the share node, the outputs or the leakage amplifier's input next to a track of cd, rb or a phase. On the extracted core the share nodes of the two arms couple by 9.3 fF (shr) and 23.5 fF (top2), against 27.6 and 74.9 fF with the buses over the rows, and shr couples to rb by 1.4 fF, against 12.2 fF without the shield.
 
 The trim units' top plates sit on shr, and the bottom plates of each group form one node that its NOR drives, so wiring on a bottom plate does not move the ratio. Only capacitance between a bottom plate and shr adds to a group's weight. The groups' top contacts therefore run on one metal4 strip through all four groups to a single pin beyond the 8-unit end, and no shr track runs in the block's channel beside the plates. The pin stands 6 um off the 8-unit group, and the 1-unit group's plate reaches 0.5 um further under the strip, so that each group's wiring is in proportion to its units: on the extracted core the bottom-plate-to-shr wiring is 0.43, 0.86, 1.63 and 3.18 fF for the groups of 1, 2, 4 and 8 units. With the pin at the group, the 8-unit group carried 3.84 fF and the step from code 0111 to 1000 was 7 % larger than its neighbours. The trim units stay out of the charge-sharing array, because the array's units share one metal3 bottom plate on vss; four separately driven bottom plates would need islands in that plate and a metal2 route out of every unit through the 0.84 um gaps.
 
