@@ -28,7 +28,7 @@ The unit counts of the fixed groups and of each trim group, the NOR device sizes
 
 ## Area
 
-The core is 185 by 289 um, 53,700 um2. The discharge resistors take about a quarter of it (two rows of 46.6 um strips, 129 um wide), and the switch rows with the leakage amplifier another quarter; the leakage amplifier's 16 um wide input pair and 8/8 um mirror set the height of its row, while the T-switches beside it are 12 um tall. The trim row takes about 7%, the charge-sharing array and the discharge capacitors about 6% each, and the rest is trunks at both sides and space beside the arrays, whose width the switch rows set.
+The core is 187 by 304 um, 56,800 um2 (core configuration). The discharge resistors take about a quarter of it (two rows of 44.6 um strips, 129 um wide), and the switch rows with the leakage amplifier another quarter; the leakage amplifier's 8/8 um mirror sets the height of its row, while the T-switches beside it are 12 um tall. The charge-sharing array takes about 11%, since its rows stand 2.2 um apart for the buses, the trim row about 7% and the discharge capacitors about 6%, and the rest is trunks at both sides and space beside the arrays, whose width the switch rows set.
 
 ## Checks
 
