@@ -4,9 +4,6 @@ flaro trim range
 .param vsupply={vdd} vstart=0 ramp=2u code=0
 .include host.inc
 .option num_threads=1
-* with the default trtol one step can span the switching edges of a swap, which drops the delay
-* stage's delay or overlaps the precharge and share switches in that cycle
-.option trtol=1
 
 .control
 save clk vdd
