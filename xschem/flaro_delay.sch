@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+N -780 -560 -780 -530 {}
+N -580 -560 -580 -530 {}
+N 20 -560 20 -530 {}
 N -780 -470 -780 -430 {}
 N -780 -370 -780 -340 {}
 N -780 -340 -780 -310 {}
@@ -125,10 +128,14 @@ C {ipin.sym} -1300 600 0 0 {name=p7 lab=trim2}
 C {ipin.sym} -1300 350 0 0 {name=p8 lab=trim1}
 C {ipin.sym} -1300 100 0 0 {name=p9 lab=trim0}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -500 0 0 {name=M1 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -780 -530 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -780 -530 0 1 {name=l1 lab=source1}
+C {sky130_fd_pr/res_high_po.sym} -780 -590 0 0 {name=R2 W=0.35 L=9600 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -780 -620 0 1 {name=l230 lab=vdd}
+C {lab_pin.sym} -800 -590 0 0 {name=l231 lab=vss}
+T {source degeneration of the diode: 2.2 times the PTAT voltage, about 0.15 V, cuts the mirror's threshold mismatch by four} -1160 -680 0 0 0.2 0.2 {}
 C {lab_pin.sym} -820 -500 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} -780 -500 0 1 {name=l3 lab=vdd}
-T {reference diode, upper half: two 2/20 um in series keep it out of weak inversion and inside the ss bins} -1160 -640 0 0 0.2 0.2 {}
+T {reference diode, upper half: two 2/20 um in series keep it out of weak inversion and inside the ss bins} -1160 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -400 0 0 {name=M2 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -820 -400 0 0 {name=l4 lab=pg}
 C {lab_pin.sym} -780 -400 0 1 {name=l5 lab=vdd}
@@ -144,7 +151,11 @@ C {lab_pin.sym} -780 -160 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -800 -190 0 0 {name=l11 lab=vss}
 T {sets the reference current to about 16 nA at 27 C; rising with temperature} -1160 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -500 0 0 {name=M4 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -580 -530 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} -580 -530 0 1 {name=l12 lab=source4}
+C {sky130_fd_pr/res_high_po.sym} -580 -590 0 0 {name=R3 W=0.35 L=9600 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -580 -620 0 1 {name=l232 lab=vdd}
+C {lab_pin.sym} -600 -590 0 0 {name=l233 lab=vss}
+T {as the diode's, so that the pair sees equal currents} -555 -582 0 0 0.15 0.15 {}
 C {lab_pin.sym} -620 -500 0 0 {name=l13 lab=pg}
 C {lab_pin.sym} -580 -500 0 1 {name=l14 lab=vdd}
 T {mirror of the reference diode, same stack} -640 -620 0 0 0.2 0.2 {}
@@ -167,12 +178,12 @@ C {lab_pin.sym} -380 -400 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -300 0 0 {name=M9 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -420 -300 0 0 {name=l25 lab=pbias}
 C {lab_pin.sym} -380 -300 0 1 {name=l26 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -180 0 0 {name=M10 W=10 L=5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -180 0 0 {name=M10 W=20 L=2 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -420 -180 0 0 {name=l27 lab=n1}
 C {lab_pin.sym} -380 -180 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} -380 -150 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} -380 -240 0 1 {name=l30 lab=st}
-T {turns the start-up off once the reference runs: twice the unit's width over length} -360 -140 0 0 0.2 0.2 {}
+T {turns the start-up off once the reference runs: twenty times the unit's width over length, so that it also holds st low at the lower n1 of ss and -40 C, where a weaker device left a second state with the start-up on and 31 mV of PTAT voltage} -360 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -250 -400 0 0 {name=M11 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -230 -430 0 1 {name=l31 lab=pg}
 C {lab_pin.sym} -270 -400 0 0 {name=l32 lab=st}
@@ -180,10 +191,14 @@ C {lab_pin.sym} -230 -370 0 1 {name=l33 lab=n1}
 C {lab_pin.sym} -230 -400 0 1 {name=l34 lab=vss}
 T {start-up: pulls the PMOS gates down into the pair while st is high} -200 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M12 W=15 L=4 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -530 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 20 -530 0 1 {name=l35 lab=source12}
+C {sky130_fd_pr/res_high_po.sym} 20 -590 0 0 {name=R4 W=0.35 L=914 model=res_high_po spiceprefix=X mult=4}
+C {lab_pin.sym} 20 -620 0 1 {name=l234 lab=vdd}
+C {lab_pin.sym} 0 -590 0 0 {name=l235 lab=vss}
+T {four units of the diode's resistor width in parallel: a fortieth of it, so the resistors set Ix to 40 times the reference and track it over the resistor corners} 60 -680 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -500 0 0 {name=l36 lab=pg}
 C {lab_pin.sym} 20 -500 0 1 {name=l37 lab=vdd}
-T {charge current Ix, about 40 times the reference: short, so that its gate charge moves pg little} 60 -580 0 0 0.2 0.2 {}
+T {charge current Ix: short, so that its gate charge moves pg little} 60 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l38 lab=xb}
 C {lab_pin.sym} 20 -400 0 1 {name=l39 lab=vdd}
