@@ -192,10 +192,10 @@ C {lab_pin.sym} -230 -400 0 1 {name=l34 lab=vss}
 T {start-up: pulls the PMOS gates down into the pair while st is high} -200 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M12 W=15 L=4 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l35 lab=source12}
-C {sky130_fd_pr/res_high_po.sym} 20 -590 0 0 {name=R4 W=0.35 L=914 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 20 -590 0 0 {name=R4 W=0.35 L=1290 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 20 -620 0 1 {name=l234 lab=vdd}
 C {lab_pin.sym} 0 -590 0 0 {name=l235 lab=vss}
-T {four units of the diode's resistor width in parallel: a fortieth of it, so the resistors set Ix to 40 times the reference and track it over the resistor corners} 60 -680 0 0 0.2 0.2 {}
+T {four units of the diode's resistor width in parallel, so that the ratio tracks over the resistor corners; a thirtieth of it, which gives about 40 times the reference while charging, because M12's source steps down at each start and kicks pg through its gate} 60 -700 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -500 0 0 {name=l36 lab=pg}
 C {lab_pin.sym} 20 -500 0 1 {name=l37 lab=vdd}
 T {charge current Ix: short, so that its gate charge moves pg little} 60 -580 0 0 0.2 0.2 {}
