@@ -240,6 +240,9 @@ def settling(path):
 def reference(folder):
     fast, final_fast = settling(os.path.join(folder, 'reference_fast.txt'))
     slow, final_slow = settling(os.path.join(folder, 'reference_slow.txt'))
+    # a reference with a second operating point ends at another PTAT voltage after one of the ramps
+    if abs(final_fast - final_slow) > 0.03 * max(final_fast, final_slow):
+        raise MeasureError(f'the two ramps end at {1e3 * final_fast:.3g} and {1e3 * final_slow:.3g} mV of PTAT voltage')
     return [('settle_us', 1e6 * fast), ('settle_us', 1e6 * slow), ('ptat_mv', 1e3 * final_fast),
             ('ptat_mv', 1e3 * final_slow)]
 

@@ -430,3 +430,11 @@ def test_reference_fails_when_it_has_not_settled(tmp_path):
     write_reference(tmp_path / 'reference_slow.txt', 1e-3, 10e-6)
     with pytest.raises(measure.MeasureError):
         measure.reference(str(tmp_path))
+
+
+@pytest.mark.parametrize('fast, slow', [(0.052, 0.030), (0.030, 0.052)])
+def test_reference_fails_when_the_ramps_end_apart(tmp_path, fast, slow):
+    write_reference(tmp_path / 'reference_fast.txt', 10e-6, 10e-6, final=fast)
+    write_reference(tmp_path / 'reference_slow.txt', 1e-3, 10e-6, final=slow)
+    with pytest.raises(measure.MeasureError):
+        measure.reference(str(tmp_path))
