@@ -178,21 +178,21 @@ C {lab_pin.sym} -380 -400 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -300 0 0 {name=M9 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -420 -300 0 0 {name=l25 lab=pbias}
 C {lab_pin.sym} -380 -300 0 1 {name=l26 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -180 0 0 {name=M10 W=40 L=2 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -180 0 0 {name=M10 W=10 L=5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -420 -180 0 0 {name=l27 lab=n1}
 C {lab_pin.sym} -380 -180 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} -380 -150 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} -380 -240 0 1 {name=l30 lab=st}
-T {turns the start-up off once the reference runs: twenty times the unit's width over length, so that it also holds st low at the lower n1 of ss and -40 C, where a weaker device left a second state with the start-up on and 31 mV of PTAT voltage} -360 -140 0 0 0.2 0.2 {}
+T {turns the start-up off once the reference runs: weak, so that it lets go late and the reference is near its final current by then} -360 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -250 -400 0 0 {name=M11 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -230 -430 0 1 {name=l31 lab=pg}
 C {lab_pin.sym} -270 -400 0 0 {name=l32 lab=st}
-C {lab_pin.sym} -230 -370 0 1 {name=l33 lab=n1}
+C {lab_pin.sym} -230 -370 0 1 {name=l33 lab=ptat}
 C {lab_pin.sym} -230 -400 0 1 {name=l34 lab=vss}
-T {start-up: pulls the PMOS gates down into the pair while st is high} -200 -440 0 0 0.2 0.2 {}
+T {start-up: pulls the PMOS gates down into the resistor while st is high; its current raises the wide device's share of the pair, so it can only push the reference above its operating point, never hold it below (into n1 it held a 31 mV state at ss and -40 C)} -200 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M12 W=15 L=4 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l35 lab=source12}
-C {sky130_fd_pr/res_high_po.sym} 20 -590 0 0 {name=R4 W=0.35 L=1305 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 20 -590 0 0 {name=R4 W=0.35 L=1326 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 20 -620 0 1 {name=l234 lab=vdd}
 C {lab_pin.sym} 0 -590 0 0 {name=l235 lab=vss}
 T {four units of the diode's resistor width in parallel, so that the ratio tracks over the resistor corners; a thirtieth of it, which gives about 40 times the reference while charging, because M12's source steps down at each start and kicks pg through its gate} 60 -700 0 0 0.2 0.2 {}
