@@ -14,7 +14,7 @@ The trim bank is switched at the bottom plates. Every trim unit has its top plat
 
 The comparator is a PMOS-input pair (10/1 um, in its own well, 200 nA tail) with an NMOS diode on each side and a mirror of each side's current to the output. With a diode on each side the conducting device always takes the whole tail current, so the tail and the reference input hold still while the other input decays. The output stage has no static current once it has switched. Its output goes through the Schmitt trigger and the delay stage to the toggle.
 
-The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 40 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 2 and 16 units (5/10 um) with a 2.9 Mohm res_high_po, whose current, about 23 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 2/10 um devices in series. Every PMOS of the mirrors has a res_high_po in its source. The reference branches carry 6400 um each, which drops about 2.2 times the PTAT voltage (0.15 V at 27 C), and Ix has four 1305 um units in parallel. The drop divides the mirrors' threshold mismatch by about four, and the resistors, all 0.35 um wide, set the ratio over the resistor corners. Ix's resistor is about a thirtieth of the reference's, not a fortieth, because M12's source steps down by the drop at each start and kicks pg through its gate, which raises Ix while Cx charges. The kick is the same at every supply. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, 8 to 16 nA) pulls the PMOS gates down while the NMOS gate node is low and is switched off by a 40/2 um NMOS once the reference runs.
+The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 27 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 2 and 16 units (5/10 um) with a 2.9 Mohm res_high_po, whose current, about 23 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 2/10 um devices in series. Every PMOS of the mirrors has a res_high_po in its source. The reference branches carry 6400 um each, which drops about 2.2 times the PTAT voltage (0.15 V at 27 C), and Ix has four 1326 um units in parallel. The drop divides the mirrors' threshold mismatch by about four, and the resistors, all 0.35 um wide, set the ratio over the resistor corners. Ix's resistor is a nineteenth of the reference's, not a 27th, because M12's source steps down by the drop at each start and kicks pg through its gate, which raises Ix while Cx charges. The kick is the same at every supply. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, 8 to 16 nA) pulls the PMOS gates down into the PTAT node while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs. Its current adds to the wide device's side of the pair, so it can only push the reference above its operating point.
 
 Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 16 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind. Cx is 95 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part is sized so that tx(k)/tx(1000) follows ln(1/a(k))/ln(1/a(1000)) from the share bench: 1.092 at code 0000 and 0.921 at code 1111 against 1.101 and 0.919 (schematic). The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 16-unit capacitor. Each latch node carries six MIM units.
 
@@ -73,13 +73,13 @@ Mismatch above its limit with the delay stage
    Symptom: sigma/mean of ten samples was 0.169 % with the first sizing. Cause: tx alone spreads by about 2.6 % (ten hand-run samples of the stage), mostly through the 1:40 mirror of a 15 nA reference, whose devices sit in weak to moderate inversion, and each device that would match better slows the reference or raises its power. Fix: the charge current was raised by 15 %, which shortens tx and its share, and sigma/mean read 0.145 %. The shorter pair that the start-up needed (above) then gave 0.186 %, which misses the limit. A per-device breakdown (hand runs of the delay deck at tt with one threshold moved by its sigma at a time) then put 2.07 % of tx's 2.28 % in the Ix mirror: M2 1.36, M12 1.30 and M1 0.83 %, with M12 in moderate inversion at about 16 % per 10 mV. The reference's pair added 0.74 % and its PMOS branch ratio 0.58 %. Fix: res_high_po source degeneration of every mirror PMOS (see the delay stage above), the pair doubled to 2 and 16 units, and the start-up and settling mended as below. The same breakdown gives 1.10 % for tx, and ten samples of the delay bench give the figure in the recorded runs. The whole circuit still reads about 0.17 %, because on the extracted core the rest of the circuit reads 0.163 % with the stage's mismatch switched off (recorded runs, Mismatch budget).
 
 Delay stage reference held at a second operating point
-   Symptom: at the crossing of slow transistors, -40 C, 1.62 V and low passives, one of the reference bench's two ramps left the reference at 30 mV of PTAT voltage instead of 52 mV, and with the pair doubled both ramps at slow_cold ended at 27.7 mV. Cause: the start-up stack from pbias delivers up to 16 nA at ss and -40 C, and its shut-off device (10/5 um, gate on n1) could not pull st down at the n1 of a state in which the start-up switch passes about 2 nA from pg into n1. That current shifts the pair's current ratio and lowers the PTAT voltage, and the state holds itself. Fix: the shut-off device is 40/2 um, and the reference bench now fails when its two ramps end at different PTAT voltages.
+   Symptom: at the crossing of slow transistors, -40 C, 1.62 V and low passives, one of the reference bench's two ramps left the reference at 30 mV of PTAT voltage instead of 52 mV, and with the pair doubled both ramps at slow_cold ended at 27.7 mV. Cause: the start-up stack from pbias delivers up to 16 nA at ss and -40 C, and its shut-off device (10/5 um, gate on n1) could not pull st down at the n1 of a state in which the start-up switch passes about 2 nA from pg into n1. That current shifts the pair's current ratio and lowers the PTAT voltage, and the state holds itself. Fix: the start-up switch now passes its current from pg into the PTAT node instead. There it adds to the wide device's side, which raises the PTAT voltage and the current, so it cannot hold the reference below its operating point, and the shut-off device stays 10/5 um and lets go late. A stronger shut-off device (20/2 and 40/2 um) had also removed the state, but it let go early, and the reference then crept up for over 100 us at slow_cold, which moved the first full period of the whole circuit to 105 to 111 us (startup bench, slow_cold). The reference bench now also fails when its two ramps end at different PTAT voltages.
 
 Degenerated Ix mirror kicked by its own source
    Symptom: with the source resistors in, tx at tt fell from 0.887 to 0.696 us, although an operating point gave the same Ix as before (hand runs of the delay deck). Cause: M12's source steps down by the degeneration drop when the charge switch opens, and its gate-source capacitance drags pg down by about 140 mV, which the degenerated diode restores only over microseconds. Fix: the Ix resistor was lengthened until tx was 0.887 us again. tx moved by 0.3 % from 1.62 to 1.98 V in the same hand runs, so the kick is no supply term. A low-pass of 2 Mohm and 3.6 pF between pg and M12's gate removed the kick, but it delayed the reference beyond the end of the delay deck's settling and was dropped.
 
 Reference settling slowed by the degeneration
-   Symptom: reference_start read 158 us at tt and 141 us at slow_cold, and 181 us at slow_cold once the pair was doubled (reference bench). Cause: the source resistors raise the impedance at pg, whose gate load (four 2/20 um stack devices and M12) then settles slowly after the start-up lets go. Fix: stacks of 2/10 um and a reference current 1.5 times higher, with its resistors shortened to match (hand runs of the reference bench at the three corners for each step). The reference now settles within 58, 116 and 65 us at tt, slow_cold and fast_hot.
+   Symptom: reference_start read 158 us at tt and 141 us at slow_cold, and 181 us at slow_cold once the pair was doubled (reference bench). Cause: the source resistors raise the impedance at pg, whose gate load (four 2/20 um stack devices and M12) then settles slowly after the start-up lets go. Fix: stacks of 2/10 um and a reference current 1.5 times higher, with its resistors shortened to match, and the start-up into the PTAT node described above (hand runs of the reference bench at the three corners for each step).
 
 Trim steps spread between the cap corners
    Symptom: the largest step from the sharing ratio was 1.204 % at slow_cold and 1.262 % at fast_hot (share bench, schematic). Cause: the MIM unit moves by about 22 % between the cap corners (area term and edge bias), while the junctions of the steering switches that travel with each group, about 15 % of a unit, do not. Split runs of the share bench at fast_hot moved the step by 4.7 % from cap low to cap high and by less than 1 % for process, temperature or supply. Fix: the bank is switched at the bottom plates. The steps became 1.198, 1.190 and 1.181 % at slow_cold, tt and fast_hot (schematic).

@@ -195,10 +195,10 @@ C {lab_pin.sym} 20 -530 0 1 {name=l35 lab=source12}
 C {sky130_fd_pr/res_high_po.sym} 20 -590 0 0 {name=R4 W=0.35 L=1326 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 20 -620 0 1 {name=l234 lab=vdd}
 C {lab_pin.sym} 0 -590 0 0 {name=l235 lab=vss}
-T {four units of the diode's resistor width in parallel, so that the ratio tracks over the resistor corners; a thirtieth of it, which gives about 40 times the reference while charging, because M12's source steps down at each start and kicks pg through its gate} 60 -700 0 0 0.2 0.2 {}
+T {four units of the diode's resistor width in parallel, so that the ratio tracks over the resistor corners; a nineteenth of it, which gives about 27 times the reference while charging, because M12's source steps down at each start and kicks pg through its gate} 60 -700 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -500 0 0 {name=l36 lab=pg}
 C {lab_pin.sym} 20 -500 0 1 {name=l37 lab=vdd}
-T {charge current Ix: short, so that its gate charge moves pg little} 60 -580 0 0 0.2 0.2 {}
+T {charge current Ix: short, since a larger gate kicks pg harder at each start} 60 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l38 lab=xb}
 C {lab_pin.sym} 20 -400 0 1 {name=l39 lab=vdd}
