@@ -4,9 +4,6 @@ K {}
 V {}
 S {}
 E {}
-N -780 -560 -780 -530 {}
-N -580 -560 -580 -530 {}
-N 20 -560 20 -530 {}
 N -780 -470 -780 -430 {}
 N -780 -370 -780 -340 {}
 N -780 -340 -780 -310 {}
@@ -127,46 +124,38 @@ C {ipin.sym} -1300 850 0 0 {name=p6 lab=trim3}
 C {ipin.sym} -1300 600 0 0 {name=p7 lab=trim2}
 C {ipin.sym} -1300 350 0 0 {name=p8 lab=trim1}
 C {ipin.sym} -1300 100 0 0 {name=p9 lab=trim0}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -500 0 0 {name=M1 W=2 L=10 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -780 -530 0 1 {name=l1 lab=source1}
-C {sky130_fd_pr/res_high_po.sym} -780 -590 0 0 {name=R2 W=0.35 L=6400 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -780 -620 0 1 {name=l230 lab=vdd}
-C {lab_pin.sym} -800 -590 0 0 {name=l231 lab=vss}
-T {source degeneration of the diode: 2.2 times the PTAT voltage, about 0.15 V, cuts the mirror's threshold mismatch by four} -1160 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -500 0 0 {name=M1 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -780 -530 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -820 -500 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} -780 -500 0 1 {name=l3 lab=vdd}
-T {reference diode, upper half: two 2/10 um in series; the degeneration covers their mismatch, and a small gate area on pg keeps the reference's settling short} -1160 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -400 0 0 {name=M2 W=2 L=10 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reference diode, upper half: two 2/20 um in series keep it out of weak inversion and inside the ss bins} -1160 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -400 0 0 {name=M2 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -820 -400 0 0 {name=l4 lab=pg}
 C {lab_pin.sym} -780 -400 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -780 -340 0 1 {name=l6 lab=pg}
 T {reference diode, lower half} -1160 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -280 0 0 {name=M3 W=5 L=10 nf=1 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 -280 0 0 {name=M3 W=5 L=10 nf=1 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -820 -280 0 0 {name=l7 lab=n1}
 C {lab_pin.sym} -780 -280 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} -780 -250 0 1 {name=l9 lab=ptat}
-T {sixteen 5/10 um units, eight times the diode: in weak inversion it leaves n VT ln 8, about 66 mV, across the resistor} -1160 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -780 -190 0 0 {name=R1 W=0.35 L=2870 model=res_high_po spiceprefix=X mult=1}
+T {eight times the unit: in weak inversion it leaves n VT ln 8, about 68 mV, across the resistor} -1160 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -780 -190 0 0 {name=R1 W=0.35 L=4300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -780 -160 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -800 -190 0 0 {name=l11 lab=vss}
-T {sets the reference current to about 23 nA at 27 C, rising with temperature; the higher current speeds the settling of pg behind the degeneration} -1160 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -500 0 0 {name=M4 W=2 L=10 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -580 -530 0 1 {name=l12 lab=source4}
-C {sky130_fd_pr/res_high_po.sym} -580 -590 0 0 {name=R3 W=0.35 L=6400 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -580 -620 0 1 {name=l232 lab=vdd}
-C {lab_pin.sym} -600 -590 0 0 {name=l233 lab=vss}
-T {as the diode's, so that the pair sees equal currents} -555 -582 0 0 0.15 0.15 {}
+T {sets the reference current to about 16 nA at 27 C; rising with temperature} -1160 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -500 0 0 {name=M4 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 -530 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} -620 -500 0 0 {name=l13 lab=pg}
 C {lab_pin.sym} -580 -500 0 1 {name=l14 lab=vdd}
 T {mirror of the reference diode, same stack} -640 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -400 0 0 {name=M5 W=2 L=10 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -400 0 0 {name=M5 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -620 -400 0 0 {name=l15 lab=pg}
 C {lab_pin.sym} -580 -400 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -280 0 0 {name=M6 W=5 L=10 nf=1 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -280 0 0 {name=M6 W=5 L=10 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -280 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} -580 -250 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} -620 -340 0 0 {name=l19 lab=n1}
-T {diode of the pair, two 5/10 um units: its offset over the PTAT voltage was the largest part of the spread of tx; larger slows the settling of the reference from start-up} -640 -240 0 0 0.2 0.2 {}
+T {unit diode of the pair: 5/10 um, a compromise between its offset over 68 mV and the settling of the reference from start-up} -640 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -500 0 0 {name=M7 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -530 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} -420 -500 0 0 {name=l21 lab=pbias}
@@ -183,7 +172,7 @@ C {lab_pin.sym} -420 -180 0 0 {name=l27 lab=n1}
 C {lab_pin.sym} -380 -180 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} -380 -150 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} -380 -240 0 1 {name=l30 lab=st}
-T {turns the start-up off once the reference runs: weak, so that it lets go late and the reference is near its final current by then} -360 -140 0 0 0.2 0.2 {}
+T {turns the start-up off once the reference runs: twice the unit's width over length} -360 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -250 -400 0 0 {name=M11 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -230 -430 0 1 {name=l31 lab=pg}
 C {lab_pin.sym} -270 -400 0 0 {name=l32 lab=st}
@@ -191,14 +180,10 @@ C {lab_pin.sym} -230 -370 0 1 {name=l33 lab=ptat}
 C {lab_pin.sym} -230 -400 0 1 {name=l34 lab=vss}
 T {start-up: pulls the PMOS gates down into the resistor while st is high; its current raises the wide device's share of the pair, so it can only push the reference above its operating point, never hold it below (into n1 it held a 31 mV state at ss and -40 C)} -200 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M12 W=15 L=4 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -530 0 1 {name=l35 lab=source12}
-C {sky130_fd_pr/res_high_po.sym} 20 -590 0 0 {name=R4 W=0.35 L=1326 model=res_high_po spiceprefix=X mult=4}
-C {lab_pin.sym} 20 -620 0 1 {name=l234 lab=vdd}
-C {lab_pin.sym} 0 -590 0 0 {name=l235 lab=vss}
-T {four units of the diode's resistor width in parallel, so that the ratio tracks over the resistor corners; a nineteenth of it, which gives about 27 times the reference while charging, because M12's source steps down at each start and kicks pg through its gate} 60 -700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -530 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l36 lab=pg}
 C {lab_pin.sym} 20 -500 0 1 {name=l37 lab=vdd}
-T {charge current Ix: short, since a larger gate kicks pg harder at each start} 60 -580 0 0 0.2 0.2 {}
+T {charge current Ix, about 40 times the reference: short, so that its gate charge moves pg little} 60 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l38 lab=xb}
 C {lab_pin.sym} 20 -400 0 1 {name=l39 lab=vdd}
