@@ -14,7 +14,7 @@ The trim bank is switched at the bottom plates. Every trim unit has its top plat
 
 The comparator is a PMOS-input pair (10/1 um, in its own well, 200 nA tail) with an NMOS diode on each side and a mirror of each side's current to the output. With a diode on each side the conducting device always takes the whole tail current, so the tail and the reference input hold still while the other input decays. The output stage has no static current once it has switched. Its output goes through the Schmitt trigger and the delay stage to the toggle.
 
-The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 27 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 2 and 16 units (5/10 um) with a 2.9 Mohm res_high_po, whose current, about 23 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 2/10 um devices in series. Every PMOS of the mirrors has a res_high_po in its source. The reference branches carry 6400 um each, which drops about 2.2 times the PTAT voltage (0.15 V at 27 C), and Ix has four 1326 um units in parallel. The drop divides the mirrors' threshold mismatch by about four, and the resistors, all 0.35 um wide, set the ratio over the resistor corners. Ix's resistor is a nineteenth of the reference's, not a 27th, because M12's source steps down by the drop at each start and kicks pg through its gate, which raises Ix while Cx charges. The kick is the same at every supply. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, 8 to 16 nA) pulls the PMOS gates down into the PTAT node while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs. Its current adds to the wide device's side of the pair, so it can only push the reference above its operating point.
+The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 40 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 1 and 8 units (5/10 um) with a 4.3 Mohm res_high_po, whose current, about 16 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 2/20 um devices in series. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, 8 to 16 nA) pulls the PMOS gates down into the PTAT node while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs. Its current adds to the wide device's side of the pair, so it can only push the reference above its operating point.
 
 Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 16 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind. Cx is 95 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part is sized so that tx(k)/tx(1000) follows ln(1/a(k))/ln(1/a(1000)) from the share bench: 1.092 at code 0000 and 0.921 at code 1111 against 1.101 and 0.919 (schematic). The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 16-unit capacitor. Each latch node carries six MIM units.
 
@@ -70,16 +70,16 @@ Start-up late at slow_cold with the delay stage
    Symptom: the first full period ended at 127 us at slow_cold, against 91.55 us, and the half periods shrank by 2.5 us over the first 80 us. Cause: the stage's reference took 120 us after the ramp to settle within 1 % at slow_cold. Its start-up path lets go at a small fraction of the final current, and the pair, then nine 5/20 um units, creeps up from there. Fix: the pair is 5/10 um. A hand run of the stage alone at slow_cold then settled in 67 us, and the first full period ends at 80.5 us.
 
 Mismatch above its limit with the delay stage
-   Symptom: sigma/mean of ten samples was 0.169 % with the first sizing. Cause: tx alone spreads by about 2.6 % (ten hand-run samples of the stage), mostly through the 1:40 mirror of a 15 nA reference, whose devices sit in weak to moderate inversion, and each device that would match better slows the reference or raises its power. Fix: the charge current was raised by 15 %, which shortens tx and its share, and sigma/mean read 0.145 %. The shorter pair that the start-up needed (above) then gave 0.186 %, which misses the limit. A per-device breakdown (hand runs of the delay deck at tt with one threshold moved by its sigma at a time) then put 2.07 % of tx's 2.28 % in the Ix mirror: M2 1.36, M12 1.30 and M1 0.83 %, with M12 in moderate inversion at about 16 % per 10 mV. The reference's pair added 0.74 % and its PMOS branch ratio 0.58 %. Fix: res_high_po source degeneration of every mirror PMOS (see the delay stage above), the pair doubled to 2 and 16 units, and the start-up and settling mended as below. The same breakdown gives 1.10 % for tx, and ten samples of the delay bench give the figure in the recorded runs. The whole circuit still reads about 0.17 %, because on the extracted core the rest of the circuit reads 0.163 % with the stage's mismatch switched off (recorded runs, Mismatch budget).
+   Symptom: sigma/mean of ten samples was 0.169 % with the first sizing. Cause: tx alone spreads by about 2.6 % (ten hand-run samples of the stage), mostly through the 1:40 mirror of a 15 nA reference, whose devices sit in weak to moderate inversion, and each device that would match better slows the reference or raises its power. Fix: the charge current was raised by 15 %, which shortens tx and its share, and sigma/mean read 0.145 %. The shorter pair that the start-up needed (above) then gave 0.186 %, which misses the limit. A per-device breakdown (hand runs of the delay deck at tt with one threshold moved by its sigma at a time) then put 2.07 % of tx's 2.28 % in the Ix mirror: M2 1.36, M12 1.30 and M1 0.83 %, with M12 in moderate inversion at about 16 % per 10 mV. The reference's pair added 0.74 % and its PMOS branch ratio 0.58 %. Res_high_po source degeneration of every mirror PMOS, with the pair doubled, cut tx's spread to about 1.1 % in the same breakdown, but it was not kept (recorded runs, Degenerated delay stage). On the extracted core the rest of the circuit reads 0.163 % with the stage's mismatch switched off (recorded runs, Mismatch budget), so the row cannot be met through the delay stage alone. This is open.
 
 Delay stage reference held at a second operating point
    Symptom: at the crossing of slow transistors, -40 C, 1.62 V and low passives, one of the reference bench's two ramps left the reference at 30 mV of PTAT voltage instead of 52 mV, and with the pair doubled both ramps at slow_cold ended at 27.7 mV. Cause: the start-up stack from pbias delivers up to 16 nA at ss and -40 C, and its shut-off device (10/5 um, gate on n1) could not pull st down at the n1 of a state in which the start-up switch passes about 2 nA from pg into n1. That current shifts the pair's current ratio and lowers the PTAT voltage, and the state holds itself. Fix: the start-up switch now passes its current from pg into the PTAT node instead. There it adds to the wide device's side, which raises the PTAT voltage and the current, so it cannot hold the reference below its operating point, and the shut-off device stays 10/5 um and lets go late. A stronger shut-off device (20/2 and 40/2 um) had also removed the state, but it let go early, and the reference then crept up for over 100 us at slow_cold, which moved the first full period of the whole circuit to 105 to 111 us (startup bench, slow_cold). The reference bench now also fails when its two ramps end at different PTAT voltages.
 
 Degenerated Ix mirror kicked by its own source
-   Symptom: with the source resistors in, tx at tt fell from 0.887 to 0.696 us, although an operating point gave the same Ix as before (hand runs of the delay deck). Cause: M12's source steps down by the degeneration drop when the charge switch opens, and its gate-source capacitance drags pg down by about 140 mV, which the degenerated diode restores only over microseconds. Fix: the Ix resistor was lengthened until tx was 0.887 us again. tx moved by 0.3 % from 1.62 to 1.98 V in the same hand runs, so the kick is no supply term. A low-pass of 2 Mohm and 3.6 pF between pg and M12's gate removed the kick, but it delayed the reference beyond the end of the delay deck's settling and was dropped.
+   Symptom (degenerated stage, not kept): with the source resistors in, tx at tt fell from 0.887 to 0.696 us, although an operating point gave the same Ix as before (hand runs of the delay deck). Cause: M12's source steps down by the degeneration drop when the charge switch opens, and its gate-source capacitance drags pg down by about 140 mV, which the degenerated diode restores only over microseconds. Fix: the Ix resistor was lengthened until tx was 0.887 us again. tx moved by 0.3 % from 1.62 to 1.98 V in the same hand runs, so the kick is no supply term. A low-pass of 2 Mohm and 3.6 pF between pg and M12's gate removed the kick, but it delayed the reference beyond the end of the delay deck's settling and was dropped.
 
 Reference settling slowed by the degeneration
-   Symptom: reference_start read 158 us at tt and 141 us at slow_cold, and 181 us at slow_cold once the pair was doubled (reference bench). Cause: the source resistors raise the impedance at pg, whose gate load (four 2/20 um stack devices and M12) then settles slowly after the start-up lets go. Fix: stacks of 2/10 um and a reference current 1.5 times higher, with its resistors shortened to match, and the start-up into the PTAT node described above (hand runs of the reference bench at the three corners for each step).
+   Symptom (degenerated stage, not kept): reference_start read 158 us at tt and 141 us at slow_cold, and 181 us at slow_cold once the pair was doubled (reference bench). Cause: the source resistors raise the impedance at pg, whose gate load (four 2/20 um stack devices and M12) then settles slowly after the start-up lets go. Fix: stacks of 2/10 um and a reference current 1.5 times higher, with its resistors shortened to match, and the start-up into the PTAT node described above (hand runs of the reference bench at the three corners for each step).
 
 Trim steps spread between the cap corners
    Symptom: the largest step from the sharing ratio was 1.204 % at slow_cold and 1.262 % at fast_hot (share bench, schematic). Cause: the MIM unit moves by about 22 % between the cap corners (area term and edge bias), while the junctions of the steering switches that travel with each group, about 15 % of a unit, do not. Split runs of the share bench at fast_hot moved the step by 4.7 % from cap low to cap high and by less than 1 % for process, temperature or supply. Fix: the bank is switched at the bottom plates. The steps became 1.198, 1.190 and 1.181 % at slow_cold, tt and fast_hot (schematic).
@@ -122,8 +122,11 @@ Each run below names its command and whether it ran on the schematic or on the e
 Uncompensated drift
    The drift bench of the whole run (``make sim BENCH=drift CORNER=tt`` runs the same deck at tt): +2.91 % at -40 C and -2.99 % at 85 C against 27 C at tt, +2.84/-3.08 % at slow_cold and +2.86/-3.10 % at fast_hot, with the comparator delay as the only loop delay. This is the starting point of the delay stage.
 
+Degenerated delay stage (not kept)
+   The cell of the design failures above with degenerated mirrors: a reference of 23 nA with 2/10 um stacks, 6400 um source resistors, a pair of 2 and 16 units and four 1326 um units on Ix. ``signoff sim signoff/flaro.toml delay delaytemp --corner tt,slow_cold,fast_hot --samples 0 -j 2`` and ``signoff sim signoff/flaro.toml reference --corner tt,slow_cold,fast_hot --samples 0 -j 2`` (schematic). tx at code 1000 is 0.890 us at tt, 1.917 us at slow_cold and 0.466 us at fast_hot, a share 2·tx/T of the bench's 30.5 us of 5.8, 12.6 and 3.1 %. From code 0000 to 1111, tx runs from 0.990 to 0.815 us at tt. Code 1000 is read in the bench's first window, right after the input starts, where tx is still about 1 % short because pg settles under the kicks of M12's source over several periods, so the steps next to it read 2.0 and 0.36 %. tx moves by 0.53, 1.14 and 3.48 % from 1.62 to 1.98 V, and the last figure misses the 3 % of delay_supply. tx = 1.314, 0.890 and 0.664 us at -40, 27 and 85 C, exponents of -1.54 and -1.66 at tt (-1.60/-1.75 at slow_cold, -1.48/-1.43 at fast_hot). The reference settles within 1 % 26, 48 and 15 us after the end of a 10 us ramp, and 0 us after a 1 ms ramp at every corner.
+
 Delay stage
-   ``signoff sim signoff/flaro.toml osc startup drift supply trim delay reference --corner tt,slow_cold,fast_hot`` on the final cell. tx at code 1000 is 0.887 us at tt, 1.964 us at slow_cold and 0.457 us at fast_hot, a share 2·tx/T of the bench's 30.5 us of 5.8, 12.9 and 3.0 % (the corners are at -40 and 85 C). From code 0000 to 1111, tx runs from 0.969 to 0.817 us at tt, with steps of 1.02 to 1.33 % between adjacent codes. tx moves by 1.20, 0.36 and 2.74 % from 1.62 to 1.98 V. The reference settles within 1 % 72, 67 and 73 us after the end of a 10 us ramp, and 0, 71 and 0 us after a 1 ms ramp, where 0 means that it had settled before the ramp ended. ``signoff sim signoff/flaro.toml delaytemp --corner tt --samples 0`` gives tx = 1.405, 0.887 and 0.643 us at -40, 27 and 85 C, exponents of -1.82 and -1.82. Ten hand runs of the delay bench's tt deck, cut to the settling and two periods at code 1000, with mismatch on and seeds 1 to 10, give tx = 0.890 us with sigma/mean 2.7 %.
+   The same commands on the first cut of the stage, with its start-up switch into n1: tx at code 1000 of 0.887, 1.964 and 0.457 us at tt, slow_cold and fast_hot, shares of 5.8, 12.9 and 3.0 %, a supply change of 1.20, 0.36 and 2.74 %, exponents of -1.82 and -1.82 at tt, and reference settling of 72, 67 and 73 us after a 10 us ramp. ``signoff sim signoff/flaro.toml delay --corner tt --samples 10 -j 2`` gave tx sigma/mean 2.7 %. With the start-up switch into the PTAT node (the committed cell), the reference settles within 15, 38 and 21 us after a 10 us ramp and before the end of a 1 ms ramp, at slow transistors, -40 C, 1.62 V and low passives within 27 us with 52.5 mV after both ramps (``signoff sim crossings/flaro.toml reference --corner slow_cold_passive_low --samples 0``), tx at fast_hot is 0.457 us with a supply change of 2.71 % (``signoff sim signoff/flaro.toml delay --corner fast_hot --samples 0``), and the first full period of the whole circuit at slow_cold ends at 56.5 us (``signoff sim signoff/flaro.toml startup --corner slow_cold --samples 0``, extracted core).
 
 Drift with the delay stage
    The same command: -0.84 % at -40 C and -1.25 % at 85 C at tt, -1.11 and -1.21 % at slow_cold, -0.57 and -1.53 % at fast_hot. Both ends lie below 27 C, as a power law of tx leaves them. The frequency at tt is 33.02 kHz, the supply change 0.08, 0.37 and 0.11 %, the first full period ends at 74.4, 80.5 and 66.1 us, and the trim range is -8.87/+8.44, -8.75/+8.26 and -9.01/+8.82 %. With ``--corner`` the rows held to tt also ran at the other corners, and sigma/mean at tt was 0.186 %.
@@ -132,13 +135,16 @@ Stall forced by initial conditions
    ``make stall`` runs the stall bench, whose supply is already up with the power-on clear released, and every capacitor and both timers at 0 V, with the comparator output started low and high. At tt the loop left the stall after 1.1 us (started low) and 30.9 us (started high), both before the 54 us of the stall timer, through leakage into the floating output nodes. The first good period ended at 44.6 and 61.6 us. At slow_cold, started low, it left after 0.4 us, and started high it held until the stall timer forced the swap at 38.1 us. The first good period ended at 46.5 and 78.2 us. The timer bench holds the Schmitt trigger output at one level and shows the forced swap after 54.1 us at tt, 38.2 us at slow_cold and 58.3 us at fast_hot, for either level.
 
 Crossings of the ranges
-   ``signoff sim crossings/flaro.toml osc startup drift supply trim buffer share ramp delay reference comparator --corner slow_cold_passive_low,fast_hot_passive_high,fast_hot_low_supply --samples 0 -j 3`` and the core bench through ``crossings/core.toml`` (what ``make crossings`` runs, with fewer cores), on the committed design with the extracted core. The three corners are ss at -40 C and 1.62 V with low passives, ff at 85 C and 1.62 V with high passives, and ff at 85 C and 1.62 V with low passives. In that order: untrimmed 44.99, 24.35 and 41.95 kHz, duty 49.9 to 50.0 %, drift -1.48/-0.57, -1.36/-1.16 and -1.50/-0.52 %, supply change 0.62, 0.28 and 0.21 %, first full period 64.0, 98.3 and 73.3 us, trim range -7.84/+6.77, -8.49/+7.95 and -7.88/+7.37 %, largest step from a 1.164, 1.226 and 1.181 %, phase margin 72, 71 and 69 degrees, clock_ramp 0.026, 0.116 and 49.6 %, tx supply change up to 3.51 % at the second, core asymmetry 0.16, 0.11 and 0.15 %. At the first crossing one of the two ramps left the delay stage's reference at 30 mV of PTAT voltage instead of 52 mV, a start-up fault. The misses (startup, trim_low, trim_high, trim_law_step, clock_ramp, delay_supply at these corners) are listed in the pending list under crossings; none has been mended yet.
+   ``signoff sim crossings/flaro.toml osc startup drift supply trim buffer share ramp delay reference comparator --corner slow_cold_passive_low,fast_hot_passive_high,fast_hot_low_supply --samples 0 -j 3`` and the core bench through ``crossings/core.toml`` (what ``make crossings`` runs, with fewer cores), on the committed design with the extracted core. The three corners are ss at -40 C and 1.62 V with low passives, ff at 85 C and 1.62 V with high passives, and ff at 85 C and 1.62 V with low passives. In that order: untrimmed 44.99, 24.35 and 41.95 kHz, duty 49.9 to 50.0 %, drift -1.48/-0.57, -1.36/-1.16 and -1.50/-0.52 %, supply change 0.62, 0.28 and 0.21 %, first full period 64.0, 98.3 and 73.3 us, trim range -7.84/+6.77, -8.49/+7.95 and -7.88/+7.37 %, largest step from a 1.164, 1.226 and 1.181 %, phase margin 72, 71 and 69 degrees, clock_ramp 0.026, 0.116 and 49.6 %, tx supply change up to 3.51 % at the second, core asymmetry 0.16, 0.11 and 0.15 %. At the first crossing one of the two ramps left the delay stage's reference at 30 mV of PTAT voltage instead of 52 mV, a start-up fault, which is mended (design failures, Delay stage reference held at a second operating point). The other misses (startup, trim_low, trim_high, trim_law_step, clock_ramp, delay_supply at these corners) are listed in the pending list under crossings and are not mended yet.
 
 Drift on the extracted core
    ``signoff run signoff/flaro.toml`` on the committed design (extracted core): -0.89 % at -40 C and -1.36 % at 85 C at tt, -1.37 and -1.17 % at slow_cold, -0.13 and -1.44 % at fast_hot. The drift row is met at every corner, so no further compensation attempt was needed; the stretch row drift_tight is missed at every corner, as the power law of tx leaves both ends about 1 % low. The same run gives 32.84 kHz at tt, a supply change of 0.12, 0.32 and 0.21 %, the first full period at 75.1, 81.0 and 59.5 us, and 1.80 uW at tt.
 
+Drift and start-up with the degenerated delay stage (not kept)
+   ``signoff sim signoff/flaro.toml startup drift supply --corner tt,slow_cold,fast_hot --samples 0 -j 2`` (extracted core): drift -0.31 % at -40 C and -1.44 % at 85 C at tt, -0.75 and -1.15 % at slow_cold, +0.45 and -1.78 % at fast_hot. The first full period ends at 63.2, 75.5 and 56.5 us, and the supply change is 0.28, 0.33 and 0.26 %. ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` gives 32.81 kHz and 1.82 uW at tt.
+
 Mismatch budget
-   Ten fixed-seed samples at tt in each block bench (``signoff sim signoff/flaro.toml BENCH --corner tt --samples 10``), in the order the blocks were built. Sharing ratio at code 1000 (share bench, schematic, bottom-plate bank): sigma 8.5e-5 on 0.311, which is 0.017 % of the period with both arms. Decay time of one arm (an arm bench before the core was drawn, schematic): sigma 3.6 ns on 14.77 us, 0.016 % of the period with both arms. Comparator (comparator bench, schematic, diode-load comparator): offset sigma 6.8 mV, which cancels to first order, and sigma of the sum of its two delays 36 ns, 0.12 % of the period. Leakage amplifier (buffer bench, extracted cell, 4/2 um pair): offset sigma 3.3 mV against the plan's 2 mV. Delay stage (delay bench, schematic): tx sigma/mean 2.7 %, 0.16 % of the period at its 5.8 % share. In the whole circuit without the delay stage (osc bench, schematic, ten samples run by hand with the comparator inputs and phases saved) the two arms' decay times together spread by 20 ns and the two loop delays together by 29 ns, and sigma/mean of the frequency was 0.071 % (0.087 % over the periods of the hand analysis); the comparator's two delays cancel better in the loop than in its bench. With the delay stage, sigma/mean is 0.191 % on the extracted core (whole run), so the stage alone takes the row over its limit.
+   Ten fixed-seed samples at tt in each block bench (``signoff sim signoff/flaro.toml BENCH --corner tt --samples 10``), in the order the blocks were built. Sharing ratio at code 1000 (share bench, schematic, bottom-plate bank): sigma 8.5e-5 on 0.311, which is 0.017 % of the period with both arms. Decay time of one arm (an arm bench before the core was drawn, schematic): sigma 3.6 ns on 14.77 us, 0.016 % of the period with both arms. Comparator (comparator bench, schematic, diode-load comparator): offset sigma 6.8 mV, which cancels to first order, and sigma of the sum of its two delays 36 ns, 0.12 % of the period. Leakage amplifier (buffer bench, extracted cell, 4/2 um pair): offset sigma 3.3 mV against the plan's 2 mV. Delay stage (delay bench, schematic): tx sigma/mean 2.7 %, 0.16 % of the period at its 5.8 % share. In the whole circuit without the delay stage (osc bench, schematic, ten samples run by hand with the comparator inputs and phases saved) the two arms' decay times together spread by 20 ns and the two loop delays together by 29 ns, and sigma/mean of the frequency was 0.071 % (0.087 % over the periods of the hand analysis); the comparator's two delays cancel better in the loop than in its bench. With the first cut of the delay stage, sigma/mean was 0.191 % on the extracted core (whole run). A per-device breakdown of tx at tt (hand runs of the delay deck, one threshold moved by its sigma at a time) gave 2.28 % for the first cut: the Ix mirror 2.07 % (M2 1.36, M12 1.30, M1 0.83 %), the reference's pair 0.74 %, its PMOS branch ratio 0.58 % and the detector and logic 0.27 %. The same breakdown of the degenerated stage gives about 1.1 %, with the pair's diode (0.53 %), M2 (0.64 %) and M12 (0.44 %) largest. With it, ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` read 0.167 % for the first degenerated sizing and 0.196 % for the final one. Ten hand runs of the same ten osc decks with the delay stage's mismatch switched off (first degenerated sizing, which draws the same numbers for every other device) read 0.163 %, so on the extracted core the rest of the circuit alone is at the limit. The full periods also wander from one period to the next (hand runs of the osc deck to 400 us): by about 13 ns at nominal and with a sigma of 27 ns, 0.09 %, in sample 5, which adds noise of that order to a frequency taken from two periods.
 
 Bias sensitivity
    ``signoff sim signoff/flaro.toml osc --corner tt --at ibias=8e-8,1.2e-7 --samples 0`` (extracted core): 32.677 and 32.978 kHz against 32.837 kHz at 100 nA, -0.49 and +0.43 %.
