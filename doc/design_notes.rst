@@ -140,11 +140,14 @@ Crossings of the ranges
 Drift on the extracted core
    ``signoff run signoff/flaro.toml`` on the committed design (extracted core): -0.89 % at -40 C and -1.36 % at 85 C at tt, -1.37 and -1.17 % at slow_cold, -0.13 and -1.44 % at fast_hot. The drift row is met at every corner, so no further compensation attempt was needed; the stretch row drift_tight is missed at every corner, as the power law of tx leaves both ends about 1 % low. The same run gives 32.84 kHz at tt, a supply change of 0.12, 0.32 and 0.21 %, the first full period at 75.1, 81.0 and 59.5 us, and 1.80 uW at tt.
 
+Drift and start-up with the start-up into the PTAT node
+   ``signoff sim signoff/flaro.toml startup drift --corner tt,slow_cold,fast_hot --samples 0 -j 2`` on the committed design (extracted core): drift -0.80 % at -40 C and -1.33 % at 85 C at tt, -1.44 and -1.17 % at slow_cold, -0.51 and -1.58 % at fast_hot, and the first full period ends at 66.2, 56.5 and 60.5 us. ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` gives 32.86 kHz, 1.82 uW and a sigma/mean of 0.204 % over ten samples. The supply bench was not run again after this change.
+
 Drift and start-up with the degenerated delay stage (not kept)
    ``signoff sim signoff/flaro.toml startup drift supply --corner tt,slow_cold,fast_hot --samples 0 -j 2`` (extracted core): drift -0.31 % at -40 C and -1.44 % at 85 C at tt, -0.75 and -1.15 % at slow_cold, +0.45 and -1.78 % at fast_hot. The first full period ends at 63.2, 75.5 and 56.5 us, and the supply change is 0.28, 0.33 and 0.26 %. ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` gives 32.81 kHz and 1.82 uW at tt.
 
 Mismatch budget
-   Ten fixed-seed samples at tt in each block bench (``signoff sim signoff/flaro.toml BENCH --corner tt --samples 10``), in the order the blocks were built. Sharing ratio at code 1000 (share bench, schematic, bottom-plate bank): sigma 8.5e-5 on 0.311, which is 0.017 % of the period with both arms. Decay time of one arm (an arm bench before the core was drawn, schematic): sigma 3.6 ns on 14.77 us, 0.016 % of the period with both arms. Comparator (comparator bench, schematic, diode-load comparator): offset sigma 6.8 mV, which cancels to first order, and sigma of the sum of its two delays 36 ns, 0.12 % of the period. Leakage amplifier (buffer bench, extracted cell, 4/2 um pair): offset sigma 3.3 mV against the plan's 2 mV. Delay stage (delay bench, schematic): tx sigma/mean 2.7 %, 0.16 % of the period at its 5.8 % share. In the whole circuit without the delay stage (osc bench, schematic, ten samples run by hand with the comparator inputs and phases saved) the two arms' decay times together spread by 20 ns and the two loop delays together by 29 ns, and sigma/mean of the frequency was 0.071 % (0.087 % over the periods of the hand analysis); the comparator's two delays cancel better in the loop than in its bench. With the first cut of the delay stage, sigma/mean was 0.191 % on the extracted core (whole run). A per-device breakdown of tx at tt (hand runs of the delay deck, one threshold moved by its sigma at a time) gave 2.28 % for the first cut: the Ix mirror 2.07 % (M2 1.36, M12 1.30, M1 0.83 %), the reference's pair 0.74 %, its PMOS branch ratio 0.58 % and the detector and logic 0.27 %. The same breakdown of the degenerated stage gives about 1.1 %, with the pair's diode (0.53 %), M2 (0.64 %) and M12 (0.44 %) largest. With it, ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` read 0.167 % for the first degenerated sizing and 0.196 % for the final one. Ten hand runs of the same ten osc decks with the delay stage's mismatch switched off (first degenerated sizing, which draws the same numbers for every other device) read 0.163 %, so on the extracted core the rest of the circuit alone is at the limit. The full periods also wander from one period to the next (hand runs of the osc deck to 400 us): by about 13 ns at nominal and with a sigma of 27 ns, 0.09 %, in sample 5, which adds noise of that order to a frequency taken from two periods.
+   Ten fixed-seed samples at tt in each block bench (``signoff sim signoff/flaro.toml BENCH --corner tt --samples 10``), in the order the blocks were built. Sharing ratio at code 1000 (share bench, schematic, bottom-plate bank): sigma 8.5e-5 on 0.311, which is 0.017 % of the period with both arms. Decay time of one arm (an arm bench before the core was drawn, schematic): sigma 3.6 ns on 14.77 us, 0.016 % of the period with both arms. Comparator (comparator bench, schematic, diode-load comparator): offset sigma 6.8 mV, which cancels to first order, and sigma of the sum of its two delays 36 ns, 0.12 % of the period. Leakage amplifier (buffer bench, extracted cell, 4/2 um pair): offset sigma 3.3 mV against the plan's 2 mV. Delay stage (delay bench, schematic): tx sigma/mean 2.7 %, 0.16 % of the period at its 5.8 % share. In the whole circuit without the delay stage (osc bench, schematic, ten samples run by hand with the comparator inputs and phases saved) the two arms' decay times together spread by 20 ns and the two loop delays together by 29 ns, and sigma/mean of the frequency was 0.071 % (0.087 % over the periods of the hand analysis); the comparator's two delays cancel better in the loop than in its bench. With the first cut of the delay stage, sigma/mean was 0.191 % on the extracted core (whole run). A per-device breakdown of tx at tt (hand runs of the delay deck, one threshold moved by its sigma at a time) gave 2.28 % for the first cut: the Ix mirror 2.07 % (M2 1.36, M12 1.30, M1 0.83 %), the reference's pair 0.74 %, its PMOS branch ratio 0.58 % and the detector and logic 0.27 %. The same breakdown of the degenerated stage gives about 1.1 %, with the pair's diode (0.53 %), M2 (0.64 %) and M12 (0.44 %) largest. With it, ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` read 0.167 % for the first degenerated sizing and 0.196 % for the last, and 0.204 % for the committed first-cut stage with its start-up into the PTAT node. Ten hand runs of the same ten osc decks with the delay stage's mismatch switched off (first degenerated sizing, which draws the same numbers for every other device) read 0.163 %, so on the extracted core the rest of the circuit alone is at the limit. The full periods also wander from one period to the next (hand runs of the osc deck to 400 us): by about 13 ns at nominal and with a sigma of 27 ns, 0.09 %, in sample 5, which adds noise of that order to a frequency taken from two periods.
 
 Bias sensitivity
    ``signoff sim signoff/flaro.toml osc --corner tt --at ibias=8e-8,1.2e-7 --samples 0`` (extracted core): 32.677 and 32.978 kHz against 32.837 kHz at 100 nA, -0.49 and +0.43 %.
