@@ -141,7 +141,7 @@ Drift on the extracted core
    ``signoff run signoff/flaro.toml`` on the committed design (extracted core): -0.89 % at -40 C and -1.36 % at 85 C at tt, -1.37 and -1.17 % at slow_cold, -0.13 and -1.44 % at fast_hot. The drift row is met at every corner, so no further compensation attempt was needed; the stretch row drift_tight is missed at every corner, as the power law of tx leaves both ends about 1 % low. The same run gives 32.84 kHz at tt, a supply change of 0.12, 0.32 and 0.21 %, the first full period at 75.1, 81.0 and 59.5 us, and 1.80 uW at tt.
 
 Drift and start-up with the start-up into the PTAT node
-   ``signoff sim signoff/flaro.toml startup drift --corner tt,slow_cold,fast_hot --samples 0 -j 2`` on the committed design (extracted core): drift -0.80 % at -40 C and -1.33 % at 85 C at tt, -1.44 and -1.17 % at slow_cold, -0.51 and -1.58 % at fast_hot, and the first full period ends at 66.2, 56.5 and 60.5 us. ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` gives 32.86 kHz, 1.82 uW and a sigma/mean of 0.204 % over ten samples. The supply bench was not run again after this change.
+   ``signoff sim signoff/flaro.toml startup drift --corner tt,slow_cold,fast_hot --samples 0 -j 2`` on the committed design (extracted core): drift -0.80 % at -40 C and -1.33 % at 85 C at tt, -1.44 and -1.17 % at slow_cold, -0.51 and -1.58 % at fast_hot, and the first full period ends at 66.2, 56.5 and 60.5 us. ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` gives 32.86 kHz, 1.82 uW and a sigma/mean of 0.204 % over ten samples. ``signoff sim signoff/flaro.toml supply --corner tt,slow_cold,fast_hot --samples 0 -j 2`` gives a supply change of 0.14, 0.36 and 0.28 %.
 
 Drift and start-up with the degenerated delay stage (not kept)
    ``signoff sim signoff/flaro.toml startup drift supply --corner tt,slow_cold,fast_hot --samples 0 -j 2`` (extracted core): drift -0.31 % at -40 C and -1.44 % at 85 C at tt, -0.75 and -1.15 % at slow_cold, +0.45 and -1.78 % at fast_hot. The first full period ends at 63.2, 75.5 and 56.5 us, and the supply change is 0.28, 0.33 and 0.26 %. ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` gives 32.81 kHz and 1.82 uW at tt.
