@@ -176,9 +176,9 @@ T {turns the start-up off once the reference runs: twice the unit's width over l
 C {sky130_fd_pr/nfet_01v8.sym} -250 -400 0 0 {name=M11 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -230 -430 0 1 {name=l31 lab=pg}
 C {lab_pin.sym} -270 -400 0 0 {name=l32 lab=st}
-C {lab_pin.sym} -230 -370 0 1 {name=l33 lab=n1}
+C {lab_pin.sym} -230 -370 0 1 {name=l33 lab=ptat}
 C {lab_pin.sym} -230 -400 0 1 {name=l34 lab=vss}
-T {start-up: pulls the PMOS gates down into the pair while st is high} -200 -440 0 0 0.2 0.2 {}
+T {start-up: pulls the PMOS gates down into the resistor while st is high; its current raises the wide device's share of the pair, so it can only push the reference above its operating point, never hold it below (into n1 it held a 31 mV state at ss and -40 C)} -200 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M12 W=15 L=4 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l36 lab=pg}
