@@ -244,8 +244,31 @@ def reference(folder):
             ('ptat_mv', 1e3 * final_slow)]
 
 
+def order_gaps(time, pre, preb, share, supply):
+    """For each closing of the share switch, the time since the later of its arm's precharge gates
+    went off. A gate counts as off within 15% of its rail, the share as closed from 15% of the supply
+    up. Each closing is paired with the nearest edges, so an overlap reads negative."""
+    level = supply[-1]
+    settled_from = next(t for t, v in zip(time, supply) if v >= 0.99 * level)
+    closings = [t for t, sense in crossings(time, share, 0.15 * level) if sense > 0 and t > settled_from]
+    releases = [t for t, sense in crossings(time, pre, 0.15 * level) if sense < 0]
+    releases_b = [t for t, sense in crossings(time, preb, 0.85 * level) if sense > 0]
+    if len(closings) < 2 or not releases or not releases_b:
+        raise MeasureError(f'{len(closings)} share closings, {len(releases)} and {len(releases_b)} precharge releases')
+    nearest = lambda edges, t: min(edges, key=lambda u: abs(u - t))
+    return [t - max(nearest(releases, t), nearest(releases_b, t)) for t in closings]
+
+
+def phases(folder):
+    time, pre1, pre1b, ph2, pre2, pre2b, ph1, supply = load(os.path.join(folder, 'phases.txt'), 7)
+    arm_a = min(order_gaps(time, pre1, pre1b, ph2, supply))
+    arm_b = min(order_gaps(time, pre2, pre2b, ph1, supply))
+    return [('gap_a_ns', 1e9 * arm_a), ('gap_b_ns', 1e9 * arm_b), ('gap_ns', 1e9 * min(arm_a, arm_b))]
+
+
 BENCHES = {'osc': osc, 'ramp': ramp, 'startup': startup, 'drift': drift, 'supply': supply, 'trim': trim, 'share': share,
-           'delay': delay, 'delay_temp': delay_temp, 'reference': reference}
+           'delay': delay, 'delay_temp': delay_temp, 'reference': reference,
+           'phases': phases}
 
 
 def main(argv):

@@ -430,3 +430,78 @@ def test_reference_fails_when_it_has_not_settled(tmp_path):
     write_reference(tmp_path / 'reference_slow.txt', 1e-3, 10e-6)
     with pytest.raises(measure.MeasureError):
         measure.reference(str(tmp_path))
+
+
+def phase_rows(order_a, order_b, cycles=4, half=10e-6, edge=1e-12, supply=SUPPLY):
+    """pre1, pre1b, ph2, pre2, pre2b, ph1 and the supply. Arms take turns to swap. At each swap the arm's
+    pre falls, and its preb rises and its share closes after the delays given as order_a or order_b."""
+    events = []
+    for k in range(cycles):
+        swap = (k + 1) * half
+        arm = 'a' if k % 2 == 0 else 'b'
+        preb_lag, share_lag = order_a if arm == 'a' else order_b
+        events.append((arm, swap, preb_lag, share_lag))
+
+    def ramp(t, start, rising):
+        fraction = min(max((t - start) / edge, 0.0), 1.0)
+        return fraction if rising else 1 - fraction
+
+    times = sorted({0.0, (cycles + 1) * half} | {e[1] + d + s for e in events for d in (0, e[2], e[3])
+                                                 for s in (0.0, edge)})
+    rows = []
+    for t in times:
+        values = {'pre1': 1.0, 'pre1b': 0.0, 'ph2': 0.0, 'pre2': 1.0, 'pre2b': 0.0, 'ph1': 0.0}
+        for arm, swap, preb_lag, share_lag in events:
+            if t < swap - half / 2 or t > swap + half / 2:
+                continue
+            pre, preb, share = ('pre1', 'pre1b', 'ph2') if arm == 'a' else ('pre2', 'pre2b', 'ph1')
+            values[pre] = ramp(t, swap, False)
+            values[preb] = ramp(t, swap + preb_lag, True)
+            values[share] = ramp(t, swap + share_lag, True)
+        rows.append((t, [supply * values[n] for n in ('pre1', 'pre1b', 'ph2', 'pre2', 'pre2b', 'ph1')] + [supply]))
+    return rows
+
+
+def write_phases(path, rows):
+    with open(path, 'w') as f:
+        for t, values in rows:
+            f.write(' '.join(f'{t: .10e} {v: .10e}' for v in values) + '\n')
+
+
+def test_phases_gap_runs_from_the_later_precharge_gate(tmp_path):
+    write_phases(tmp_path / 'phases.txt', phase_rows((1e-9, 5e-9), (1e-9, 5e-9)))
+    figures = dict(measure.phases(str(tmp_path)))
+    assert figures['gap_a_ns'] == pytest.approx(4.0, abs=0.01)
+    assert figures['gap_ns'] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize('order_a, order_b, gap_a, gap_b', [((0, 3e-9), (0, 6e-9), 3.0, 6.0),
+                                                             ((0, 6e-9), (0, 3e-9), 6.0, 3.0)])
+def test_phases_takes_the_worse_arm_in_either_order(tmp_path, order_a, order_b, gap_a, gap_b):
+    write_phases(tmp_path / 'phases.txt', phase_rows(order_a, order_b))
+    figures = dict(measure.phases(str(tmp_path)))
+    assert figures['gap_a_ns'] == pytest.approx(gap_a, abs=0.01)
+    assert figures['gap_b_ns'] == pytest.approx(gap_b, abs=0.01)
+    assert figures['gap_ns'] == pytest.approx(3.0, abs=0.01)
+
+
+def test_phases_overlap_reads_negative(tmp_path):
+    write_phases(tmp_path / 'phases.txt', phase_rows((2e-9, 0.5e-9), (0, 4e-9)))
+    assert dict(measure.phases(str(tmp_path)))['gap_a_ns'] == pytest.approx(-1.5, abs=0.01)
+
+
+def test_phases_fails_without_share_closings(tmp_path):
+    write_phases(tmp_path / 'phases.txt', phase_rows((0, 3e-9), (0, 3e-9), cycles=2))
+    with pytest.raises(measure.MeasureError):
+        measure.phases(str(tmp_path))
+
+
+def test_phases_fails_on_a_missing_waveform(tmp_path):
+    with pytest.raises(measure.MeasureError, match='no such waveform'):
+        measure.phases(str(tmp_path))
+
+
+def test_phases_refuses_a_garbled_waveform(tmp_path):
+    shutil.copy(os.path.join(HERE, 'cases', 'garbled_phases.txt'), tmp_path / 'phases.txt')
+    with pytest.raises(measure.MeasureError):
+        measure.phases(str(tmp_path))
