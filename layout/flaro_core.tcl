@@ -779,7 +779,6 @@ block flaro_tsw_n {
     {dev m1 nfet 0.42 0.5 {a on mid vss}}
     {dev m2 nfet 0.42 0.5 {mid on b vss}}
 } {
-    {dev m3 nfet 0.42 0.15 {mid onb vlk vss}}
     {dev m4 pfet 0.42 0.15 {mid on vlk vdd}}
 } {vdd vss a b on onb vlk}
 

@@ -124,12 +124,12 @@ C {ipin.sym} -1300 850 0 0 {name=p6 lab=trim3}
 C {ipin.sym} -1300 600 0 0 {name=p7 lab=trim2}
 C {ipin.sym} -1300 350 0 0 {name=p8 lab=trim1}
 C {ipin.sym} -1300 100 0 0 {name=p9 lab=trim0}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -500 0 0 {name=M1 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -500 0 0 {name=M1 W=4 L=20 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -530 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -820 -500 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} -780 -500 0 1 {name=l3 lab=vdd}
 T {reference diode, upper half: two 2/20 um in series keep it out of weak inversion and inside the ss bins} -1160 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -400 0 0 {name=M2 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -400 0 0 {name=M2 W=4 L=20 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -820 -400 0 0 {name=l4 lab=pg}
 C {lab_pin.sym} -780 -400 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -780 -340 0 1 {name=l6 lab=pg}
@@ -143,12 +143,12 @@ C {sky130_fd_pr/res_high_po.sym} -780 -190 0 0 {name=R1 W=0.35 L=4300 model=res_
 C {lab_pin.sym} -780 -160 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -800 -190 0 0 {name=l11 lab=vss}
 T {sets the reference current to about 16 nA at 27 C; rising with temperature} -1160 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -500 0 0 {name=M4 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -500 0 0 {name=M4 W=4 L=20 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -530 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} -620 -500 0 0 {name=l13 lab=pg}
 C {lab_pin.sym} -580 -500 0 1 {name=l14 lab=vdd}
 T {mirror of the reference diode, same stack} -640 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -400 0 0 {name=M5 W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -400 0 0 {name=M5 W=4 L=20 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -620 -400 0 0 {name=l15 lab=pg}
 C {lab_pin.sym} -580 -400 0 1 {name=l16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -280 0 0 {name=M6 W=5 L=10 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -179,7 +179,7 @@ C {lab_pin.sym} -270 -400 0 0 {name=l32 lab=st}
 C {lab_pin.sym} -230 -370 0 1 {name=l33 lab=ptat}
 C {lab_pin.sym} -230 -400 0 1 {name=l34 lab=vss}
 T {start-up: pulls the PMOS gates down into the resistor while st is high; its current raises the wide device's share of the pair, so it can only push the reference above its operating point, never hold it below (into n1 it held a 31 mV state at ss and -40 C)} -200 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M12 W=15 L=4 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M12 W=30 L=5.7 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0.00967 nrs=0.00967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l36 lab=pg}
 C {lab_pin.sym} 20 -500 0 1 {name=l37 lab=vdd}

@@ -23,15 +23,9 @@ C {lab_pin.sym} 680 0 0 0 {name=l6 lab=on}
 C {lab_pin.sym} 720 30 0 1 {name=l7 lab=b}
 C {lab_pin.sym} 720 0 0 1 {name=l8 lab=vss}
 T {inner device, zero bias when off} 820 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l9 lab=mid}
-C {lab_pin.sym} -20 160 0 0 {name=l10 lab=onb}
-C {lab_pin.sym} 20 190 0 1 {name=l11 lab=vlk}
-C {lab_pin.sym} 20 160 0 1 {name=l12 lab=vss}
-T {ties the middle node to vlk while off} 120 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 160 0 0 {name=M4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 190 0 1 {name=l13 lab=mid}
 C {lab_pin.sym} 680 160 0 0 {name=l14 lab=on}
 C {lab_pin.sym} 720 130 0 1 {name=l15 lab=vlk}
 C {lab_pin.sym} 720 160 0 1 {name=l16 lab=vdd}
-T {ties the middle node to vlk while off} 820 150 0 0 0.2 0.2 {}
+T {ties the middle node to vlk while off; the only tie, because an NMOS tie on onb joined vlk to the far side while the switch opened} 820 150 0 0 0.2 0.2 {}
