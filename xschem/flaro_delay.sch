@@ -128,7 +128,7 @@ C {sky130_fd_pr/pfet_01v8.sym} -800 -500 0 0 {name=M1 W=4 L=20 nf=1 mult=1 ad=1.
 C {lab_pin.sym} -780 -530 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -820 -500 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} -780 -500 0 1 {name=l3 lab=vdd}
-T {reference diode, upper half: two 2/20 um in series keep it out of weak inversion and inside the ss bins} -1160 -640 0 0 0.2 0.2 {}
+T {reference diode, upper half: two 4/20 um in series keep it out of weak inversion and inside the ss bins; the width is doubled for the match of the Ix mirror} -1160 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -400 0 0 {name=M2 W=4 L=20 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -820 -400 0 0 {name=l4 lab=pg}
 C {lab_pin.sym} -780 -400 0 1 {name=l5 lab=vdd}
@@ -183,7 +183,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M12 W=30 L=5.7 nf=1 mult=1 ad=8.
 C {lab_pin.sym} 20 -530 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l36 lab=pg}
 C {lab_pin.sym} 20 -500 0 1 {name=l37 lab=vdd}
-T {charge current Ix, about 40 times the reference: short, so that its gate charge moves pg little} 60 -580 0 0 0.2 0.2 {}
+T {charge current Ix, about 40 times the reference: twice the first area for its match, and just long enough to give tx its share} 60 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l38 lab=xb}
 C {lab_pin.sym} 20 -400 0 1 {name=l39 lab=vdd}
