@@ -8,13 +8,13 @@ Every figure in these notes names the run that made it and whether it came from 
 
 Each arm holds a discharge capacitor Cd of four MIM units of 15.69 um (2.0 pF), a discharge resistor Rd, and a charge-sharing pair built from one MIM unit of 1.83 um (about 7.8 fF). Rd is eight res_high_po_0p35 segments of 712 um in series with a res_generic_po section of 0.33 x 100 um, about 5.6 Mohm in all. The kit extracts the drawn 0.35 um resistor as res_high_po_0p35, which in the combined models has the resistance of res_high_po at that width. The segments were shortened from 744 um when the delay stage added its share to the period.
 
-In its reference phase an arm joins Cc1 (precharged to VDD) and Cc2 (emptied) and passes the shared node to the comparator. In its decay phase it releases Cd through Rd and passes the Cd node to the comparator through an NMOS T-switch, which limits the node to about VDD - Vtn until Cd has fallen below that. The crossing lies near 0.56 V, where the switch is well on. The release switch sits at the cold end of Rd, so Rd stays at VDD while Cd is held and no charge is shared with its body at release.
+In its reference phase an arm joins Cc1 (precharged to VDD) and Cc2 (emptied) and passes the shared node to the comparator. In its decay phase it releases Cd through Rd and passes the Cd node to the comparator through an NMOS T-switch, which limits the node to about VDD - Vtn until Cd has fallen below that. While a T-switch is off, its middle node is tied to vlk, the leakage amplifier's copy of the reference, through a PMOS whose gate is the switch's own on signal. The crossing lies near 0.56 V, where the switch is well on. The release switch sits at the cold end of Rd, so Rd stays at VDD while Cd is held and no charge is shared with its body at release.
 
 The trim bank is switched at the bottom plates. Every trim unit has its top plate on Cc1's node. The bottom plates of each group of 1, 2, 4 and 8 units are driven by a NOR of the group's trim bit and the arm's reference phase, so during precharge a unit whose bit is low has VDD on both plates and holds no charge, and a unit whose bit is high is charged to VDD. All bottom plates fall to vss when the reference phase begins, after the precharge switch has opened. A unit whose bit is low then counts as part of Cc2 and a unit whose bit is high as part of Cc1, and no switch junction moves with the code. Cc1 has 57 fixed units and Cc2 137 on the drawn core.
 
 The comparator is a PMOS-input pair (10/1 um, in its own well, 200 nA tail) with an NMOS diode on each side and a mirror of each side's current to the output. With a diode on each side the conducting device always takes the whole tail current, so the tail and the reference input hold still while the other input decays. The output stage has no static current once it has switched. Its output goes through the Schmitt trigger and the delay stage to the toggle.
 
-The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 40 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 1 and 8 units (5/10 um) with a 4.3 Mohm res_high_po, whose current, about 16 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 2/20 um devices in series. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, 8 to 16 nA) pulls the PMOS gates down into the PTAT node while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs. Its current adds to the wide device's side of the pair, so it can only push the reference above its operating point.
+The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 40 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 1 and 8 units (5/10 um) with a 4.3 Mohm res_high_po, whose current, about 16 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 4/20 um devices in series. Ix comes from a 30/5.7 um PMOS on the same gate. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, 8 to 16 nA) pulls the PMOS gates down into the PTAT node while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs. Its current adds to the wide device's side of the pair, so it can only push the reference above its operating point.
 
 Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 16 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind. Cx is 95 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part is sized so that tx(k)/tx(1000) follows ln(1/a(k))/ln(1/a(1000)) from the share bench: 1.092 at code 0000 and 0.921 at code 1111 against 1.101 and 0.919 (schematic). The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 16-unit capacitor. Each latch node carries six MIM units.
 
@@ -70,7 +70,10 @@ Start-up late at slow_cold with the delay stage
    Symptom: the first full period ended at 127 us at slow_cold, against 91.55 us, and the half periods shrank by 2.5 us over the first 80 us. Cause: the stage's reference took 120 us after the ramp to settle within 1 % at slow_cold. Its start-up path lets go at a small fraction of the final current, and the pair, then nine 5/20 um units, creeps up from there. Fix: the pair is 5/10 um. A hand run of the stage alone at slow_cold then settled in 67 us, and the first full period ends at 80.5 us.
 
 Mismatch above its limit with the delay stage
-   Symptom: sigma/mean of ten samples was 0.169 % with the first sizing. Cause: tx alone spreads by about 2.6 % (ten hand-run samples of the stage), mostly through the 1:40 mirror of a 15 nA reference, whose devices sit in weak to moderate inversion, and each device that would match better slows the reference or raises its power. Fix: the charge current was raised by 15 %, which shortens tx and its share, and sigma/mean read 0.145 %. The shorter pair that the start-up needed (above) then gave 0.186 %, which misses the limit. A per-device breakdown (hand runs of the delay deck at tt with one threshold moved by its sigma at a time) then put 2.07 % of tx's 2.28 % in the Ix mirror: M2 1.36, M12 1.30 and M1 0.83 %, with M12 in moderate inversion at about 16 % per 10 mV. The reference's pair added 0.74 % and its PMOS branch ratio 0.58 %. Res_high_po source degeneration of every mirror PMOS, with the pair doubled, cut tx's spread to about 1.1 % in the same breakdown, but it was not kept (recorded runs, Degenerated delay stage). On the extracted core the rest of the circuit reads 0.163 % with the stage's mismatch switched off (recorded runs, Mismatch budget), so the row cannot be met through the delay stage alone. This is open.
+   Symptom: sigma/mean of ten samples was 0.169 % with the first sizing. Cause: tx alone spreads by about 2.6 % (ten hand-run samples of the stage), mostly through the 1:40 mirror of a 15 nA reference, whose devices sit in weak to moderate inversion, and each device that would match better slows the reference or raises its power. Fix: the charge current was raised by 15 %, which shortens tx and its share, and sigma/mean read 0.145 %. The shorter pair that the start-up needed (above) then gave 0.186 %, which misses the limit. A per-device breakdown (hand runs of the delay deck at tt with one threshold moved by its sigma at a time) then put 2.07 % of tx's 2.28 % in the Ix mirror: M2 1.36, M12 1.30 and M1 0.83 %, with M12 in moderate inversion at about 16 % per 10 mV. The reference's pair added 0.74 % and its PMOS branch ratio 0.58 %. Res_high_po source degeneration of every mirror PMOS, with the pair doubled, cut tx's spread to about 1.1 % in the same breakdown, but it was not kept (recorded runs, Degenerated delay stage). On the extracted core the rest of the circuit reads 0.163 % with the stage's mismatch switched off (recorded runs, Mismatch budget), so the row cannot be met through the delay stage alone. Fix: the rest of the circuit's part was found in the T-switch (next entry), and the mirror devices of the stage were given twice their area (4/20 um in the diode stacks, 30/5.7 um for Ix, lengthened from 4 um to keep tx at 0.886 us). tx's spread fell from 2.7 to 2.1 % (delay bench, ten samples), and the whole circuit reads 0.120 % (whole sign-off run, extracted core).
+
+Cc2 reset joined to vlk while it opened
+   Symptom: the two arms' decay times together spread by 0.179 % (core bench with the schematic core, ten samples) and 0.119 % on the extracted core, several times the sum of the Rd, Cd and ratio parts, and the whole circuit read 0.163 % with the delay stage's mismatch switched off. Cause: runs of the core bench's ten samples with mismatch switched off in one subcircuit at a time (a .param MC_MM_SWITCH=0 inside the subcircuit) gave 0.158 % without Rd, 0.180 % without the share cell, 0.185 % without the leakage amplifier, 0.031 % without the T-switches, 0.033 % without the NMOS T-switch, 0.178 % without the output switch and 0.038 % without the T-switch that empties Cc2. A hand run of the osc deck at tt showed why: at the end of precharge pre1b rises about 1 ns before pre1 falls, so the NMOS tie of that switch (gate on the switch's onb) and its series devices conduct together, and vlk charges Cc2's node to 5.9 mV just before the share. That charge depends on the thresholds of three minimum devices. The order cannot be turned round, because the PMOS T-switch on the same two signals then joins Cc1 to vlk while both are low: a toggle with pre falling first (hand run, not kept) let Cc1 lose 92 mV, pulled vlk to 0.96 V and lowered the frequency by 5.4 %. Fix: the NMOS T-switch has no NMOS tie. Its PMOS tie, gated by the switch's on signal, holds the middle node while the switch is off, and it is off while the switch conducts, so no path joins vlk to the reset node. The core bench's spread fell to 0.034 % (same ten samples, schematic core), and the frequency fell by 0.7 %, as Vref is no longer raised by the tie.
 
 Delay stage reference held at a second operating point
    Symptom: at the crossing of slow transistors, -40 C, 1.62 V and low passives, one of the reference bench's two ramps left the reference at 30 mV of PTAT voltage instead of 52 mV, and with the pair doubled both ramps at slow_cold ended at 27.7 mV. Cause: the start-up stack from pbias delivers up to 16 nA at ss and -40 C, and its shut-off device (10/5 um, gate on n1) could not pull st down at the n1 of a state in which the start-up switch passes about 2 nA from pg into n1. That current shifts the pair's current ratio and lowers the PTAT voltage, and the state holds itself. Fix: the start-up switch now passes its current from pg into the PTAT node instead. There it adds to the wide device's side, which raises the PTAT voltage and the current, so it cannot hold the reference below its operating point, and the shut-off device stays 10/5 um and lets go late. A stronger shut-off device (20/2 and 40/2 um) had also removed the state, but it let go early, and the reference then crept up for over 100 us at slow_cold, which moved the first full period of the whole circuit to 105 to 111 us (startup bench, slow_cold). The reference bench now also fails when its two ramps end at different PTAT voltages.
@@ -162,7 +165,7 @@ Drift and start-up with the degenerated delay stage (not kept)
    ``signoff sim signoff/flaro.toml startup drift supply --corner tt,slow_cold,fast_hot --samples 0 -j 2`` (extracted core): drift -0.31 % at -40 C and -1.44 % at 85 C at tt, -0.75 and -1.15 % at slow_cold, +0.45 and -1.78 % at fast_hot. The first full period ends at 63.2, 75.5 and 56.5 us, and the supply change is 0.28, 0.33 and 0.26 %. ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` gives 32.81 kHz and 1.82 uW at tt.
 
 Mismatch budget
-   Ten fixed-seed samples at tt in each block bench (``signoff sim signoff/flaro.toml BENCH --corner tt --samples 10``), in the order the blocks were built. Sharing ratio at code 1000 (share bench, schematic, bottom-plate bank): sigma 8.5e-5 on 0.311, which is 0.017 % of the period with both arms. Decay time of one arm (an arm bench before the core was drawn, schematic): sigma 3.6 ns on 14.77 us, 0.016 % of the period with both arms. Comparator (comparator bench, schematic, diode-load comparator): offset sigma 6.8 mV, which cancels to first order, and sigma of the sum of its two delays 36 ns, 0.12 % of the period. Leakage amplifier (buffer bench, extracted cell, 4/2 um pair): offset sigma 3.3 mV against the plan's 2 mV. Delay stage (delay bench, schematic): tx sigma/mean 2.7 %, 0.16 % of the period at its 5.8 % share. In the whole circuit without the delay stage (osc bench, schematic, ten samples run by hand with the comparator inputs and phases saved) the two arms' decay times together spread by 20 ns and the two loop delays together by 29 ns, and sigma/mean of the frequency was 0.071 % (0.087 % over the periods of the hand analysis); the comparator's two delays cancel better in the loop than in its bench. With the first cut of the delay stage, sigma/mean was 0.191 % on the extracted core (whole run). A per-device breakdown of tx at tt (hand runs of the delay deck, one threshold moved by its sigma at a time) gave 2.28 % for the first cut: the Ix mirror 2.07 % (M2 1.36, M12 1.30, M1 0.83 %), the reference's pair 0.74 %, its PMOS branch ratio 0.58 % and the detector and logic 0.27 %. The same breakdown of the degenerated stage gives about 1.1 %, with the pair's diode (0.53 %), M2 (0.64 %) and M12 (0.44 %) largest. With it, ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` read 0.167 % for the first degenerated sizing and 0.196 % for the last, and 0.204 % for the committed first-cut stage with its start-up into the PTAT node. Ten hand runs of the same ten osc decks with the delay stage's mismatch switched off (first degenerated sizing, which draws the same numbers for every other device) read 0.163 %, so on the extracted core the rest of the circuit alone is at the limit. The full periods also wander from one period to the next (hand runs of the osc deck to 400 us): by about 13 ns at nominal and with a sigma of 27 ns, 0.09 %, in sample 5, which adds noise of that order to a frequency taken from two periods.
+   Core bench, ten samples by hand (the sample decks of ``signoff sim signoff/core.toml core --corner tt --samples 10`` with the schematic core put in for the extracted one, and with mismatch switched off in one subcircuit at a time): sigma/mean of the sum of the two decay times 0.179 % with every part, 0.158 % without Rd, 0.180 % without the share cell, 0.185 % without the leakage amplifier, 0.033 % without the NMOS T-switch and 0.038 % without the Cc2 reset switch alone; 0.034 % once the NMOS tie was removed. Delay bench with the mirror at twice the area (``signoff sim signoff/flaro.toml delay --corner tt --samples 10``): tx = 0.886 us, sigma/mean 2.1 %. The paragraph below was recorded before both changes. Ten fixed-seed samples at tt in each block bench (``signoff sim signoff/flaro.toml BENCH --corner tt --samples 10``), in the order the blocks were built. Sharing ratio at code 1000 (share bench, schematic, bottom-plate bank): sigma 8.5e-5 on 0.311, which is 0.017 % of the period with both arms. Decay time of one arm (an arm bench before the core was drawn, schematic): sigma 3.6 ns on 14.77 us, 0.016 % of the period with both arms. Comparator (comparator bench, schematic, diode-load comparator): offset sigma 6.8 mV, which cancels to first order, and sigma of the sum of its two delays 36 ns, 0.12 % of the period. Leakage amplifier (buffer bench, extracted cell, 4/2 um pair): offset sigma 3.3 mV against the plan's 2 mV. Delay stage (delay bench, schematic): tx sigma/mean 2.7 %, 0.16 % of the period at its 5.8 % share. In the whole circuit without the delay stage (osc bench, schematic, ten samples run by hand with the comparator inputs and phases saved) the two arms' decay times together spread by 20 ns and the two loop delays together by 29 ns, and sigma/mean of the frequency was 0.071 % (0.087 % over the periods of the hand analysis); the comparator's two delays cancel better in the loop than in its bench. With the first cut of the delay stage, sigma/mean was 0.191 % on the extracted core (whole run). A per-device breakdown of tx at tt (hand runs of the delay deck, one threshold moved by its sigma at a time) gave 2.28 % for the first cut: the Ix mirror 2.07 % (M2 1.36, M12 1.30, M1 0.83 %), the reference's pair 0.74 %, its PMOS branch ratio 0.58 % and the detector and logic 0.27 %. The same breakdown of the degenerated stage gives about 1.1 %, with the pair's diode (0.53 %), M2 (0.64 %) and M12 (0.44 %) largest. With it, ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` read 0.167 % for the first degenerated sizing and 0.196 % for the last, and 0.204 % for the committed first-cut stage with its start-up into the PTAT node. Ten hand runs of the same ten osc decks with the delay stage's mismatch switched off (first degenerated sizing, which draws the same numbers for every other device) read 0.163 %, so on the extracted core the rest of the circuit alone is at the limit. The full periods also wander from one period to the next (hand runs of the osc deck to 400 us): by about 13 ns at nominal and with a sigma of 27 ns, 0.09 %, in sample 5, which adds noise of that order to a frequency taken from two periods.
 
 Bias sensitivity
    ``signoff sim signoff/flaro.toml osc --corner tt --at ibias=8e-8,1.2e-7 --samples 0`` (extracted core): 32.677 and 32.978 kHz against 32.837 kHz at 100 nA, -0.49 and +0.43 %.

@@ -75,7 +75,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - R13
      - sigma/mean of the frequency is 0.143 % against a plan of 0.10 %, before the delay stage adds its part.
      - threatens the mismatch row
-     - The host's bias sink leaves the benches (R15). The comparator's first stage gets a diode load on each side, because with a mirror load the tail rose to VDD while the decaying input was high and then dragged the reference input by several millivolts through the gate-channel capacitance of the input device. Each block's part is measured with the same ten seeds.
+     - The host's bias sink leaves the benches (R15). The comparator's first stage gets a diode load on each side, because with a mirror load the tail rose to VDD while the decaying input was high and then dragged the reference input by several millivolts through the gate-channel capacitance of the input device. Each block's part is measured with the same ten seeds. Those runs found the largest part in the NMOS T-switch's tie to vlk, which conducted together with the Cc2 reset at the end of precharge; the tie is removed, and the delay stage's mirror has twice its area.
      - osc mismatch run (mismatch row); comparator, decay, share, buffer and delay benches with ten samples, recorded in the design notes
    * - R14
      - The delay share was sized as if the comparator delay compensated too. It is nearly flat in temperature, so a total share of 8 % leaves -2.1 to -2.5 % at 85 C.
