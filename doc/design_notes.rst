@@ -18,7 +18,7 @@ The delay stage adds tx to each half period, on both edges of the Schmitt trigge
 
 Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 16 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind. Cx is 95 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part is sized so that tx(k)/tx(1000) follows ln(1/a(k))/ln(1/a(1000)) from the share bench: 1.092 at code 0000 and 0.921 at code 1111 against 1.101 and 0.919 (schematic). The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 16-unit capacitor. Each latch node carries six MIM units.
 
-The toggle makes the non-overlapping phases ph1 (arm A decays) and ph2 (arm B decays), the precharge drivers pre1 = ph1 or por and pre2 = ph2 or por, and the clock. While the stall cell's output is high, the toggle forces the opposite phase from a held copy of the decision, so the forced swap cannot glitch when the comparator comes round to agree. The held copy sits on a latch whose second inverter is 0.42/2 um and whose two states carry an 8 x 8 um MIM each, and the select gate carries the consensus term of the held copy and the new decision, so that its output holds while the stall output falls. The stall cell holds two timers of 1.2 pF, each charged by about 10 nA while its arm decays and cleared at every decision. clk is qualified by the loop: two pace timers of about 6 us mark a half period as plausibly long, the power-on clear counts as the first long half, and clk is enabled at the next decision once a half period has outlasted its timer. The power-on clear holds clk low directly. It is a level detector that releases at 1.43 V at slow_cold, 1.15 V at tt and 0.91 V at fast_hot on a 1 ms ramp, and holds every Cd and Cc1 at VDD and every Cc2 empty through the precharge drivers.
+The toggle makes the non-overlapping phases ph1 (arm A decays) and ph2 (arm B decays), the precharge drivers pre1 = ph1 or por and pre2 = ph2 or por, and the clock. While the stall cell's output is high, the toggle forces the opposite phase from a held copy of the decision, so the forced swap cannot glitch when the comparator comes round to agree. The held copy sits on a latch whose second inverter is 0.42/2 um and whose two states carry an 8 x 8 um MIM each, and the select gate carries the consensus term of the held copy and the new decision, so that its output holds while the stall output falls. Each phase starts four L = 2 um inverter delays after the other arm's precharge driver output has fallen, so an arm's precharge switches are open before its share switch closes; the phases bench prints that gap. The stall cell holds two timers of 1.2 pF, each charged by about 10 nA while its arm decays and cleared at every decision. clk is qualified by the loop: two pace timers of about 6 us mark a half period as plausibly long, the power-on clear counts as the first long half, and clk is enabled at the next decision once a half period has outlasted its timer. The power-on clear holds clk low directly. It is a level detector that releases at 1.43 V at slow_cold, 1.15 V at tt and 0.91 V at fast_hot on a 1 ms ramp, and holds every Cd and Cc1 at VDD and every Cc2 empty through the precharge drivers.
 
 The leakage amplifier is a 25 nA PMOS-input follower with an 8/8 um NMOS mirror load and an 11 um MIM for its dominant pole. Its input pair is 4/2 um, because its gate loads the reference arm's share node through the input select and a larger pair spread the trim steps between the cap corners.
 
@@ -72,6 +72,9 @@ Start-up late at slow_cold with the delay stage
 Mismatch above its limit with the delay stage
    Symptom: sigma/mean of ten samples was 0.169 % with the first sizing. Cause: tx alone spreads by about 2.6 % (ten hand-run samples of the stage), mostly through the 1:40 mirror of a 15 nA reference, whose devices sit in weak to moderate inversion, and each device that would match better slows the reference or raises its power. Fix: the charge current was raised by 15 %, which shortens tx and its share, and sigma/mean read 0.145 %. The shorter pair that the start-up needed (above) then gave 0.186 %, which misses the limit. A per-device breakdown (hand runs of the delay deck at tt with one threshold moved by its sigma at a time) then put 2.07 % of tx's 2.28 % in the Ix mirror: M2 1.36, M12 1.30 and M1 0.83 %, with M12 in moderate inversion at about 16 % per 10 mV. The reference's pair added 0.74 % and its PMOS branch ratio 0.58 %. Res_high_po source degeneration of every mirror PMOS, with the pair doubled, cut tx's spread to about 1.1 % in the same breakdown, but it was not kept (recorded runs, Degenerated delay stage). On the extracted core the rest of the circuit reads 0.163 % with the stage's mismatch switched off (recorded runs, Mismatch budget), so the row cannot be met through the delay stage alone. Fix: the rest of the circuit's part was found in the T-switch (next entry), and the mirror devices of the stage were given twice their area (4/20 um in the diode stacks, 30/5.7 um for Ix, lengthened from 4 um to keep tx at 0.886 us). tx's spread fell from 2.7 to 2.1 % (delay bench, ten samples), and the whole circuit reads 0.120 % (whole sign-off run, extracted core).
 
+Precharge and share overlapped at the swap
+   Symptom: at code 1111 the share switch closed up to 2 ns before the arm's precharge gates were off (pre within 15 % of vss, preb within 15 % of vdd; hand runs of the trim deck with the phases saved, -0.73 to -1.97 ns at the three corners). Cause: the delay line that holds each phase back took the other phase in parallel with the minimum precharge drivers, whose edges on the core's switch gates end late. Fix: the line is fed by the drivers' own output, with L = 2 um stages; the phases bench reads 7.5, 11.0 and 6.0 ns at tt, slow_cold and fast_hot, and the project row share_gap asks for at least 3 ns. Doubling the precharge drivers instead lowered arm A's reference by 2.4 mV and was dropped.
+
 Cc2 reset joined to vlk while it opened
    Symptom: the two arms' decay times together spread by 0.179 % (core bench with the schematic core, ten samples) and 0.119 % on the extracted core, several times the sum of the Rd, Cd and ratio parts, and the whole circuit read 0.163 % with the delay stage's mismatch switched off. Cause: runs of the core bench's ten samples with mismatch switched off in one subcircuit at a time (a .param MC_MM_SWITCH=0 inside the subcircuit) gave 0.158 % without Rd, 0.180 % without the share cell, 0.185 % without the leakage amplifier, 0.031 % without the T-switches, 0.033 % without the NMOS T-switch, 0.178 % without the output switch and 0.038 % without the T-switch that empties Cc2. A hand run of the osc deck at tt showed why: at the end of precharge pre1b rises about 1 ns before pre1 falls, so the NMOS tie of that switch (gate on the switch's onb) and its series devices conduct together, and vlk charges Cc2's node to 5.9 mV just before the share. That charge depends on the thresholds of three minimum devices. The order cannot be turned round, because the PMOS T-switch on the same two signals then joins Cc1 to vlk while both are low: a toggle with pre falling first (hand run, not kept) let Cc1 lose 92 mV, pulled vlk to 0.96 V and lowered the frequency by 5.4 %. Fix: the NMOS T-switch has no NMOS tie. Its PMOS tie, gated by the switch's on signal, holds the middle node while the switch is off, and it is off while the switch conducts, so no path joins vlk to the reset node. The core bench's spread fell to 0.034 % (same ten samples, schematic core), and the frequency fell by 0.7 %, as Vref is no longer raised by the tie.
 
@@ -118,7 +121,7 @@ Share bench started its outputs from rest
    Symptom: the sharing ratio moved by several percent with the order of the phases in the bench. Cause: vob and the amplifier input started from the operating point, not from about Vref as in operation, and shared their charge with the pair. Fix: both start at 0.31·VDD.
 
 Periods irregular at code 1111 on the drawn core
-   Symptom: at fast_hot and code 1111 successive half periods read 10.95, 11.53, 11.39 and 11.42 us, not settled pairs, and the trim figures moved non-monotonically with the fixed unit counts (trim bench, extracted core). Cause: at some decisions the transient took one step of about 3 ns across the Schmitt trigger's edge, the delay stage and the phase edges. In such a step the delay stage passed the edge with no delay, which cut that half period by tx (0.44 us at fast_hot), and the precharge switches opened while the share switches closed, which left the reference 4 to 6 mV low (0.7001 against 0.7044 V) with the leakage amplifier's output kicked up instead of down. Hand runs of the trim deck at fast_hot and code 1111 with the arms, the phases, the delay stage's Cx and the amplifier saved showed it on the extracted core and on the schematic core alike. With the edges resolved, precharge release leads the share by only about 0.3 ns at fast_hot, so the share result depends on sub-nanosecond timing of the toggle. Fix: the trim bench runs with trtol = 1. The half periods at code 1111 then settle to 11.076 to 11.080 us (the same deck with 5 ns steps gives 11.071 to 11.079 us); the hand run took 79 s, against 136 s with 5 ns steps.
+   Symptom: at fast_hot and code 1111 successive half periods read 10.95, 11.53, 11.39 and 11.42 us, not settled pairs, and the trim figures moved non-monotonically with the fixed unit counts (trim bench, extracted core). Cause: at some decisions the transient took one step of about 3 ns across the Schmitt trigger's edge, the delay stage and the phase edges. In such a step the delay stage passed the edge with no delay, which cut that half period by tx (0.44 us at fast_hot), and the precharge switches opened while the share switches closed, which left the reference 4 to 6 mV low (0.7001 against 0.7044 V) with the leakage amplifier's output kicked up instead of down. Hand runs of the trim deck at fast_hot and code 1111 with the arms, the phases, the delay stage's Cx and the amplifier saved showed it on the extracted core and on the schematic core alike. With the edges resolved, precharge release led the share by only about 0.3 ns at fast_hot; the toggle now orders the two (Precharge and share overlapped at the swap). Fix: the trim bench runs with trtol = 1. The half periods at code 1111 then settle to 11.076 to 11.080 us (the same deck with 5 ns steps gives 11.071 to 11.079 us); the hand run took 79 s, against 136 s with 5 ns steps.
 
 Trim range compressed on the drawn core
    Symptom: with the half periods settled, trim_high read 7.68, 7.58 and 7.34 % at tt, slow_cold and fast_hot (trim bench, extracted core), while the share bench promised about 8 %. Cause: the reference arm's share node floats for a whole phase while the other arm precharges its pair and while the arm's own rb and cd rise to vdd. Each arm's metal4 buses crossed the other arm's units (74.9 fF between the two top2 nodes, 27.6 fF between the two shr nodes), and the rb trunk ran beside the shr trunk (12.2 fF). The other arm's swing moves the reference by an amount that grows with Vref, which compresses the trim law by about 7 %, and rb adds about 15 mV a few microseconds after the share. The share bench saw neither, because nothing of the other arm and no rb moves in it. Fix: the share array's buses run between the rows, each gap holding one arm's buses, with the plate slotted under them; a vss shield separates rb from shr; the channels keep the share node, the outputs and the leakage amplifier's input off switching tracks. The couplings fell to 23.5, 9.3 and 1.4 fF, and trim_high rose to 8.30, 8.11 and 8.15 % with the fixed parts unchanged.
