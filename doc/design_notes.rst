@@ -156,7 +156,7 @@ Trim window on the drawn core
    ``signoff sim signoff/flaro.toml trim --corner tt,slow_cold,fast_hot --samples 0 -j 2`` and the same for ``share``, extracted core, in the order the attempts were made. With the half periods settled (trim bench with trtol = 1) and the first layout, trim read -8.24/+7.68, -8.50/+7.58 and -7.96/+7.34 % at tt, slow_cold and fast_hot. With the share array's buses between the rows, the rb shield and the channel rule (57 and 134 fixed units), trim read -8.96/+8.30, -9.05/+8.11 and -8.68/+8.15 %, and the largest step from a 1.253, 1.255 and 1.237 %, all of it at code 0111 to 1000. With each trim group's wiring in proportion, the largest step fell to 1.202, 1.226 and 1.172 %, now at code 0000 to 0001. More fixed units then trade trim_high at fast_hot against the step at slow_cold. With 57 and 142 units the step read 1.169, 1.194 and 1.140 % and trim_high 8.23, 8.19 and 7.88 %, which misses at fast_hot. With 57 and 140 units the step was 1.202 % and trim_high 8.10 % at slow_cold (hand run of the trim deck), and with 57 and 138 units 1.210 %, with trim_high 8.17 % at slow_cold and 8.01 % at fast_hot (hand runs). Buses 0.9 um clear of the plates instead of 0.5 um took 3 fF off the coupling between the arms and gave -8.72/+8.35, -8.95/+8.15 and -8.54/+8.11 % with a step of 1.212 %, but the core bench read 0.22 to 0.31 % of asymmetry, and arm b's rows in the reverse order read 0.28 to 0.39 %, so both were dropped. The committed design has 57 and 137 units with the buses 0.5 um clear: trim -8.72/+8.33, -8.96/+8.12 and -8.54/+8.07 %, largest step from a 1.190, 1.214 and 1.160 %, smallest 1.149, 1.164 and 1.115 %, and core asymmetry 0.16, 0.14 and 0.19 %. trim_law_step stays missed at slow_cold, 1.214 % against 1.2 %. The steps spread by 4.6 % between the corners because about 11 units' worth of fixed capacitance on the Cc1 side at slow_cold and 15 at fast_hot (share bench), mostly the comparator's and the leakage amplifier's gates and the share node's wiring, does not follow the MIM corner, and trim_high at fast_hot needs the steps that read 1.214 % at slow_cold. At the crossings of the ranges (``signoff sim crossings/flaro.toml trim share --corner slow_cold_passive_low,fast_hot_passive_high,fast_hot_low_supply --samples 0 -j 2``) the committed design gives trim -8.50/+7.53, -8.94/+8.46 and -8.52/+8.04 % and a largest step from a of 1.154, 1.216 and 1.160 %, against -7.84/+6.77, -8.49/+7.95 and -7.88/+7.37 % and 1.164, 1.226 and 1.181 % before.
 
 Crossings of the ranges
-   ``signoff sim crossings/flaro.toml osc startup drift supply trim buffer share ramp delay reference comparator --corner slow_cold_passive_low,fast_hot_passive_high,fast_hot_low_supply --samples 0 -j 3`` and the core bench through ``crossings/core.toml`` (what ``make crossings`` runs, with fewer cores), on the committed design with the extracted core. The three corners are ss at -40 C and 1.62 V with low passives, ff at 85 C and 1.62 V with high passives, and ff at 85 C and 1.62 V with low passives. In that order: untrimmed 44.99, 24.35 and 41.95 kHz, duty 49.9 to 50.0 %, drift -1.48/-0.57, -1.36/-1.16 and -1.50/-0.52 %, supply change 0.62, 0.28 and 0.21 %, first full period 64.0, 98.3 and 73.3 us, trim range -7.84/+6.77, -8.49/+7.95 and -7.88/+7.37 %, largest step from a 1.164, 1.226 and 1.181 %, phase margin 72, 71 and 69 degrees, clock_ramp 0.026, 0.116 and 49.6 %, tx supply change up to 3.51 % at the second, core asymmetry 0.16, 0.11 and 0.15 %. At the first crossing one of the two ramps left the delay stage's reference at 30 mV of PTAT voltage instead of 52 mV, a start-up fault, which is mended (design failures, Delay stage reference held at a second operating point). The other misses (startup, trim_low, trim_high, trim_law_step, clock_ramp, delay_supply at these corners) are listed in the pending list under crossings and are not mended yet.
+   ``signoff sim crossings/flaro.toml osc startup drift supply trim buffer share ramp delay reference comparator --corner slow_cold_passive_low,fast_hot_passive_high,fast_hot_low_supply --samples 0 -j 3`` and the core bench through ``crossings/core.toml`` (what ``make crossings`` runs, with fewer cores), on the committed design with the extracted core. The three corners are ss at -40 C and 1.62 V with low passives, ff at 85 C and 1.62 V with high passives, and ff at 85 C and 1.62 V with low passives. In that order: untrimmed 44.99, 24.35 and 41.95 kHz, duty 49.9 to 50.0 %, drift -1.48/-0.57, -1.36/-1.16 and -1.50/-0.52 %, supply change 0.62, 0.28 and 0.21 %, first full period 64.0, 98.3 and 73.3 us, trim range -7.84/+6.77, -8.49/+7.95 and -7.88/+7.37 %, largest step from a 1.164, 1.226 and 1.181 %, phase margin 72, 71 and 69 degrees, clock_ramp 0.026, 0.116 and 49.6 %, tx supply change up to 3.51 % at the second, core asymmetry 0.16, 0.11 and 0.15 %. At the first crossing one of the two ramps left the delay stage's reference at 30 mV of PTAT voltage instead of 52 mV, a start-up fault, which is mended (design failures, Delay stage reference held at a second operating point). The other misses (startup, trim_low, trim_high, trim_law_step, clock_ramp, delay_supply at these corners) were listed in the pending list under crossings. A second ``make crossings`` on the design with the new toggle, the T-switch without its NMOS tie and the larger delay mirror gave, in the same order: untrimmed 44.01, 23.85 and 40.94 kHz, duty 49.9 to 50.0 %, drift -1.60/-0.40, -1.30/-0.91 and -1.64/-0.18 %, supply change 0.61, 0.07 and 0.14 %, first full period 60.2, 95.8 and 59.5 us, trim range -8.51/+7.64, -8.98/+8.51 and -8.54/+8.11 %, largest step from a 1.157, 1.218 and 1.163 %, phase margin 72, 70 and 69 degrees, clock_ramp 49.8, 49.8 and 47.5 %, the delay reference settled at 52.6, 78.9 and 79.5 mV after both ramps within 63 us, tx supply change 2.31, 3.39 and 2.81 %, core asymmetry 0.196, 0.119 and 0.191 %. The clock ramp and the reference start-up are mended there; startup with fast transistors and high passives (its untrimmed clock is 23.85 kHz), trim_high with slow transistors and low passives, and trim_law_step and delay_supply with fast transistors and high passives still miss and stay on the pending list.
 
 Drift on the extracted core
    ``signoff run signoff/flaro.toml`` on the committed design (extracted core): -0.89 % at -40 C and -1.36 % at 85 C at tt, -1.37 and -1.17 % at slow_cold, -0.13 and -1.44 % at fast_hot. The drift row is met at every corner, so no further compensation attempt was needed; the stretch row drift_tight is missed at every corner, as the power law of tx leaves both ends about 1 % low. The same run gives 32.84 kHz at tt, a supply change of 0.12, 0.32 and 0.21 %, the first full period at 75.1, 81.0 and 59.5 us, and 1.80 uW at tt.
