@@ -159,7 +159,7 @@ Crossings of the ranges
    ``signoff sim crossings/flaro.toml osc startup drift supply trim buffer share ramp delay reference comparator --corner slow_cold_passive_low,fast_hot_passive_high,fast_hot_low_supply --samples 0 -j 3`` and the core bench through ``crossings/core.toml`` (what ``make crossings`` runs, with fewer cores), on the committed design with the extracted core. The three corners are ss at -40 C and 1.62 V with low passives, ff at 85 C and 1.62 V with high passives, and ff at 85 C and 1.62 V with low passives. In that order: untrimmed 44.99, 24.35 and 41.95 kHz, duty 49.9 to 50.0 %, drift -1.48/-0.57, -1.36/-1.16 and -1.50/-0.52 %, supply change 0.62, 0.28 and 0.21 %, first full period 64.0, 98.3 and 73.3 us, trim range -7.84/+6.77, -8.49/+7.95 and -7.88/+7.37 %, largest step from a 1.164, 1.226 and 1.181 %, phase margin 72, 71 and 69 degrees, clock_ramp 0.026, 0.116 and 49.6 %, tx supply change up to 3.51 % at the second, core asymmetry 0.16, 0.11 and 0.15 %. At the first crossing one of the two ramps left the delay stage's reference at 30 mV of PTAT voltage instead of 52 mV, a start-up fault, which is mended (design failures, Delay stage reference held at a second operating point). The other misses (startup, trim_low, trim_high, trim_law_step, clock_ramp, delay_supply at these corners) were listed in the pending list under crossings. A second ``make crossings`` on the design with the new toggle, the T-switch without its NMOS tie and the larger delay mirror gave, in the same order: untrimmed 44.01, 23.85 and 40.94 kHz, duty 49.9 to 50.0 %, drift -1.60/-0.40, -1.30/-0.91 and -1.64/-0.18 %, supply change 0.61, 0.07 and 0.14 %, first full period 60.2, 95.8 and 59.5 us, trim range -8.51/+7.64, -8.98/+8.51 and -8.54/+8.11 %, largest step from a 1.157, 1.218 and 1.163 %, phase margin 72, 70 and 69 degrees, clock_ramp 49.8, 49.8 and 47.5 %, the delay reference settled at 52.6, 78.9 and 79.5 mV after both ramps within 63 us, tx supply change 2.31, 3.39 and 2.81 %, core asymmetry 0.196, 0.119 and 0.191 %. The clock ramp and the reference start-up are mended there; startup with fast transistors and high passives (its untrimmed clock is 23.85 kHz), trim_high with slow transistors and low passives, and trim_law_step and delay_supply with fast transistors and high passives still miss and stay on the pending list.
 
 Drift on the extracted core
-   ``signoff run signoff/flaro.toml`` on the committed design (extracted core): -0.89 % at -40 C and -1.36 % at 85 C at tt, -1.37 and -1.17 % at slow_cold, -0.13 and -1.44 % at fast_hot. The drift row is met at every corner, so no further compensation attempt was needed; the stretch row drift_tight is missed at every corner, as the power law of tx leaves both ends about 1 % low. The same run gives 32.84 kHz at tt, a supply change of 0.12, 0.32 and 0.21 %, the first full period at 75.1, 81.0 and 59.5 us, and 1.80 uW at tt.
+   ``signoff run signoff/flaro.toml`` on the committed design (extracted core): -0.89 % at -40 C and -1.36 % at 85 C at tt, -1.37 and -1.17 % at slow_cold, -0.13 and -1.44 % at fast_hot. The drift row is met at every corner, so no further compensation attempt was needed; the stretch row drift_tight is missed at every corner, as the power law of tx leaves both ends about 1 % low. The same run gives 32.84 kHz at tt, a supply change of 0.12, 0.32 and 0.21 %, the first full period at 75.1, 81.0 and 59.5 us, and 1.80 uW at tt. The clean-clone ``.ci/run`` after the T-switch and delay-mirror changes reads -0.45/-1.46 % at tt, -1.12/-1.23 % at slow_cold and +0.02/-1.74 % at fast_hot, 32.14 kHz at tt, sigma/mean 0.120 % over the ten samples, supply change 0.23, 0.58 and 0.14 %, first full period 73.5, 76.3 and 57.7 us, and trim -8.77/+8.43, -8.95/+8.21 and -8.54/+8.13 %.
 
 Drift and start-up with the start-up into the PTAT node
    ``signoff sim signoff/flaro.toml startup drift --corner tt,slow_cold,fast_hot --samples 0 -j 2`` on the committed design (extracted core): drift -0.80 % at -40 C and -1.33 % at 85 C at tt, -1.44 and -1.17 % at slow_cold, -0.51 and -1.58 % at fast_hot, and the first full period ends at 66.2, 56.5 and 60.5 us. ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` gives 32.86 kHz, 1.82 uW and a sigma/mean of 0.204 % over ten samples. ``signoff sim signoff/flaro.toml supply --corner tt,slow_cold,fast_hot --samples 0 -j 2`` gives a supply change of 0.14, 0.36 and 0.28 %.
@@ -177,7 +177,7 @@ Stall forced at slow_cold with the clock qualifier
    ``make stall`` with the stall cell and the qualifying toggle, on the schematic before the delay stage was added. At tt the loop left the stall after 1.08 us (comparator started low) and 31.15 us (started high), both through leakage; the first clk edge came at 29.3 and 46.6 us and the first good period ended at 59.8 and 77.2 us. At slow_cold it left after 0.41 us through leakage, and, started high, at 39.37 us when the stall timer forced the swap; the first clk edge came at 41.5 and 59.5 us and the first good period ended at 81.4 and 99.4 us. The bench starts with no power-on pulse, so the clock needs two long half periods to qualify. The timer bench gives the forced swap after 55.8, 39.4 and 60.0 us at tt, slow_cold and fast_hot.
 
 Ramp
-   ``signoff run signoff/flaro.toml`` (extracted core): the shortest clk high or low time on a 1 ms ramp, worst of codes 0000, 1000 and 1111, is 49.7 % of the settled period at tt and 48.1 % at fast_hot, and 0.078 % at slow_cold, where a short pulse appears. On the schematic, before the delay stage, the ramp bench read 49.6, 49.6 and 46.4 % and 49.65 and 49.46 % with a 10 us ramp at slow_cold and fast_hot.
+   ``signoff run signoff/flaro.toml`` (extracted core): the shortest clk high or low time on a 1 ms ramp, worst of codes 0000, 1000 and 1111, was 49.7 % of the settled period at tt and 48.1 % at fast_hot, and 0.078 % at slow_cold, where a short pulse appeared (Short clk pulse after a forced swap on the slow ramp). With the hardened hold latch, the clean-clone ``.ci/run`` reads 49.9, 49.8 and 48.0 %. On the schematic, before the delay stage, the ramp bench read 49.6, 49.6 and 46.4 % and 49.65 and 49.46 % with a 10 us ramp at slow_cold and fast_hot.
 
 Whole sign-off run
-   ``.ci/run`` on a clean clone on 8 cores took 17 min 54 s, while a crossings run shared the cores: 42 tests, the core configuration (DRC, LVS, extraction, core bench at three corners and the planted layout fault) in under half a minute, and the flaro configuration in 991 s for the specification rows and its planted circuit fault. The earlier ``signoff run signoff/flaro.toml -j 8`` alone took 12 min. The flaro configuration ends SIGNOFF OPEN and the core configuration SIGNOFF PASS.
+   ``.ci/run`` on a clean clone on 8 cores took 17 min 54 s, while a crossings run shared the cores: 42 tests, the core configuration (DRC, LVS, extraction, core bench at three corners and the planted layout fault) in under half a minute, and the flaro configuration in 991 s for the specification rows and its planted circuit fault. The earlier ``signoff run signoff/flaro.toml -j 8`` alone took 12 min. The flaro configuration ends SIGNOFF OPEN and the core configuration SIGNOFF PASS. The last clean-clone ``.ci/run`` (51 tests, both configurations, the phases bench added) took 17 min 9 s on 8 cores with nothing else running; the flaro configuration's specification rows took 943 s and its planted fault 67 s.

@@ -18,32 +18,33 @@ The circuit is transistor level on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1,
 
 ## Results
 
-The table is written by `tools/results.py` from the `signoff run` of each configuration that `.ci/run` makes on a clean clone. The column Signoff netlist is signoff's own label. In the core configuration, layout means the extracted core alone. In the flaro configuration signoff labels every row schematic, because the blocks other than the core are simulated from their schematics, while every bench that holds the core (osc, startup, drift, supply, trim, ramp, share) and the buffer bench's amplifier and T-switches run on their extracted layouts, with capacitance only. Two values in one cell are the figures at -40 and 85 C, or, for reference_start, after a 10 us and a 1 ms supply ramp, where 0 means settled before the ramp ended. Mismatch is sigma/mean of ten fixed-seed samples at tt.
+The table is written by `tools/results.py` from the `signoff run` of each configuration that `.ci/run` makes on a clean clone. The column Signoff netlist is signoff's own label. In the core configuration, layout means the extracted core alone. In the flaro configuration signoff labels every row schematic, because the blocks other than the core are simulated from their schematics, while every bench that holds the core (osc, startup, drift, supply, trim, ramp, phases, share) and the buffer bench's amplifier and T-switches run on their extracted layouts, with capacitance only. Two values in one cell are the figures at -40 and 85 C, or, for reference_start, after a 10 us and a 1 ms supply ramp, where 0 means settled before the ramp ended. Mismatch is sigma/mean of ten fixed-seed samples at tt.
 
 <!-- results: written by tools/results.py from build/signoff/flaro and build/signoff/core -->
 | Configuration | Row | Limit | Unit | tt | slow_cold | fast_hot | Signoff netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| flaro | frequency | ≥ 31.1296 and ≤ 34.4064 | kHz | 32.84 |  |  | schematic | pass |
-| flaro | function_typical | ≥ 45 and ≤ 55 | % | 49.96 |  |  | schematic | pass |
-| flaro | function | ≥ 45 and ≤ 55 | % | 49.96 | 49.9 | 49.95 | schematic | pass |
-| flaro | drift | ≥ -2 and ≤ 2 | % | -0.8907 / -1.355 | -1.373 / -1.174 | -0.133 / -1.438 | schematic | pass |
-| flaro | drift_tight | ≥ -1 and ≤ 1 | % | -0.8907 / -1.355 | -1.373 / -1.174 | -0.133 / -1.438 | schematic | fail (stretch) |
-| flaro | supply | ≤ 1 | % | 0.1224 | 0.3157 | 0.2143 | schematic | pass |
-| flaro | mismatch | ≤ 0.0016667 |  | 0.001912 |  |  | schematic | fail (pending) |
-| flaro | power | ≤ 3 | uW | 1.804 |  |  | schematic | pass |
-| flaro | startup | ≤ 91.55 | us | 75.05 | 80.98 | 59.47 | schematic | pass |
-| flaro | stability | ≥ 45 | deg | 70.35 | 73.36 | 68.94 | schematic | pass |
-| flaro | trim_low | ≤ -8 | % | -8.245 | -8.502 | -8.004 | schematic | pass |
-| flaro | trim_high | ≥ 8 | % | 7.746 | 7.551 | 8.283 | schematic | fail (pending) |
+| flaro | frequency | ≥ 31.1296 and ≤ 34.4064 | kHz | 32.14 |  |  | schematic | pass |
+| flaro | function_typical | ≥ 45 and ≤ 55 | % | 49.99 |  |  | schematic | pass |
+| flaro | function | ≥ 45 and ≤ 55 | % | 49.99 | 49.91 | 50.01 | schematic | pass |
+| flaro | drift | ≥ -2 and ≤ 2 | % | -0.4526 / -1.458 | -1.119 / -1.232 | 0.01735 / -1.739 | schematic | pass |
+| flaro | drift_tight | ≥ -1 and ≤ 1 | % | -0.4526 / -1.458 | -1.119 / -1.232 | 0.01735 / -1.739 | schematic | fail (stretch) |
+| flaro | supply | ≤ 1 | % | 0.2305 | 0.5761 | 0.1366 | schematic | pass |
+| flaro | mismatch | ≤ 0.0016667 |  | 0.0012 |  |  | schematic | pass |
+| flaro | power | ≤ 3 | uW | 1.828 |  |  | schematic | pass |
+| flaro | startup | ≤ 91.55 | us | 73.45 | 76.31 | 57.69 | schematic | pass |
+| flaro | stability | ≥ 45 | deg | 70.14 | 72.79 | 68.51 | schematic | pass |
+| flaro | trim_low | ≤ -8 | % | -8.77 | -8.953 | -8.542 | schematic | pass |
+| flaro | trim_high | ≥ 8 | % | 8.431 | 8.205 | 8.132 | schematic | pass |
 | flaro | trim_step | ≤ 1.2 | % |  |  |  | none | fail (pending) |
 | flaro | model | ≥ -1 and ≤ 1 | % |  |  |  | none | fail (pending) |
 | flaro | jitter | ≤ 0.05 | % |  |  |  | none | not run (stretch) |
-| flaro | trim_law_step | ≤ 1.2 | % | 1.205 | 1.216 | 1.18 | schematic | fail (pending) |
-| flaro | trim_law_order | ≥ 0.5 | % | 1.112 | 1.127 | 1.074 | schematic | pass |
-| flaro | clock_ramp | ≥ 40 | % | 49.73 | 0.07827 | 48.05 | schematic | fail (pending) |
-| flaro | reference_start | ≤ 150 | us | 72.32 / 0 | 67.22 / 70.85 | 73.45 / 0 | schematic | pass |
-| flaro | delay_supply | ≤ 3 | % | 1.2 | 0.3608 | 2.74 | schematic | pass |
-| core | asymmetry | ≤ 0.2 | % | 0.1317 | 0.1185 | 0.1466 | layout | pass |
+| flaro | trim_law_step | ≤ 1.2 | % | 1.192 | 1.215 | 1.162 | schematic | fail (pending) |
+| flaro | trim_law_order | ≥ 0.5 | % | 1.152 | 1.166 | 1.117 | schematic | pass |
+| flaro | clock_ramp | ≥ 40 | % | 49.91 | 49.8 | 48.05 | schematic | pass |
+| flaro | share_gap | ≥ 3 | ns | 7.531 | 10.98 | 5.952 | schematic | pass |
+| flaro | reference_start | ≤ 150 | us | 61.62 / 0 | 75.35 / 0 | 51.26 / 0 | schematic | pass |
+| flaro | delay_supply | ≤ 3 | % | 0.3955 | 1.902 | 2.731 | schematic | pass |
+| core | asymmetry | ≤ 0.2 | % | 0.1698 | 0.1321 | 0.1902 | layout | pass |
 <!-- end of results -->
 
 The rows marked pending are listed, with the reason, in `signoff/pending`, which also lists the parts not built yet: the real-number model with its bench and planted fault, the jitter estimate and the datasheet.
