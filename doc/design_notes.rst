@@ -174,7 +174,7 @@ Bias sensitivity
    ``signoff sim signoff/flaro.toml osc --corner tt --at ibias=8e-8,1.2e-7 --samples 0`` (extracted core): 32.677 and 32.978 kHz against 32.837 kHz at 100 nA, -0.49 and +0.43 %.
 
 Stall forced at slow_cold with the clock qualifier
-   ``make stall`` with the stall cell and the qualifying toggle, on the schematic before the delay stage was added. At tt the loop left the stall after 1.08 us (comparator started low) and 31.15 us (started high), both through leakage; the first clk edge came at 29.3 and 46.6 us and the first good period ended at 59.8 and 77.2 us. At slow_cold it left after 0.41 us through leakage, and, started high, at 39.37 us when the stall timer forced the swap; the first clk edge came at 41.5 and 59.5 us and the first good period ended at 81.4 and 99.4 us. The bench starts with no power-on pulse, so the clock needs two long half periods to qualify. The timer bench gives the forced swap after 55.8, 39.4 and 60.0 us at tt, slow_cold and fast_hot.
+   ``make stall`` with the stall cell and the qualifying toggle, on the schematic before the delay stage was added. At tt the loop left the stall after 1.08 us (comparator started low) and 31.15 us (started high), both through leakage; the first clk edge came at 29.3 and 46.6 us and the first good period ended at 59.8 and 77.2 us. At slow_cold it left after 0.41 us through leakage, and, started high, at 39.37 us when the stall timer forced the swap; the first clk edge came at 41.5 and 59.5 us and the first good period ended at 81.4 and 99.4 us. The bench starts with no power-on pulse, so the clock needs two long half periods to qualify. The timer bench gives the forced swap after 55.8, 39.4 and 60.0 us at tt, slow_cold and fast_hot. ``make stall`` on the current design, with the delay stage, the hardened hold latch and the precharge-to-share order, on the extracted core: the first good period ends at 63.0 and 63.1 us at tt and 81.1 and 80.6 us at slow_cold (comparator started low and high), and the timer alone forces the swap after 55.8, 39.4 and 60.0 us at tt, slow_cold and fast_hot; no short clk pulse appeared.
 
 Ramp
    ``signoff run signoff/flaro.toml`` (extracted core): the shortest clk high or low time on a 1 ms ramp, worst of codes 0000, 1000 and 1111, was 49.7 % of the settled period at tt and 48.1 % at fast_hot, and 0.078 % at slow_cold, where a short pulse appeared (Short clk pulse after a forced swap on the slow ramp). With the hardened hold latch, the clean-clone ``.ci/run`` reads 49.9, 49.8 and 48.0 %. On the schematic, before the delay stage, the ramp bench read 49.6, 49.6 and 46.4 % and 49.65 and 49.46 % with a 10 us ramp at slow_cold and fast_hot.
