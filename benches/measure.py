@@ -269,9 +269,78 @@ def phases(folder):
     return [('gap_a_ns', 1e9 * arm_a), ('gap_b_ns', 1e9 * arm_b), ('gap_ns', 1e9 * min(arm_a, arm_b))]
 
 
+
+BOLTZMANN = 1.380649e-23
+EULER_GAMMA = 0.5772156649
+
+
+def band_power(frequency, density, low, weight=None):
+    """Integral of density squared, times weight where given, from low to the last frequency."""
+    if not frequency[0] <= low < frequency[-1]:
+        raise MeasureError(f'band edge {low:.4g} Hz outside the sweep, {frequency[0]:.4g} to {frequency[-1]:.4g} Hz')
+    weight = weight or [1.0] * len(frequency)
+    power = [d * d * w for d, w in zip(density, weight)]
+    total = 0.0
+    for k in range(1, len(frequency)):
+        a, b = frequency[k - 1], frequency[k]
+        if b <= low:
+            continue
+        pa = power[k - 1] + (power[k] - power[k - 1]) * (max(a, low) - a) / (b - a)
+        total += 0.5 * (pa + power[k]) * (b - max(a, low))
+    return total
+
+
+def jitter(folder):
+    frequency, decay, reference, output, referred = load(os.path.join(folder, 'jitter_noise.txt'), 4)
+    if any(b <= a for a, b in zip(frequency, frequency[1:])) or frequency[0] <= 0:
+        raise MeasureError('jitter_noise.txt: frequencies do not rise from above zero')
+    if min(decay + reference + output + referred) <= 0:
+        raise MeasureError('jitter_noise.txt: a noise density is not positive')
+    path = os.path.join(folder, 'jitter_crossing.txt')
+    if not os.path.isfile(path):
+        raise MeasureError(f'{path}: no such file')
+    try:
+        slope, period, resistance = (float(x) for x in open(path).read().split())
+    except ValueError:
+        raise MeasureError(f'{path}: expected slope, period and resistance')
+    if not (slope > 0 and period > 0 and resistance > 0):
+        raise MeasureError(f'{path}: slope, period and resistance must be positive')
+    temperature = os.environ.get('SIGNOFF_TEMP')
+    if temperature is None:
+        raise MeasureError('SIGNOFF_TEMP is not set')
+    low = 1 / (math.pi * math.exp(EULER_GAMMA) * period)
+
+    # a decade below the band the decay node's density is the discharge resistor's thermal noise, seen
+    # through the drawn core; lower down, leakage flicker adds to it at 85 C
+    thermal = math.sqrt(4 * BOLTZMANN * (float(temperature) + 273.15) * resistance)
+    plateau = min(range(len(frequency)), key=lambda k: abs(math.log(frequency[k] * 10 / low)))
+    resistor_ratio = decay[plateau] / thermal
+    if not 0.95 < resistor_ratio < 1.05:
+        raise MeasureError(f'decay node density {decay[plateau]:.4g} V/rtHz at {frequency[plateau]:.4g} Hz '
+                           f'against 4kTR {thermal:.4g} V/rtHz')
+
+    # The arms swap roles each half period, so comparator noise enters the period as n(t) - n(t + T/2),
+    # weighted 4 sin^2(pi f T/2): slow noise cancels like an offset. For 1/f noise that weight equals a
+    # sharp lower band edge at 1/(pi e^gamma T), about f/5.6, which every part is integrated from.
+    # The decay node restarts from VDD each half period and loses about a sixth of its rms to that edge.
+    # Node noise counts as far as the comparator passes it, by its gain relative to the lowest frequency.
+    gain = [o / i for o, i in zip(output, referred)]
+    passed = [(g / gain[0]) ** 2 for g in gain]
+    decay_noise = math.sqrt(band_power(frequency, decay, low, passed))
+    reference_noise = math.sqrt(band_power(frequency, reference, low, passed))
+    comparator_noise = math.sqrt(band_power(frequency, output, low)) / gain[0]
+
+    crossing = math.sqrt(decay_noise ** 2 + reference_noise ** 2 + comparator_noise ** 2) / slope
+    return [('decay_noise_uv', 1e6 * decay_noise), ('reference_noise_uv', 1e6 * reference_noise),
+            ('comparator_noise_uv', 1e6 * comparator_noise), ('slope_mv_per_us', 1e-3 * slope),
+            ('period_us', 1e6 * period), ('band_low_khz', 1e-3 * low), ('comparator_gain', gain[0]),
+            ('resistor_noise_ratio', resistor_ratio), ('crossing_sigma_ns', 1e9 * crossing),
+            ('period_jitter_pct', 100 * math.sqrt(2) * crossing / period)]
+
+
 BENCHES = {'osc': osc, 'ramp': ramp, 'startup': startup, 'drift': drift, 'supply': supply, 'trim': trim, 'share': share,
            'delay': delay, 'delay_temp': delay_temp, 'reference': reference,
-           'phases': phases}
+           'phases': phases, 'jitter': jitter}
 
 
 def main(argv):
