@@ -98,6 +98,11 @@ let resistance = v(rtop) / 10n
 noise v(voa) vph1 dec 20 1 1g
 noise v(vob) vph1 dec 20 1 1g
 
+* arm a's pair while it precharges: the noise that its switches leave on cc1 and cc2 when they open
+* is held through the next phase, in which the pair shares it as the reference
+noise v(xcore.shra) vph1 dec 20 1 1g
+noise v(xcore.xa_top2) vph1 dec 20 1 1g
+
 * comparator at its trip point, inn at the reference level of the crossing
 alter vhold dc = tran1.level
 let low = tran1.level - 30m
@@ -111,7 +116,8 @@ if abs(v(trip) - v(half)) > 0.1 * v(half)
   quit 1
 end
 noise v(trip) vtrip dec 20 1 1g
-wrdata jitter_noise.txt noise1.onoise_spectrum noise3.onoise_spectrum noise5.onoise_spectrum noise5.inoise_spectrum
-echo "$&tran1.slope $&tran1.period $&op1.resistance" > jitter_crossing.txt
+wrdata jitter_noise.txt noise1.onoise_spectrum noise3.onoise_spectrum noise9.onoise_spectrum noise9.inoise_spectrum noise5.onoise_spectrum noise7.onoise_spectrum
+let ratio = tran1.level / tran1.half / 2
+echo "$&tran1.slope $&tran1.period $&op1.resistance $&ratio" > jitter_crossing.txt
 .endc
 .end

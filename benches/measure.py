@@ -291,20 +291,20 @@ def band_power(frequency, density, low, weight=None):
 
 
 def jitter(folder):
-    frequency, decay, reference, output, referred = load(os.path.join(folder, 'jitter_noise.txt'), 4)
+    frequency, decay, reference, output, referred, charged, reset = load(os.path.join(folder, 'jitter_noise.txt'), 6)
     if any(b <= a for a, b in zip(frequency, frequency[1:])) or frequency[0] <= 0:
         raise MeasureError('jitter_noise.txt: frequencies do not rise from above zero')
-    if min(decay + reference + output + referred) <= 0:
+    if min(decay + reference + output + referred + charged + reset) <= 0:
         raise MeasureError('jitter_noise.txt: a noise density is not positive')
     path = os.path.join(folder, 'jitter_crossing.txt')
     if not os.path.isfile(path):
         raise MeasureError(f'{path}: no such file')
     try:
-        slope, period, resistance = (float(x) for x in open(path).read().split())
+        slope, period, resistance, ratio = (float(x) for x in open(path).read().split())
     except ValueError:
-        raise MeasureError(f'{path}: expected slope, period and resistance')
-    if not (slope > 0 and period > 0 and resistance > 0):
-        raise MeasureError(f'{path}: slope, period and resistance must be positive')
+        raise MeasureError(f'{path}: expected slope, period, resistance and sharing ratio')
+    if not (slope > 0 and period > 0 and resistance > 0 and 0 < ratio < 1):
+        raise MeasureError(f'{path}: slope, period and resistance must be positive, the sharing ratio within 0 to 1')
     temperature = os.environ.get('SIGNOFF_TEMP')
     if temperature is None:
         raise MeasureError('SIGNOFF_TEMP is not set')
@@ -327,11 +327,17 @@ def jitter(folder):
     gain = [o / i for o, i in zip(output, referred)]
     passed = [(g / gain[0]) ** 2 for g in gain]
     decay_noise = math.sqrt(band_power(frequency, decay, low, passed))
-    reference_noise = math.sqrt(band_power(frequency, reference, low, passed))
+    held = math.sqrt(band_power(frequency, reference, low, passed))
     comparator_noise = math.sqrt(band_power(frequency, output, low)) / gain[0]
+
+    # the pair's precharge noise is frozen when its switches open and is shared in the ratio of cc1 to cc2
+    sampled = math.sqrt(ratio ** 2 * band_power(frequency, charged, frequency[0])
+                        + (1 - ratio) ** 2 * band_power(frequency, reset, frequency[0]))
+    reference_noise = math.sqrt(held ** 2 + sampled ** 2)
 
     crossing = math.sqrt(decay_noise ** 2 + reference_noise ** 2 + comparator_noise ** 2) / slope
     return [('decay_noise_uv', 1e6 * decay_noise), ('reference_noise_uv', 1e6 * reference_noise),
+            ('reference_held_uv', 1e6 * held), ('reference_sampled_uv', 1e6 * sampled),
             ('comparator_noise_uv', 1e6 * comparator_noise), ('slope_mv_per_us', 1e-3 * slope),
             ('period_us', 1e6 * period), ('band_low_khz', 1e-3 * low), ('comparator_gain', gain[0]),
             ('resistor_noise_ratio', resistor_ratio), ('crossing_sigma_ns', 1e9 * crossing),
