@@ -513,3 +513,120 @@ def test_phases_refuses_a_garbled_waveform(tmp_path):
     shutil.copy(os.path.join(HERE, 'cases', 'garbled_phases.txt'), tmp_path / 'phases.txt')
     with pytest.raises(measure.MeasureError):
         measure.phases(str(tmp_path))
+
+
+JITTER_TEMPERATURE = 27.0
+JITTER_RESISTANCE = 5.6e6
+COMPARATOR_POLE = 1e6
+
+
+def thermal_density(resistance=JITTER_RESISTANCE, temperature=JITTER_TEMPERATURE):
+    return math.sqrt(4 * measure.BOLTZMANN * (temperature + 273.15) * resistance)
+
+
+def comparator_gain(f, gain=200.0):
+    return gain / math.sqrt(1 + (f / COMPARATOR_POLE) ** 2)
+
+
+def write_jitter(folder, decay=None, reference=lambda f: 2e-8, referred=lambda f: 1e-7, gain=comparator_gain,
+                 charged=lambda f: 2e-9, reset=lambda f: 1e-9, crossing=(5e4, 30e-6, JITTER_RESISTANCE, 0.3)):
+    """Noise densities on a grid of 100 points a decade from 1 Hz to 1 GHz, and the crossing file."""
+    decay = decay or (lambda f: thermal_density())
+    with open(os.path.join(folder, 'jitter_noise.txt'), 'w') as file:
+        for k in range(901):
+            f = 10 ** (k / 100)
+            values = [decay(f), reference(f), referred(f) * gain(f), referred(f), charged(f), reset(f)]
+            file.write(' '.join(f'{f: .10e} {v: .10e}' for v in values) + '\n')
+    with open(os.path.join(folder, 'jitter_crossing.txt'), 'w') as file:
+        file.write(' '.join(f'{x:.6g}' for x in crossing) + '\n')
+
+
+def passed_band(low, top=1e9):
+    """Integral of the comparator's normalised power gain from low to top."""
+    return COMPARATOR_POLE * (math.atan(top / COMPARATOR_POLE) - math.atan(low / COMPARATOR_POLE))
+
+
+@pytest.fixture
+def corner_temperature(monkeypatch):
+    monkeypatch.setenv('SIGNOFF_TEMP', str(JITTER_TEMPERATURE))
+
+
+def test_jitter_sums_the_parts_over_the_band(tmp_path, corner_temperature):
+    write_jitter(str(tmp_path))
+    figures = dict(measure.jitter(str(tmp_path)))
+    period, slope = 30e-6, 5e4
+    low = 1 / (math.pi * math.exp(0.5772156649) * period)
+    decay = thermal_density() * math.sqrt(passed_band(low))
+    held = 2e-8 * math.sqrt(passed_band(low))
+    sampled = math.sqrt((0.3 * 2e-9) ** 2 * (1e9 - 1) + (0.7 * 1e-9) ** 2 * (1e9 - 1))
+    comparator = 1e-7 * math.sqrt(passed_band(low))
+    crossing = math.sqrt(decay ** 2 + held ** 2 + sampled ** 2 + comparator ** 2) / slope
+    assert figures['band_low_khz'] == pytest.approx(1e-3 * low, rel=1e-6)
+    assert figures['decay_noise_uv'] == pytest.approx(1e6 * decay, rel=2e-3)
+    assert figures['reference_held_uv'] == pytest.approx(1e6 * held, rel=2e-3)
+    assert figures['reference_sampled_uv'] == pytest.approx(1e6 * sampled, rel=2e-3)
+    assert figures['comparator_noise_uv'] == pytest.approx(1e6 * comparator, rel=2e-3)
+    assert figures['slope_mv_per_us'] == pytest.approx(50.0)
+    assert figures['crossing_sigma_ns'] == pytest.approx(1e9 * crossing, rel=2e-3)
+    assert figures['period_jitter_pct'] == pytest.approx(100 * math.sqrt(2) * crossing / period, rel=2e-3)
+    assert figures['resistor_noise_ratio'] == pytest.approx(1.0, abs=2e-3)
+
+
+def test_jitter_shares_the_precharge_noise_in_the_ratio_of_the_pair(tmp_path, corner_temperature):
+    write_jitter(str(tmp_path), charged=lambda f: 4e-9, reset=lambda f: 1e-10, crossing=(5e4, 30e-6, JITTER_RESISTANCE, 0.2))
+    sampled = math.sqrt((0.2 * 4e-9) ** 2 * (1e9 - 1) + (0.8 * 1e-10) ** 2 * (1e9 - 1))
+    assert dict(measure.jitter(str(tmp_path)))['reference_sampled_uv'] == pytest.approx(1e6 * sampled, rel=2e-3)
+
+
+@pytest.mark.parametrize('gain', [100.0, 400.0])
+def test_jitter_refers_the_comparator_to_its_input(tmp_path, corner_temperature, gain):
+    write_jitter(str(tmp_path), gain=lambda f: comparator_gain(f, gain))
+    low = 1 / (math.pi * math.exp(0.5772156649) * 30e-6)
+    figures = dict(measure.jitter(str(tmp_path)))
+    assert figures['comparator_gain'] == pytest.approx(gain, rel=1e-6)
+    assert figures['comparator_noise_uv'] == pytest.approx(0.1 * math.sqrt(passed_band(low)), rel=2e-3)
+
+
+def test_jitter_leaves_out_noise_below_the_band(tmp_path, corner_temperature):
+    write_jitter(str(tmp_path), reference=lambda f: 1e-5 if f < 500 else 1e-12)
+    assert dict(measure.jitter(str(tmp_path)))['reference_held_uv'] < 0.01
+
+
+def test_jitter_fails_when_the_resistor_makes_no_noise(tmp_path, corner_temperature):
+    write_jitter(str(tmp_path), decay=lambda f: 0.3 * thermal_density())
+    with pytest.raises(measure.MeasureError, match='4kTR'):
+        measure.jitter(str(tmp_path))
+
+
+@pytest.mark.parametrize('crossing', [(-5e4, 30e-6, JITTER_RESISTANCE, 0.3), (5e4, 30e-6, JITTER_RESISTANCE, 1.3)])
+def test_jitter_refuses_a_falling_slope_or_a_ratio_above_one(tmp_path, corner_temperature, crossing):
+    write_jitter(str(tmp_path), crossing=crossing)
+    with pytest.raises(measure.MeasureError):
+        measure.jitter(str(tmp_path))
+
+
+def test_jitter_fails_on_missing_files(tmp_path, corner_temperature):
+    with pytest.raises(measure.MeasureError, match='no such waveform'):
+        measure.jitter(str(tmp_path))
+    write_jitter(str(tmp_path))
+    os.remove(tmp_path / 'jitter_crossing.txt')
+    with pytest.raises(measure.MeasureError, match='no such file'):
+        measure.jitter(str(tmp_path))
+
+
+def test_jitter_refuses_garbled_inputs(tmp_path, corner_temperature):
+    write_jitter(str(tmp_path))
+    shutil.copy(os.path.join(HERE, 'cases', 'jitter_short_crossing.txt'), tmp_path / 'jitter_crossing.txt')
+    with pytest.raises(measure.MeasureError, match='expected slope'):
+        measure.jitter(str(tmp_path))
+    write_jitter(str(tmp_path))
+    shutil.copy(os.path.join(HERE, 'cases', 'jitter_garbled_noise.txt'), tmp_path / 'jitter_noise.txt')
+    with pytest.raises(measure.MeasureError):
+        measure.jitter(str(tmp_path))
+
+
+def test_jitter_needs_the_corner_temperature(tmp_path, monkeypatch):
+    monkeypatch.delenv('SIGNOFF_TEMP', raising=False)
+    write_jitter(str(tmp_path))
+    with pytest.raises(measure.MeasureError, match='SIGNOFF_TEMP'):
+        measure.jitter(str(tmp_path))
