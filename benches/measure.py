@@ -311,7 +311,7 @@ def jitter(folder):
     low = 1 / (math.pi * math.exp(EULER_GAMMA) * period)
 
     # a decade below the band the decay node's density is the discharge resistor's thermal noise, seen
-    # through the drawn core; lower down, leakage flicker adds to it at 85 C
+    # through the drawn core; lower down, an excess of 1/f shape adds to it at 85 C
     thermal = math.sqrt(4 * BOLTZMANN * (float(temperature) + 273.15) * resistance)
     plateau = min(range(len(frequency)), key=lambda k: abs(math.log(frequency[k] * 10 / low)))
     resistor_ratio = decay[plateau] / thermal
