@@ -56,8 +56,8 @@ chold inn 0 2p
 xtrip vdd 0 inp inn pbias trip flaro_comp
 xtripschmitt vdd 0 trip tripsch flaro_schmitt
 ctripsch tripsch 0 5f
-rhalf1 vdd half 1meg noisy=0
-rhalf2 half 0 1meg noisy=0
+rhalf1 vdd half 1meg
+rhalf2 half 0 1meg
 
 * one discharge resistor on its own, for its resistance
 irtest 0 rtop dc 10n

@@ -330,7 +330,7 @@ def jitter(folder):
     held = math.sqrt(band_power(frequency, reference, low, passed))
     comparator_noise = math.sqrt(band_power(frequency, output, low)) / gain[0]
 
-    # the pair's precharge noise is frozen when its switches open and is shared in the ratio of cc1 to cc2
+    # the pair's precharge noise is frozen when its switches open and is shared in about the ratio a
     sampled = math.sqrt(ratio ** 2 * band_power(frequency, charged, frequency[0])
                         + (1 - ratio) ** 2 * band_power(frequency, reset, frequency[0]))
     reference_noise = math.sqrt(held ** 2 + sampled ** 2)
