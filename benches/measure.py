@@ -269,7 +269,6 @@ def phases(folder):
     return [('gap_a_ns', 1e9 * arm_a), ('gap_b_ns', 1e9 * arm_b), ('gap_ns', 1e9 * min(arm_a, arm_b))]
 
 
-
 BOLTZMANN = 1.380649e-23
 EULER_GAMMA = 0.5772156649
 
@@ -321,7 +320,7 @@ def jitter(folder):
 
     # The arms swap roles each half period, so comparator noise enters the period as n(t) - n(t + T/2),
     # weighted 4 sin^2(pi f T/2): slow noise cancels like an offset. For 1/f noise that weight equals a
-    # sharp lower band edge at 1/(pi e^gamma T), about f/5.6, which every part is integrated from.
+    # sharp lower band edge at 1/(pi e^gamma T), the clock frequency over 5.6, from which every part is integrated.
     # The decay node restarts from VDD each half period and loses about a sixth of its rms to that edge.
     # Node noise counts as far as the comparator passes it, by its gain relative to the lowest frequency.
     gain = [o / i for o, i in zip(output, referred)]
