@@ -183,7 +183,7 @@ Whole sign-off run
    ``.ci/run`` on a clean clone on 8 cores took 17 min 54 s, while a crossings run shared the cores: 42 tests, the core configuration (DRC, LVS, extraction, core bench at three corners and the planted layout fault) in under half a minute, and the flaro configuration in 991 s for the specification rows and its planted circuit fault. The earlier ``signoff run signoff/flaro.toml -j 8`` alone took 12 min. The flaro configuration ends SIGNOFF OPEN and the core configuration SIGNOFF PASS. The last clean-clone ``.ci/run`` (51 tests, both configurations, the phases bench added) took 17 min 9 s on 8 cores with nothing else running; the flaro configuration's specification rows took 943 s and its planted fault 67 s.
 
 Jitter estimate
-   ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is an estimate from .noise (jitter bench, extracted core with the bias, comparator and Schmitt trigger schematic). A transient of the core with phases from the bench, as in the core bench, gives arm A's slope at its crossing in phase 3 and the two decay times, whose sum is taken as T. The phase sources' dc values then hold phase 1, and .noise gives the density on voa (arm A decaying) and vob (arm B holding the reference), with the comparator and its Schmitt trigger as the load. A second comparator is set to its trip point by a dc sweep of inp with inn at the reference level of the crossing, and .noise at its output gives its gain and its output noise. benches/measure.py integrates each part from a band edge of 1/(pi e^gamma T), the clock frequency over 5.6, to 1 GHz (5.2 to 7.9 kHz at the three corners). The edge comes from the swap, which cancels comparator noise slower than a half period like an offset; the node densities are weighted by the comparator's gain relative to its low-frequency gain, and the comparator's output noise is divided by that gain. The reference part also holds the noise that arm A's precharge switches leave on Cc1 and Cc2 when they open (.noise on shra and top2 while the pair precharges, whole band), weighted by a and 1 - a, which is close to the split of the capacitance between the two nodes, because a static .noise cannot see a sampled charge. Two crossings a period give a period jitter of sqrt(2) times the crossing's sigma. ``signoff sim signoff/flaro.toml jitter --corner tt,slow_cold,fast_hot --samples 0 -j 2`` reads, at tt, slow_cold and fast_hot: period_jitter_pct 0.0238, 0.0233 and 0.0227 %, decay_noise_uv 36.1, 30.2 and 41.7, reference_noise_uv 45.6, 36.8 and 81.6 (held part 12.1, 10.2 and 62.3, sampled part 44.0, 35.4 and 52.6), comparator_noise_uv 214, 189 and 213, slope_mv_per_us 46.8, 34.7 and 63.8, T 28.2, 34.2 and 22.7 us, and a crossing sigma of 4.75, 5.62 and 3.64 ns. The comparator sets most of it. The estimate leaves out the loop delays from T (the 32.14 kHz of the osc bench at tt in the README is a period about 10 % longer, so the percentage reads that much high) and the jitter of the delay stage, the Schmitt trigger and the toggle. The decay node restarts from VDD each half period, so its whole-band noise would count, and the band edge drops about a sixth of its rms. In the held phase the reference node floats at the level its leakage sets (0.29 V at tt, against 0.59 V in operation), so its held part is approximate.
+   ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is an estimate from .noise (jitter bench, extracted core with the bias, comparator and Schmitt trigger schematic). A transient of the core with phases from the bench, as in the core bench, gives arm A's slope at its crossing in phase 3 and the two decay times, whose sum is taken as T. The phase sources' dc values then hold phase 1, and .noise gives the density on voa (arm A decaying) and vob (arm B holding the reference), with the comparator and its Schmitt trigger as the load. A second comparator is set to its trip point by a dc sweep of inp with inn at the reference level of the crossing, and .noise at its output gives its gain and its output noise. benches/measure.py integrates each part from a band edge of 1/(pi e^gamma T), the clock frequency over 5.6 (5.2 to 7.9 kHz at the three corners), to 1 GHz. The edge comes from the swap, which cancels comparator noise slower than a half period like an offset; the node densities are weighted by the comparator's gain relative to its low-frequency gain, and the comparator's output noise is divided by that gain. The reference part also holds the noise that arm A's precharge switches leave on Cc1 and Cc2 when they open (.noise on shra and top2 while the pair precharges, whole band), weighted by a and 1 - a, which is close to the split of the capacitance between the two nodes, because a static .noise cannot see a sampled charge. Two crossings a period give a period jitter of sqrt(2) times the crossing's sigma. ``signoff sim signoff/flaro.toml jitter --corner tt,slow_cold,fast_hot --samples 0 -j 2`` reads, at tt, slow_cold and fast_hot: period_jitter_pct 0.0238, 0.0233 and 0.0227 %, decay_noise_uv 36.1, 30.2 and 41.7, reference_noise_uv 45.6, 36.8 and 81.6 (held part 12.1, 10.2 and 62.3, sampled part 44.0, 35.4 and 52.6), comparator_noise_uv 214, 189 and 213, slope_mv_per_us 46.8, 34.7 and 63.8, T 28.2, 34.2 and 22.7 us, and a crossing sigma of 4.75, 5.62 and 3.64 ns. The comparator sets most of it. The estimate leaves out the loop delays from T (the 32.14 kHz of the osc bench at tt in the README is a period about 10 % longer, so the percentage reads that much high) and the jitter of the delay stage, the Schmitt trigger and the toggle. The decay node restarts from VDD each half period, so its whole-band noise would count, and the band edge drops about a sixth of its rms. In the held phase the reference node floats at the level its leakage sets (0.29 V at tt, against 0.59 V in operation), so its held part is approximate.
 
    Resistor noise. A hand deck with the tt model header of the bench's run folder, one flaro_rd, one res_high_po_0p35 of l = 712 and one res_generic_po of 0.33 by 100 um, each fed by a 10 nA source with ac 1 (``ngspice -b`` with SPICE_USERINIT_DIR at a .spiceinit holding ``set ngbehavior=hsa``), gives .noise densities equal to sqrt(4kTR) at 27 C to four digits: 307.18 nV/rtHz for flaro_rd at 5.692 Mohm, 108.44 nV/rtHz for the segment at 709.4 kohm and 17.08 nV/rtHz for the res_generic_po section at 17.59 kohm. Through the extracted core, the bench compares voa's density a decade below the band edge with sqrt(4kTR) of the flaro_rd in its own deck and fails outside 0.95 to 1.05; it reads 0.9996, 0.9996 and 1.0084 at tt, slow_cold and fast_hot. Below a few hundred hertz at fast_hot an excess of 1/f shape, not traced to its device, raises voa's density to 2.5 times the thermal figure at 1 Hz.
 
