@@ -9,8 +9,10 @@ CROSSINGS := slow_cold_passive_low,fast_hot_passive_high,fast_hot_low_supply
 CROSSING_BENCHES := osc startup drift supply trim buffer share ramp delay reference comparator
 CORE_CELLS := flaro_rd flaro_tsw_n flaro_tsw_p flaro_leakamp flaro_share
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MODEL_SOURCES := model/flaro_params.sv model/flaro_arm.sv model/flaro.sv model/flaro_meter.sv
+VERILATOR_FLAGS := --binary --timing --quiet -O2 -CFLAGS -O2 -Wno-ZERODLY -j 2
 
-.PHONY: netlists layout picture sim test signoff check stall crossings clean
+.PHONY: netlists layout picture model sim test signoff check stall crossings clean
 
 netlists: $(NETLISTS) build/layout/flaro_core.spice
 
@@ -37,10 +39,17 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
 
+model: build/model/flaro_model build/model/flaro_check
+
+build/model/%: $(MODEL_SOURCES) model/%.sv
+	@mkdir -p $@.obj
+	verilator $(VERILATOR_FLAGS) --top-module $* --Mdir $@.obj -o ../$* $^
+	@test -x $@
+
 sim: netlists layout
 	signoff sim signoff/flaro.toml $(BENCH) --corner $(CORNER)
 
-test: netlists
+test: netlists model
 	python3 -m pytest -q tests
 
 signoff: netlists layout

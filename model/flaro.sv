@@ -1,0 +1,87 @@
+module flaro (
+  input  flaro_params::params_t p,
+  input  logic                  por,
+  input  logic [3:0]            trim,
+  output logic                  clk,
+  output real                   t_clk,
+  output logic                  forced
+);
+  timeunit 1s;
+  timeprecision 1fs;
+
+  flaro_arm arm_a (.vdd(p.vdd), .tau(p.tau_a), .leak(p.leak_a), .start(p.start_a), .ratio(p.ratio_a[trim]));
+  flaro_arm arm_b (.vdd(p.vdd), .tau(p.tau_b), .leak(p.leak_b), .start(p.start_b), .ratio(p.ratio_b[trim]));
+
+  // Events are scheduled on the simulator's femtosecond grid but carry their exact times, so
+  // that the edges of clk (t_clk) are exact. An event left over from an earlier half is void.
+  event released;
+  event decided;
+  int unsigned half = 0;
+  logic a_decays = 1'b0;
+  real t_release;
+  real t_decision;
+
+  initial begin
+    clk = 1'b0;
+    forced = 1'b0;
+  end
+
+  // toggle: the other arm is released; clk is high while arm a decays
+  task automatic swap(real t, logic by_stall);
+    half++;
+    a_decays = !a_decays;
+    t_release = t;
+    t_clk = t;
+    forced = by_stall;
+    clk = a_decays;
+    -> released;
+  endtask
+
+  // power-on clear: both arms ready, arm a released first
+  always @(por) begin
+    if (por) begin
+      half++;
+      a_decays = 1'b0;
+      clk = 1'b0;
+    end else begin
+      swap($realtime, 1'b0);
+    end
+  end
+
+  // comparator: decides when inp - inn crosses offset
+  always @(released) fork
+    begin
+      automatic int unsigned this_half = half;
+      automatic real t_start = t_release;
+      automatic real wait_time = a_decays ? arm_a.reaches(arm_b.shared() + p.offset)
+                                          : arm_b.reaches(arm_a.shared() - p.offset);
+      if (wait_time < flaro_params::NEVER) begin
+        #(t_start + wait_time - $realtime);
+        if (this_half == half) begin
+          t_decision = t_start + wait_time;
+          -> decided;
+        end
+      end
+    end
+  join_none
+
+  // loop and delay stage
+  always @(decided) fork
+    begin
+      automatic int unsigned this_half = half;
+      automatic real t_swap = t_decision + (a_decays ? p.loop_a : p.loop_b) + p.tx[trim];
+      #(t_swap - $realtime);
+      if (this_half == half) swap(t_swap, 1'b0);
+    end
+  join_none
+
+  // stall timer: a release forces the next one after stall
+  always @(released) fork
+    begin
+      automatic int unsigned this_half = half;
+      automatic real t_swap = t_release + p.stall;
+      #(t_swap - $realtime);
+      if (this_half == half) swap(t_swap, 1'b1);
+    end
+  join_none
+endmodule

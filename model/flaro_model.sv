@@ -1,0 +1,33 @@
+module flaro_model;
+  timeunit 1s;
+  timeprecision 1fs;
+
+  localparam int STDERR = 32'h8000_0002;
+
+  flaro_params::params_t p;
+  flaro_meter meter (.p);
+
+  initial begin
+    string file;
+    real high;
+    real low;
+    logic high_forced;
+    logic low_forced;
+    // keeps Verilator's run summary off stdout, which carries only the result lines
+    $c("Verilated::threadContextp()->quiet(true);");
+    if (!$value$plusargs("params=%s", file)) $fatal(1, "flaro_model: no parameter file, run with +params=FILE");
+    p = flaro_params::read(file);
+    for (int code = 0; code < flaro_params::CODES; code++) begin
+      meter.measure(code, high, low, high_forced, low_forced);
+      if (high_forced && low_forced)
+        $fatal(1, "flaro_model: code %0d never crosses, the stall timer forced every swap", code);
+      if (high_forced || low_forced)
+        $fwrite(STDERR, "flaro_model: code %0d: the stall timer forced the %s half\n", code,
+                high_forced ? "high" : "low");
+      $display("code %0d period_s %.12e high_s %.12e low_s %.12e", code, high + low, high, low);
+    end
+    $display("model done");
+    // the run ends when the stopped loop has no events left; $finish would print to stdout
+    meter.stop();
+  end
+endmodule
