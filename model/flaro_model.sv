@@ -6,6 +6,7 @@ module flaro_model;
 
   flaro_params::params_t p;
   flaro_meter meter (.p);
+  bit done = 1'b0;
 
   initial begin
     string file;
@@ -28,6 +29,10 @@ module flaro_model;
     end
     $display("model done");
     // the run ends when the stopped loop has no events left; $finish would print to stdout
+    done = 1'b1;
     meter.stop();
   end
+
+  // a loop that stops before the last code leaves no events and would end the run quietly
+  final if (!done) $fatal(1, "flaro_model: the model stopped before the last code");
 endmodule

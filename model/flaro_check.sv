@@ -1,0 +1,247 @@
+module flaro_check;
+  timeunit 1s;
+  timeprecision 1fs;
+
+  import flaro_params::*;
+
+  localparam real PERIOD_TOLERANCE = 1e-4;
+  localparam real STALL_TOLERANCE = 1e-9;
+  localparam real TEST_OFFSET = 5e-3;
+  localparam int DEFAULT_CODE = 8;
+
+  typedef struct {
+    real high [CODES];
+    real low [CODES];
+    logic high_forced [CODES];
+    logic low_forced [CODES];
+  } run_t;
+
+  params_t p;
+  params_t given;
+  flaro_meter meter (.p);
+  bit done = 1'b0;
+  int checks = 0;
+
+  function automatic void expect_that(bit condition, string message);
+    if (!condition) $fatal(1, "flaro_check: %s", message);
+    checks++;
+  endfunction
+
+  function automatic real magnitude(real x);
+    return x < 0 ? -x : x;
+  endfunction
+
+  // closed form of a half period: decay from vdd to the threshold, then loop and delay stage,
+  // cut short by the stall timer
+  function automatic real half_closed_form(real vdd, real tau, real leak, real start, real loop_delay,
+                                           real tx, real stall, real threshold);
+    real crossing;
+    if (threshold >= vdd) crossing = 0;
+    else if (threshold <= leak) return stall;
+    else crossing = start + tau * $ln((vdd - leak) / (threshold - leak));
+    if (crossing < 0) crossing = 0;
+    if (crossing >= stall) return stall;
+    return crossing + loop_delay + tx < stall ? crossing + loop_delay + tx : stall;
+  endfunction
+
+  // high: arm a decays to arm b's level + offset; low: arm b decays to arm a's level - offset
+  function automatic real high_closed_form(params_t q, int k);
+    return half_closed_form(q.vdd, q.tau_a, q.leak_a, q.start_a, q.loop_a, q.tx[k], q.stall,
+                            q.ratio_b[k] * q.vdd + q.offset);
+  endfunction
+
+  function automatic real low_closed_form(params_t q, int k);
+    return half_closed_form(q.vdd, q.tau_b, q.leak_b, q.start_b, q.loop_b, q.tx[k], q.stall,
+                            q.ratio_a[k] * q.vdd - q.offset);
+  endfunction
+
+  task automatic run_codes(params_t q, output run_t r);
+    p = q;
+    for (int k = 0; k < CODES; k++)
+      meter.measure(k, r.high[k], r.low[k], r.high_forced[k], r.low_forced[k]);
+  endtask
+
+  task automatic check_closed_form(run_t r);
+    real period;
+    real expected;
+    real worst = 0;
+    for (int k = 0; k < CODES; k++) begin
+      expect_that(!(r.high_forced[k] && r.low_forced[k]),
+                  $sformatf("code %0d never crosses, the stall timer forced every swap", k));
+      period = r.high[k] + r.low[k];
+      expected = high_closed_form(given, k) + low_closed_form(given, k);
+      expect_that(magnitude(period / expected - 1) <= PERIOD_TOLERANCE,
+                  $sformatf("code %0d: period %.9e s against %.9e s from the closed form", k, period, expected));
+      expect_that(magnitude(r.high[k] - high_closed_form(given, k)) <= PERIOD_TOLERANCE * expected,
+                  $sformatf("code %0d: high time %.9e s against %.9e s from the closed form", k, r.high[k],
+                            high_closed_form(given, k)));
+      expect_that(magnitude(r.low[k] - low_closed_form(given, k)) <= PERIOD_TOLERANCE * expected,
+                  $sformatf("code %0d: low time %.9e s against %.9e s from the closed form", k, r.low[k],
+                            low_closed_form(given, k)));
+      if (magnitude(period / expected - 1) > worst) worst = magnitude(period / expected - 1);
+    end
+    $display("period_error_max = %.3e", worst);
+  endtask
+
+  // An offset moves arm a's crossing up by x_high = offset/(level_b - leak_a) and arm b's down by
+  // x_low = offset/(level_a - leak_b): the halves move apart by tau·(x_high + x_low), about
+  // 2·tau·offset/level, and the period moves by the arms' difference plus terms of order tau·x².
+  task automatic check_offset();
+    params_t with_offset = given;
+    params_t without = given;
+    run_t r;
+    run_t r0;
+    real x_high;
+    real x_low;
+    real split;
+    real second_order;
+    real first_order_sum;
+    if (with_offset.offset == 0) with_offset.offset = TEST_OFFSET;
+    without.offset = 0;
+    run_codes(with_offset, r);
+    run_codes(without, r0);
+    for (int k = 0; k < CODES; k++) begin
+      expect_that(!(r.high_forced[k] || r.low_forced[k] || r0.high_forced[k] || r0.low_forced[k]),
+                  $sformatf("code %0d: the offset check needs a crossing in every half", k));
+      x_high = with_offset.offset / (given.ratio_b[k] * given.vdd - given.leak_a);
+      x_low = with_offset.offset / (given.ratio_a[k] * given.vdd - given.leak_b);
+      split = -(given.tau_a * x_high + given.tau_b * x_low);
+      first_order_sum = given.tau_b * x_low - given.tau_a * x_high;
+      second_order = given.tau_a * x_high * x_high + given.tau_b * x_low * x_low + 1e-15;
+      expect_that(magnitude((r.high[k] - r.low[k]) - (r0.high[k] - r0.low[k]) - split) <= second_order,
+                  $sformatf("code %0d: offset %g V moves high minus low by %.6e s, expected %.6e s", k,
+                            with_offset.offset, (r.high[k] - r.low[k]) - (r0.high[k] - r0.low[k]), split));
+      expect_that(magnitude((r.high[k] + r.low[k]) - (r0.high[k] + r0.low[k]) - first_order_sum) <= second_order,
+                  $sformatf("code %0d: offset %g V moves the period by %.6e s, expected %.6e s within %.3e s", k,
+                            with_offset.offset, (r.high[k] + r.low[k]) - (r0.high[k] + r0.low[k]),
+                            first_order_sum, second_order));
+    end
+    $display("offset_split_s = %.6e", (r.high[DEFAULT_CODE] - r.low[DEFAULT_CODE]) - (r0.high[DEFAULT_CODE] - r0.low[DEFAULT_CODE]));
+    $display("offset_period_change_s = %.6e", (r.high[DEFAULT_CODE] + r.low[DEFAULT_CODE]) - (r0.high[DEFAULT_CODE] + r0.low[DEFAULT_CODE]));
+  endtask
+
+  // frequency rises from one code to the next when ln(1/a) of both arms and tx fall, and falls
+  // when they rise; every step also follows the closed form
+  task automatic check_order(run_t r);
+    real f [CODES];
+    real step;
+    real expected_step;
+    real step_max = 0;
+    int ordered = 0;
+    bit falls;
+    bit rises;
+    for (int k = 0; k < CODES; k++) f[k] = 1 / (r.high[k] + r.low[k]);
+    for (int k = 0; k + 1 < CODES; k++) begin
+      falls = given.ratio_a[k + 1] > given.ratio_a[k] && given.ratio_b[k + 1] > given.ratio_b[k]
+              && given.tx[k + 1] <= given.tx[k];
+      rises = given.ratio_a[k + 1] < given.ratio_a[k] && given.ratio_b[k + 1] < given.ratio_b[k]
+              && given.tx[k + 1] >= given.tx[k];
+      if (falls) expect_that(f[k + 1] > f[k], $sformatf("codes %0d to %0d: ln(1/a) and tx fall, frequency does not rise", k, k + 1));
+      if (rises) expect_that(f[k + 1] < f[k], $sformatf("codes %0d to %0d: ln(1/a) and tx rise, frequency does not fall", k, k + 1));
+      if (falls || rises) ordered++;
+      step = f[k + 1] / f[k] - 1;
+      expected_step = (high_closed_form(given, k) + low_closed_form(given, k))
+                      / (high_closed_form(given, k + 1) + low_closed_form(given, k + 1)) - 1;
+      expect_that(magnitude(step - expected_step) <= 2 * PERIOD_TOLERANCE,
+                  $sformatf("codes %0d to %0d: step %.6e against %.6e from the closed form", k, k + 1, step, expected_step));
+      if (magnitude(step) > step_max) step_max = magnitude(step);
+    end
+    expect_that(ordered > 0, "no pair of codes in which ln(1/a) of both arms and tx move the same way");
+    $display("trim_step_pct = %.6f", 100 * step_max);
+  endtask
+
+  task automatic expect_halves(params_t q, string what, bit high_stalls, bit low_stalls);
+    real high;
+    real low;
+    logic high_forced;
+    logic low_forced;
+    p = q;
+    meter.measure(DEFAULT_CODE, high, low, high_forced, low_forced);
+    if (high_stalls)
+      expect_that(high_forced && magnitude(high - q.stall) <= STALL_TOLERANCE * q.stall,
+                  $sformatf("%s: high time %.9e s, forced %0d, against a forced swap at the stall time %.9e s",
+                            what, high, high_forced, q.stall));
+    else
+      expect_that(!high_forced && magnitude(high - high_closed_form(q, DEFAULT_CODE)) <= PERIOD_TOLERANCE * q.stall,
+                  $sformatf("%s: high time %.9e s, forced %0d, against %.9e s from the closed form", what,
+                            high, high_forced, high_closed_form(q, DEFAULT_CODE)));
+    if (low_stalls)
+      expect_that(low_forced && magnitude(low - q.stall) <= STALL_TOLERANCE * q.stall,
+                  $sformatf("%s: low time %.9e s, forced %0d, against a forced swap at the stall time %.9e s",
+                            what, low, low_forced, q.stall));
+    else
+      expect_that(!low_forced && magnitude(low - low_closed_form(q, DEFAULT_CODE)) <= PERIOD_TOLERANCE * q.stall,
+                  $sformatf("%s: low time %.9e s, forced %0d, against %.9e s from the closed form", what,
+                            low, low_forced, low_closed_form(q, DEFAULT_CODE)));
+  endtask
+
+  // shared level of the other arm that puts the decaying arm's crossing at time t after its release
+  function automatic real ratio_for_crossing(real t, real vdd, real tau, real leak, real start, real offset_shift,
+                                             string what);
+    real ratio = (leak + (vdd - leak) * $exp(-(t - start) / tau) - offset_shift) / vdd;
+    expect_that(ratio > 0 && ratio < 1, $sformatf("%s: no ratio between 0 and 1 places the crossing at %.6e s", what, t));
+    return ratio;
+  endfunction
+
+  task automatic check_stall();
+    params_t q;
+    real delay_a = given.loop_a + given.tx[DEFAULT_CODE];
+    real delay_b = given.loop_b + given.tx[DEFAULT_CODE];
+    expect_that(delay_a > 0 && delay_b > 0, "the stall check needs a loop delay to place a crossing inside it");
+
+    q = given;
+    q.leak_a = given.ratio_b[DEFAULT_CODE] * given.vdd + given.offset + 0.01 * given.vdd;
+    expect_halves(q, "arm a never crosses", 1, 0);
+    q = given;
+    q.leak_b = given.ratio_a[DEFAULT_CODE] * given.vdd - given.offset + 0.01 * given.vdd;
+    expect_halves(q, "arm b never crosses", 0, 1);
+    q = given;
+    q.leak_a = given.ratio_b[DEFAULT_CODE] * given.vdd + given.offset + 0.01 * given.vdd;
+    q.leak_b = given.ratio_a[DEFAULT_CODE] * given.vdd - given.offset + 0.01 * given.vdd;
+    expect_halves(q, "neither arm crosses", 1, 1);
+
+    q = given;
+    q.ratio_b[DEFAULT_CODE] = ratio_for_crossing(1.25 * given.stall, given.vdd, given.tau_a, given.leak_a,
+                                               given.start_a, given.offset, "arm a crosses late");
+    expect_halves(q, "arm a crosses after the stall time", 1, 0);
+    q = given;
+    q.ratio_a[DEFAULT_CODE] = ratio_for_crossing(1.25 * given.stall, given.vdd, given.tau_b, given.leak_b,
+                                               given.start_b, -given.offset, "arm b crosses late");
+    expect_halves(q, "arm b crosses after the stall time", 0, 1);
+
+    q = given;
+    q.ratio_b[DEFAULT_CODE] = ratio_for_crossing(given.stall - delay_a / 2, given.vdd, given.tau_a, given.leak_a,
+                                               given.start_a, given.offset, "arm a's release comes late");
+    expect_halves(q, "arm a crosses but its release would follow the stall time", 1, 0);
+    q = given;
+    q.ratio_a[DEFAULT_CODE] = ratio_for_crossing(given.stall - delay_b / 2, given.vdd, given.tau_b, given.leak_b,
+                                               given.start_b, -given.offset, "arm b's release comes late");
+    expect_halves(q, "arm b crosses but its release would follow the stall time", 0, 1);
+
+    q = given;
+    q.ratio_b[DEFAULT_CODE] = ratio_for_crossing(given.stall - 2 * delay_a, given.vdd, given.tau_a, given.leak_a,
+                                               given.start_a, given.offset, "arm a's release comes early");
+    q.ratio_a[DEFAULT_CODE] = ratio_for_crossing(given.stall - 2 * delay_b, given.vdd, given.tau_b, given.leak_b,
+                                               given.start_b, -given.offset, "arm b's release comes early");
+    expect_halves(q, "both arms released just before the stall time", 0, 0);
+  endtask
+
+  initial begin
+    string file;
+    run_t r;
+    $c("Verilated::threadContextp()->quiet(true);");
+    if (!$value$plusargs("params=%s", file)) $fatal(1, "flaro_check: no parameter file, run with +params=FILE");
+    given = read(file);
+    run_codes(given, r);
+    check_closed_form(r);
+    check_order(r);
+    check_offset();
+    check_stall();
+    $display("flaro_check: %0d checks passed on %s", checks, file);
+    done = 1'b1;
+    meter.stop();
+  end
+
+  // a loop that stops before the last code leaves no events and would end the run quietly
+  final if (!done) $fatal(1, "flaro_check: the run ended before the last check");
+endmodule
