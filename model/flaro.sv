@@ -48,7 +48,8 @@ module flaro (
     end
   end
 
-  // comparator: decides when inp - inn crosses offset
+  // comparator: inp is arm a's output and inn arm b's; it decides when inp - inn crosses offset,
+  // so a decaying arm a ends at inn + offset and a decaying arm b at inp - offset
   always @(released) fork
     begin
       automatic int unsigned this_half = half;
@@ -65,7 +66,7 @@ module flaro (
     end
   join_none
 
-  // loop and delay stage
+  // loop delay, then the delay stage's tx at the trim code
   always @(decided) fork
     begin
       automatic int unsigned this_half = half;

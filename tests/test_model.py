@@ -21,6 +21,7 @@ GARBLED = {
     'model_unknown_key.txt': 'unknown key delay',
     'model_ratio_above_one.txt': 'ratio_b at code 3 is 1.0286, not between 0 and 1',
     'model_negative_tx.txt': 'tx at code 15 is -8.49e-07, negative',
+    'model_zero_tau.txt': 'tau_a 0 is not positive',
     'model_never_crosses.txt': 'code 0 never crosses',
 }
 
@@ -61,6 +62,9 @@ def model_output(params):
     assert lines[-1] == 'model done'
     rows = [LINE.match(line) for line in lines[:-1]]
     assert all(rows) and len(rows) == 16, result.stdout
+    for row in rows:
+        for number in row.groups()[1:]:
+            assert len(re.sub(r'[^0-9]', '', number.split('e')[0]).lstrip('0')) >= 9, number
     assert [int(row.group(1)) for row in rows] == list(range(16))
     return [tuple(float(row.group(i)) for i in (2, 3, 4)) for row in rows]
 
