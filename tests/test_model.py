@@ -134,6 +134,27 @@ def test_frequency_follows_code_both_ways(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
+def test_file_layout_does_not_matter(tmp_path):
+    nominal = model_output(case('model_nominal.txt'))
+    assert model_output(case('model_layout.txt')) == nominal
+    with open(case('model_layout.txt')) as f:
+        (tmp_path / 'crlf.txt').write_bytes(f.read().replace('\n', '\r\n').encode())
+    assert model_output(str(tmp_path / 'crlf.txt')) == nominal
+
+
+def test_table_entries_act_at_their_own_codes(tmp_path):
+    p = read_params(case('model_nominal.txt'))
+    exchanged = dict(p, **{key: list(p[key]) for key in TABLES})
+    for key in TABLES:
+        exchanged[key][3], exchanged[key][4] = p[key][4], p[key][3]
+    write_params(tmp_path / 'exchanged.txt', exchanged)
+    before = model_output(case('model_nominal.txt'))
+    after = model_output(str(tmp_path / 'exchanged.txt'))
+    assert after[3] == pytest.approx(before[4], rel=1e-12) and after[4] == pytest.approx(before[3], rel=1e-12)
+    for code in set(range(16)) - {3, 4}:
+        assert after[code] == pytest.approx(before[code], rel=1e-12)
+
+
 @pytest.mark.parametrize('name', sorted(GARBLED))
 @pytest.mark.parametrize('binary', [MODEL, CHECK])
 def test_garbled_case_stops(binary, name):
