@@ -93,7 +93,7 @@ module flaro_check;
     run_t r0;
     real x_high;
     real x_low;
-    real split;
+    real expected_split;
     real second_order;
     real first_order_sum;
     if (with_offset.offset == 0) with_offset.offset = TEST_OFFSET;
@@ -105,12 +105,12 @@ module flaro_check;
                   $sformatf("code %0d: the offset check needs a crossing in every half", k));
       x_high = with_offset.offset / (given.ratio_b[k] * given.vdd - given.leak_a);
       x_low = with_offset.offset / (given.ratio_a[k] * given.vdd - given.leak_b);
-      split = -(given.tau_a * x_high + given.tau_b * x_low);
+      expected_split = -(given.tau_a * x_high + given.tau_b * x_low);
       first_order_sum = given.tau_b * x_low - given.tau_a * x_high;
       second_order = given.tau_a * x_high * x_high + given.tau_b * x_low * x_low + 1e-15;
-      expect_that(magnitude((r.high[k] - r.low[k]) - (r0.high[k] - r0.low[k]) - split) <= second_order,
+      expect_that(magnitude((r.high[k] - r.low[k]) - (r0.high[k] - r0.low[k]) - expected_split) <= second_order,
                   $sformatf("code %0d: offset %g V moves high minus low by %.6e s, expected %.6e s", k,
-                            with_offset.offset, (r.high[k] - r.low[k]) - (r0.high[k] - r0.low[k]), split));
+                            with_offset.offset, (r.high[k] - r.low[k]) - (r0.high[k] - r0.low[k]), expected_split));
       expect_that(magnitude((r.high[k] + r.low[k]) - (r0.high[k] + r0.low[k]) - first_order_sum) <= second_order,
                   $sformatf("code %0d: offset %g V moves the period by %.6e s, expected %.6e s within %.3e s", k,
                             with_offset.offset, (r.high[k] + r.low[k]) - (r0.high[k] + r0.low[k]),
