@@ -155,6 +155,25 @@ def test_table_entries_act_at_their_own_codes(tmp_path):
         assert after[code] == pytest.approx(before[code], rel=1e-12)
 
 
+def test_one_arm_stalled_reports_forced_half(tmp_path):
+    p = read_params(case('model_nominal.txt'))
+    write_params(tmp_path / 'stalled.txt', dict(p, leak_a=0.9))
+    result = run(MODEL, str(tmp_path / 'stalled.txt'))
+    assert result.returncode == 0, result.stdout + result.stderr
+    for code, (period, high, low) in enumerate(model_output(str(tmp_path / 'stalled.txt'))):
+        assert high == pytest.approx(p['stall'], rel=1e-9, abs=0)
+        assert low == pytest.approx(closed_form(p, code)[2], rel=1e-6, abs=0)
+        assert f'code {code}: the stall timer forced the high half' in result.stderr
+
+
+def test_check_bench_that_cannot_run_fails(tmp_path):
+    p = read_params(case('model_nominal.txt'))
+    write_params(tmp_path / 'no_delay.txt', dict(p, loop_a=0.0, tx=[0.0] * 16))
+    result = run(CHECK, str(tmp_path / 'no_delay.txt'))
+    assert result.returncode != 0
+    assert 'the stall check needs a loop delay' in result.stdout + result.stderr
+
+
 @pytest.mark.parametrize('name', sorted(GARBLED))
 @pytest.mark.parametrize('binary', [MODEL, CHECK])
 def test_garbled_case_stops(binary, name):

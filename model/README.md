@@ -62,4 +62,4 @@ It prints `period_error_max`, the largest relative error of the period, `trim_st
 
 ## Tests
 
-`tests/test_model.py`, run by `make test`, runs the check bench on `tests/cases/model_nominal.txt` and `model_offset.txt`, compares the model's 16 periods, high and low times on both with a closed form computed in the test within 1e-6, swaps ratio_a and ratio_b and reverses the tables, and runs both binaries on each garbled case and on a missing file.
+`tests/test_model.py`, run by `make test`, runs the check bench on `tests/cases/model_nominal.txt` and `model_offset.txt` and compares the model's 16 periods, high and low times on both with a closed form computed in the test within 1e-6. It swaps ratio_a and ratio_b, reverses the tables, exchanges the table entries of two codes, rewrites the nominal file in another layout (`model_layout.txt`) and with CRLF line ends, stalls one arm, takes away the delays that the stall check needs, and runs both binaries on each garbled case and on a missing file.
