@@ -46,13 +46,13 @@ build/model/%: $(MODEL_SOURCES) model/%.sv
 	verilator $(VERILATOR_FLAGS) --top-module $* --Mdir $@.obj -o ../$* $^
 	@test -x $@
 
-sim: netlists layout
+sim: netlists layout model
 	signoff sim signoff/flaro.toml $(BENCH) --corner $(CORNER)
 
 test: netlists model
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -66,11 +66,11 @@ module flaro (
     end
   join_none
 
-  // loop delay, then the delay stage's tx at the trim code
+  // loop delay and the delay stage's tx at the trim code
   always @(decided) fork
     begin
       automatic int unsigned this_half = half;
-      automatic real t_swap = t_decision + (a_decays ? p.loop_a : p.loop_b) + p.tx[trim];
+      automatic real t_swap = t_decision + (a_decays ? p.loop_a[trim] : p.loop_b[trim]) + p.tx[trim];
       #(t_swap - $realtime);
       if (this_half == half) swap(t_swap, 1'b0);
     end

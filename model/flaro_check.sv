@@ -46,12 +46,12 @@ module flaro_check;
 
   // high: arm a decays to arm b's level + offset; low: arm b decays to arm a's level - offset
   function automatic real high_closed_form(params_t q, int k);
-    return half_closed_form(q.vdd, q.tau_a, q.leak_a, q.start_a, q.loop_a, q.tx[k], q.stall,
+    return half_closed_form(q.vdd, q.tau_a, q.leak_a, q.start_a, q.loop_a[k], q.tx[k], q.stall,
                             q.ratio_b[k] * q.vdd + q.offset);
   endfunction
 
   function automatic real low_closed_form(params_t q, int k);
-    return half_closed_form(q.vdd, q.tau_b, q.leak_b, q.start_b, q.loop_b, q.tx[k], q.stall,
+    return half_closed_form(q.vdd, q.tau_b, q.leak_b, q.start_b, q.loop_b[k], q.tx[k], q.stall,
                             q.ratio_a[k] * q.vdd - q.offset);
   endfunction
 
@@ -120,8 +120,8 @@ module flaro_check;
     $display("offset_period_change_s = %.6e", (r.high[DEFAULT_CODE] + r.low[DEFAULT_CODE]) - (r0.high[DEFAULT_CODE] + r0.low[DEFAULT_CODE]));
   endtask
 
-  // frequency rises from one code to the next when ln(1/a) of both arms and tx fall, and falls
-  // when they rise; every step also follows the closed form
+  // frequency rises from one code to the next when ln(1/a) of both arms and the delays fall, and
+  // falls when they rise; every step also follows the closed form
   task automatic check_order(run_t r);
     real f [CODES];
     real step;
@@ -133,9 +133,9 @@ module flaro_check;
     for (int k = 0; k < CODES; k++) f[k] = 1 / (r.high[k] + r.low[k]);
     for (int k = 0; k + 1 < CODES; k++) begin
       falls = given.ratio_a[k + 1] > given.ratio_a[k] && given.ratio_b[k + 1] > given.ratio_b[k]
-              && given.tx[k + 1] <= given.tx[k];
+              && given.tx[k + 1] + given.loop_a[k + 1] + given.loop_b[k + 1] <= given.tx[k] + given.loop_a[k] + given.loop_b[k];
       rises = given.ratio_a[k + 1] < given.ratio_a[k] && given.ratio_b[k + 1] < given.ratio_b[k]
-              && given.tx[k + 1] >= given.tx[k];
+              && given.tx[k + 1] + given.loop_a[k + 1] + given.loop_b[k + 1] >= given.tx[k] + given.loop_a[k] + given.loop_b[k];
       if (falls) expect_that(f[k + 1] > f[k], $sformatf("codes %0d to %0d: ln(1/a) and tx fall, frequency does not rise", k, k + 1));
       if (rises) expect_that(f[k + 1] < f[k], $sformatf("codes %0d to %0d: ln(1/a) and tx rise, frequency does not fall", k, k + 1));
       if (falls || rises) ordered++;
@@ -185,8 +185,8 @@ module flaro_check;
 
   task automatic check_stall();
     params_t q;
-    real delay_a = given.loop_a + given.tx[DEFAULT_CODE];
-    real delay_b = given.loop_b + given.tx[DEFAULT_CODE];
+    real delay_a = given.loop_a[DEFAULT_CODE] + given.tx[DEFAULT_CODE];
+    real delay_b = given.loop_b[DEFAULT_CODE] + given.tx[DEFAULT_CODE];
     expect_that(delay_a > 0 && delay_b > 0, "the stall check needs a loop delay to place a crossing inside it");
 
     q = given;

@@ -14,8 +14,8 @@ package flaro_params;
     real start_a;
     real start_b;
     real offset;
-    real loop_a;
-    real loop_b;
+    real loop_a [CODES];
+    real loop_b [CODES];
     real stall;
     real ratio_a [CODES];
     real ratio_b [CODES];
@@ -68,7 +68,7 @@ package flaro_params;
   endfunction
 
   function automatic int count_of(string key);
-    return key == "ratio_a" || key == "ratio_b" || key == "tx" ? CODES : 1;
+    return key == "loop_a" || key == "loop_b" || key == "ratio_a" || key == "ratio_b" || key == "tx" ? CODES : 1;
   endfunction
 
   function automatic bit known(string key);
@@ -86,8 +86,8 @@ package flaro_params;
       "start_a": p.start_a = value;
       "start_b": p.start_b = value;
       "offset":  p.offset = value;
-      "loop_a":  p.loop_a = value;
-      "loop_b":  p.loop_b = value;
+      "loop_a":  p.loop_a[index] = value;
+      "loop_b":  p.loop_b[index] = value;
       "stall":   p.stall = value;
       "ratio_a": p.ratio_a[index] = value;
       "ratio_b": p.ratio_b[index] = value;
@@ -105,9 +105,9 @@ package flaro_params;
     require(p.tau_a > 0, file, $sformatf("tau_a %g is not positive", p.tau_a));
     require(p.tau_b > 0, file, $sformatf("tau_b %g is not positive", p.tau_b));
     require(p.stall > 0, file, $sformatf("stall %g is not positive", p.stall));
-    require(p.loop_a >= 0, file, $sformatf("loop_a %g is negative", p.loop_a));
-    require(p.loop_b >= 0, file, $sformatf("loop_b %g is negative", p.loop_b));
     for (int k = 0; k < CODES; k++) begin
+      require(p.loop_a[k] >= 0, file, $sformatf("loop_a at code %0d is %g, negative", k, p.loop_a[k]));
+      require(p.loop_b[k] >= 0, file, $sformatf("loop_b at code %0d is %g, negative", k, p.loop_b[k]));
       require(p.ratio_a[k] > 0 && p.ratio_a[k] < 1, file,
               $sformatf("ratio_a at code %0d is %g, not between 0 and 1", k, p.ratio_a[k]));
       require(p.ratio_b[k] > 0 && p.ratio_b[k] < 1, file,

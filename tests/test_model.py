@@ -11,7 +11,7 @@ CASES = os.path.join(HERE, 'cases')
 MODEL = os.path.join(ROOT, 'build', 'model', 'flaro_model')
 CHECK = os.path.join(ROOT, 'build', 'model', 'flaro_check')
 LINE = re.compile(r'code (\d+) period_s (\S+) high_s (\S+) low_s (\S+)$')
-TABLES = ('ratio_a', 'ratio_b', 'tx')
+TABLES = ('loop_a', 'loop_b', 'ratio_a', 'ratio_b', 'tx')
 
 GARBLED = {
     'model_missing_key.txt': 'key leak_b missing',
@@ -76,9 +76,9 @@ def half(vdd, tau, leak, start, loop, tx, threshold):
 def closed_form(p, code, tau_swapped=False, offset_sign=1):
     tau_a, tau_b = (p['tau_b'], p['tau_a']) if tau_swapped else (p['tau_a'], p['tau_b'])
     offset = offset_sign * p['offset']
-    high = half(p['vdd'], tau_a, p['leak_a'], p['start_a'], p['loop_a'], p['tx'][code],
+    high = half(p['vdd'], tau_a, p['leak_a'], p['start_a'], p['loop_a'][code], p['tx'][code],
                 p['ratio_b'][code] * p['vdd'] + offset)
-    low = half(p['vdd'], tau_b, p['leak_b'], p['start_b'], p['loop_b'], p['tx'][code],
+    low = half(p['vdd'], tau_b, p['leak_b'], p['start_b'], p['loop_b'][code], p['tx'][code],
                p['ratio_a'][code] * p['vdd'] - offset)
     return high + low, high, low
 
@@ -168,7 +168,7 @@ def test_one_arm_stalled_reports_forced_half(tmp_path):
 
 def test_check_bench_that_cannot_run_fails(tmp_path):
     p = read_params(case('model_nominal.txt'))
-    write_params(tmp_path / 'no_delay.txt', dict(p, loop_a=0.0, tx=[0.0] * 16))
+    write_params(tmp_path / 'no_delay.txt', dict(p, loop_a=[0.0] * 16, tx=[0.0] * 16))
     result = run(CHECK, str(tmp_path / 'no_delay.txt'))
     assert result.returncode != 0
     assert 'the stall check needs a loop delay' in result.stdout + result.stderr

@@ -1,4 +1,5 @@
-"""Writes the results table of README.md from the last `signoff run` of each configuration in signoff/."""
+"""Writes the results table of README.md and the electrical characteristics of doc/datasheet.rst from the
+last `signoff run` of each configuration in signoff/."""
 import csv
 import json
 import re
@@ -9,6 +10,27 @@ CORNERS = ['tt', 'slow_cold', 'fast_hot']
 CONFIGURATIONS = [('flaro', ['signoff/flaro.limits.toml', 'signoff/flaro.toml']), ('core', ['signoff/core.toml'])]
 BEGIN = '<!-- results: written by tools/results.py from build/signoff/flaro and build/signoff/core -->'
 END = '<!-- end of results -->'
+SHEET_BEGIN = '.. characteristics: written by tools/results.py from build/signoff/flaro and build/signoff/core'
+SHEET_END = '.. end of characteristics'
+
+# datasheet rows: specification row, parameter, source of the figure
+SHEET = [
+    ('frequency', 'Frequency, untrimmed, code 1000', 'extracted core'),
+    ('function', 'Duty cycle of clk', 'extracted core'),
+    ('drift', 'Frequency change from 27 C to -40 C and to 85 C', 'extracted core'),
+    ('supply', 'Frequency change from 1.62 to 1.98 V', 'extracted core'),
+    ('mismatch', 'Frequency spread, sigma/mean of ten samples', 'extracted core'),
+    ('power', 'Supply power, bias branch included', 'extracted core'),
+    ('startup', 'End of the first full period after a 10 us supply ramp', 'extracted core'),
+    ('trim_low', 'Trim range, code 0000 against 1000', 'extracted core'),
+    ('trim_high', 'Trim range, code 1111 against 1000', 'extracted core'),
+    ('trim_step', 'Largest trim step over all 16 codes', 'model'),
+    ('model', 'Model period against the whole circuit, code 1000', 'model against extracted core'),
+    ('jitter', 'Period jitter, rms', 'estimate from .noise, extracted core'),
+    ('clock_ramp', 'Shortest clk high or low time on a 1 ms supply ramp, of the period', 'extracted core'),
+    ('stability', 'Leakage amplifier phase margin', 'extracted cell'),
+    ('asymmetry', 'Decay time difference of the two arms', 'extracted core'),
+]
 
 
 def rows(paths):
@@ -28,7 +50,7 @@ def limit(spec):
     return ' and '.join(parts)
 
 
-def table_lines(name, paths):
+def figures(name):
     run = f'build/signoff/{name}'
     values = {}
     netlists = {}
@@ -37,6 +59,12 @@ def table_lines(name, paths):
             corner = record['where'].split(',')[0]
             values.setdefault((record['row'], corner), []).append(float(record['value']))
             netlists.setdefault(record['row'], set()).add(record['netlist'])
+    return values, netlists
+
+
+def table_lines(name, paths):
+    run = f'build/signoff/{name}'
+    values, netlists = figures(name)
     with open(f'{run}/report.json') as f:
         report = json.load(f)
     status = {item['name']: item for item in report['checks']['spec']['items']}
@@ -70,16 +98,83 @@ def table():
     return '\n'.join(lines)
 
 
+def sheet():
+    specs = {spec['name']: spec for _, paths in CONFIGURATIONS for spec in rows(paths)}
+    values = {}
+    for name, _ in CONFIGURATIONS:
+        values.update(figures(name)[0])
+    lines = ['.. list-table::', '   :header-rows: 1', '',
+             '   * - Parameter', '     - Min', '     - Typ', '     - Max', '     - Unit', '     - Limit', '     - Source']
+    for row, parameter, source in SHEET:
+        spec = specs[row]
+        found = {corner: values.get((row, corner), []) for corner in CORNERS}
+        every = [v for corner in CORNERS for v in found[corner]]
+        if not every:
+            raise SystemExit(f'results: no figure for {row} in the run')
+        typical = ' / '.join(f'{v:.4g}' for v in found['tt']) or '-'
+        low, high = (f'{min(every):.4g}', f'{max(every):.4g}') if len(every) > len(found['tt']) else ('-', '-')
+        unit = spec.get('unit', '')
+        if row == 'mismatch':
+            typical, unit = f'{100 * found["tt"][0]:.3g}', '%'
+        bound = limit(spec) if row != 'mismatch' else '≤ 0.167'
+        for cell in (parameter, low, typical, high, unit, bound + (' (stretch)' if spec.get('stretch') else ''), source):
+            lines.append(('   * - ' if cell is parameter else '     - ') + cell)
+    return '\n'.join(lines)
+
+
+TRIM_BEGIN = '.. trim: written by tools/results.py from the model bench of build/signoff/flaro'
+TRIM_END = '.. end of trim'
+
+
+def model_codes(corner):
+    folder = f'build/signoff/flaro/spec/model/{corner}'
+    periods = {}
+    with open(f'{folder}/model_codes.txt') as f:
+        for line in f:
+            words = line.split()
+            if words and words[0] == 'code':
+                periods[int(words[1])] = float(words[3])
+    ratios = {}
+    with open(f'{folder}/model_parameters.txt') as f:
+        for line in f:
+            words = line.split()
+            if words and words[0] in ('ratio_a', 'ratio_b'):
+                ratios[words[0]] = [float(w) for w in words[1:]]
+    if sorted(periods) != list(range(16)) or len(ratios) != 2:
+        raise SystemExit(f'results: {folder} lacks the model output or its parameters')
+    return periods, ratios
+
+
+def trim_table():
+    runs = {corner: model_codes(corner) for corner in CORNERS}
+    lines = ['.. list-table::', '   :header-rows: 1', '',
+             '   * - Code', '     - a, arm a (tt)', '     - a, arm b (tt)']
+    lines += [f'     - f (kHz), {corner}' for corner in CORNERS] + [f'     - Step (%), {corner}' for corner in CORNERS]
+    for code in range(16):
+        periods = {corner: runs[corner][0] for corner in CORNERS}
+        cells = [f'{code:04b}', f'{runs["tt"][1]["ratio_a"][code]:.4f}', f'{runs["tt"][1]["ratio_b"][code]:.4f}']
+        cells += [f'{1e-3 / periods[corner][code]:.3f}' for corner in CORNERS]
+        cells += [f'{100 * (periods[corner][code - 1] / periods[corner][code] - 1):.3f}' if code else '-'
+                  for corner in CORNERS]
+        lines += ['   * - ' + cells[0]] + ['     - ' + cell for cell in cells[1:]]
+    return '\n'.join(lines)
+
+
+def replace(path, pattern, text):
+    with open(path) as f:
+        old = f.read()
+    if not pattern.search(old):
+        raise SystemExit(f'results: {path} has no markers')
+    with open(path, 'w') as f:
+        f.write(pattern.sub(lambda _: text, old))
+
+
 def main():
-    with open('README.md') as f:
-        text = f.read()
-    pattern = re.compile(r'<!-- results: .*?' + re.escape(END), re.S)
-    if not pattern.search(text):
-        print('results: README.md has no results markers', file=sys.stderr)
-        return 1
-    text = pattern.sub(lambda _: f'{BEGIN}\n{table()}\n{END}', text)
-    with open('README.md', 'w') as f:
-        f.write(text)
+    replace('README.md', re.compile(r'<!-- results: .*?' + re.escape(END), re.S), f'{BEGIN}\n{table()}\n{END}')
+    replace('doc/datasheet.rst', re.compile(r'\.\. characteristics: .*?' + re.escape(SHEET_END), re.S),
+            f'{SHEET_BEGIN}\n\n{sheet()}\n\n{SHEET_END}')
+    replace('doc/datasheet.rst', re.compile(r'\.\. trim: .*?' + re.escape(TRIM_END), re.S),
+            f'{TRIM_BEGIN}\n\n{trim_table()}\n\n{TRIM_END}')
     return 0
 
 

@@ -15,11 +15,11 @@
 
 ## Operation
 
-Comparator input inp is arm A's output and inn arm B's. When arm A is released at t_r, its node is VDD until t_r + start_a and then leak_a + (VDD - leak_a)·exp(-(t - t_r - start_a)/tau_a), while arm B holds its shared level ratio_b[code]·VDD. The comparator decides when inp - inn crosses offset, so a decay of arm A ends at ratio_b[code]·VDD + offset and one of arm B at ratio_a[code]·VDD - offset. The crossing time is solved in closed form. loop_X + tx[code] after arm X's crossing the other arm is released. clk is high while arm A decays.
+Comparator input inp is arm A's output and inn arm B's. When arm A is released at t_r, its node is VDD until t_r + start_a and then leak_a + (VDD - leak_a)·exp(-(t - t_r - start_a)/tau_a), while arm B holds its shared level ratio_b[code]·VDD. The comparator decides when inp - inn crosses offset, so a decay of arm A ends at ratio_b[code]·VDD + offset and one of arm B at ratio_a[code]·VDD - offset. The crossing time is solved in closed form. loop_X[code] + tx[code] after arm X's crossing the other arm is released. clk is high while arm A decays.
 
 The stall timer runs from each release. If the next release has not come stall after it, the timer releases the other arm at that time, whether or not a crossing has come. In the circuit, flaro_stall times each level of the delay stage's output, which changes with the release, not with the comparator. A node whose asymptote lies at or above its threshold never crosses. A negative start places the start of the exponential before the release.
 
-Each half period is therefore start_X + tau_X·ln((VDD - leak_X)/(level - leak_X)) + loop_X + tx[code], or stall if that is shorter. An offset shortens the high time and lengthens the low time by about tau·offset/level each, and cancels to first order in the period.
+Each half period is therefore start_X + tau_X·ln((VDD - leak_X)/(level - leak_X)) + loop_X[code] + tx[code], or stall if that is shorter. An offset shortens the high time and lengthens the low time by about tau·offset/level each, and cancels to first order in the period.
 
 Events are scheduled on the simulator's 1 fs grid but carry their exact times, and the edges of clk are timed from those, so that the model's period agrees with the closed form to the precision of the arithmetic.
 
@@ -34,7 +34,7 @@ Text, SI units, one key a line followed by its values, separated by spaces. Blan
 | leak_a, leak_b | 1 | asymptote of the arm's decay, V (leakage current times Rd, sign kept) | any |
 | start_a, start_b | 1 | from the arm's release to the start of its exponential, s | any |
 | offset | 1 | comparator offset, V: the comparator decides when inp - inn = offset | any |
-| loop_a, loop_b | 1 | from the arm's crossing to the other arm's release, delay stage left out, s | at least 0 |
+| loop_a, loop_b | 16 | from the arm's crossing to the other arm's release at codes 0 to 15, delay stage left out, s | at least 0 |
 | stall | 1 | stall timer, s | positive |
 | ratio_a, ratio_b | 16 | a of the arm (its shared level over VDD) at codes 0 to 15 | between 0 and 1 |
 | tx | 16 | the delay stage's tx at codes 0 to 15, s | at least 0 |
@@ -54,7 +54,7 @@ with H the time clk is high and L the time it is low, in seconds to 13 significa
 `build/model/flaro_check +params=FILE` reads the same file and stops with a message and a non-zero exit on any miss:
 
 - Closed form: the period, high time and low time at every code against the closed form above, within 1e-4 of the period.
-- Order: from each code to the next, frequency rises when ln(1/a) of both arms and tx fall, and falls when they rise; every step follows the closed form within 2e-4. At least one pair of codes must qualify.
+- Order: from each code to the next, frequency rises when ln(1/a) of both arms and the sum of loop_a, loop_b and tx fall, and falls when they rise; every step follows the closed form within 2e-4. At least one pair of codes must qualify.
 - Offset: with the file's offset, or 5 mV if it is zero, against a run with no offset, high minus low moves by -(tau_a·x_high + tau_b·x_low), with x_high = offset/(level_b - leak_a) and x_low = offset/(level_a - leak_b), and the period by tau_b·x_low - tau_a·x_high, each within tau_a·x_high² + tau_b·x_low².
 - Stall, at code 8: for each arm, an asymptote above the threshold, a crossing at 1.25 times the stall time, and a crossing whose release would come after the stall time each give a forced swap at the stall time, while the other half follows the closed form; neither arm crossing gives two forced halves; releases just before the stall time are not forced.
 
