@@ -10,7 +10,17 @@ CROSSING_BENCHES := osc startup drift supply trim buffer share ramp delay refere
 CORE_CELLS := flaro_rd flaro_tsw_n flaro_tsw_p flaro_leakamp flaro_share
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+SWEEP_CORNERS := tt,slow_cold,fast_hot
+TEMPERATURES := -40,-20,0,27,45,65,85
+SUPPLIES := 1.62,1.71,1.8,1.89,1.98
+CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+BIASES := 8e-8,1e-7,1.2e-7
+PASSIVE_CORNERS := tt,tt_passive_low,tt_passive_high
+MODEL_CODES ?= build/signoff/flaro/spec/model/tt/model_codes.txt
+STARTUP_WAVE ?= build/signoff/flaro/spec/startup/tt/osc.txt
+
 .PHONY: netlists layout picture sim test signoff check stall crossings clean
+.PHONY: temperature supply_sweep trim_sweep bias_sweep passives plots
 
 netlists: $(NETLISTS) build/layout/flaro_core.spice
 
@@ -60,6 +70,32 @@ crossings: netlists layout
 	signoff sim crossings/flaro.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 > build/crossings.log 2>&1; \
 	status=$$?; signoff sim crossings/core.toml core --corner $(CROSSINGS) --samples 0 -j 3 >> build/crossings.log 2>&1 || status=1; \
 	cat build/crossings.log; exit $$status
+
+# datasheet sweeps
+# signoff sim exits 1 when a row is missed at a swept point, which is expected away from the
+# nominal point; the extraction then fails on any point that was not measured
+temperature: netlists layout
+	-signoff sim signoff/flaro.toml osc --corner $(SWEEP_CORNERS) --at temp=$(TEMPERATURES) --samples 0 -j 2 --out build/sweeps/$@
+	python3 tools/datasheet.py extract $@
+
+supply_sweep: netlists layout
+	-signoff sim signoff/flaro.toml osc --corner $(SWEEP_CORNERS) --at vdd=$(SUPPLIES) --samples 0 -j 2 --out build/sweeps/$@
+	python3 tools/datasheet.py extract $@
+
+trim_sweep: netlists layout
+	-signoff sim signoff/flaro.toml osc --corner tt --at code=$(CODES) --samples 0 -j 2 --out build/sweeps/$@
+	python3 tools/datasheet.py extract $@
+
+bias_sweep: netlists layout
+	-signoff sim signoff/flaro.toml osc --corner $(SWEEP_CORNERS) --at ibias=$(BIASES) --samples 0 -j 2 --out build/sweeps/$@
+	python3 tools/datasheet.py extract $@
+
+passives: netlists layout
+	-signoff sim crossings/flaro.toml osc trim --corner $(PASSIVE_CORNERS) --samples 0 -j 2 --out build/sweeps/$@
+	python3 tools/datasheet.py extract $@
+
+plots:
+	python3 tools/datasheet.py plots --model-codes $(MODEL_CODES) --startup $(STARTUP_WAVE)
 
 clean:
 	rm -rf build
