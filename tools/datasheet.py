@@ -15,6 +15,11 @@ PASSIVE_CORNERS = ('tt_passive_low', 'tt', 'tt_passive_high')
 CODES = 16
 DEFAULT_CODE = 8
 STARTUP_SPAN = 100e-6
+CORNER_CONDITIONS = {
+    'tt': {'process': 'tt', 'vdd': '1.8 V', 'temp': '27 C'},
+    'slow_cold': {'process': 'ss, high R and C', 'vdd': '1.62 V', 'temp': '-40 C'},
+    'fast_hot': {'process': 'ff, low R and C', 'vdd': '1.98 V', 'temp': '85 C'},
+}
 
 
 class DatasheetError(Exception):
@@ -229,23 +234,30 @@ def save(fig, name):
     print(f'wrote {os.path.relpath(path, ROOT)}')
 
 
+def corner_label(corner, swept):
+    return ', '.join(text for name, text in CORNER_CONDITIONS[corner].items() if name != swept)
+
+
 def plot_sweep(plt, name, quantity, unit, title, limit=None):
     sweep = SWEEPS[name]
     curves = by_corner(read_table(os.path.join(ROOT, 'doc', 'datasheet', f'{name}.csv'), name), sweep.column)
     fig, (left, right) = figure(plt, 2)
     for corner, points in curves.items():
+        if corner not in CORNER_CONDITIONS:
+            raise DatasheetError(f'{name}.csv: unknown corner {corner}')
         x, frequency, change = zip(*points)
-        left.plot(x, frequency, 'o-', label=corner)
+        left.plot(x, frequency, 'o-', label=corner_label(corner, sweep.parameter))
         right.plot(x, change, 'o-', label=corner)
     if limit is not None:
         for level in (-limit, limit):
-            right.axhline(level, color='grey', linestyle='--', linewidth=1)
+            right.axhline(level, color='grey', linestyle='--', linewidth=1,
+                          label='specification limit' if level > 0 else None)
     xlabel = f'{quantity} ({unit})'
     left.set(xlabel=xlabel, ylabel='frequency (kHz)')
     right.set(xlabel=xlabel, ylabel=f'change against {sweep.reference:g} {unit} (%)')
     for axis in (left, right):
         axis.grid(True, alpha=0.3)
-        axis.legend()
+        axis.legend(fontsize='small')
     fig.suptitle(title)
     save(fig, name)
     plt.close(fig)
@@ -264,7 +276,7 @@ def plot_trim(plt, model_codes):
     left.set(xlabel='trim code', ylabel='frequency (kHz)')
     right.plot(codes[1:], steps_pct(transistor), 'o', label='transistors (extracted core)')
     right.plot(codes[1:], steps_pct(model), 's--', markerfacecolor='none', label='model')
-    right.axhline(1.2, color='grey', linestyle='--', linewidth=1)
+    right.axhline(1.2, color='grey', linestyle='--', linewidth=1, label='specification limit')
     right.set(xlabel='trim code', ylabel='step from the code below (%)')
     for axis in (left, right):
         axis.grid(True, alpha=0.3)
@@ -283,7 +295,7 @@ def plot_startup(plt, path):
     axis.set(xlabel='time from the start of the supply ramp (us)', ylabel='voltage (V)')
     axis.grid(True, alpha=0.3)
     axis.legend(loc='lower right')
-    fig.suptitle('Start-up, tt, 10 us supply ramp to 1.8 V')
+    fig.suptitle('Start-up from a 10 us supply ramp, tt, 1.8 V, 27 C, code 1000, transistors with extracted core')
     save(fig, 'startup')
     plt.close(fig)
 
@@ -308,7 +320,7 @@ def plot_passives(plt):
     axis.set(ylabel='frequency (kHz)')
     axis.grid(True, axis='y', alpha=0.3)
     axis.legend()
-    fig.suptitle('Untrimmed frequency and trim range against the passives, tt, 1.8 V, 27 C')
+    fig.suptitle('Frequency and trim range against the passives, tt, 1.8 V, 27 C, transistors with extracted core')
     save(fig, PASSIVES)
     plt.close(fig)
 
@@ -319,9 +331,9 @@ def plots(model_codes, startup):
     import matplotlib.pyplot as plt
 
     jobs = [
-        ('temperature', lambda: plot_sweep(plt, 'temperature', 'temperature', 'C', 'Frequency against temperature, code 1000', 2)),
-        ('supply_sweep', lambda: plot_sweep(plt, 'supply_sweep', 'supply', 'V', 'Frequency against supply, code 1000', 1)),
-        ('bias_sweep', lambda: plot_sweep(plt, 'bias_sweep', 'bias current', 'nA', 'Frequency against the host bias current, code 1000', 1)),
+        ('temperature', lambda: plot_sweep(plt, 'temperature', 'temperature', 'C', 'Frequency against temperature, code 1000, transistors with extracted core', 2)),
+        ('supply_sweep', lambda: plot_sweep(plt, 'supply_sweep', 'supply', 'V', 'Frequency against supply, code 1000, transistors with extracted core')),
+        ('bias_sweep', lambda: plot_sweep(plt, 'bias_sweep', 'bias current', 'nA', 'Frequency against the host bias current, code 1000, transistors with extracted core')),
         ('trim_sweep', lambda: plot_trim(plt, model_codes)),
         ('startup', lambda: plot_startup(plt, startup)),
         (PASSIVES, lambda: plot_passives(plt)),
