@@ -16,7 +16,7 @@ CODES = 16
 DEFAULT_CODE = 8
 STARTUP_SPAN = 100e-6
 CORNER_CONDITIONS = {
-    'tt': {'process': 'tt', 'vdd': '1.8 V', 'temp': '27 C'},
+    'tt': {'process': 'typical', 'vdd': '1.8 V', 'temp': '27 C'},
     'slow_cold': {'process': 'ss, high R and C', 'vdd': '1.62 V', 'temp': '-40 C'},
     'fast_hot': {'process': 'ff, low R and C', 'vdd': '1.98 V', 'temp': '85 C'},
 }
@@ -229,7 +229,6 @@ def figure(plt, panels=1):
 
 def save(fig, name):
     path = os.path.join(ROOT, 'doc', 'datasheet', f'{name}.png')
-    fig.tight_layout()
     fig.savefig(path)
     print(f'wrote {os.path.relpath(path, ROOT)}')
 
@@ -246,8 +245,8 @@ def plot_sweep(plt, name, quantity, unit, title, limit=None):
         if corner not in CORNER_CONDITIONS:
             raise DatasheetError(f'{name}.csv: unknown corner {corner}')
         x, frequency, change = zip(*points)
-        left.plot(x, frequency, 'o-', label=corner_label(corner, sweep.parameter))
-        right.plot(x, change, 'o-', label=corner)
+        left.plot(x, frequency, 'o-', label=f'{corner} ({corner_label(corner, sweep.parameter)})')
+        right.plot(x, change, 'o-')
     if limit is not None:
         for level in (-limit, limit):
             right.axhline(level, color='grey', linestyle='--', linewidth=1,
@@ -257,8 +256,9 @@ def plot_sweep(plt, name, quantity, unit, title, limit=None):
     right.set(xlabel=xlabel, ylabel=f'change against {sweep.reference:g} {unit} (%)')
     for axis in (left, right):
         axis.grid(True, alpha=0.3)
-        axis.legend(fontsize='small')
+    fig.legend(loc='lower center', ncol=2, fontsize='small')
     fig.suptitle(title)
+    fig.tight_layout(rect=(0, 0.1, 1, 1))
     save(fig, name)
     plt.close(fig)
 
@@ -282,6 +282,7 @@ def plot_trim(plt, model_codes):
         axis.grid(True, alpha=0.3)
         axis.legend()
     fig.suptitle('Frequency against trim code, tt, 1.8 V, 27 C')
+    fig.tight_layout()
     save(fig, 'trim_sweep')
     plt.close(fig)
 
@@ -296,6 +297,7 @@ def plot_startup(plt, path):
     axis.grid(True, alpha=0.3)
     axis.legend(loc='lower right')
     fig.suptitle('Start-up from a 10 us supply ramp, tt, 1.8 V, 27 C, code 1000, transistors with extracted core')
+    fig.tight_layout()
     save(fig, 'startup')
     plt.close(fig)
 
@@ -321,6 +323,7 @@ def plot_passives(plt):
     axis.grid(True, axis='y', alpha=0.3)
     axis.legend()
     fig.suptitle('Frequency and trim range against the passives, tt, 1.8 V, 27 C, transistors with extracted core')
+    fig.tight_layout()
     save(fig, PASSIVES)
     plt.close(fig)
 
