@@ -271,18 +271,19 @@ def plot_trim(plt, model_codes):
     transistor = [row['freq_khz'] for row in rows]
     model = [1e-3 / period for period in read_model_codes(model_codes)]
     fig, (left, right) = figure(plt, 2)
-    left.plot(codes, transistor, 'o', label='transistors (extracted core)')
+    left.plot(codes, transistor, 'o', label='transistors with extracted core')
     left.plot(codes, model, 's--', markerfacecolor='none', label='model')
     left.set(xlabel='trim code', ylabel='frequency (kHz)')
-    right.plot(codes[1:], steps_pct(transistor), 'o', label='transistors (extracted core)')
-    right.plot(codes[1:], steps_pct(model), 's--', markerfacecolor='none', label='model')
+    right.plot(codes[1:], steps_pct(transistor), 'o')
+    right.plot(codes[1:], steps_pct(model), 's--', markerfacecolor='none')
     right.axhline(1.2, color='grey', linestyle='--', linewidth=1, label='specification limit')
     right.set(xlabel='trim code', ylabel='step from the code below (%)')
     for axis in (left, right):
+        axis.set_xticks(range(0, CODES, 3))
         axis.grid(True, alpha=0.3)
-        axis.legend()
+    fig.legend(loc='lower center', ncol=3, fontsize='small')
     fig.suptitle('Frequency against trim code, tt, 1.8 V, 27 C')
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     save(fig, 'trim_sweep')
     plt.close(fig)
 
