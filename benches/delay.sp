@@ -10,8 +10,9 @@ csup vdd 0 10p
 .include bias.inc
 xbias vdd 0 ibias pbias flaro_bias
 
-* the Schmitt trigger output: a square wave at the oscillator's rate, 20 ns edges through 10 kohm
-vin in0 0 pulse(0 {vsupply} {settle} 20n 20n {period/2-20n} {period})
+* the Schmitt trigger output: a square wave at the oscillator's rate, 20 ns edges through 10 kohm;
+* it starts four periods before the first window, since tx is about 1 % short on the first edges
+vin in0 0 pulse(0 {vsupply} {settle-4*period} 20n 20n {period/2-20n} {period})
 rin in0 in 10k
 
 * trim pins through 10 kohm: code 8 while the reference settles, then code (k+8) mod 16 in window k,
@@ -31,15 +32,15 @@ cout out 0 6f
 
 .control
 save in out vdd
-tran 5n 1126u
+tran 5n 1126u 142u
 wrdata delay_codes.txt v(in) v(out) v(vdd)
 alterparam vsupply=1.62
 reset
-tran 5n 211u
+tran 5n 211u 142u
 wrdata delay_low.txt v(in) v(out) v(vdd)
 alterparam vsupply=1.98
 reset
-tran 5n 211u
+tran 5n 211u 142u
 wrdata delay_high.txt v(in) v(out) v(vdd)
 .endc
 .end

@@ -112,8 +112,11 @@ def arm_decay(time, own, other, phase, supply, shape):
     release = after(crossings(time, phase, 0.5 * supply), time[0], 1)
     # the output leaves the shared level at release and can dip through a level before it rises
     top = after(crossings(time, own, 0.45 * supply), release, 1)
+    # both outputs settle after release before the decay comes down through 0.4 of the supply,
+    # above the shared level of every code
+    settled = after(crossings(time, own, 0.4 * supply), top, -1)
     gap = [a - b for a, b in zip(own, other)]
-    crossing = after(crossings(time, gap, 0.0), top, -1)
+    crossing = after(crossings(time, gap, 0.0), settled, -1)
     reference = value_at(time, other, crossing) / supply
     if not 0 < reference < 1:
         raise MeasureError(f'reference level {reference:.4g} of the supply')

@@ -24,6 +24,8 @@ The leakage amplifier is a 25 nA PMOS-input follower with an 8/8 um NMOS mirror 
 
 The core is drawn by one Magic Tcl script, layout/flaro_core.tcl, whose README describes the floorplan. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved ABBA and BAAB with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis. The core measures 56,789 um2 (core configuration), more than twice the plan's 25,000 um2, mostly in the resistors, the switch rows and the trunks.
 
+The real-number model, model/flaro.sv, runs under Verilator. Each arm's node decays as leak + (VDD - leak)·exp(-(t - start)/τ) from its release, the other arm holds a(code)·VDD, the comparator decides when inp - inn crosses its offset, and the other arm is released after the loop delay of that edge and the delay stage's tx at the code. The stall timer forces a swap when no release has come for its time. a, tx and the loop delays are tables over the 16 codes, and model/README.md describes the parameter file. The model bench, benches/model.py, takes every parameter from simulations at the corner, with the core extracted and the other blocks schematic. The core bench with phases from the bench, at each of the 16 codes, gives each arm's level a at the other arm's crossing, the asymptote from the shape of each decay through 0.38, 0.29 and 0.20 of the supply, and τ and the start from a least-squares fit of the 16 crossing times against ln((VDD - leak)/(a·VDD - leak)), since the comparator's input load near each crossing bends the decay by a few nanoseconds. A dc sweep of the comparator gives its offset. A loop bench drives the comparator's inputs with the fitted decays through 20 kohm into 2 pF, runs the comparator, Schmitt trigger, delay stage, stall cell, toggle and power-on clear with the core as the phases' load, and gives the time from each crossing to the next release, the slope there and the toggle's gap between the phases. A comparator bench with the crossing level of every code gives the change of the comparator's delay along the code, the delay bench gives tx at all 16 codes and the timer bench the stall time. The core bench runs twice: the second pass ends each decay phase where the loop would and leaves the toggle's gap before the next, because each output node joins its shared pair from the level at which its decay ended and carries about a fifth of that level into the reference. The model's period at code 1000 is compared with the osc bench's, run by the model bench itself, and trim_step is the largest step of the model's frequency over the 16 codes.
+
 Design failures
 ---------------
 
@@ -131,6 +133,27 @@ Most significant trim step larger than the others
 
 Arms unequal after rerouting the share nodes
    Symptom: the core bench read 0.54 to 0.69 % of asymmetry after the share nodes' trunks were moved away from rb, and 0.97 to 1.39 % after a first rule for the channels. Cause: each move changed the neighbours of the tracks in the switch channel. The leakage amplifier's input, which joins the reference arm's share node, came next to ph1 (4.7 fF against 1.7 fF to ph2) and later next to pre2b, and the outputs, which join the share at the swap, sat next to pre2b, so each arm's reference received a different charge. Fix: the trunk order is kept and a shield is added instead, and the channel rule keeps the share node, the outputs and the amplifier's input off tracks of cd, rb and the phases. The core bench reads 0.16, 0.14 and 0.19 % at tt, slow_cold and fast_hot.
+
+Model period long against the whole circuit
+   Symptom: the first cut of the model bench gave a period 0.55 % longer than the osc bench at tt, and a trim range of +8.04 % against +8.43 % from the trim bench. Cause: hand runs of the osc deck at codes 1000 and 1111 with the arms and phases saved showed each reference 0.5 % higher in the loop than in the core bench (0.3274 against 0.3258 of VDD at code 1000), while the loop delays agreed within 20 ns. The core bench's 25 us phases let each output decay to 0.14 of VDD before it joined its shared pair, while in the loop it joins at about 0.29. Fix: the core bench runs a second time with each decay phase ending where the loop would end it. The error at tt fell to -0.03 %.
+
+Model period long at fast_hot
+   Symptom: with the second pass, the model still read +0.79 % at fast_hot. Cause: a hand run of the osc deck at fast_hot showed the reference at 0.3312 of VDD against 0.3280 in the bench. The output node floats between its two switches while the phases do not overlap, and it fell by 0.02 of VDD in the bench's 0.2 us gap, against 8.7 ns between the toggle's phases. Fix: the loop bench measures the toggle's gap and the second pass uses it, with 2 ns edges. The error fell to +0.10 %.
+
+Decay fit moved with the code
+   Symptom: τ fitted through three fixed levels fell by 0.7 % from code 0000 to 1111 and the fitted decay times missed the measured ones by up to 11 ns, in a line along the code. Cause: the comparator's input pair loads the decaying node near the crossing, which lies at a different level for each code. Fix: the asymptote comes from the shape, and τ and the start from the 16 crossing times; the fit's largest miss is about 1 ns.
+
+Comparator delay along the code
+   Symptom: from code 1000 to 1111 the delay from arm A's crossing to the next release fell by 96 ns in the whole circuit, about 20 ns more than tx did in the delay bench (hand runs of the osc deck at tt). Cause: the decay crosses a higher reference with a steeper slope at a higher code, and the comparator decides sooner. Fix: the loop delays are tables over the codes, from a comparator bench at each code's crossing.
+
+Trim bits 1 and 2 held in the model bench
+   Symptom: the model bench's core runs gave the same a at codes 0000, 0010, 0100 and 0110. Cause: the phase times of the deck were parameters named b1 and b2, which replaced the trim pins' bit parameters of the same names. Fix: the phase times are named after the arm and phase (sa1, ea1 and so on).
+
+Fit levels above the switch's clamp at slow_cold
+   Symptom: the model bench stopped at slow_cold with no rise of the output after release. Cause: the output's NMOS T-switch holds it at about 0.52 of the supply at 1.62 V and -40 C, below the 0.6 the bench looked for. Fix: the bench looks for 0.45 and fits through 0.38, 0.29 and 0.20 of the supply, and takes each crossing only after the decay has come down through 0.4.
+
+First edges of the delay bench short
+   Symptom: tx at code 1000 read 1.946 us at slow_cold between 1.993 us at code 0111 and 1.942 us at code 1001, so the model's step from 0111 to 1000 read 1.276 %. Cause: code 1000 was read in the first window after the input started, while the stage's reference still moved under the kicks of its charge switch. Fix: the input starts four periods before the first window; tx at code 1000 reads 1.968 us, and delay_supply 0.38, 1.93 and 2.72 % at tt, slow_cold and fast_hot (``signoff sim signoff/flaro.toml delay --corner tt,slow_cold,fast_hot --samples 0 -j 3``).
 
 Recorded runs
 -------------

@@ -47,7 +47,7 @@ The table is written by `tools/results.py` from the `signoff run` of each config
 | core | asymmetry | ≤ 0.2 | % | 0.1698 | 0.1321 | 0.1902 | layout | pass |
 <!-- end of results -->
 
-The rows marked pending are listed, with the reason, in `signoff/pending`, which also lists the parts not built yet: the real-number model with its bench and planted fault, the jitter estimate and the datasheet.
+The model and trim_step rows come from the real-number model in `model/`, run under Verilator by the model bench (`benches/model.py`), which takes its parameters from block simulations of the same corner with the extracted core. The jitter row is an estimate from .noise. The rows marked pending are listed, with the reason, in `signoff/pending`, with the plan's budgets that the design misses. The datasheet, `doc/datasheet.rst`, takes its electrical characteristics and its trim table from the same run as this table.
 
 ## Running it
 
@@ -58,6 +58,6 @@ bash .ci/setup
 make check
 ```
 
-The first command installs what the project uses and checks that the kit and the tools are in place. The second builds the netlists from the schematics, runs the tests of the measurement scripts, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run` does both. While designing, `make sim BENCH=osc CORNER=tt` runs one bench at one corner, `make stall` repeats the stall-recovery runs of the design notes, `make crossings` runs the benches at the crossings of the specification's ranges (configurations in `crossings/`, which CI does not run), `make layout` draws the core and `make picture` renders its picture.
+The first command installs what the project uses and checks that the kit and the tools are in place. The second builds the netlists from the schematics and the real-number model with Verilator (`make model`), runs the tests of the measurement scripts and the model's self-checking bench, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run` does both. While designing, `make sim BENCH=osc CORNER=tt` runs one bench at one corner, `make stall` repeats the stall-recovery runs of the design notes, `make crossings` runs the benches at the crossings of the specification's ranges (configurations in `crossings/`, which CI does not run), `make layout` draws the core and `make picture` renders its picture. The datasheet's sweeps are `make temperature`, `make supply_sweep`, `make trim_sweep`, `make bias_sweep` and `make passives`, each of which records its figures in `doc/datasheet/`, and `make plots` draws the datasheet's plots from those files and from a sign-off run; it needs matplotlib, which `python3 -m pip install matplotlib` installs from PyPI and CI does not use.
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is where the design stands.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem, Magic, Netgen, KLayout, Verilator and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is where the design stands.
