@@ -102,7 +102,7 @@ The trim code moves capacitance from Cc2 to Cc1 in both arms, and the same code 
 
 .. end of trim
 
-.. figure:: datasheet/trim.png
+.. figure:: datasheet/trim_sweep.png
 
    Frequency against trim code at tt, from the model and from the transistors with the extracted core (``make trim_sweep``, the osc bench at each code). The osc bench averages two periods of a 200 us run and scatters by about ±0.04 %, so a single step from it is good to about ±0.07 percentage points.
 

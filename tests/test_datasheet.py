@@ -126,15 +126,15 @@ def test_model_codes_known_answer():
 def test_model_codes_missing_garbled_or_short_fail(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match='no such file'):
         datasheet.read_model_codes(str(tmp_path / 'model_codes.txt'))
-    with pytest.raises(datasheet.DatasheetError, match=':6:'):
+    with pytest.raises(datasheet.DatasheetError, match='unreadable line .code 5 '):
         datasheet.read_model_codes(os.path.join(CASES, 'garbled_model_codes.txt'))
     with open(os.path.join(CASES, 'model_codes.txt')) as f:
         lines = f.readlines()
-    (tmp_path / 'short.txt').write_text(''.join(lines[:15]))
+    (tmp_path / 'short.txt').write_text(''.join(lines[:15] + lines[-1:]))
     with pytest.raises(datasheet.DatasheetError, match='15 codes'):
         datasheet.read_model_codes(str(tmp_path / 'short.txt'))
-    (tmp_path / 'repeated.txt').write_text(''.join(lines + lines[3:4]))
-    with pytest.raises(datasheet.DatasheetError, match='repeated'):
+    (tmp_path / 'repeated.txt').write_text(''.join(lines[:-1] + lines[3:4] + lines[-1:]))
+    with pytest.raises(datasheet.DatasheetError, match='bad line'):
         datasheet.read_model_codes(str(tmp_path / 'repeated.txt'))
 
 

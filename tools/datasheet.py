@@ -9,6 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, 'benches'))
 import measure  # noqa: E402
+import model  # noqa: E402
 
 CORNERS = ('tt', 'slow_cold', 'fast_hot')
 PASSIVE_CORNERS = ('tt_passive_low', 'tt', 'tt_passive_high')
@@ -163,30 +164,15 @@ def read_table(path, name):
 
 
 def read_model_codes(path):
-    """Periods from the model bench, one line 'code K period_s P high_s H low_s L' for each code."""
+    """Periods from the model bench's output, as the model bench itself reads them."""
     if not os.path.isfile(path):
         raise DatasheetError(f'{path}: no such file; the model bench writes it at tt')
-    periods = {}
     with open(path) as f:
-        for number, line in enumerate(f, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 8 or words[0::2] != ['code', 'period_s', 'high_s', 'low_s']:
-                raise DatasheetError(f'{path}:{number}: not "code K period_s P high_s H low_s L"')
-            try:
-                code = int(words[1])
-                period, high, low = (float(word) for word in words[3::2])
-            except ValueError:
-                raise DatasheetError(f'{path}:{number}: not a number')
-            if not 0 <= code < CODES or code in periods:
-                raise DatasheetError(f'{path}:{number}: code {code} out of range or repeated')
-            if not all(math.isfinite(x) and x > 0 for x in (period, high, low)):
-                raise DatasheetError(f'{path}:{number}: times must be positive')
-            periods[code] = period
-    if len(periods) != CODES:
-        raise DatasheetError(f'{path}: {len(periods)} codes, expected {CODES}')
-    return [periods[code] for code in range(CODES)]
+        text = f.read()
+    try:
+        return model.model_periods(text)
+    except measure.MeasureError as error:
+        raise DatasheetError(f'{path}: {error}')
 
 
 def read_startup(path):

@@ -27,7 +27,7 @@ SHEET = [
     ('trim_step', 'Largest trim step over all 16 codes', 'model'),
     ('model', 'Model period against the whole circuit, code 1000', 'model against extracted core'),
     ('jitter', 'Period jitter, rms', 'estimate from .noise, extracted core'),
-    ('clock_ramp', 'Shortest clk high or low time on a 1 ms supply ramp, of the period', 'extracted core'),
+    ('clock_ramp', 'Shortest clk high or low time on a 1 ms supply ramp, in % of the period', 'extracted core'),
     ('stability', 'Leakage amplifier phase margin', 'extracted cell'),
     ('asymmetry', 'Decay time difference of the two arms', 'extracted core'),
 ]
