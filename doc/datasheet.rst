@@ -87,9 +87,125 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are taken over the three sign-off corners: tt (typical transistors and passives, 1.8 V, 27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and fast_hot (ff, low resistors and capacitors, 1.98 V, 85 C). Typ is the tt figure. Figures marked extracted core come from ngspice runs of the whole circuit with the drawn core extracted (capacitance only) and every other block from its schematic. Those marked model come from the real-number model, whose parameters the model bench takes from block simulations at the same corner. Every figure in the table comes from the ``signoff run`` of both configurations that ``.ci/run`` makes on a clean clone, and is written here by ``tools/results.py`` from that run, the same run as the README's results table. Drift shows the change at -40 C and at 85 C against 27 C. The untrimmed frequency at slow_cold and fast_hot lies outside the specification's ±5 %, which holds at tt, and is trimmed with the code.
+Min and max are taken over the three sign-off corners: tt (typical transistors and passives, 1.8 V, 27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and fast_hot (ff, low resistors and capacitors, 1.98 V, 85 C). Typ is the tt figure. Figures marked extracted core come from ngspice runs of the whole circuit with the drawn core extracted (capacitance only) and every other block from its schematic. Those marked model come from the real-number model, whose parameters the model bench takes from block simulations at the same corner. Every figure in the table comes from the ``signoff run`` of both configurations that ``.ci/run`` makes on a clean clone, and is written here by ``tools/results.py`` from that run, the same run as the README's results table. Drift shows the change at -40 C and at 85 C against 27 C. The specification's ±5 % on the untrimmed frequency holds at tt. At slow_cold and fast_hot the osc bench reads 25.35 and 40.98 kHz, beyond the trim range (see Untrimmed frequency and trim range).
 
 .. characteristics: written by tools/results.py from build/signoff/flaro and build/signoff/core
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Frequency, untrimmed, code 1000
+     - -
+     - 32.14
+     - -
+     - kHz
+     - ≥ 31.1296 and ≤ 34.4064
+     - extracted core
+   * - Duty cycle of clk
+     - 49.91
+     - 49.99
+     - 50.01
+     - %
+     - ≥ 45 and ≤ 55
+     - extracted core
+   * - Frequency change from 27 C to -40 C and to 85 C
+     - -1.739
+     - -0.4526 / -1.458
+     - 0.01735
+     - %
+     - ≥ -2 and ≤ 2
+     - extracted core
+   * - Frequency change from 1.62 to 1.98 V
+     - 0.1366
+     - 0.2305
+     - 0.5761
+     - %
+     - ≤ 1
+     - extracted core
+   * - Frequency spread, sigma/mean of ten samples
+     - -
+     - 0.12
+     - -
+     - %
+     - ≤ 0.167
+     - extracted core
+   * - Supply power, bias branch included
+     - -
+     - 1.828
+     - -
+     - uW
+     - ≤ 3
+     - extracted core
+   * - End of the first full period after a 10 us supply ramp
+     - 57.69
+     - 73.45
+     - 76.31
+     - us
+     - ≤ 91.55
+     - extracted core
+   * - Trim range, code 0000 against 1000
+     - -8.953
+     - -8.77
+     - -8.542
+     - %
+     - ≤ -8
+     - extracted core
+   * - Trim range, code 1111 against 1000
+     - 8.132
+     - 8.431
+     - 8.431
+     - %
+     - ≥ 8
+     - extracted core
+   * - Largest trim step over all 16 codes
+     - 1.135
+     - 1.164
+     - 1.194
+     - %
+     - ≤ 1.2
+     - model
+   * - Model period against the whole circuit, code 1000
+     - -0.01557
+     - 0.02206
+     - 0.1028
+     - %
+     - ≥ -1 and ≤ 1
+     - model against extracted core
+   * - Period jitter, rms
+     - 0.02268
+     - 0.02383
+     - 0.02383
+     - %
+     - ≤ 0.05 (stretch)
+     - estimate from .noise, extracted core
+   * - Shortest clk high or low time on a 1 ms supply ramp, in % of the period
+     - 48.05
+     - 49.91
+     - 49.91
+     - %
+     - ≥ 40
+     - extracted core
+   * - Leakage amplifier phase margin
+     - 68.51
+     - 70.14
+     - 72.79
+     - deg
+     - ≥ 45
+     - extracted cell
+   * - Decay time difference of the two arms
+     - 0.1321
+     - 0.1698
+     - 0.1902
+     - %
+     - ≤ 0.2
+     - extracted core
 
 .. end of characteristics
 
@@ -99,6 +215,163 @@ Trim
 The trim code moves capacitance from Cc2 to Cc1 in both arms, and the same code shortens the delay stage's tx in proportion. Every step raises the frequency. The table gives the sharing ratio a of each arm at tt and the model's frequency at each code and corner, with the step from the code below, from the model bench of the same run.
 
 .. trim: written by tools/results.py from the model bench of build/signoff/flaro
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - a, arm a (tt)
+     - a, arm b (tt)
+     - f (kHz), tt
+     - f (kHz), slow_cold
+     - f (kHz), fast_hot
+     - Step (%), tt
+     - Step (%), slow_cold
+     - Step (%), fast_hot
+   * - 0000
+     - 0.2909
+     - 0.2931
+     - 29.309
+     - 23.080
+     - 37.444
+     - -
+     - -
+     - -
+   * - 0001
+     - 0.2952
+     - 0.2974
+     - 29.650
+     - 23.351
+     - 37.869
+     - 1.164
+     - 1.174
+     - 1.135
+   * - 0010
+     - 0.2995
+     - 0.3017
+     - 29.996
+     - 23.630
+     - 38.297
+     - 1.164
+     - 1.193
+     - 1.132
+   * - 0011
+     - 0.3038
+     - 0.3060
+     - 30.345
+     - 23.912
+     - 38.731
+     - 1.164
+     - 1.194
+     - 1.132
+   * - 0100
+     - 0.3081
+     - 0.3102
+     - 30.693
+     - 24.193
+     - 39.162
+     - 1.147
+     - 1.178
+     - 1.113
+   * - 0101
+     - 0.3124
+     - 0.3145
+     - 31.048
+     - 24.482
+     - 39.603
+     - 1.159
+     - 1.192
+     - 1.127
+   * - 0110
+     - 0.3167
+     - 0.3189
+     - 31.408
+     - 24.772
+     - 40.048
+     - 1.158
+     - 1.184
+     - 1.123
+   * - 0111
+     - 0.3210
+     - 0.3232
+     - 31.772
+     - 25.065
+     - 40.499
+     - 1.158
+     - 1.186
+     - 1.127
+   * - 1000
+     - 0.3252
+     - 0.3274
+     - 32.131
+     - 25.357
+     - 40.943
+     - 1.131
+     - 1.161
+     - 1.094
+   * - 1001
+     - 0.3295
+     - 0.3317
+     - 32.502
+     - 25.653
+     - 41.402
+     - 1.155
+     - 1.171
+     - 1.123
+   * - 1010
+     - 0.3338
+     - 0.3360
+     - 32.877
+     - 25.952
+     - 41.865
+     - 1.153
+     - 1.166
+     - 1.119
+   * - 1011
+     - 0.3381
+     - 0.3403
+     - 33.256
+     - 26.254
+     - 42.335
+     - 1.154
+     - 1.161
+     - 1.122
+   * - 1100
+     - 0.3424
+     - 0.3446
+     - 33.635
+     - 26.551
+     - 42.802
+     - 1.137
+     - 1.134
+     - 1.103
+   * - 1101
+     - 0.3467
+     - 0.3489
+     - 34.023
+     - 26.853
+     - 43.282
+     - 1.156
+     - 1.137
+     - 1.121
+   * - 1110
+     - 0.3510
+     - 0.3532
+     - 34.415
+     - 27.154
+     - 43.765
+     - 1.151
+     - 1.119
+     - 1.116
+   * - 1111
+     - 0.3553
+     - 0.3575
+     - 34.812
+     - 27.455
+     - 44.256
+     - 1.155
+     - 1.110
+     - 1.121
 
 .. end of trim
 
@@ -190,7 +463,7 @@ The power at 1.8 V and 27 C, bias branch included, is given in the table above. 
 Layout
 ------
 
-The core is drawn by one Magic Tcl script. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved in a common-centroid pattern with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis, with the leakage amplifier on the axis. The core passes Magic DRC, the kit's KLayout deck and netgen LVS in the core configuration, and measures 56,789 um2.
+The core is drawn by one Magic Tcl script. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved in a common-centroid pattern with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis, with the leakage amplifier on the axis. The core passes Magic DRC, the kit's KLayout deck and netgen LVS in the core configuration, and measures 56,631 um2.
 
 .. figure:: flaro_core.png
 

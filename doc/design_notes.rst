@@ -22,7 +22,7 @@ The toggle makes the non-overlapping phases ph1 (arm A decays) and ph2 (arm B de
 
 The leakage amplifier is a 25 nA PMOS-input follower with an 8/8 um NMOS mirror load and an 11 um MIM for its dominant pole. Its input pair is 4/2 um, because its gate loads the reference arm's share node through the input select and a larger pair spread the trim steps between the cap corners.
 
-The core is drawn by one Magic Tcl script, layout/flaro_core.tcl, whose README describes the floorplan. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved ABBA and BAAB with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis. The core measures 56,789 um2 (core configuration), more than twice the plan's 25,000 um2, mostly in the resistors, the switch rows and the trunks.
+The core is drawn by one Magic Tcl script, layout/flaro_core.tcl, whose README describes the floorplan. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved ABBA and BAAB with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis. The core measures 56,631 um2 (core configuration), more than twice the plan's 25,000 um2, mostly in the resistors, the switch rows and the trunks.
 
 The real-number model, model/flaro.sv, runs under Verilator. Each arm's node decays as leak + (VDD - leak)·exp(-(t - start)/τ) from its release, the other arm holds a(code)·VDD, the comparator decides when inp - inn crosses its offset, and the other arm is released after the loop delay of that edge and the delay stage's tx at the code. The stall timer forces a swap when no release has come for its time. a, tx and the loop delays are tables over the 16 codes, and model/README.md describes the parameter file. The model bench, benches/model.py, takes every parameter from simulations at the corner, with the core extracted and the other blocks schematic. The core bench with phases from the bench, at each of the 16 codes, gives each arm's level a at the other arm's crossing, the asymptote from the shape of each decay through 0.38, 0.29 and 0.20 of the supply, and τ and the start from a least-squares fit of the 16 crossing times against ln((VDD - leak)/(a·VDD - leak)), since the comparator's input load near each crossing bends the decay by a few nanoseconds. A dc sweep of the comparator gives its offset. A loop bench drives the comparator's inputs with the fitted decays through 20 kohm into 2 pF, runs the comparator, Schmitt trigger, delay stage, stall cell, toggle and power-on clear with the core as the phases' load, and gives the time from each crossing to the next release, the slope there and the toggle's gap between the phases. A comparator bench with the crossing level of every code gives the change of the comparator's delay along the code, the delay bench gives tx at all 16 codes and the timer bench the stall time. The core bench runs twice: the second pass ends each decay phase where the loop would and leaves the toggle's gap before the next, because each output node joins its shared pair from the level at which its decay ended and carries about a fifth of that level into the reference. The model's period at code 1000 is compared with the osc bench's, run by the model bench itself, and trim_step is the largest step of the model's frequency over the 16 codes.
 
@@ -204,6 +204,12 @@ Ramp
 
 Whole sign-off run
    ``.ci/run`` on a clean clone on 8 cores took 17 min 54 s, while a crossings run shared the cores: 42 tests, the core configuration (DRC, LVS, extraction, core bench at three corners and the planted layout fault) in under half a minute, and the flaro configuration in 991 s for the specification rows and its planted circuit fault. The earlier ``signoff run signoff/flaro.toml -j 8`` alone took 12 min. The flaro configuration ends SIGNOFF OPEN and the core configuration SIGNOFF PASS. The last clean-clone ``.ci/run`` (51 tests, both configurations, the phases bench added) took 17 min 9 s on 8 cores with nothing else running; the flaro configuration's specification rows took 943 s and its planted fault 67 s.
+
+Model against the whole circuit
+   ``signoff sim signoff/flaro.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3`` (model bench, extracted core, with the delay bench's input started before its first window). At tt, slow_cold and fast_hot: model period 31.123, 39.438 and 24.424 us against 31.116, 39.444 and 24.399 us from the osc deck, an error of +0.022, -0.016 and +0.103 %, and a largest trim step from the model of 1.164, 1.194 and 1.135 %. The parameters read τ of 12.69, 15.27 and 10.24 us for arm A (arm B within 0.1 %), an asymptote of -9.0, -8.4 and -11.6 mV, a of 0.325, 0.322 and 0.328 for arm A at code 1000, a comparator offset of +0.47, +1.96 and -0.67 mV, loop delays without tx of 678/627, 740/645 and 603/574 ns for the two edges, tx of 0.890, 1.968 and 0.461 us, toggle gaps of 11.2, 17.1 and 8.7 ns and a stall time of 55.8, 39.4 and 60.0 us; the fit of the 16 crossing times misses by at most 1.0, 1.3 and 0.8 ns. Each corner takes about 7 minutes. The model's step at slow_cold is smaller than the 1.215 % of the share bench because the comparator's part of the loop delay is not trimmed. The planted fault (arm B's trim bits 2 and 3 crossed) on a patched copy, ``signoff sim signoff/flaro.toml model --corner tt --samples 0``, reads a largest step of 3.35 % with the model still within 0.067 % of the faulty circuit. The trim sweep of the datasheet (``make trim_sweep``) reads steps of 1.08 to 1.235 % from single 200 us osc runs, and 1.195 % from code 0001 to 0010 in hand runs of the same decks to 700 us (17 settled periods), against 1.164 % from the model there.
+
+Datasheet sweeps
+   ``make temperature``, ``make supply_sweep``, ``make trim_sweep``, ``make bias_sweep`` and ``make passives`` on the committed circuit (osc and trim benches, extracted core) record their figures in doc/datasheet/, one CSV each, and the datasheet quotes them. The temperature sweep reads -0.49/-1.48, -1.11/-1.23 and +0.05/-1.75 % at the ends, within 0.05 points of the drift bench of the clean-clone run, and the largest frequency lies at 0 C at every corner. At fast_hot and 1.98 V the osc bench reads 3.9 uW. The clean-clone ``.ci/run`` with the model bench, the jitter bench and the second planted circuit fault (127 tests, commit 0db4471) took 25 min 50 s on 8 cores: the flaro configuration's specification rows 1059 s and its two planted faults 445 s. The core configuration ends SIGNOFF PASS and the flaro configuration SIGNOFF OPEN, with trim_law_step the only failing row, and both faults are caught.
 
 Jitter estimate
    ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is an estimate from .noise (jitter bench, extracted core with the bias, comparator and Schmitt trigger schematic). A transient of the core with phases from the bench, as in the core bench, gives arm A's slope at its crossing in phase 3 and the two decay times, whose sum is taken as T. The phase sources' dc values then hold phase 1, and .noise gives the density on voa (arm A decaying) and vob (arm B holding the reference), with the comparator and its Schmitt trigger as the load. A second comparator is set to its trip point by a dc sweep of inp with inn at the reference level of the crossing, and .noise at its output gives its gain and its output noise. benches/measure.py integrates each part from a band edge of 1/(pi e^gamma T), the clock frequency over 5.6 (5.2 to 7.9 kHz at the three corners), to 1 GHz. The edge comes from the swap, which cancels comparator noise slower than a half period like an offset; the node densities are weighted by the comparator's gain relative to its low-frequency gain, and the comparator's output noise is divided by that gain. The reference part also holds the noise that arm A's precharge switches leave on Cc1 and Cc2 when they open (.noise on shra and top2 while the pair precharges, whole band), weighted by a and 1 - a, which is close to the split of the capacitance between the two nodes, because a static .noise cannot see a sampled charge. Two crossings a period give a period jitter of sqrt(2) times the crossing's sigma. ``signoff sim signoff/flaro.toml jitter --corner tt,slow_cold,fast_hot --samples 0 -j 2`` reads, at tt, slow_cold and fast_hot: period_jitter_pct 0.0238, 0.0233 and 0.0227 %, decay_noise_uv 36.1, 30.2 and 41.7, reference_noise_uv 45.6, 36.8 and 81.6 (held part 12.1, 10.2 and 62.3, sampled part 44.0, 35.4 and 52.6), comparator_noise_uv 214, 189 and 213, slope_mv_per_us 46.8, 34.7 and 63.8, T 28.2, 34.2 and 22.7 us, and a crossing sigma of 4.75, 5.62 and 3.64 ns. The comparator sets most of it. The estimate leaves out the loop delays from T (the 32.14 kHz of the osc bench at tt in the README is a period about 10 % longer, so the percentage reads that much high) and the jitter of the delay stage, the Schmitt trigger and the toggle. The decay node restarts from VDD each half period, so its whole-band noise would count, and the band edge drops about a sixth of its rms. In the held phase the reference node floats at the level its leakage sets (0.29 V at tt, against 0.59 V in operation), so its held part is approximate.

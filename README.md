@@ -35,15 +35,15 @@ The table is written by `tools/results.py` from the `signoff run` of each config
 | flaro | stability | ≥ 45 | deg | 70.14 | 72.79 | 68.51 | schematic | pass |
 | flaro | trim_low | ≤ -8 | % | -8.77 | -8.953 | -8.542 | schematic | pass |
 | flaro | trim_high | ≥ 8 | % | 8.431 | 8.205 | 8.132 | schematic | pass |
-| flaro | trim_step | ≤ 1.2 | % |  |  |  | none | fail (pending) |
-| flaro | model | ≥ -1 and ≤ 1 | % |  |  |  | none | fail (pending) |
-| flaro | jitter | ≤ 0.05 | % |  |  |  | none | not run (stretch) |
+| flaro | trim_step | ≤ 1.2 | % | 1.164 | 1.194 | 1.135 | schematic | pass |
+| flaro | model | ≥ -1 and ≤ 1 | % | 0.02206 | -0.01557 | 0.1028 | schematic | pass |
+| flaro | jitter | ≤ 0.05 | % | 0.02383 | 0.02325 | 0.02268 | schematic | pass (stretch) |
 | flaro | trim_law_step | ≤ 1.2 | % | 1.192 | 1.215 | 1.162 | schematic | fail (pending) |
 | flaro | trim_law_order | ≥ 0.5 | % | 1.152 | 1.166 | 1.117 | schematic | pass |
 | flaro | clock_ramp | ≥ 40 | % | 49.91 | 49.8 | 48.05 | schematic | pass |
 | flaro | share_gap | ≥ 3 | ns | 7.531 | 10.98 | 5.952 | schematic | pass |
 | flaro | reference_start | ≤ 150 | us | 61.62 / 0 | 75.35 / 0 | 51.26 / 0 | schematic | pass |
-| flaro | delay_supply | ≤ 3 | % | 0.3955 | 1.902 | 2.731 | schematic | pass |
+| flaro | delay_supply | ≤ 3 | % | 0.3828 | 1.932 | 2.722 | schematic | pass |
 | core | asymmetry | ≤ 0.2 | % | 0.1698 | 0.1321 | 0.1902 | layout | pass |
 <!-- end of results -->
 
