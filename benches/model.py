@@ -179,7 +179,7 @@ def regression(x, y):
 def fit_error(core):
     """Largest difference between each measured decay time and the fit's, over both arms and all codes."""
     worst = 0.0
-    for arm, other, sign in (('a', 'b', 1), ('b', 'a', 1)):
+    for arm, other in (('a', 'b'), ('b', 'a')):
         for code in range(16):
             level = core[f'ratio_{other}'][code] * core['vdd']
             fitted = decay_time(core[f'tau_{arm}'], core[f'leak_{arm}'], core[f'start_{arm}'], core['vdd'], level)
@@ -230,6 +230,19 @@ def pwl(name, node, points):
     return '\n'.join(lines) + '\n'
 
 
+def falling_slope(time, value, t, what):
+    """Rate of fall of a decaying input over 0.2 us around its crossing."""
+    slope = (value_at(time, value, t - 100e-9) - value_at(time, value, t + 100e-9)) / 200e-9
+    if slope <= 0:
+        raise MeasureError(f'{what} rises through its crossing')
+    return slope
+
+
+def write_inputs(folder, points):
+    with open(os.path.join(folder, 'inputs.inc'), 'w') as f:
+        f.write(pwl('vsrca', 'srca', points['a']) + pwl('vsrcb', 'srcb', points['b']))
+
+
 def loop_delays(folder):
     """Time from each arm's last crossing to the other arm's release, the slope at the crossing, and
     the gap from the arm's own phase falling to that release."""
@@ -252,9 +265,7 @@ def loop_delays(folder):
         if found is None:
             raise MeasureError(f'loop.txt: no crossing of arm {arm} is followed by its phase ending and a release within {MARGIN:.3g} s')
         t, delay, between = found
-        slope = (value_at(time, own, t - 100e-9) - value_at(time, own, t + 100e-9)) / 200e-9
-        if slope <= 0:
-            raise MeasureError(f'loop.txt: arm {arm} rises through its crossing')
+        slope = falling_slope(time, own, t, f'loop.txt: arm {arm}')
         result[arm] = (delay, slope, between)
     return result
 
@@ -276,9 +287,7 @@ def comparator_delays(folder, codes):
             later = [u for u, other in decisions if u > t and other == -sense]
             if not later or later[0] - t > MARGIN:
                 raise MeasureError(f'comparator.txt: no decision follows the crossing of arm {arm} at {t:.4g} s')
-            slope = (value_at(time, own, t - 100e-9) - value_at(time, own, t + 100e-9)) / 200e-9
-            if slope <= 0:
-                raise MeasureError(f'comparator.txt: arm {arm} rises through its crossing')
+            slope = falling_slope(time, own, t, f'comparator.txt: arm {arm}')
             result[arm][code] = (later[0] - t, slope)
     return result
 
@@ -331,19 +340,16 @@ def main():
     first = core_parameters(folder, 'long')
     supply = first['vdd']
 
-    simulate(folder, 'offset', deck('model_offset.sp', header, netlist).replace(
-        '.param ratio=0.3', f'.param ratio={first["ratio_b"][code]:.6f}'))
+    simulate(folder, 'offset', deck('model_offset.sp', header, netlist, {'ratio': f'{first["ratio_b"][code]:.6f}'}))
     comparator_offset = offset(folder)
 
     points, stop = input_waveforms(first, LOOP_CODES, supply)
-    with open(os.path.join(folder, 'inputs.inc'), 'w') as f:
-        f.write(pwl('vsrca', 'srca', points['a']) + pwl('vsrcb', 'srcb', points['b']))
+    write_inputs(folder, points)
     simulate(folder, 'loop', deck('model_loop.sp', header, netlist, {'stop': f'{stop:.6e}'}))
     loops = loop_delays(folder)
 
     points, stop = input_waveforms(first, COMPARATOR_CODES, supply)
-    with open(os.path.join(folder, 'inputs.inc'), 'w') as f:
-        f.write(pwl('vsrca', 'srca', points['a']) + pwl('vsrcb', 'srcb', points['b']))
+    write_inputs(folder, points)
     simulate(folder, 'comparator', deck('model_comparator.sp', header, netlist, {'stop': f'{stop:.6e}'}))
     comparator = comparator_delays(folder, COMPARATOR_CODES)
 

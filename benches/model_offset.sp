@@ -1,6 +1,6 @@
 flaro model parameters: comparator offset at the reference level
 .option num_threads=1
-.param ratio=0.3
+.param ratio=@ratio@
 
 vsup vdd 0 {vdd}
 .include bias.inc
