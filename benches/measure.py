@@ -5,6 +5,10 @@ import sys
 
 RAMP_FLOOR = 0.5
 
+# fit levels as fractions of the supply, around the crossings of every code and below the clamp of
+# the output switch, which at slow_cold holds the output under 0.52 of the supply
+LEVELS = (0.38, 0.29, 0.20)
+
 
 class MeasureError(Exception):
     pass
@@ -147,6 +151,32 @@ def trim(folder):
     return [('low_pct', 100 * (low / default - 1)), ('high_pct', 100 * (high / default - 1))]
 
 
+def decay_fit(times, levels, supply):
+    """tau, asymptote and start of a decay leak + (supply - leak)·exp(-(t - start)/tau) that passes the
+    three falling levels at the three times (all from its release)."""
+    (t1, t2, t3), (l1, l2, l3) = times, levels
+    if not (t1 < t2 < t3 and supply > l1 > l2 > l3 > 0):
+        raise MeasureError(f'decay levels {levels} at times {times} are not in falling order')
+    d12, d23 = t2 - t1, t3 - t2
+
+    def gap(leak):
+        return math.log((l1 - leak) / (l2 - leak)) / d12 - math.log((l2 - leak) / (l3 - leak)) / d23
+
+    low, high = -supply, l3 * (1 - 1e-9)
+    if gap(low) <= 0:
+        raise MeasureError('the decay rises in rate instead of falling; no exponential fits it')
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if gap(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    leak = 0.5 * (low + high)
+    tau = d12 / math.log((l1 - leak) / (l2 - leak))
+    start = t1 - tau * math.log((supply - leak) / (l1 - leak))
+    return tau, leak, start
+
+
 def shortest_pulse(path):
     """Shortest clock high or low time after the first edge, in % of the settled period."""
     time, clock, supply = load(path, 2)
@@ -197,13 +227,19 @@ def delays(path):
     return result, period
 
 
-def delay(folder):
+def delay_codes(folder):
+    """tx at each trim code, in the order of the codes, and the input's period."""
     codes, period = delays(os.path.join(folder, 'delay_codes.txt'))
     if len(codes) != 64:
         raise MeasureError(f'delay_codes.txt: {len(codes)} input edges, expected 64')
     tx = [0.0] * 16
     for window in range(16):
         tx[(window + 8) % 16] = sum(codes[4 * window:4 * window + 4]) / 4
+    return tx, period
+
+
+def delay(folder):
+    tx, period = delay_codes(folder)
     nominal = tx[8]
     low, high = (sum(delays(os.path.join(folder, f'delay_{name}.txt'))[0][:4]) / 4 for name in ('low', 'high'))
     steps = [100 * (tx[k] / tx[k + 1] - 1) for k in range(15)]
@@ -222,10 +258,20 @@ def delay_temp(folder):
             ('exponent_hot', math.log(hot / room) / math.log(358.15 / 300.15))]
 
 
+def supply_settled(time, supply, fraction):
+    """First time at which the supply reaches the given fraction of its final value."""
+    if not supply[-1] > 0:
+        raise MeasureError(f'the supply ends at {supply[-1]:.4g} V')
+    for t, v in zip(time, supply):
+        if v >= fraction * supply[-1]:
+            return t
+    raise MeasureError(f'the supply never reaches {fraction:g} of its final value')
+
+
 def settling(path):
     """Time after the supply ramp's end at which the reference stays within 1% of its final value."""
     time, reference, supply = load(path, 2)
-    ramp_end = next(t for t, v in zip(time, supply) if v >= 0.999 * supply[-1])
+    ramp_end = supply_settled(time, supply, 0.999)
     tail = [v for t, v in zip(time, reference) if t >= 0.95 * time[-1]]
     final = sum(tail) / len(tail)
     if final < 0.005:
@@ -252,7 +298,7 @@ def order_gaps(time, pre, preb, share, supply):
     went off. A gate counts as off within 15% of its rail, the share as closed from 15% of the supply
     up. Each closing is paired with the nearest edges, so an overlap reads negative."""
     level = supply[-1]
-    settled_from = next(t for t, v in zip(time, supply) if v >= 0.99 * level)
+    settled_from = supply_settled(time, supply, 0.99)
     closings = [t for t, sense in crossings(time, share, 0.15 * level) if sense > 0 and t > settled_from]
     releases = [t for t, sense in crossings(time, pre, 0.15 * level) if sense < 0]
     releases_b = [t for t, sense in crossings(time, preb, 0.85 * level) if sense > 0]

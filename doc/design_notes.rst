@@ -217,3 +217,9 @@ Jitter estimate
    Resistor noise. A hand deck with the tt model header of the bench's run folder, one flaro_rd, one res_high_po_0p35 of l = 712 and one res_generic_po of 0.33 by 100 um, each fed by a 10 nA source with ac 1 (``ngspice -b`` with SPICE_USERINIT_DIR at a .spiceinit holding ``set ngbehavior=hsa``), gives .noise densities equal to sqrt(4kTR) at 27 C to four digits: 307.18 nV/rtHz for flaro_rd at 5.692 Mohm, 108.44 nV/rtHz for the segment at 709.4 kohm and 17.08 nV/rtHz for the res_generic_po section at 17.59 kohm. Through the extracted core, the bench compares voa's density a decade below the band edge with sqrt(4kTR) of the flaro_rd in its own deck and fails outside 0.95 to 1.05; it reads 0.9996, 0.9996 and 1.0084 at tt, slow_cold and fast_hot. Below a few hundred hertz at fast_hot an excess of 1/f shape, not traced to its device, raises voa's density to 2.5 times the thermal figure at 1 Hz.
 
    Solver. ngspice 45 on this machine uses Sparse 1.3 unless told otherwise: every log of the runs above, and the bench's tt deck run by hand with ``.options sparse`` removed, prints "Using SPARSE 1.3 as Direct Linear Solver" and gives the same figures to every printed digit. With ``.options klu`` in its place (``sed -i 's/^.options sparse/.options klu/' run.sp`` on a copy of the tt run folder, then ``ngspice -b run.sp`` as above) ngspice prints "Noise simulation is not (yet) supported with 'option KLU'", runs no noise analysis and exits with 1, and the post script fails on the missing noise file. The deck names ``.options sparse`` so that a changed default cannot reach the noise runs.
+
+Mismatch draw
+   The mismatch row takes ten fixed-seed samples, and ngspice draws each device's mismatch in the order of the netlist, so a device added anywhere before a block gives that block other numbers from the same seeds. ``signoff sim signoff/flaro.toml osc --corner tt --samples 10 -j 3`` (extracted core) reads sigma/mean 0.120 % on the committed netlist and 0.168 % with one extra 10 um res_high_po_0p35 from vss to vss at the top of the flaro subcircuit, which changes no node of the circuit. The first cut of the coarse trim (next entry) read 0.245 % in the whole sign-off run. Hand runs of its ten sample decks with mismatch switched off in one subcircuit at a time (``.param MC_MM_SWITCH=0`` inside the subcircuit, decks run with the run's .spiceinit) read 0.152 % without the delay stage, 0.173 % without the comparator and 0.219 % without the core, and the delay bench of that netlist read a tx spread of 2.5 % at code 1000 against 2.1 % (``signoff sim signoff/flaro.toml delay --corner tt --samples 10 --schematic``, both netlists). The row's margin therefore depends on the draw, and the delay stage and the comparator set most of the spread.
+
+Coarse trim first cut
+   A coarse trim was built to the plan and kept out of the circuit. Each discharge resistor became thirteen fixed segments of 287.76 um and a coarse section of fifteen segments of 267.2 um in parts of 8, 4, 2 and 1 next to the release switch, each part bypassed by a 1/0.15 um NMOS while its bit is high, and the delay stage's reference resistor a section in the same proportions at its source end. With the fixed part as long as fourteen coarse units, R(k) = (29 - k)/21·R(1000). The core was redrawn with 28 segments an arm in four rows, the parts of the two arms facing each other and the switches beside them (core configuration: DRC and LVS clean, asymmetry 0.126 to 0.193 %, 67,828 um2). On that design the whole sign-off run of the flaro configuration read 31.48 kHz at tt, coarse ranges of -27.44/+54.32 % at tt and -27.35/+53.36 % at fast_hot, largest coarse steps from the fitted time constants of 7.31 and 7.29 % (decay times 8.22 and 8.13 %), but mismatch 0.245 % and trim_high 7.96 % at fast_hot, so both locked rows were missed. ``make search`` found ctrim 1001 and trim 0111 at tt (32.815 kHz, +0.14 %), 0010 and 1000 with low passives (+0.46 %) and 1101 and 1000 with high passives (-0.41 %), seven whole-circuit runs each, 22 minutes on three cores. Two design failures were met on the way. With 28 equal segments the frequency fell by 1.6 % at the same dc resistance, because the bypassed 8-unit part keeps its body capacitance on the node at about a third of the decaying voltage; the step from 0111 to 1000, where that part is bypassed, read 3.6 % against about 5 % for its neighbours. With the fixed part as long as thirteen units the decay time fell by 8.42 % from code 1110 to 1111 (schematic, tt), because the body capacitance and the charge that it holds at release shrink with the resistor, so the fixed part was lengthened to fourteen units. The drawn resistor's wiring (about 2.3 fF a node, 25 fF on n8) lengthened the decay by a further 2.5 %, against 0.1 % for the previous core. The bypass switch was sized from a single-device run: 2.6 kohm at 0.31 and 4.1 kohm at 0.35 of 1.62 V, ss, -40 C.

@@ -379,6 +379,15 @@ def test_delay_fails_without_its_supply_runs(tmp_path):
         measure.delay(str(tmp_path))
 
 
+def test_delay_codes_need_no_supply_runs(tmp_path):
+    write_delay_codes(tmp_path)
+    os.remove(tmp_path / 'delay_low.txt')
+    os.remove(tmp_path / 'delay_high.txt')
+    tx, _ = measure.delay_codes(str(tmp_path))
+    assert tx[0] == pytest.approx(code_delay(0), abs=2e-10)
+    assert tx[15] == pytest.approx(code_delay(15), abs=2e-10)
+
+
 def test_delay_fails_on_a_short_run(tmp_path):
     write_delay_codes(tmp_path)
     write_pair(tmp_path / 'delay_codes.txt', [1e-6] * 40)
@@ -630,3 +639,25 @@ def test_jitter_needs_the_corner_temperature(tmp_path, monkeypatch):
     write_jitter(str(tmp_path))
     with pytest.raises(measure.MeasureError, match='SIGNOFF_TEMP'):
         measure.jitter(str(tmp_path))
+
+
+def test_supply_settled_at_the_fraction_of_the_final_supply():
+    time = [k * 1e-6 for k in range(11)]
+    supply = [min(0.2 * k, 1.8) for k in range(11)]
+    assert measure.supply_settled(time, supply, 0.99) == pytest.approx(9e-6)
+    assert measure.supply_settled(time, supply, 0.5) == pytest.approx(5e-6)
+
+
+@pytest.mark.parametrize('supply', [[0.0] * 5, [1.8, 1.2, 0.6, 0.0, -0.1]])
+def test_supply_settled_fails_on_a_supply_that_ends_at_or_below_zero(supply):
+    with pytest.raises(measure.MeasureError):
+        measure.supply_settled([k * 1e-6 for k in range(5)], supply, 0.99)
+
+
+def test_reference_fails_on_a_dead_supply(tmp_path):
+    for name in ('reference_fast.txt', 'reference_slow.txt'):
+        with open(tmp_path / name, 'w') as f:
+            for k in range(20):
+                f.write(f' {k * 1e-6:.6e} 0.05 {k * 1e-6:.6e} 0\n')
+    with pytest.raises(measure.MeasureError):
+        measure.reference(str(tmp_path))
