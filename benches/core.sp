@@ -12,23 +12,19 @@ xbias vdd 0 ibias pbias flaro_bias
 * phases as the toggle makes them, through its driver resistance: both arms precharge until 2 us,
 * then arm a decays in phases 1 and 3 and arm b in phases 2 and 4, 25 us each with 0.2 us of non-overlap
 vph1 ph1s 0 pwl(0 0 2.2u 0 {2.2u+edge} {vdd} 27u {vdd} {27u+edge} 0 52.2u 0 {52.2u+edge} {vdd} 77u {vdd} {77u+edge} 0)
-vph1b ph1bs 0 pwl(0 {vdd} 2.2u {vdd} {2.2u+edge} 0 27u 0 {27u+edge} {vdd} 52.2u {vdd} {52.2u+edge} 0 77u 0 {77u+edge} {vdd})
 vph2 ph2s 0 pwl(0 0 27.2u 0 {27.2u+edge} {vdd} 52u {vdd} {52u+edge} 0 77.2u 0 {77.2u+edge} {vdd} 102u {vdd} {102u+edge} 0)
-vph2b ph2bs 0 pwl(0 {vdd} 27.2u {vdd} {27.2u+edge} 0 52u 0 {52u+edge} {vdd} 77.2u {vdd} {77.2u+edge} 0 102u 0 {102u+edge} {vdd})
 vpre1 pre1s 0 pwl(0 {vdd} 27u {vdd} {27u+edge} 0 52.2u 0 {52.2u+edge} {vdd} 77u {vdd} {77u+edge} 0)
 vpre1b pre1bs 0 pwl(0 0 27u 0 {27u+edge} {vdd} 52.2u {vdd} {52.2u+edge} 0 77u 0 {77u+edge} {vdd})
 vpre2 pre2s 0 pwl(0 {vdd} 2u {vdd} {2u+edge} 0 27.2u 0 {27.2u+edge} {vdd} 52u {vdd} {52u+edge} 0 77.2u 0 {77.2u+edge} {vdd} 102u {vdd} {102u+edge} 0)
 vpre2b pre2bs 0 pwl(0 0 2u 0 {2u+edge} {vdd} 27.2u {vdd} {27.2u+edge} 0 52u 0 {52u+edge} {vdd} 77.2u {vdd} {77.2u+edge} 0 102u 0 {102u+edge} {vdd})
 rph1 ph1s ph1 1k
-rph1b ph1bs ph1b 1k
 rph2 ph2s ph2 1k
-rph2b ph2bs ph2b 1k
 rpre1 pre1s pre1 1k
 rpre1b pre1bs pre1b 1k
 rpre2 pre2s pre2 1k
 rpre2b pre2bs pre2b 1k
 
-xcore vdd 0 voa vob ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 flaro_core
+xcore vdd 0 voa vob ph1 ph2 pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_core
 
 * the comparator and the top level's wires load the outputs; each output carries one input of each
 * polarity, because the comparator's inputs load unequally and that is not the core's asymmetry
@@ -39,9 +35,7 @@ ccmpx cmpx 0 5f
 cwvoa voa 0 10f
 cwvob vob 0 10f
 cwph1 ph1 0 15f
-cwph1b ph1b 0 15f
 cwph2 ph2 0 15f
-cwph2b ph2b 0 15f
 cwpre1 pre1 0 15f
 cwpre1b pre1b 0 15f
 cwpre2 pre2 0 15f

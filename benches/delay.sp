@@ -25,8 +25,13 @@ rt0 t0 trim0 10k
 rt1 t1 trim1 10k
 rt2 t2 trim2 10k
 rt3 t3 trim3 10k
+* coarse code 1000
+rc3 vdd ctrim3 10k
+rc2 ctrim2 0 10k
+rc1 ctrim1 0 10k
+rc0 ctrim0 0 10k
 
-xdelay vdd 0 in out pbias trim3 trim2 trim1 trim0 flaro_delay
+xdelay vdd 0 in out pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_delay
 * the toggle input and its wire
 cout out 0 6f
 

@@ -13,32 +13,26 @@ xbias vdd 0 ibias pbias flaro_bias
 * phases through the toggle's driver resistance: the transient runs them as the core bench does,
 * while the dc values hold phase 1 (arm a decays, arm b holds the reference) for the noise runs
 vph1 ph1s 0 dc {vdd} ac 1 pwl(0 0 2.2u 0 {2.2u+edge} {vdd} 27u {vdd} {27u+edge} 0 52.2u 0 {52.2u+edge} {vdd} 77u {vdd} {77u+edge} 0)
-vph1b ph1bs 0 dc 0 pwl(0 {vdd} 2.2u {vdd} {2.2u+edge} 0 27u 0 {27u+edge} {vdd} 52.2u {vdd} {52.2u+edge} 0 77u 0 {77u+edge} {vdd})
 vph2 ph2s 0 dc 0 pwl(0 0 27.2u 0 {27.2u+edge} {vdd} 52u {vdd} {52u+edge} 0 77.2u 0 {77.2u+edge} {vdd} 102u {vdd} {102u+edge} 0)
-vph2b ph2bs 0 dc {vdd} pwl(0 {vdd} 27.2u {vdd} {27.2u+edge} 0 52u 0 {52u+edge} {vdd} 77.2u {vdd} {77.2u+edge} 0 102u 0 {102u+edge} {vdd})
 vpre1 pre1s 0 dc {vdd} pwl(0 {vdd} 27u {vdd} {27u+edge} 0 52.2u 0 {52.2u+edge} {vdd} 77u {vdd} {77u+edge} 0)
 vpre1b pre1bs 0 dc 0 pwl(0 0 27u 0 {27u+edge} {vdd} 52.2u {vdd} {52.2u+edge} 0 77u 0 {77u+edge} {vdd})
 vpre2 pre2s 0 dc 0 pwl(0 {vdd} 2u {vdd} {2u+edge} 0 27.2u 0 {27.2u+edge} {vdd} 52u {vdd} {52u+edge} 0 77.2u 0 {77.2u+edge} {vdd} 102u {vdd} {102u+edge} 0)
 vpre2b pre2bs 0 dc {vdd} pwl(0 0 2u 0 {2u+edge} {vdd} 27.2u {vdd} {27.2u+edge} 0 52u 0 {52u+edge} {vdd} 77.2u {vdd} {77.2u+edge} 0 102u 0 {102u+edge} {vdd})
 rph1 ph1s ph1 1k
-rph1b ph1bs ph1b 1k
 rph2 ph2s ph2 1k
-rph2b ph2bs ph2b 1k
 rpre1 pre1s pre1 1k
 rpre1b pre1bs pre1b 1k
 rpre2 pre2s pre2 1k
 rpre2b pre2bs pre2b 1k
 
-xcore vdd 0 voa vob ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 flaro_core
+xcore vdd 0 voa vob ph1 ph2 pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_core
 xcomp vdd 0 voa vob pbias cmp flaro_comp
 xschmitt vdd 0 cmp sch flaro_schmitt
 csch sch 0 5f
 cwvoa voa 0 10f
 cwvob vob 0 10f
 cwph1 ph1 0 15f
-cwph1b ph1b 0 15f
 cwph2 ph2 0 15f
-cwph2b ph2b 0 15f
 cwpre1 pre1 0 15f
 cwpre1b pre1b 0 15f
 cwpre2 pre2 0 15f
@@ -61,7 +55,7 @@ rhalf2 half 0 1meg
 
 * one discharge resistor on its own, for its resistance
 irtest 0 rtop dc 10n
-xrd rtop 0 0 flaro_rd
+xrd rtop 0 0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_rd
 
 .control
 * crossing slope and decay times, phases as the core bench drives them

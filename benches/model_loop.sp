@@ -21,12 +21,12 @@ xbias vdd 0 ibias pbias flaro_bias
 xpor vdd 0 pbias por flaro_por
 xcomp vdd 0 voa vob pbias cmp flaro_comp
 xschmitt vdd 0 cmp sch flaro_schmitt
-xdelay vdd 0 sch dly pbias trim3 trim2 trim1 trim0 flaro_delay
+xdelay vdd 0 sch dly pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_delay
 xstall vdd 0 dly por pbias stall flaro_stall
 xtoggle vdd 0 dly por stall pbias ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b clk flaro_toggle
 
 * the core loads the phases; its own outputs only carry their wires here
-xcore vdd 0 coa cob ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 flaro_core
+xcore vdd 0 coa cob ph1 ph2 pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_core
 cwcoa coa 0 10f
 cwcob cob 0 10f
 
@@ -40,9 +40,7 @@ cwpbias pbias 0 20f
 cwpor por 0 6f
 cwstall stall 0 2f
 cwph1 ph1 0 15f
-cwph1b ph1b 0 15f
 cwph2 ph2 0 15f
-cwph2b ph2b 0 15f
 cwpre1 pre1 0 15f
 cwpre1b pre1b 0 15f
 cwpre2 pre2 0 15f

@@ -9,17 +9,13 @@ xbias vdd 0 ibias pbias flaro_bias
 * phases through the toggle's driver resistance: both arms precharge until 1 us,
 * then phase 1 from 1.2 us, in which arm b is the reference arm and shares its pair onto vob
 vph1 ph1s 0 pwl(0 0 1.2u 0 1.201u {vdd})
-vph1b ph1bs 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
 vph2 ph2s 0 0
-vph2b ph2bs 0 {vdd}
 vpre1 pre1s 0 {vdd}
 vpre1b pre1bs 0 0
 vpre2 pre2s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vpre2b pre2bs 0 pwl(0 0 1u 0 1.001u {vdd})
 rph1 ph1s ph1 1k
-rph1b ph1bs ph1b 1k
 rph2 ph2s ph2 1k
-rph2b ph2bs ph2b 1k
 rpre1 pre1s pre1 1k
 rpre1b pre1bs pre1b 1k
 rpre2 pre2s pre2 1k
@@ -27,7 +23,7 @@ rpre2b pre2bs pre2b 1k
 
 .include trim_pins.inc
 
-xcore vdd 0 voa vob ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 flaro_core
+xcore vdd 0 voa vob ph1 ph2 pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_core
 
 * the comparator and the top level's wires load the outputs
 xcomp vdd 0 voa vob pbias cmp flaro_comp

@@ -7,7 +7,6 @@ E {}
 N -780 -470 -780 -430 {}
 N -780 -370 -780 -340 {}
 N -780 -340 -780 -310 {}
-N -780 -250 -780 -220 {}
 N -580 -470 -580 -430 {}
 N -580 -370 -580 -340 {}
 N -580 -340 -580 -310 {}
@@ -124,6 +123,10 @@ C {ipin.sym} -1300 850 0 0 {name=p6 lab=trim3}
 C {ipin.sym} -1300 600 0 0 {name=p7 lab=trim2}
 C {ipin.sym} -1300 350 0 0 {name=p8 lab=trim1}
 C {ipin.sym} -1300 100 0 0 {name=p9 lab=trim0}
+C {ipin.sym} -2400 -380 0 0 {name=p10 lab=ctrim3}
+C {ipin.sym} -2400 -260 0 0 {name=p11 lab=ctrim2}
+C {ipin.sym} -2400 -140 0 0 {name=p12 lab=ctrim1}
+C {ipin.sym} -2400 -20 0 0 {name=p13 lab=ctrim0}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -500 0 0 {name=M1 W=4 L=20 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -530 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -820 -500 0 0 {name=l2 lab=pg}
@@ -139,10 +142,50 @@ C {lab_pin.sym} -820 -280 0 0 {name=l7 lab=n1}
 C {lab_pin.sym} -780 -280 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} -780 -250 0 1 {name=l9 lab=ptat}
 T {eight times the unit: in weak inversion it leaves n VT ln 8, about 68 mV, across the resistor} -1160 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -780 -190 0 0 {name=R1 W=0.35 L=4300 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -780 -160 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} -800 -190 0 0 {name=l11 lab=vss}
-T {sets the reference current to about 16 nA at 27 C; rising with temperature} -1160 -200 0 0 0.2 0.2 {}
+C {lab_pin.sym} -780 -220 0 1 {name=l10 lab=ptat}
+C {sky130_fd_pr/res_high_po.sym} -2200 -500 0 0 {name=R1 W=0.35 L=2795 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -2200 -530 0 1 {name=l11 lab=ptat}
+C {lab_pin.sym} -2220 -500 0 0 {name=l300 lab=vss}
+C {lab_pin.sym} -2200 -470 0 1 {name=l301 lab=rc8}
+T {sets the reference current to about 16 nA at 27 C, rising with temperature: thirteen units of 215 um at coarse code 1000, seven of them in the coarse section} -2560 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -2200 -380 0 0 {name=R2 W=0.35 L=1720 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -2200 -410 0 1 {name=l302 lab=rc8}
+C {lab_pin.sym} -2220 -380 0 0 {name=l303 lab=vss}
+C {lab_pin.sym} -2200 -350 0 1 {name=l304 lab=rc4}
+T {coarse section at the source end, in the proportions of Rd's: parts of 8, 4, 2 and 1 units} -2560 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -2200 -260 0 0 {name=R3 W=0.35 L=860 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -2200 -290 0 1 {name=l305 lab=rc4}
+C {lab_pin.sym} -2220 -260 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} -2200 -230 0 1 {name=l307 lab=rc2}
+C {sky130_fd_pr/res_high_po.sym} -2200 -140 0 0 {name=R4 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -2200 -170 0 1 {name=l308 lab=rc2}
+C {lab_pin.sym} -2220 -140 0 0 {name=l309 lab=vss}
+C {lab_pin.sym} -2200 -110 0 1 {name=l310 lab=rc1}
+C {sky130_fd_pr/res_high_po.sym} -2200 -20 0 0 {name=R5 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -2200 -50 0 1 {name=l311 lab=rc1}
+C {lab_pin.sym} -2220 -20 0 0 {name=l312 lab=vss}
+C {lab_pin.sym} -2200 10 0 1 {name=l313 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -1900 -380 0 0 {name=M80 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1880 -410 0 1 {name=l314 lab=rc8}
+C {lab_pin.sym} -1920 -380 0 0 {name=l315 lab=ctrim3}
+C {lab_pin.sym} -1880 -350 0 1 {name=l316 lab=rc4}
+C {lab_pin.sym} -1880 -380 0 1 {name=l317 lab=vss}
+T {bypass switches as in Rd; within 70 mV of vss they are far below 2 % of a unit} -1840 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1900 -260 0 0 {name=M81 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1880 -290 0 1 {name=l318 lab=rc4}
+C {lab_pin.sym} -1920 -260 0 0 {name=l319 lab=ctrim2}
+C {lab_pin.sym} -1880 -230 0 1 {name=l320 lab=rc2}
+C {lab_pin.sym} -1880 -260 0 1 {name=l321 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -1900 -140 0 0 {name=M82 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1880 -170 0 1 {name=l322 lab=rc2}
+C {lab_pin.sym} -1920 -140 0 0 {name=l323 lab=ctrim1}
+C {lab_pin.sym} -1880 -110 0 1 {name=l324 lab=rc1}
+C {lab_pin.sym} -1880 -140 0 1 {name=l325 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -1900 -20 0 0 {name=M83 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1880 -50 0 1 {name=l326 lab=rc1}
+C {lab_pin.sym} -1920 -20 0 0 {name=l327 lab=ctrim0}
+C {lab_pin.sym} -1880 10 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} -1880 -20 0 1 {name=l329 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -500 0 0 {name=M4 W=4 L=20 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -530 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} -620 -500 0 0 {name=l13 lab=pg}

@@ -9,8 +9,7 @@ C {iopin.sym} -400 20 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 40 0 0 {name=p3 lab=a}
 C {iopin.sym} -400 60 0 0 {name=p4 lab=b}
 C {ipin.sym} -400 80 0 0 {name=p5 lab=on}
-C {ipin.sym} -400 100 0 0 {name=p6 lab=onb}
-C {ipin.sym} -400 120 0 0 {name=p7 lab=vlk}
+C {ipin.sym} -400 120 0 0 {name=p6 lab=vlk}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=on}
