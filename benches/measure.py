@@ -147,6 +147,44 @@ def trim(folder):
     return [('low_pct', 100 * (low / default - 1)), ('high_pct', 100 * (high / default - 1))]
 
 
+def decay_times(path):
+    """Each arm's time from its release in phase 3 or 4 to the crossing of the other arm's output."""
+    time, out_a, out_b, phase_a, phase_b, supply = load(path, 5)
+    level = supply[-1]
+    gap = [a - b for a, b in zip(out_a, out_b)]
+    result = []
+    for phase, sign in ((phase_a, 1), (phase_b, -1)):
+        releases = [t for t, sense in crossings(time, phase, 0.5 * level) if sense > 0]
+        if len(releases) < 2:
+            raise MeasureError(f'{path}: {len(releases)} releases, expected 2')
+        release = releases[1]
+        # the released output first rises well clear of the shared level, on the release edge itself
+        # where the edge is fast
+        above = [t for t, sense in crossings(time, [sign * g for g in gap], 0.1 * level)
+                 if sense > 0 and t > release - 0.1e-6]
+        if not above:
+            raise MeasureError(f'{path}: no rise after the release at {release:.4g} s')
+        falls = [t for t, sense in crossings(time, [sign * g for g in gap], 0.0) if sense < 0 and t > above[0]]
+        if not falls:
+            raise MeasureError(f'{path}: no crossing after the release at {release:.4g} s')
+        result.append(falls[0] - release)
+    return result
+
+
+def coarse_steps(decays):
+    """Frequency steps between adjacent coarse codes from the decay times alone, in %."""
+    return [100 * (low / high - 1) for low, high in zip(decays, decays[1:])]
+
+
+def coarse(folder):
+    low, default, high = (frequency(os.path.join(folder, f'coarse_{code}.txt')) for code in ('0000', '1000', '1111'))
+    decays = [sum(decay_times(os.path.join(folder, f'coarse_core_{code}.txt'))) for code in range(16)]
+    steps = coarse_steps(decays)
+    return [('low_pct', 100 * (low / default - 1)), ('high_pct', 100 * (high / default - 1)),
+            ('decay_0000_us', 0.5e6 * decays[0]), ('decay_1000_us', 0.5e6 * decays[8]),
+            ('decay_1111_us', 0.5e6 * decays[15]), ('step_min_pct', min(steps)), ('step_max_pct', max(steps))]
+
+
 def shortest_pulse(path):
     """Shortest clock high or low time after the first edge, in % of the settled period."""
     time, clock, supply = load(path, 2)
@@ -197,13 +235,19 @@ def delays(path):
     return result, period
 
 
-def delay(folder):
+def delay_codes(folder):
+    """tx at each trim code, in the order of the codes, and the input's period."""
     codes, period = delays(os.path.join(folder, 'delay_codes.txt'))
     if len(codes) != 64:
         raise MeasureError(f'delay_codes.txt: {len(codes)} input edges, expected 64')
     tx = [0.0] * 16
     for window in range(16):
         tx[(window + 8) % 16] = sum(codes[4 * window:4 * window + 4]) / 4
+    return tx, period
+
+
+def delay(folder):
+    tx, period = delay_codes(folder)
     nominal = tx[8]
     low, high = (sum(delays(os.path.join(folder, f'delay_{name}.txt'))[0][:4]) / 4 for name in ('low', 'high'))
     steps = [100 * (tx[k] / tx[k + 1] - 1) for k in range(15)]
@@ -222,10 +266,20 @@ def delay_temp(folder):
             ('exponent_hot', math.log(hot / room) / math.log(358.15 / 300.15))]
 
 
+def supply_settled(time, supply, fraction):
+    """First time at which the supply reaches the given fraction of its final value."""
+    if not supply[-1] > 0:
+        raise MeasureError(f'the supply ends at {supply[-1]:.4g} V')
+    for t, v in zip(time, supply):
+        if v >= fraction * supply[-1]:
+            return t
+    raise MeasureError(f'the supply never reaches {fraction:g} of its final value')
+
+
 def settling(path):
     """Time after the supply ramp's end at which the reference stays within 1% of its final value."""
     time, reference, supply = load(path, 2)
-    ramp_end = next(t for t, v in zip(time, supply) if v >= 0.999 * supply[-1])
+    ramp_end = supply_settled(time, supply, 0.999)
     tail = [v for t, v in zip(time, reference) if t >= 0.95 * time[-1]]
     final = sum(tail) / len(tail)
     if final < 0.005:
@@ -252,7 +306,7 @@ def order_gaps(time, pre, preb, share, supply):
     went off. A gate counts as off within 15% of its rail, the share as closed from 15% of the supply
     up. Each closing is paired with the nearest edges, so an overlap reads negative."""
     level = supply[-1]
-    settled_from = next(t for t, v in zip(time, supply) if v >= 0.99 * level)
+    settled_from = supply_settled(time, supply, 0.99)
     closings = [t for t, sense in crossings(time, share, 0.15 * level) if sense > 0 and t > settled_from]
     releases = [t for t, sense in crossings(time, pre, 0.15 * level) if sense < 0]
     releases_b = [t for t, sense in crossings(time, preb, 0.85 * level) if sense > 0]
@@ -345,7 +399,7 @@ def jitter(folder):
 
 BENCHES = {'osc': osc, 'ramp': ramp, 'startup': startup, 'drift': drift, 'supply': supply, 'trim': trim, 'share': share,
            'delay': delay, 'delay_temp': delay_temp, 'reference': reference,
-           'phases': phases, 'jitter': jitter}
+           'phases': phases, 'jitter': jitter, 'coarse': coarse}
 
 
 def main(argv):

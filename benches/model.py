@@ -353,8 +353,8 @@ def main():
     simulate(folder, 'comparator', deck('model_comparator.sp', header, netlist, {'stop': f'{stop:.6e}'}))
     comparator = comparator_delays(folder, COMPARATOR_CODES)
 
-    simulate(folder, 'delay', deck('delay.sp', header, netlist))
-    tx = [1e-6 * value for name, value in measure.delay(folder) if name.startswith('tx')]
+    simulate(folder, 'delay', deck('model_delay.sp', header, netlist))
+    tx = measure.delay_codes(folder)[0]
 
     # the comparator's own delay at each code, with its offset taken out, on top of the loop at the default code
     own = {arm: [comparator[arm][k][0] + sign * comparator_offset / comparator[arm][k][1] for k in range(16)]

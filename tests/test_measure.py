@@ -379,6 +379,15 @@ def test_delay_fails_without_its_supply_runs(tmp_path):
         measure.delay(str(tmp_path))
 
 
+def test_delay_codes_need_no_supply_runs(tmp_path):
+    write_delay_codes(tmp_path)
+    os.remove(tmp_path / 'delay_low.txt')
+    os.remove(tmp_path / 'delay_high.txt')
+    tx, _ = measure.delay_codes(str(tmp_path))
+    assert tx[0] == pytest.approx(code_delay(0), abs=2e-10)
+    assert tx[15] == pytest.approx(code_delay(15), abs=2e-10)
+
+
 def test_delay_fails_on_a_short_run(tmp_path):
     write_delay_codes(tmp_path)
     write_pair(tmp_path / 'delay_codes.txt', [1e-6] * 40)
@@ -630,3 +639,99 @@ def test_jitter_needs_the_corner_temperature(tmp_path, monkeypatch):
     write_jitter(str(tmp_path))
     with pytest.raises(measure.MeasureError, match='SIGNOFF_TEMP'):
         measure.jitter(str(tmp_path))
+
+
+def test_supply_settled_at_the_fraction_of_the_final_supply():
+    time = [k * 1e-6 for k in range(11)]
+    supply = [min(0.2 * k, 1.8) for k in range(11)]
+    assert measure.supply_settled(time, supply, 0.99) == pytest.approx(9e-6)
+    assert measure.supply_settled(time, supply, 0.5) == pytest.approx(5e-6)
+
+
+@pytest.mark.parametrize('supply', [[0.0] * 5, [1.8, 1.2, 0.6, 0.0, -0.1]])
+def test_supply_settled_fails_on_a_supply_that_ends_at_or_below_zero(supply):
+    with pytest.raises(measure.MeasureError):
+        measure.supply_settled([k * 1e-6 for k in range(5)], supply, 0.99)
+
+
+def test_reference_fails_on_a_dead_supply(tmp_path):
+    for name in ('reference_fast.txt', 'reference_slow.txt'):
+        with open(tmp_path / name, 'w') as f:
+            for k in range(20):
+                f.write(f' {k * 1e-6:.6e} 0.05 {k * 1e-6:.6e} 0\n')
+    with pytest.raises(measure.MeasureError):
+        measure.reference(str(tmp_path))
+
+
+def core_rows(decay_a, decay_b, half=30e-6, gap=0.2e-6, supply=SUPPLY, step=10e-9):
+    """voa, vob, ph1, ph2 and the supply of the coarse core deck: each arm is released at the start
+    of its phase, rises to the supply and decays linearly to cross the other's reference of 0.55 V
+    after the given time, then holds the reference while the other decays."""
+    starts_a = [2.2e-6, 2.2e-6 + 2 * (half + gap)]
+    starts_b = [s + half + gap for s in starts_a]
+    reference = 0.55
+    rows = []
+    stop = starts_b[1] + half + 1e-6
+    for k in range(int(stop / step) + 1):
+        t = k * step
+        values = []
+        for starts, decay in ((starts_a, decay_a), (starts_b, decay_b)):
+            out, phase = reference, 0.0
+            for s in starts:
+                if s <= t < s + half:
+                    phase = supply
+                    out = supply - (supply - reference) * (t - s) / decay
+            values += [out, phase]
+        rows.append((t, [values[0], values[2], values[1], values[3], supply]))
+    return rows
+
+
+def test_decay_times_from_each_release_to_its_crossing(tmp_path):
+    write_phases(tmp_path / 'core.txt', core_rows(20e-6, 21e-6))
+    decay_a, decay_b = measure.decay_times(str(tmp_path / 'core.txt'))
+    assert decay_a == pytest.approx(20e-6, abs=20e-9)
+    assert decay_b == pytest.approx(21e-6, abs=20e-9)
+
+
+def test_decay_times_fail_when_an_arm_never_crosses(tmp_path):
+    write_phases(tmp_path / 'core.txt', core_rows(20e-6, 60e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.decay_times(str(tmp_path / 'core.txt'))
+
+
+def test_coarse_steps_of_the_law():
+    decays = [1 + 0.05 * (8 - k) for k in range(16)]
+    steps = measure.coarse_steps(decays)
+    assert steps[0] == pytest.approx(100 * (1.40 / 1.35 - 1))
+    assert steps[-1] == pytest.approx(100 * (0.70 / 0.65 - 1))
+    assert max(steps) == steps[-1]
+
+
+@pytest.mark.parametrize('low, high', [(0.65, 0.70), (0.70, 0.65)])
+def test_coarse_steps_keep_the_sign_of_a_reversed_pair(low, high):
+    steps = measure.coarse_steps([0.75, low, high])
+    assert steps[1] == pytest.approx(100 * (low / high - 1))
+    assert (steps[1] < 0) == (low < high)
+
+
+def test_coarse_reads_range_and_steps(tmp_path):
+    write(tmp_path / 'coarse_0000.txt', clock_wave(square(24e3, 0.5)))
+    write(tmp_path / 'coarse_1000.txt', clock_wave(square(32e3, 0.5)))
+    write(tmp_path / 'coarse_1111.txt', clock_wave(square(46e3, 0.5)))
+    for code in range(16):
+        decay = 10e-6 * (1 + 0.05 * (8 - code))
+        write_phases(tmp_path / f'coarse_core_{code}.txt', core_rows(decay, decay))
+    figures = dict(measure.coarse(str(tmp_path)))
+    assert figures['low_pct'] == pytest.approx(-25.0, abs=0.01)
+    assert figures['high_pct'] == pytest.approx(43.75, abs=0.01)
+    assert figures['step_max_pct'] == pytest.approx(100 * (0.70 / 0.65 - 1), abs=0.02)
+    assert figures['decay_0000_us'] == pytest.approx(14.0, abs=0.02)
+
+
+def test_coarse_fails_on_a_missing_code(tmp_path):
+    for code in ('0000', '1000', '1111'):
+        write(tmp_path / f'coarse_{code}.txt', clock_wave(square(32e3, 0.5)))
+    for code in range(15):
+        write_phases(tmp_path / f'coarse_core_{code}.txt', core_rows(10e-6, 10e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.coarse(str(tmp_path))

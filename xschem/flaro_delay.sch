@@ -143,25 +143,25 @@ C {lab_pin.sym} -780 -280 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} -780 -250 0 1 {name=l9 lab=ptat}
 T {eight times the unit: in weak inversion it leaves n VT ln 8, about 68 mV, across the resistor} -1160 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} -780 -220 0 1 {name=l10 lab=ptat}
-C {sky130_fd_pr/res_high_po.sym} -2200 -500 0 0 {name=R1 W=0.35 L=2795 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -2200 -500 0 0 {name=R1 W=0.35 L=2866.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -2200 -530 0 1 {name=l11 lab=ptat}
 C {lab_pin.sym} -2220 -500 0 0 {name=l300 lab=vss}
 C {lab_pin.sym} -2200 -470 0 1 {name=l301 lab=rc8}
-T {sets the reference current to about 16 nA at 27 C, rising with temperature: thirteen units of 215 um at coarse code 1000, seven of them in the coarse section} -2560 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -2200 -380 0 0 {name=R2 W=0.35 L=1720 model=res_high_po spiceprefix=X mult=1}
+T {sets the reference current to about 16 nA at 27 C, rising with temperature: fourteen fixed units of 204.8 um and seven of the coarse section at coarse code 1000} -2560 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -2200 -380 0 0 {name=R2 W=0.35 L=1638.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -2200 -410 0 1 {name=l302 lab=rc8}
 C {lab_pin.sym} -2220 -380 0 0 {name=l303 lab=vss}
 C {lab_pin.sym} -2200 -350 0 1 {name=l304 lab=rc4}
 T {coarse section at the source end, in the proportions of Rd's: parts of 8, 4, 2 and 1 units} -2560 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -2200 -260 0 0 {name=R3 W=0.35 L=860 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -2200 -260 0 0 {name=R3 W=0.35 L=819.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -2200 -290 0 1 {name=l305 lab=rc4}
 C {lab_pin.sym} -2220 -260 0 0 {name=l306 lab=vss}
 C {lab_pin.sym} -2200 -230 0 1 {name=l307 lab=rc2}
-C {sky130_fd_pr/res_high_po.sym} -2200 -140 0 0 {name=R4 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -2200 -140 0 0 {name=R4 W=0.35 L=409.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -2200 -170 0 1 {name=l308 lab=rc2}
 C {lab_pin.sym} -2220 -140 0 0 {name=l309 lab=vss}
 C {lab_pin.sym} -2200 -110 0 1 {name=l310 lab=rc1}
-C {sky130_fd_pr/res_high_po.sym} -2200 -20 0 0 {name=R5 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -2200 -20 0 0 {name=R5 W=0.35 L=204.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -2200 -50 0 1 {name=l311 lab=rc1}
 C {lab_pin.sym} -2220 -20 0 0 {name=l312 lab=vss}
 C {lab_pin.sym} -2200 10 0 1 {name=l313 lab=vss}
