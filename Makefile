@@ -6,7 +6,9 @@ BENCH ?= osc
 CORNER ?= tt
 
 CROSSINGS := slow_cold_passive_low,fast_hot_passive_high,fast_hot_low_supply
-CROSSING_BENCHES := osc startup drift supply trim buffer share ramp delay reference comparator
+CROSSING_BENCHES := osc startup drift supply trim buffer share ramp delay reference comparator coarse
+SEARCH_CORNERS := tt,tt_passive_low,tt_passive_high
+TRIMMED_CROSSINGS := ss_passive_low,ss_passive_high,ff_passive_low,ff_passive_high
 CORE_CELLS := flaro_rd flaro_tsw_n flaro_tsw_p flaro_leakamp flaro_share
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODEL_SOURCES := model/flaro_params.sv model/flaro_arm.sv model/flaro.sv model/flaro_meter.sv
@@ -21,7 +23,7 @@ PASSIVE_CORNERS := tt,tt_passive_low,tt_passive_high
 MODEL_CODES ?= build/signoff/flaro/spec/model/tt/model_codes.txt
 STARTUP_WAVE ?= build/signoff/flaro/spec/startup/tt/osc.txt
 
-.PHONY: netlists layout picture model sim test signoff check stall crossings clean
+.PHONY: netlists layout picture model sim test signoff check stall crossings search clean
 .PHONY: temperature supply_sweep trim_sweep bias_sweep passives plots
 
 netlists: $(NETLISTS) build/layout/flaro_core.spice
@@ -78,7 +80,15 @@ crossings: netlists layout
 	@mkdir -p build
 	signoff sim crossings/flaro.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 > build/crossings.log 2>&1; \
 	status=$$?; signoff sim crossings/core.toml core --corner $(CROSSINGS) --samples 0 -j 3 >> build/crossings.log 2>&1 || status=1; \
+	signoff sim crossings/flaro.toml trimdrift --corner $(TRIMMED_CROSSINGS) --samples 0 -j 4 >> build/crossings.log 2>&1 || status=1; \
+	signoff sim signoff/flaro.toml supply --corner slow_cold --at coarse=0,15 --samples 0 -j 2 >> build/crossings.log 2>&1 || status=1; \
 	cat build/crossings.log; exit $$status
+
+# the production trim search on the transistors; its codes are what signoff/trim.toml checks
+search: netlists layout
+	signoff sim crossings/flaro.toml search --corner $(SEARCH_CORNERS) --samples 0 -j 3 --out build/search
+	python3 benches/search.py collect build/search > build/trim_codes.txt
+	mv build/trim_codes.txt benches/trim_codes.txt
 
 # datasheet sweeps
 # signoff sim exits 1 when a row is missed at a swept point, which is expected away from the

@@ -5,6 +5,10 @@ import sys
 
 RAMP_FLOOR = 0.5
 
+# fit levels as fractions of the supply, around the crossings of every code and below the clamp of
+# the output switch, which at slow_cold holds the output under 0.52 of the supply
+LEVELS = (0.38, 0.29, 0.20)
+
 
 class MeasureError(Exception):
     pass
@@ -171,18 +175,70 @@ def decay_times(path):
     return result
 
 
-def coarse_steps(decays):
-    """Frequency steps between adjacent coarse codes from the decay times alone, in %."""
-    return [100 * (low / high - 1) for low, high in zip(decays, decays[1:])]
+def decay_fit(times, levels, supply):
+    """tau, asymptote and start of a decay leak + (supply - leak)·exp(-(t - start)/tau) that passes the
+    three falling levels at the three times (all from its release)."""
+    (t1, t2, t3), (l1, l2, l3) = times, levels
+    if not (t1 < t2 < t3 and supply > l1 > l2 > l3 > 0):
+        raise MeasureError(f'decay levels {levels} at times {times} are not in falling order')
+    d12, d23 = t2 - t1, t3 - t2
+
+    def gap(leak):
+        return math.log((l1 - leak) / (l2 - leak)) / d12 - math.log((l2 - leak) / (l3 - leak)) / d23
+
+    low, high = -supply, l3 * (1 - 1e-9)
+    if gap(low) <= 0:
+        raise MeasureError('the decay rises in rate instead of falling; no exponential fits it')
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if gap(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    leak = 0.5 * (low + high)
+    tau = d12 / math.log((l1 - leak) / (l2 - leak))
+    start = t1 - tau * math.log((supply - leak) / (l1 - leak))
+    return tau, leak, start
+
+
+def decay_shapes(path):
+    """Each arm's time constant in phase 3 or 4, from the times at which its output falls through the fit levels."""
+    time, out_a, out_b, phase_a, phase_b, supply = load(path, 5)
+    level = supply[-1]
+    result = []
+    for own, phase in ((out_a, phase_a), (out_b, phase_b)):
+        releases = [t for t, sense in crossings(time, phase, 0.5 * level) if sense > 0]
+        if len(releases) < 2:
+            raise MeasureError(f'{path}: {len(releases)} releases, expected 2')
+        release = releases[1]
+        top = [t for t, sense in crossings(time, own, 0.45 * level) if sense > 0 and t > release - 0.1e-6]
+        if not top:
+            raise MeasureError(f'{path}: no rise after the release at {release:.4g} s')
+        times = []
+        for fraction in LEVELS:
+            falls = [t for t, sense in crossings(time, own, fraction * level) if sense < 0 and t > top[0]]
+            if not falls:
+                raise MeasureError(f'{path}: the output does not fall through {fraction:g} of the supply')
+            times.append(falls[0] - release)
+        result.append(decay_fit(times, [fraction * level for fraction in LEVELS], level)[0])
+    return result
+
+
+def coarse_steps(times):
+    """Steps between adjacent coarse codes of a time that the code scales, in % of the shorter."""
+    return [100 * (low / high - 1) for low, high in zip(times, times[1:])]
 
 
 def coarse(folder):
     low, default, high = (frequency(os.path.join(folder, f'coarse_{code}.txt')) for code in ('0000', '1000', '1111'))
-    decays = [sum(decay_times(os.path.join(folder, f'coarse_core_{code}.txt'))) for code in range(16)]
-    steps = coarse_steps(decays)
+    paths = [os.path.join(folder, f'coarse_core_{code}.txt') for code in range(16)]
+    decays = [sum(decay_times(path)) for path in paths]
+    taus = [sum(decay_shapes(path)) / 2 for path in paths]
+    steps = coarse_steps(taus)
     return [('low_pct', 100 * (low / default - 1)), ('high_pct', 100 * (high / default - 1)),
-            ('decay_0000_us', 0.5e6 * decays[0]), ('decay_1000_us', 0.5e6 * decays[8]),
-            ('decay_1111_us', 0.5e6 * decays[15]), ('step_min_pct', min(steps)), ('step_max_pct', max(steps))]
+            ('tau_0000_us', 1e6 * taus[0]), ('tau_1000_us', 1e6 * taus[8]), ('tau_1111_us', 1e6 * taus[15]),
+            ('decay_step_max_pct', max(coarse_steps(decays))),
+            ('step_min_pct', min(steps)), ('step_max_pct', max(steps))]
 
 
 def shortest_pulse(path):

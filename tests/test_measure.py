@@ -665,8 +665,8 @@ def test_reference_fails_on_a_dead_supply(tmp_path):
 
 def core_rows(decay_a, decay_b, half=30e-6, gap=0.2e-6, supply=SUPPLY, step=10e-9):
     """voa, vob, ph1, ph2 and the supply of the coarse core deck: each arm is released at the start
-    of its phase, rises to the supply and decays linearly to cross the other's reference of 0.55 V
-    after the given time, then holds the reference while the other decays."""
+    of its phase, rises to the supply and decays exponentially to cross the other's reference of
+    0.55 V after the given time, then holds the reference while the other decays."""
     starts_a = [2.2e-6, 2.2e-6 + 2 * (half + gap)]
     starts_b = [s + half + gap for s in starts_a]
     reference = 0.55
@@ -680,7 +680,7 @@ def core_rows(decay_a, decay_b, half=30e-6, gap=0.2e-6, supply=SUPPLY, step=10e-
             for s in starts:
                 if s <= t < s + half:
                     phase = supply
-                    out = supply - (supply - reference) * (t - s) / decay
+                    out = supply * math.exp(-(t - s) / decay * math.log(supply / reference))
             values += [out, phase]
         rows.append((t, [values[0], values[2], values[1], values[3], supply]))
     return rows
@@ -725,7 +725,15 @@ def test_coarse_reads_range_and_steps(tmp_path):
     assert figures['low_pct'] == pytest.approx(-25.0, abs=0.01)
     assert figures['high_pct'] == pytest.approx(43.75, abs=0.01)
     assert figures['step_max_pct'] == pytest.approx(100 * (0.70 / 0.65 - 1), abs=0.02)
-    assert figures['decay_0000_us'] == pytest.approx(14.0, abs=0.02)
+    assert figures['decay_step_max_pct'] == pytest.approx(100 * (0.70 / 0.65 - 1), abs=0.02)
+    assert figures['tau_0000_us'] == pytest.approx(14.0 / math.log(SUPPLY / 0.55), rel=1e-3)
+
+
+def test_decay_shapes_read_each_arm_time_constant(tmp_path):
+    write_phases(tmp_path / 'core.txt', core_rows(20e-6, 15e-6))
+    tau_a, tau_b = measure.decay_shapes(str(tmp_path / 'core.txt'))
+    assert tau_a == pytest.approx(20e-6 / math.log(SUPPLY / 0.55), rel=1e-3)
+    assert tau_b == pytest.approx(15e-6 / math.log(SUPPLY / 0.55), rel=1e-3)
 
 
 def test_coarse_fails_on_a_missing_code(tmp_path):
