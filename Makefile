@@ -64,8 +64,14 @@ sim: netlists layout model
 test: netlists model
 	python3 -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed in turn when all have ended
 signoff: netlists layout model
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build; status=0; pids=; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 check: test signoff

@@ -8,7 +8,7 @@ Flaro is a crystal-less 32.768 kHz clock for the always-on domain of a SKY130 mi
 
    T = τA·ln(1/a) + τB·ln(1/a) + the loop delays of the two edges
 
-VDD cancels from the decay terms, and the comparator's offset moves one crossing up and the next down, so it cancels to first order. A delay stage adds tx, which falls with temperature, to each half period and takes back the rise of the poly resistors. A 4-bit trim code moves capacitance between the two capacitors of each pair and scales tx with it.
+VDD cancels from the decay terms, and the comparator's offset moves one crossing up and the next down, so it cancels to first order. A delay stage adds tx, which falls with temperature, to each half period and takes back the rise of the poly resistors. A 4-bit trim code moves capacitance between the two capacitors of each pair and scales tx with it, and a 4-bit coarse code shortens the discharge resistors and the delay stage's reference resistor in the same proportion, which scales τ and tx together.
 
 The circuit is transistor level on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po and res_generic_po. The core (both arms with their switches and the leakage amplifier) is drawn, and the other blocks are schematics.
 
@@ -21,9 +21,10 @@ Block diagram
                         ▼                 ▼             ▼          ▼           ▼
       ┌──────── core (drawn) ─────────┐ comparator ─► Schmitt ─► delay ─► toggle ──► clk
       │ arm A ─voa────────────────────┼─► inp                    ▲        ▲  │
-      │ arm B ─vob────────────────────┼─► inn         trim[3:0] ─┘  stall ┘  │
+      │ arm B ─vob────────────────────┼─► inn  trim, ctrim[3:0] ─┘  stall ┘  │
       │ leakage amplifier ─vlk─► T-switch middle nodes                       │
       │ trim[3:0] ─► bottom-plate charge-sharing banks                       │
+      │ ctrim[3:0] ─► coarse sections of Rd                                  │
       └───────────────────────────────┘◄── ph1 ph2 pre1 pre2 ────────────────┘
                                              por ◄── power-on clear
 
@@ -47,7 +48,10 @@ Ports
      - 100 nA drawn out of the pin by the host to vss
    * - trim[3:0]
      - input
-     - static, full swing; default code 1000
+     - fine trim, static, full swing; default code 1000
+   * - ctrim[3:0]
+     - input
+     - coarse trim, static, full swing; default code 1000
    * - clk
      - output
      - 32.768 kHz nominal, full swing; characterised with a sky130_fd_sc_hd__dfxtp_1 and 20 fF of wire as its load
@@ -379,6 +383,22 @@ The trim code moves capacitance from Cc2 to Cc1 in both arms, and the same code 
 
    Frequency against trim code at tt, from the model and from the transistors with the extracted core (``make trim_sweep``, the osc bench at each code). The osc bench averages two periods of a 200 us run and scatters by about ±0.04 %, so a single step from it is good to about ±0.07 percentage points.
 
+Coarse trim
+-----------
+
+The coarse code scales the two time constants of the period together. Each discharge resistor ends in a section of four parts of 8, 4, 2 and 1 units next to its release switch, with the 8-unit part next to the 14 fixed units, and a part is bypassed by a 1/0.15 um NMOS while its bit is high. The delay stage's reference resistor has a section in the same proportions at its source end, so tx, which is proportional to that resistor, follows τ and the temperature compensation holds at every coarse code. The resistance follows R(k) = (1 + (8 - k)/21)·R(1000), from 1.38 at code 0000 to 0.67 at code 1111. The body capacitance of the resistor makes the decay time constant grow slightly faster than R, so the fixed part is one unit longer than a law of 5 % a code, which keeps the largest step between coarse codes within 8 %. The comparator's and the Schmitt trigger's delay is not scaled, so the frequency steps are smaller than the steps of τ. Every coarse step is smaller than the fine trim's range, so together the two codes reach every frequency between their ends. The coarse rows in the table above come from the coarse bench: the whole circuit at coarse codes 0000 and 1111 against 1000, and the largest step of the time constant fitted to each arm's decay over all 16 coarse codes (core with phases from the bench).
+
+Production trim
+---------------
+
+Both codes are found in production test at 27 C and 1.8 V. The tester feeds a reference clock and a target count, and the search runs as a successive approximation in two passes. The coarse pass, with the fine code at 1000, finds the largest coarse code whose frequency is not above 32.768 kHz and keeps the nearer of it and the next code. The fine pass then does the same over trim[3:0]. Each measurement discards two periods after a code change, because a new code takes effect at the next precharge. The SoC stores the two codes and applies them afterwards.
+
+The same search on the transistors (``make search``) runs the whole circuit at each code that it tries, at typical transistors with typical, low and high passives, and records the codes that it finds in benches/trim_codes.txt. The check configuration (signoff/trim.toml) runs the whole circuit once at each corner's recorded codes and holds the error to ±0.75 %, half the largest fine step and the count resolution.
+
+.. search: written by tools/results.py from build/signoff/trim and benches/trim_codes.txt
+
+.. end of search
+
 Frequency against temperature and supply
 ----------------------------------------
 
@@ -420,7 +440,7 @@ The host's bias current sets the comparator's current and enters the period only
 Untrimmed frequency and trim range
 ----------------------------------
 
-The untrimmed frequency follows the product of the poly resistor and MIM capacitor corners, which the trim range of about ±8 % does not cover. The figures below are at typical transistors, 1.8 V and 27 C (``make passives``, osc and trim benches, extracted core). At the crossings of the specification's ranges (``make crossings``, design notes) the untrimmed frequency runs from 23.85 kHz (fast transistors, 85 C, 1.62 V, high passives) to 44.01 kHz (slow transistors, -40 C, 1.62 V, low passives). A frequency of 32.768 kHz at every part therefore needs a wider trim, which the production-test trim search is to bring.
+The untrimmed frequency follows the product of the poly resistor and MIM capacitor corners, which the trim range of about ±8 % does not cover. The figures below are at typical transistors, 1.8 V and 27 C (``make passives``, osc and trim benches, extracted core). At the crossings of the specification's ranges (``make crossings``, design notes) the untrimmed frequency runs from 23.85 kHz (fast transistors, 85 C, 1.62 V, high passives) to 44.01 kHz (slow transistors, -40 C, 1.62 V, low passives). A frequency of 32.768 kHz at every part therefore needs the coarse trim, whose codes the production trim search finds (see Production trim).
 
 .. list-table::
    :header-rows: 1

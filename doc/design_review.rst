@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A second reading of the plan and the specification added R9 and R10. R11 to R13 come from the review of the first cut (its netlists, its waveforms and a slow supply ramp), and R14 to R18 from the review of the revised plan (hand calculation and short single-block runs). Each line gives the failing case, its severity, the fix, and the test or run that covers it.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second reading of the plan and the specification added R9 and R10. R11 to R13 come from the review of the first cut (its netlists, its waveforms and a slow supply ramp), R14 to R18 from the review of the revised plan (hand calculation and short single-block runs), and R19 to R23 from the review of the extension beyond the specification (production trim, divided clocks, enable and the whole macro drawn), by hand calculation, the kit's Liberty and a few single-device runs. Each line gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,28 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - blocks the ramp row for trimmed parts, or every row at slow_cold
      - clk is qualified by the loop itself: it stays low until successive half periods are each longer than a pace timer.
      - ramp bench at codes 0000, 1000 and 1111; startup bench at every corner
+   * - R19
+     - With parts shorted while their bit is high and τ from 0.72 to 1.40 in linear steps, today's τ fell at code 8.8. The coarse trim scales the RC part and tx but not the 1.3 us of comparator and Schmitt trigger delay, so code 0110 would give 28.6 kHz and 1000 31.0 kHz, both below the frequency limit.
+     - blocks frequency at the default codes
+     - The law is τ(k) = (1 + 0.05·(8 - k))·τ(1000), with the default at 1000. Rd has 14 fixed units and a coarse section of 8, 4, 2 and 1 units, and the delay stage's reference resistor the same proportions. The body capacitance of the resistor makes the decay time grow faster than R, so the fixed part is one unit longer than the law alone asks, which keeps the largest step within its row.
+     - osc at tt (frequency row) at the default codes; coarse bench at every corner (coarse_low, coarse_high, coarse_step); make search at the production-test corners
+   * - R20
+     - If en acts directly as the power-on clear, en falling 3 us after a rising clk edge leaves a high time of 9.6 % of the period, and the divided outputs are cut the same way.
+     - blocks the enable row
+     - en passes through the logic, and run falls at the first falling clk edge at which the divided clocks are low too.
+     - not built yet
+   * - R21
+     - CI took 25 min 50 s with about 4 minutes left, while a transistor search needs eight whole-circuit runs in series (about 11 minutes a corner) and the dividers as transistors would make every whole-circuit run two to three times slower.
+     - blocks the CI aim of 30 minutes
+     - The transistor search is a make target whose codes are recorded, and CI checks the recorded codes with one whole-circuit run a corner (signoff/trim.toml). The dividers go in by d_cosim once they exist. A whole run is timed before each new configuration is added.
+     - the timed clean-clone run in the design notes
+   * - R22
+     - A synchronous divider takes 26 nW against a 20 nW budget, about 85 flip-flops in reset leak 2.7 nA at tt against 5 nA of shutdown budget, and the host's 100 nA would flow through the IP with pbias pulled up.
+     - degrades power and shutdown current
+     - Dividers at most 40 nW, shutdown at most 10 nA at tt, and a series switch at ibias that opens while run is low.
+     - not built yet
+   * - R23
+     - With the 1-unit part next to the fixed part of Rd, code 0001 puts its closed switch at 0.47 of the supply at the start of a decay, where a 1/0.15 um NMOS has 169 kohm at ss, -40 C and 1.62 V.
+     - degrades supply for trimmed parts
+     - The weights fall toward the release switch, with the 8-unit part next to the fixed part, so a closed switch sits at most at a third of the supply. Every bypass switch is 1/0.15 um: 2.6 kohm at 0.31 and 4.1 kohm at 0.35 of 1.62 V at ss and -40 C (single-device run), against about 266 kohm a unit.
+     - supply bench at coarse codes 0000 and 1111 at slow_cold, run once by make crossings and recorded in the design notes; coarse bench

@@ -8,7 +8,12 @@ import tomllib
 
 CORNERS = ['tt', 'slow_cold', 'fast_hot']
 CONFIGURATIONS = [('flaro', ['signoff/flaro.limits.toml', 'signoff/flaro.toml']), ('core', ['signoff/core.toml'])]
+TRIM_CORNERS = ['tt', 'tt_passive_low', 'tt_passive_high']
 BEGIN = '<!-- results: written by tools/results.py from build/signoff/flaro and build/signoff/core -->'
+TRIMMED_BEGIN = '<!-- trimmed: written by tools/results.py from build/signoff/trim and benches/trim_codes.txt -->'
+TRIMMED_END = '<!-- end of trimmed -->'
+SEARCH_BEGIN = '.. search: written by tools/results.py from build/signoff/trim and benches/trim_codes.txt'
+SEARCH_END = '.. end of search'
 END = '<!-- end of results -->'
 SHEET_BEGIN = '.. characteristics: written by tools/results.py from build/signoff/flaro and build/signoff/core'
 SHEET_END = '.. end of characteristics'
@@ -25,6 +30,9 @@ SHEET = [
     ('trim_low', 'Trim range, code 0000 against 1000', 'extracted core'),
     ('trim_high', 'Trim range, code 1111 against 1000', 'extracted core'),
     ('trim_step', 'Largest trim step over all 16 codes', 'model'),
+    ('coarse_low', 'Coarse trim range, code 0000 against 1000', 'extracted core'),
+    ('coarse_high', 'Coarse trim range, code 1111 against 1000', 'extracted core'),
+    ('coarse_step', 'Largest coarse step over all 16 codes, from the decay time constants', 'extracted core'),
     ('model', 'Model period against the whole circuit, code 1000', 'model against extracted core'),
     ('jitter', 'Period jitter, rms', 'estimate from .noise, extracted core'),
     ('clock_ramp', 'Shortest clk high or low time on a 1 ms supply ramp, in % of the period', 'extracted core'),
@@ -62,7 +70,7 @@ def figures(name):
     return values, netlists
 
 
-def table_lines(name, paths):
+def table_lines(name, paths, corners=CORNERS):
     run = f'build/signoff/{name}'
     values, netlists = figures(name)
     with open(f'{run}/report.json') as f:
@@ -73,7 +81,7 @@ def table_lines(name, paths):
     for spec in rows(paths):
         row = spec['name']
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             found = values.get((row, corner))
             cells.append(' / '.join(f'{v:.4g}' for v in found) if found else '')
         item = status.get(row, {})
@@ -95,6 +103,39 @@ def table():
              '|---|---|---|---|---|---|---|---|---|']
     for name, paths in CONFIGURATIONS:
         lines += table_lines(name, paths)
+    return '\n'.join(lines)
+
+
+def trimmed_table():
+    lines = ['| Configuration | Row | Limit | Unit | ' + ' | '.join(TRIM_CORNERS) + ' | Signoff netlist | Status |',
+             '|---|---|---|---|---|---|---|---|---|']
+    lines += table_lines('trim', ['signoff/trim.toml'], TRIM_CORNERS)
+    return '\n'.join(lines)
+
+
+def recorded_codes():
+    codes = []
+    with open('benches/trim_codes.txt') as f:
+        lines = [line.split() for line in f if line.strip() and not line.startswith('#')]
+    if not lines or lines[0][:6] != ['corner', 'ctrim', 'trim', 'freq_khz', 'error_pct', 'runs']:
+        raise SystemExit('results: benches/trim_codes.txt has no table')
+    for words in lines[1:]:
+        codes.append(dict(zip(lines[0], words)))
+    return codes
+
+
+def search_table():
+    values, _ = figures('trim')
+    lines = ['.. list-table::', '   :header-rows: 1', '',
+             '   * - Corner', '     - ctrim', '     - trim', '     - f at the search (kHz)', '     - Error at the search (%)',
+             '     - Runs', '     - Error in the check run (%)']
+    for record in recorded_codes():
+        check = values.get(('trimmed_error', record['corner']))
+        if not check:
+            raise SystemExit(f'results: no check run for {record["corner"]}')
+        cells = [record['corner'], record['ctrim'], record['trim'], f'{float(record["freq_khz"]):.3f}',
+                 f'{float(record["error_pct"]):+.3f}', record['runs'], f'{check[0]:+.3f}']
+        lines += ['   * - ' + cells[0]] + ['     - ' + cell for cell in cells[1:]]
     return '\n'.join(lines)
 
 
@@ -171,6 +212,10 @@ def replace(path, pattern, text):
 
 def main():
     replace('README.md', re.compile(r'<!-- results: .*?' + re.escape(END), re.S), f'{BEGIN}\n{table()}\n{END}')
+    replace('README.md', re.compile(r'<!-- trimmed: .*?' + re.escape(TRIMMED_END), re.S),
+            f'{TRIMMED_BEGIN}\n{trimmed_table()}\n{TRIMMED_END}')
+    replace('doc/datasheet.rst', re.compile(r'\.\. search: .*?' + re.escape(SEARCH_END), re.S),
+            f'{SEARCH_BEGIN}\n\n{search_table()}\n\n{SEARCH_END}')
     replace('doc/datasheet.rst', re.compile(r'\.\. characteristics: .*?' + re.escape(SHEET_END), re.S),
             f'{SHEET_BEGIN}\n\n{sheet()}\n\n{SHEET_END}')
     replace('doc/datasheet.rst', re.compile(r'\.\. trim: .*?' + re.escape(TRIM_END), re.S),

@@ -1,15 +1,16 @@
 # Flaro
 
-Flaro is a crystal-less 32.768 kHz clock for the always-on domain of a SKY130 microcontroller. It is a reference-free capacitive-discharging relaxation oscillator. Two arms take turns: one arm shares the charge of a capacitor pair to set Vref = a·VDD, while the other lets a 2 pF MIM capacitor decay through a poly resistor from VDD. A comparator detects the crossing and the arms swap roles, so the period is T = 2·τ·ln(1/a) + 2·td + 2·tx. VDD cancels from the first term and the comparator offset cancels to first order. A delay stage adds tx, which falls with temperature, to each half period and takes back the rise of the poly resistors. The clock runs from one 1.62 to 1.98 V supply and a 100 nA bias current drawn by the host, and draws about 1.8 uW at 1.8 V (osc bench, extracted core).
+Flaro is a crystal-less 32.768 kHz clock for the always-on domain of a SKY130 microcontroller. It is a reference-free capacitive-discharging relaxation oscillator. Two arms take turns: one arm shares the charge of a capacitor pair to set Vref = a·VDD, while the other lets a 2 pF MIM capacitor decay through a poly resistor from VDD. A comparator detects the crossing and the arms swap roles, so the period is T = 2·τ·ln(1/a) + 2·td + 2·tx. VDD cancels from the first term and the comparator offset cancels to first order. A delay stage adds tx, which falls with temperature, to each half period and takes back the rise of the poly resistors. A 4-bit fine trim moves capacitance within the charge-sharing pairs, and a 4-bit coarse trim bypasses parts of the discharge resistors and of the delay stage's reference resistor in the same proportion, so that τ and tx scale together; both codes default to 1000 and are found in production test by a successive-approximation search. The clock runs from one 1.62 to 1.98 V supply and a 100 nA bias current drawn by the host, and draws about 1.8 uW at 1.8 V (osc bench, extracted core).
 
 ```
 ibias ─► bias ─pbias─┬──────────────────┬──────────────┬───────────┬────────────┐
                      ▼                  ▼              ▼           ▼            ▼
    ┌──────── core (drawn) ─────────┐  comparator ─► Schmitt ─► delay ─► toggle ──► clk
    │ arm A ─voa────────────────────┼─► inp                      ▲        ▲  │
-   │ arm B ─vob────────────────────┼─► inn           trim[3:0] ─┘  stall ┘  │
+   │ arm B ─vob────────────────────┼─► inn    trim, ctrim[3:0] ─┘  stall ┘  │
    │ leakage amplifier ─vlk─► T-switch middle nodes                         │
    │ trim[3:0] ─► bottom-plate charge-sharing banks                         │
+   │ ctrim[3:0] ─► coarse sections of Rd                                    │
    └───────────────────────────────┘◄── ph1 ph2 pre1 pre2 ──────────────────┘
                                           por ◄── power-on clear
 ```
@@ -47,6 +48,11 @@ The table is written by `tools/results.py` from the `signoff run` of each config
 | core | asymmetry | ≤ 0.2 | % | 0.1698 | 0.1321 | 0.1902 | layout | pass |
 <!-- end of results -->
 
+The trimmed error comes from signoff/trim.toml, which runs the whole circuit once at the codes that `make search` recorded for each production-test corner (27 C and 1.8 V with typical transistors and typical, low and high passives) in `benches/trim_codes.txt`.
+
+<!-- trimmed: written by tools/results.py from build/signoff/trim and benches/trim_codes.txt -->
+<!-- end of trimmed -->
+
 The model and trim_step rows come from the real-number model in `model/`, run under Verilator by the model bench (`benches/model.py`), which takes its parameters from block simulations of the same corner with the extracted core. The jitter row is an estimate from .noise. The rows marked pending are listed, with the reason, in `signoff/pending`, with the plan's budgets that the design misses. The datasheet, `doc/datasheet.rst`, takes its electrical characteristics and its trim table from the same run as this table.
 
 ## Running it
@@ -58,6 +64,6 @@ bash .ci/setup
 make check
 ```
 
-The first command installs what the project uses and checks that the kit and the tools are in place. The second builds the netlists from the schematics and the real-number model with Verilator (`make model`), runs the tests of the measurement scripts and the model's self-checking bench, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run` does both. While designing, `make sim BENCH=osc CORNER=tt` runs one bench at one corner, `make stall` repeats the stall-recovery runs of the design notes, `make crossings` runs the benches at the crossings of the specification's ranges (configurations in `crossings/`, which CI does not run), `make layout` draws the core and `make picture` renders its picture. The datasheet's sweeps are `make temperature`, `make supply_sweep`, `make trim_sweep`, `make bias_sweep` and `make passives`, each of which records its figures in `doc/datasheet/`, and `make plots` draws the datasheet's plots from those files and from a sign-off run; it needs matplotlib, which `python3 -m pip install matplotlib` installs from PyPI and CI does not use.
+The first command installs what the project uses and checks that the kit and the tools are in place. The second builds the netlists from the schematics and the real-number model with Verilator (`make model`), runs the tests of the measurement scripts and the model's self-checking bench, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run` does both. While designing, `make sim BENCH=osc CORNER=tt` runs one bench at one corner, `make stall` repeats the stall-recovery runs of the design notes, `make crossings` runs the benches at the crossings of the specification's ranges (configurations in `crossings/`, which CI does not run), the trim search and the drift at the found codes with slow and fast transistors at either end of the passives, and the supply bench at coarse codes 0000 and 1111 at slow_cold, `make search` runs the production trim search on the transistors and rewrites `benches/trim_codes.txt`, `make layout` draws the core and `make picture` renders its picture. The datasheet's sweeps are `make temperature`, `make supply_sweep`, `make trim_sweep`, `make bias_sweep` and `make passives`, each of which records its figures in `doc/datasheet/`, and `make plots` draws the datasheet's plots from those files and from a sign-off run; it needs matplotlib, which `python3 -m pip install matplotlib` installs from PyPI and CI does not use.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem, Magic, Netgen, KLayout, Verilator and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is where the design stands.
