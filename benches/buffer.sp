@@ -20,12 +20,12 @@ vtest test 0 dc 0 ac 1
 vtop top 0 {vref}
 xt1 vdd 0 vdd top 0 vdd vlk flaro_tsw_p
 xt2 vdd 0 vdd top vdd 0 vlk flaro_tsw_p
-xt3 vdd 0 0 top 0 vdd vlk flaro_tsw_n
-xt4 vdd 0 0 top vdd 0 vlk flaro_tsw_n
-xt5 vdd 0 vdd top 0 vdd vlk flaro_tsw_n
-xt6 vdd 0 vdd top vdd 0 vlk flaro_tsw_n
-xt7 vdd 0 vdd in 0 vdd vlk flaro_tsw_n
-xt8 vdd 0 top in vdd 0 vlk flaro_tsw_n
+xt3 vdd 0 0 top 0 vlk flaro_tsw_n
+xt4 vdd 0 0 top vdd vlk flaro_tsw_n
+xt5 vdd 0 vdd top 0 vlk flaro_tsw_n
+xt6 vdd 0 vdd top vdd vlk flaro_tsw_n
+xt7 vdd 0 vdd in 0 vlk flaro_tsw_n
+xt8 vdd 0 top in vdd vlk flaro_tsw_n
 cwvlk vlk 0 12f
 
 .control

@@ -6,7 +6,9 @@ Design
 
 Every figure in these notes names the run that made it and whether it came from the schematic (transistor-level netlists with junction areas and estimated wire loads) or from the extracted core (the drawn core extracted with capacitance only, the other blocks schematic). Figures from before the core was drawn are schematic.
 
-Each arm holds a discharge capacitor Cd of four MIM units of 15.69 um (2.0 pF), a discharge resistor Rd, and a charge-sharing pair built from one MIM unit of 1.83 um (about 7.8 fF). Rd is eight res_high_po_0p35 segments of 712 um in series with a res_generic_po section of 0.33 x 100 um, about 5.6 Mohm in all. The kit extracts the drawn 0.35 um resistor as res_high_po_0p35, which in the combined models has the resistance of res_high_po at that width. The segments were shortened from 744 um when the delay stage added its share to the period.
+Each arm holds a discharge capacitor Cd of four MIM units of 15.69 um (2.0 pF), a discharge resistor Rd, and a charge-sharing pair built from one MIM unit of 1.83 um (about 7.8 fF). Rd is a fixed part of thirteen res_high_po_0p35 segments of 287.76 um and a res_generic_po section of 0.33 x 100 um, followed by a coarse section of fifteen segments of 267.2 um in parts of 8, 4, 2 and 1, about 5.6 Mohm in all at coarse code 1000. The kit extracts the drawn 0.35 um resistor as res_high_po_0p35, which in the combined models has the resistance of res_high_po at that width.
+
+The coarse trim bypasses each part of the section with a 1/0.15 um NMOS while its bit of ctrim is high. The parts sit at the cold end of Rd, next to the release switch, with the 8-unit part next to the fixed part, so that a closed switch carries at most a third of the supply at the start of a decay. The fixed part is as long as fourteen coarse units, so R(k) = (14 + 15 - k)/21·R(1000). The delay stage's reference resistor has a section in the same proportions at its source end, so tx, which is proportional to that resistor, scales with τ at every coarse code and the delay share is the same.
 
 In its reference phase an arm joins Cc1 (precharged to VDD) and Cc2 (emptied) and passes the shared node to the comparator. In its decay phase it releases Cd through Rd and passes the Cd node to the comparator through an NMOS T-switch, which limits the node to about VDD - Vtn until Cd has fallen below that. While a T-switch is off, its middle node is tied to vlk, the leakage amplifier's copy of the reference, through a PMOS whose gate is the switch's own on signal. The crossing lies near 0.56 V, where the switch is well on. The release switch sits at the cold end of Rd, so Rd stays at VDD while Cd is held and no charge is shared with its body at release.
 
@@ -14,7 +16,7 @@ The trim bank is switched at the bottom plates. Every trim unit has its top plat
 
 The comparator is a PMOS-input pair (10/1 um, in its own well, 200 nA tail) with an NMOS diode on each side and a mirror of each side's current to the output. With a diode on each side the conducting device always takes the whole tail current, so the tail and the reference input hold still while the other input decays. The output stage has no static current once it has switched. Its output goes through the Schmitt trigger and the delay stage to the toggle.
 
-The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 40 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 1 and 8 units (5/10 um) with a 4.3 Mohm res_high_po, whose current, about 16 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 4/20 um devices in series. Ix comes from a 30/5.7 um PMOS on the same gate. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, 8 to 16 nA) pulls the PMOS gates down into the PTAT node while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs. Its current adds to the wide device's side of the pair, so it can only push the reference above its operating point.
+The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 40 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 1 and 8 units (5/10 um) with a 4.3 Mohm res_high_po (at coarse code 1000), whose current, about 16 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 4/20 um devices in series. Ix comes from a 30/5.7 um PMOS on the same gate. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, 8 to 16 nA) pulls the PMOS gates down into the PTAT node while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs. Its current adds to the wide device's side of the pair, so it can only push the reference above its operating point.
 
 Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 16 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind. Cx is 95 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part is sized so that tx(k)/tx(1000) follows ln(1/a(k))/ln(1/a(1000)) from the share bench: 1.092 at code 0000 and 0.921 at code 1111 against 1.101 and 0.919 (schematic). The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 16-unit capacitor. Each latch node carries six MIM units.
 
@@ -25,6 +27,8 @@ The leakage amplifier is a 25 nA PMOS-input follower with an 8/8 um NMOS mirror 
 The core is drawn by one Magic Tcl script, layout/flaro_core.tcl, whose README describes the floorplan. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved ABBA and BAAB with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis. The core measures 56,631 um2 (core configuration), more than twice the plan's 25,000 um2, mostly in the resistors, the switch rows and the trunks.
 
 The real-number model, model/flaro.sv, runs under Verilator. Each arm's node decays as leak + (VDD - leak)·exp(-(t - start)/τ) from its release, the other arm holds a(code)·VDD, the comparator decides when inp - inn crosses its offset, and the other arm is released after the loop delay of that edge and the delay stage's tx at the code. The stall timer forces a swap when no release has come for its time. a, tx and the loop delays are tables over the 16 codes, and model/README.md describes the parameter file. The model bench, benches/model.py, takes every parameter from simulations at the corner, with the core extracted and the other blocks schematic. The core bench with phases from the bench, at each of the 16 codes, gives each arm's level a at the other arm's crossing, the asymptote from the shape of each decay through 0.38, 0.29 and 0.20 of the supply, and τ and the start from a least-squares fit of the 16 crossing times against ln((VDD - leak)/(a·VDD - leak)), since the comparator's input load near each crossing bends the decay by a few nanoseconds. A dc sweep of the comparator gives its offset. A loop bench drives the comparator's inputs with the fitted decays through 20 kohm into 2 pF, runs the comparator, Schmitt trigger, delay stage, stall cell, toggle and power-on clear with the core as the phases' load, and gives the time from each crossing to the next release, the slope there and the toggle's gap between the phases. A comparator bench with the crossing level of every code gives the change of the comparator's delay along the code, the delay bench gives tx at all 16 codes and the timer bench the stall time. The core bench runs twice: the second pass ends each decay phase where the loop would and leaves the toggle's gap before the next, because each output node joins its shared pair from the level at which its decay ended and carries about a fifth of that level into the reference. The model's period at code 1000 is compared with the osc bench's, run by the model bench itself, and trim_step is the largest step of the model's frequency over the 16 codes.
+
+The coarse bench, benches/coarse.py, runs the whole circuit at coarse codes 0000, 1000 and 1111 for the range, and the core with phases from the bench at all 16 coarse codes. Phases of 30 us leave room for the slowest code at slow_cold. From each arm's decay it fits the time constant through the model bench's three levels, and the largest ratio of the mean time constants of adjacent codes is the coarse step. The fit leaves out the start of the decay, where the body of the resistor, charged to the supply while the arm is held, must first discharge; the decay times themselves are printed too. The trim search, benches/search.py, runs the successive approximation of the production test on whole-circuit runs, each from a 2 us supply step and long enough for four periods at the slowest coarse code with slow passives, and measures the settled frequency of each run as the osc bench does. It writes the codes, the frequency and the number of runs for its corner, and ``make search`` collects them into benches/trim_codes.txt, which signoff/trim.toml reads.
 
 Design failures
 ---------------
@@ -154,6 +158,12 @@ Fit levels above the switch's clamp at slow_cold
 
 First edges of the delay bench short
    Symptom: tx at code 1000 read 1.946 us at slow_cold between 1.993 us at code 0111 and 1.942 us at code 1001, so the model's step from 0111 to 1000 read 1.276 %. Cause: code 1000 was read in the first window after the input started, while the stage's reference still moved under the kicks of its charge switch. Fix: the input starts four periods before the first window; tx at code 1000 reads 1.968 us, and delay_supply 0.38, 1.93 and 2.72 % at tt, slow_cold and fast_hot (``signoff sim signoff/flaro.toml delay --corner tt,slow_cold,fast_hot --samples 0 -j 3``).
+
+Frequency fell with the coarse section
+   Symptom: with Rd split into 28 equal segments of 284.8 um, the osc bench read 31.68 kHz at tt on the schematic against 32.21 kHz before, although the resistance at coarse code 1000 was the same to 0.2 % (5.705 against 5.692 Mohm, dc operating point of flaro_rd alone). Cause: the bypassed 8-unit part keeps its body capacitance on the node between the fixed part and the coarse section, which carries about a third of the decaying voltage. The core bench over the coarse codes shows it: the step from 0111 to 1000, at which that part is bypassed, reads 3.6 % against about 5 % for its neighbours. Fix: Rd at code 1000 is 1.5 % shorter, and the osc bench reads 32.19 kHz on the schematic.
+
+Coarse step too large at the top of the code
+   Symptom: with the fixed part as long as thirteen coarse units, the decay time fell by 8.42 % from code 1110 to 1111 (core part of the coarse bench at tt, schematic, run by hand in the bench's folder with its .spiceinit), against 7.69 % for the resistance. Cause: the body capacitance of the resistor. Its share of the decaying node's load, and the charge that it holds when the arm is released, shrink with the resistor, so the decay time falls faster than R toward code 1111. Fix: the fixed part is as long as fourteen coarse units, which gives a resistance step of 7.14 % at the top, and the coarse step is taken from the time constant fitted to each decay, which leaves out the discharge of the body at the start. The coarse bench then read a step of 7.27 % (decay times 7.79 %) and a range of -27.36 and +52.26 % at tt on the schematic (``signoff sim signoff/flaro.toml coarse --corner tt --schematic --samples 0``).
 
 Recorded runs
 -------------
