@@ -21,12 +21,24 @@ set cd_size 15.69
 set share_patterns {{a b b a} {b a a b}}
 set cd_patterns {{a b b a} {b a a b}}
 
-# discharge resistor: eight res_high_po segments of sixteen strips and one res_generic_po section
-set rd_segments 8
-set rd_strips 16
-set rd_strip_length 44.64
+# discharge resistor: 28 res_high_po segments of eight strips per arm and one res_generic_po section,
+# in four rows of 14; the fixed part, then the coarse parts of 8, 4, 2 and 1 segments toward rb
+set rd_columns 14
+set rd_strips 8
+set rd_strip_length 36.01
 set rd_fine_strips 4
 set rd_fine_length 25.0
+# arm a's segments in chain order as {row column}, rows from the bottom; arm b takes the mirror image.
+# The fixed part runs left to right through the upper pair of rows, the coarse parts right to left
+# through the lower pair, so that each step joins neighbouring columns, and each coarse part of arm b
+# lies opposite its partner in arm a.
+set rd_fixed_slots {{2 0} {3 1} {3 2} {2 3} {2 4} {3 5} {3 6} {2 7} {2 8} {3 9} {3 10} {2 11} {2 12}}
+set rd_coarse_slots {
+    {{3 13} {1 13} {0 12} {0 11} {1 10} {1 9} {0 8} {0 7}}
+    {{1 6} {1 5} {0 4} {0 3}}
+    {{1 2} {1 1}}
+    {{0 0}}
+}
 # the implant around each resistor is drawn per cell, so neighbours keep clear of each other's
 set rd_gap 1.8
 
@@ -313,7 +325,7 @@ proc row_height {items} {
 
 # the net that plays a net's part in the other arm
 proc mirror_net {net} {
-    set pairs {ph1 ph2 ph1b ph2b pre1 pre2 pre1b pre2b voa vob}
+    set pairs {ph1 ph2 pre1 pre2 pre1b pre2b voa vob}
     set k [lsearch -exact $pairs $net]
     if {$k >= 0} {return [lindex $pairs [expr {$k ^ 1}]]}
     if {[string match *_a $net]} {return [string range $net 0 end-2]_b}
@@ -322,12 +334,17 @@ proc mirror_net {net} {
 }
 
 # the reference arm's share node floats for a whole phase, and the outputs join it at the swap, so no
-# track of these, or of the leakage amplifier's input, lies next to a track of a net that switches
+# track of these, or of the leakage amplifier's input, lies next to a track of a net that switches.
+# The resistor of the reference arm charges up while the other one decays, so no track of one arm's
+# resistor lies next to one of the other's.
 proc kept_apart {p q} {
+    set node {^(cd|rb|n[0-9]|r[0-9]+)_([ab])$}
+    if {[regexp $node $p -> - arm_p] && [regexp $node $q -> - arm_q] && $arm_p ne $arm_q} {return 1}
     set p [regsub {_[ab]$} $p {}]
     set q [regsub {_[ab]$} $q {}]
-    set phases {ph1 ph2 ph1b ph2b pre1 pre2 pre1b pre2b phx phxb}
-    foreach {quiet noisy} [list {shr top2 lkin} [concat cd rb vo voa vob $phases] {vo voa vob} [concat cd rb $phases]] {
+    set phases {ph1 ph2 pre1 pre2 pre1b pre2b phx}
+    set decay {cd rb n8 n4 n2 n1}
+    foreach {quiet noisy} [list {shr top2 lkin} [concat $decay vo voa vob $phases] {vo voa vob} [concat $decay $phases]] {
         if {($p in $quiet && $q in $noisy) || ($q in $quiet && $p in $noisy)} {return 1}
     }
     return 0
@@ -780,7 +797,7 @@ block flaro_tsw_n {
     {dev m2 nfet 0.42 0.5 {mid on b vss}}
 } {
     {dev m4 pfet 0.42 0.15 {mid on vlk vdd}}
-} {vdd vss a b on onb vlk}
+} {vdd vss a b on vlk}
 
 block flaro_tsw_p {
     {dev m1 pfet 1 0.5 {a onb mid vdd}}
@@ -810,8 +827,8 @@ foreach cell {flaro_tsw_n flaro_tsw_p flaro_leakamp} {
 
 # arms: a decays in phase 1, b in phase 2
 set phases {
-    a {ph ph1 phb ph1b phx ph2 phxb ph2b pre pre1 preb pre1b prex pre2 prexb pre2b vo voa}
-    b {ph ph2 phb ph2b phx ph1 phxb ph1b pre pre2 preb pre2b prex pre1 prexb pre1b vo vob}
+    a {ph ph1 phx ph2 pre pre1 preb pre1b prex pre2 prexb pre2b vo voa}
+    b {ph ph2 phx ph1 pre pre2 preb pre2b prex pre1 prexb pre1b vo vob}
 }
 
 proc arm_nets {arm nets} {
@@ -820,7 +837,7 @@ proc arm_nets {arm nets} {
     return [lmap net $nets {
         if {[dict exists $map $net]} {
             dict get $map $net
-        } elseif {$net in {vdd vss vlk lkin pbias trim0 trim1 trim2 trim3}} {
+        } elseif {$net in {vdd vss vlk lkin pbias trim0 trim1 trim2 trim3 ctrim0 ctrim1 ctrim2 ctrim3}} {
             set net
         } else {
             set net ${net}_$arm
@@ -841,9 +858,9 @@ proc arm_items {arm items} {
 
 set upper_top {
     {dev pcd pfet 0.42 4 {cd prexb vdd vdd}}
-    {block out flaro_tsw_n {vdd vss cd vo ph phb vlk}}
+    {block out flaro_tsw_n {vdd vss cd vo ph vlk}}
     {block pc1 flaro_tsw_p {vdd vss vdd shr pre preb vlk}}
-    {block rc2 flaro_tsw_n {vdd vss vss top2 pre preb vlk}}
+    {block rc2 flaro_tsw_n {vdd vss vss top2 pre vlk}}
 }
 set upper_bottom {
     {dev rel nfet 1 0.15 {rb ph vss vss}}
@@ -868,9 +885,20 @@ cellname create flaro_core
 load flaro_core
 
 set s1_top [concat [arm_items a $upper_top] {{block lk flaro_leakamp {vdd vss lkin vlk pbias vlk}}} [arm_items b $upper_top]]
-set s1_bottom [concat [arm_items a $upper_bottom] {{block sela flaro_tsw_n {vdd vss shr_a lkin ph2 ph2b vlk}} {block selb flaro_tsw_n {vdd vss shr_b lkin ph1 ph1b vlk} mirror}} [arm_items b $upper_bottom]]
+set s1_bottom [concat [arm_items a $upper_bottom] {{block sela flaro_tsw_n {vdd vss shr_a lkin ph2 vlk}} {block selb flaro_tsw_n {vdd vss shr_b lkin ph1 vlk} mirror}} [arm_items b $upper_bottom]]
 # the trim blocks side by side, each facing its ports to its own arm's trunks
 set s2_top {{block trim_a flaro_trim {vdd vss shr_a ph2 trim0 trim1 trim2 trim3} mirror} {block trim_b flaro_trim {vdd vss shr_b ph1 trim0 trim1 trim2 trim3}}}
+# bypass switches of the coarse parts, in the middle of the two lower resistor rows; each arm's
+# 8-unit switch stands on the side of that part
+set rd_switches {
+    {dev sw0 nfet 1 0.15 {n1 ctrim0 rb vss}}
+    {dev sw1 nfet 1 0.15 {n2 ctrim1 n1 vss}}
+    {dev sw2 nfet 1 0.15 {n4 ctrim2 n2 vss}}
+    {dev sw3 nfet 1 0.15 {n8 ctrim3 n4 vss}}
+}
+set switch_low [concat [arm_items a [lrange $rd_switches 0 1]] [arm_items b [lrange $rd_switches 0 1]]]
+set switch_high [concat [arm_items a [lrange $rd_switches 2 2]] [arm_items b [lrange $rd_switches 3 3]] \
+    [arm_items a [lrange $rd_switches 3 3]] [arm_items b [lrange $rd_switches 2 2]]]
 
 # rows of the arrays
 set share_rows_a [arm_rows $share_groups $share_per_row a $share_own_rows]
@@ -881,12 +909,39 @@ set exit_sides [dict merge \
     [array_exit_sides $share_rows_a $share_rows_b $share_per_row $share_patterns] \
     [array_exit_sides $cd_rows_a $cd_rows_b [expr {$cd_units / 2}] $cd_patterns]]
 
+# resistor chains; the fine section joins the fixed part to the 8-unit part at n8
+set fine_in r[llength $rd_fixed_slots]
+set hops [list n8 r[expr {[llength $rd_fixed_slots] + 1}]]
+set segment_nets [dict create]
+foreach arm {a b} {
+    set previous cd_$arm
+    set index 0
+    foreach part [concat [list $rd_fixed_slots] $rd_coarse_slots] end [list $fine_in n4 n2 n1 rb] {
+        foreach slot $part {
+            incr index
+            set next [expr {$slot eq [lindex $part end] ? "${end}_$arm" : "r${index}_$arm"}]
+            lassign $slot row column
+            set nets [expr {$end eq $fine_in ? [list $previous $next] : [list $next $previous]}]
+            if {$arm eq "a"} {
+                dict set segment_nets [list $row $column] $nets
+            } else {
+                dict set segment_nets [list $row [expr {$rd_columns - 1 - $column}]] [lreverse $nets]
+            }
+            set previous $next
+        }
+        if {$end eq $fine_in} {set previous n8_$arm}
+    }
+}
+
 # sizes of the arrays and the resistor rows
 set share_width [expr {2 * $share_per_row * ($unit_size + $unit_space) + 2 * $unit_size + $unit_space + 2.4}]
 set cd_width [expr {2 * $cd_units / 2 * ($cd_size + $unit_space) + 2 * 2.0 + $unit_space + 2.4}]
 set segment_width [expr {$rd_strips * 0.83 - 0.48}]
-set rd_middle 8.4
-set rd_width [expr {2 * (1.18 + $rd_segments / 2 * ($segment_width + $rd_gap)) + $rd_middle}]
+set rd_middle [expr {max([row_width $switch_low], [row_width $switch_high]) + 2 * $rd_gap}]
+set rd_width [expr {2 * (1.18 + $rd_columns / 2 * ($segment_width + $rd_gap)) + $rd_middle}]
+set fine_width [lindex [resistor_def sky130_fd_pr__res_generic_po [list w 0.33 l $rd_fine_length nx $rd_fine_strips snake 1 guard 0]] 1]
+# the upper pair has no middle gap, and its fine sections stand beyond its dummies
+set fine_x [expr {($rd_width - $rd_middle + $rd_gap) / 2 + $rd_gap + $fine_width / 2}]
 
 set half 0
 foreach items [list $s1_top $s1_bottom $s2_top] {
@@ -906,7 +961,13 @@ proc row_nets {items} {
 set region_nets [dict create]
 dict set region_nets s2 [lsort -unique [row_nets $s2_top]]
 dict set region_nets s1 [lsort -unique [concat [row_nets $s1_top] [row_nets $s1_bottom]]]
-dict set region_nets rd {cd_a rb_a cd_b rb_b vss}
+set lower [concat vss [row_nets $switch_low] [row_nets $switch_high]]
+set upper [list vss n8_a n8_b ${fine_in}_a ${fine_in}_b]
+dict for {slot nets} $segment_nets {
+    if {[lindex $slot 0] < 2} {lappend lower {*}$nets} else {lappend upper {*}$nets}
+}
+dict set region_nets lower [lsort -unique $lower]
+dict set region_nets upper [lsort -unique $upper]
 set share_nets {vss}
 foreach {net count} $share_groups {lappend share_nets ${net}_a ${net}_b}
 dict set region_nets share $share_nets
@@ -920,7 +981,7 @@ dict for {region nets} $region_nets {
 # and shared nets on both sides, so that neither arm carries more wiring than the other
 set sides_of [dict create]
 dict for {net n} $count {
-    if {$n < 2} continue
+    if {$n < 2 || [regsub {_[ab]$} $net {}] in $hops} continue
     if {[dict exists $exit_sides $net]} {
         set sides [dict get $exit_sides $net]
     } elseif {[string match *_b $net]} {
@@ -942,6 +1003,11 @@ proc trunk_class {net} {
     return 2
 }
 set trunk_x [dict create]
+# the resistor chain passes from the upper pair of rows to the lower at the edge on its arm's side
+foreach net $hops offset {0.9 1.6} {
+    dict set trunk_x ${net}_a/hop [expr {$rd_width / 2 + $offset}]
+    dict set trunk_x ${net}_b/hop [expr {-$rd_width / 2 - $offset}]
+}
 set x [expr {$half + 2.0}]
 set placed {}
 foreach net [lsort -command {apply {{p q} {
@@ -1039,82 +1105,54 @@ foreach exit $exits {exit_to_trunk {*}$exit}
 lassign $array_box x1 y1 x2 y2
 plate_to_trunk $x1 [expr {$y1 + 0.6}]
 
-# resistor rows: ABBA below, BAAB above, each arm chained from its outer end
-set y_low [expr {$y2 + 3.0 + $rd_strip_length}]
-set slots {}
-set x [expr {-$rd_width / 2}]
-lappend slots [list dummy [expr {$x + 0.59}]]
-set x [expr {$x + 1.18 + $rd_gap}]
-for {set k 0} {$k < $rd_segments} {incr k} {
-    if {$k == $rd_segments / 2} {set x [expr {$x - $rd_gap + $rd_middle}]}
-    lappend slots [list segment [expr {$x + $segment_width / 2}] $k]
-    set x [expr {$x + $segment_width + $rd_gap}]
-}
-lappend slots [list dummy [expr {$x + 0.59}]]
-set pattern_low {a b b a a b b a}
-set pattern_high {b a a b b a a b}
-set chain_a {}
-set chain_b {}
-foreach k {0 1 2 3 4 5 6 7} {
-    foreach {row pattern} [list low $pattern_low high $pattern_high] {
-        if {[lindex $pattern $k] eq "a"} {lappend chain_a [list $row $k]}
+# resistor rows in two pairs around a channel each, ABBA in the lower row of a pair and BAAB in
+# the upper; the lower pair holds the coarse parts and their switches
+proc resistor_row {row y side middle {dry 0}} {
+    global rd_columns rd_gap segment_width segment_nets
+    set x [expr {-1.18 - $rd_columns / 2 * ($segment_width + $rd_gap) - $middle / 2}]
+    set pins {}
+    foreach cx [list [expr {$x + 0.59}] [expr {-$x - 0.59}]] {
+        lappend pins {*}[resistor rd_[incr ::serial] dummy $cx $y $side {vss vss} $dry]
     }
-}
-foreach k {7 6 5 4 3 2 1 0} {
-    foreach {row pattern} [list low $pattern_low high $pattern_high] {
-        if {[lindex $pattern $k] eq "b"} {lappend chain_b [list $row $k]}
+    set x [expr {$x + 1.18 + $rd_gap}]
+    for {set column 0} {$column < $rd_columns} {incr column} {
+        if {$column == $rd_columns / 2} {set x [expr {$x - $rd_gap + $middle}]}
+        set nets [dict get $segment_nets [list $row $column]]
+        lappend pins {*}[resistor rd_[incr ::serial] segment [expr {$x + $segment_width / 2}] $y $side $nets $dry]
+        set x [expr {$x + $segment_width + $rd_gap}]
     }
+    return $pins
 }
-set segment_nets [dict create]
-foreach arm {a b} {
-    set chain [set chain_$arm]
-    set previous cd_$arm
-    set index 0
-    foreach link $chain {
-        incr index
-        set next r${index}_$arm
-        if {$arm eq "a"} {
-            dict set segment_nets $link [list $previous $next]
-        } else {
-            dict set segment_nets $link [list $next $previous]
-        }
-        set previous $next
+set segment_height [lindex [resistor_def sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rd_strip_length nx $rd_strips snake 1 guard 0]] 2]
+set y_row [expr {$y2 + 3.0 + $rd_strip_length}]
+foreach {low high region middle} [list 0 1 lower $rd_middle 2 3 upper $rd_gap] {
+    set pins [resistor_row $low $y_row up $middle]
+    set dry [resistor_row $high 0 down $middle 1]
+    if {$region eq "lower"} {
+        set switch_pins [row $switch_low [expr {-[row_width $switch_low] / 2}] $y_row up]
+        lappend pins {*}$switch_pins
+        lappend dry {*}[row $switch_high [expr {-[row_width $switch_high] / 2}] 0 down 1]
+    } else {
+        lappend dry {*}[resistor rd_fine_a fine $fine_x 0 down [list ${fine_in}_a n8_a] 1]
+        lappend dry {*}[resistor rd_fine_b fine -$fine_x 0 down [list n8_b ${fine_in}_b] 1]
     }
-    set fine_in($arm) $previous
-}
-set low_pins {}
-set high_dry {}
-foreach slot $slots {
-    lassign $slot kind cx k
-    foreach row {low high} {
-        if {$kind eq "dummy"} {
-            set nets {vss vss}
-        } else {
-            set nets [dict get $segment_nets [list $row $k]]
-        }
-        if {$row eq "low"} {
-            lappend low_pins {*}[resistor rd_low_[incr serial] $kind $cx $y_low up $nets]
-        } else {
-            lappend high_dry {*}[resistor rd_high $kind $cx 0 down $nets 1]
-        }
+    set taps [taps_for [dict get $region_nets $region]]
+    set assignment [assign_tracks [concat $pins $dry] $taps]
+    set ytop [expr {$y_row + 1.5 + [channel_height $assignment]}]
+    set y_high [expr {$ytop + 1.5}]
+    lappend pins {*}[resistor_row $high $y_high down $middle]
+    if {$region eq "lower"} {
+        set high_switch_pins [row $switch_high [expr {-[row_width $switch_high] / 2}] $y_high down]
+        lappend pins {*}$high_switch_pins
+        lappend switch_pins {*}$high_switch_pins
+    } else {
+        lappend pins {*}[resistor rd_fine_a fine $fine_x $y_high down [list ${fine_in}_a n8_a]]
+        lappend pins {*}[resistor rd_fine_b fine -$fine_x $y_high down [list n8_b ${fine_in}_b]]
     }
+    set ys_$region [channel $pins $taps $assignment $ytop]
+    note_taps $taps [set ys_$region]
+    set y_row [expr {$y_high + 2 * $segment_height + $rd_gap}]
 }
-lappend high_dry {*}[resistor rd_fine_a fine -1.95 0 down [list $fine_in(a) rb_a] 1]
-lappend high_dry {*}[resistor rd_fine_b fine 1.95 0 down [list rb_b $fine_in(b)] 1]
-set taps [taps_for [dict get $region_nets rd]]
-set assignment [assign_tracks [concat $low_pins $high_dry] $taps]
-set ytop [expr {$y_low + 1.5 + [channel_height $assignment]}]
-set y_high [expr {$ytop + 1.5}]
-set high_pins {}
-foreach slot $slots {
-    lassign $slot kind cx k
-    set nets [expr {$kind eq "dummy" ? {vss vss} : [dict get $segment_nets [list high $k]]}]
-    lappend high_pins {*}[resistor rd_high_[incr serial] $kind $cx $y_high down $nets]
-}
-lappend high_pins {*}[resistor rd_fine_a fine -1.95 $y_high down [list $fine_in(a) rb_a]]
-lappend high_pins {*}[resistor rd_fine_b fine 1.95 $y_high down [list rb_b $fine_in(b)]]
-set ys [channel [concat $low_pins $high_pins] $taps $assignment $ytop]
-note_taps $taps $ys
 
 # trunks on metal2 beside everything
 dict for {key x} $trunk_x {
@@ -1138,14 +1176,11 @@ foreach {side sign} {left -1 right 1} {
 set s1_pins [concat [row $s1_top [expr {-[row_width $s1_top] / 2}] 0 down 1] [row $s1_bottom [expr {-[row_width $s1_bottom] / 2}] 0 up 1]]
 set s2_pins [row $s2_top [expr {-[row_width $s2_top] / 2}] 0 down 1]
 set index 1
-foreach port {vdd vss voa vob ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0} {
-    if {[dict exists $ys1 $port]} {
-        set ty [dict get $ys1 $port]
-        set pins $s1_pins
-    } else {
-        set ty [dict get $ys_s2 $port]
-        set pins $s2_pins
+foreach port {vdd vss voa vob ph1 ph2 pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0} {
+    foreach {ys pins} [list $ys1 $s1_pins $ys_s2 $s2_pins $ys_lower $switch_pins] {
+        if {[dict exists $ys $port]} break
     }
+    set ty [dict get $ys $port]
     if {[dict exists $trunk_x $port/left]} {
         set x [expr {[dict get $trunk_x $port/left] + 0.6}]
     } else {
