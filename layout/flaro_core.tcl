@@ -888,15 +888,16 @@ set s1_top [concat [arm_items a $upper_top] {{block lk flaro_leakamp {vdd vss lk
 set s1_bottom [concat [arm_items a $upper_bottom] {{block sela flaro_tsw_n {vdd vss shr_a lkin ph2 vlk}} {block selb flaro_tsw_n {vdd vss shr_b lkin ph1 vlk} mirror}} [arm_items b $upper_bottom]]
 # the trim blocks side by side, each facing its ports to its own arm's trunks
 set s2_top {{block trim_a flaro_trim {vdd vss shr_a ph2 trim0 trim1 trim2 trim3} mirror} {block trim_b flaro_trim {vdd vss shr_b ph1 trim0 trim1 trim2 trim3}}}
-# bypass switches of the coarse parts, in the middle of the two lower resistor rows; each arm's
-# 8-unit switch stands on the side of that part
+# bypass switches of the coarse parts: those of the 8 and 4-unit parts in the middle of the second
+# resistor row, each arm's 8-unit switch on the side of that part, and the others at the ends of the
+# lowest row, beside rb
 set rd_switches {
     {dev sw0 nfet 1 0.15 {n1 ctrim0 rb vss}}
     {dev sw1 nfet 1 0.15 {n2 ctrim1 n1 vss}}
     {dev sw2 nfet 1 0.15 {n4 ctrim2 n2 vss}}
     {dev sw3 nfet 1 0.15 {n8 ctrim3 n4 vss}}
 }
-set switch_low [concat [arm_items a [lrange $rd_switches 0 1]] [arm_items b [lrange $rd_switches 0 1]]]
+set switch_ends [list [arm_items a [lrange $rd_switches 0 1]] [arm_items b [lrange $rd_switches 0 1]]]
 set switch_high [concat [arm_items a [lrange $rd_switches 2 2]] [arm_items b [lrange $rd_switches 3 3]] \
     [arm_items a [lrange $rd_switches 3 3]] [arm_items b [lrange $rd_switches 2 2]]]
 
@@ -937,7 +938,7 @@ foreach arm {a b} {
 set share_width [expr {2 * $share_per_row * ($unit_size + $unit_space) + 2 * $unit_size + $unit_space + 2.4}]
 set cd_width [expr {2 * $cd_units / 2 * ($cd_size + $unit_space) + 2 * 2.0 + $unit_space + 2.4}]
 set segment_width [expr {$rd_strips * 0.83 - 0.48}]
-set rd_middle [expr {max([row_width $switch_low], [row_width $switch_high]) + 2 * $rd_gap}]
+set rd_middle [expr {[row_width $switch_high] + 2 * $rd_gap}]
 set rd_width [expr {2 * (1.18 + $rd_columns / 2 * ($segment_width + $rd_gap)) + $rd_middle}]
 set fine_width [lindex [resistor_def sky130_fd_pr__res_generic_po [list w 0.33 l $rd_fine_length nx $rd_fine_strips snake 1 guard 0]] 1]
 # the upper pair has no middle gap, and its fine sections stand beyond its dummies
@@ -947,7 +948,8 @@ set half 0
 foreach items [list $s1_top $s1_bottom $s2_top] {
     set half [expr {max($half, [row_width $items] / 2)}]
 }
-set half [expr {max($half, $share_width / 2, $cd_width / 2, $rd_width / 2 + 1.0)}]
+set ends_x [expr {$rd_width / 2 + 2.4}]
+set half [expr {max($half, $share_width / 2, $cd_width / 2, $ends_x + [row_width [lindex $switch_ends 0]] + 1.0)}]
 
 # nets of each region, to plan the trunks
 proc row_nets {items} {
@@ -961,7 +963,7 @@ proc row_nets {items} {
 set region_nets [dict create]
 dict set region_nets s2 [lsort -unique [row_nets $s2_top]]
 dict set region_nets s1 [lsort -unique [concat [row_nets $s1_top] [row_nets $s1_bottom]]]
-set lower [concat vss [row_nets $switch_low] [row_nets $switch_high]]
+set lower [concat vss [row_nets [concat {*}$switch_ends]] [row_nets $switch_high]]
 set upper [list vss n8_a n8_b ${fine_in}_a ${fine_in}_b]
 dict for {slot nets} $segment_nets {
     if {[lindex $slot 0] < 2} {lappend lower {*}$nets} else {lappend upper {*}$nets}
@@ -1129,7 +1131,8 @@ foreach {low high region middle} [list 0 1 lower $rd_middle 2 3 upper $rd_gap] {
     set pins [resistor_row $low $y_row up $middle]
     set dry [resistor_row $high 0 down $middle 1]
     if {$region eq "lower"} {
-        set switch_pins [row $switch_low [expr {-[row_width $switch_low] / 2}] $y_row up]
+        set switch_pins [concat [row [lindex $switch_ends 0] [expr {-$ends_x - [row_width [lindex $switch_ends 0]]}] $y_row up] \
+            [row [lindex $switch_ends 1] $ends_x $y_row up]]
         lappend pins {*}$switch_pins
         lappend dry {*}[row $switch_high [expr {-[row_width $switch_high] / 2}] 0 down 1]
     } else {
