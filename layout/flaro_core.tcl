@@ -22,10 +22,13 @@ set share_patterns {{a b b a} {b a a b}}
 set cd_patterns {{a b b a} {b a a b}}
 
 # discharge resistor: 28 res_high_po segments of eight strips per arm and one res_generic_po section,
-# in four rows of 14; the fixed part, then the coarse parts of 8, 4, 2 and 1 segments toward rb
+# in four rows of 14; the fixed part, then the coarse parts of 8, 4, 2 and 1 segments toward rb.
+# The thirteen fixed segments are as long as fourteen coarse ones; the generator's strip length
+# is 0.41 um longer than the strip that extraction reports.
 set rd_columns 14
 set rd_strips 8
-set rd_strip_length 36.01
+set rd_strip_length 36.38
+set rd_coarse_length 33.81
 set rd_fine_strips 4
 set rd_fine_length 25.0
 # arm a's segments in chain order as {row column}, rows from the bottom; arm b takes the mirror image.
@@ -741,10 +744,15 @@ proc resistor_def {type params} {
 # a resistor with its two terminals on one end; side down: that end at the bottom and
 # pins below it; side up: turned over, pins above and stacked to metal4
 proc resistor {name kind cx y side nets {dry 0}} {
-    global rd_strips rd_strip_length rd_fine_strips rd_fine_length
+    global rd_strips rd_strip_length rd_coarse_length rd_fine_strips rd_fine_length
     switch $kind {
         segment {
             lassign [resistor_def sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rd_strip_length nx $rd_strips snake 1 guard 0]] def width height
+            set dx [expr {($rd_strips - 1) * 0.415}]
+            set half 0.175
+        }
+        coarse {
+            lassign [resistor_def sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rd_coarse_length nx $rd_strips snake 1 guard 0]] def width height
             set dx [expr {($rd_strips - 1) * 0.415}]
             set half 0.175
         }
@@ -914,6 +922,7 @@ set exit_sides [dict merge \
 set fine_in r[llength $rd_fixed_slots]
 set hops [list n8 r[expr {[llength $rd_fixed_slots] + 1}]]
 set segment_nets [dict create]
+set segment_kinds [dict create]
 foreach arm {a b} {
     set previous cd_$arm
     set index 0
@@ -923,10 +932,13 @@ foreach arm {a b} {
             set next [expr {$slot eq [lindex $part end] ? "${end}_$arm" : "r${index}_$arm"}]
             lassign $slot row column
             set nets [expr {$end eq $fine_in ? [list $previous $next] : [list $next $previous]}]
+            set kind [expr {$end eq $fine_in ? "segment" : "coarse"}]
             if {$arm eq "a"} {
                 dict set segment_nets [list $row $column] $nets
+                dict set segment_kinds [list $row $column] $kind
             } else {
                 dict set segment_nets [list $row [expr {$rd_columns - 1 - $column}]] [lreverse $nets]
+                dict set segment_kinds [list $row [expr {$rd_columns - 1 - $column}]] $kind
             }
             set previous $next
         }
@@ -1110,7 +1122,7 @@ plate_to_trunk $x1 [expr {$y1 + 0.6}]
 # resistor rows in two pairs around a channel each, ABBA in the lower row of a pair and BAAB in
 # the upper; the lower pair holds the coarse parts and their switches
 proc resistor_row {row y side middle {dry 0}} {
-    global rd_columns rd_gap segment_width segment_nets
+    global rd_columns rd_gap segment_width segment_nets segment_kinds
     set x [expr {-1.18 - $rd_columns / 2 * ($segment_width + $rd_gap) - $middle / 2}]
     set pins {}
     foreach cx [list [expr {$x + 0.59}] [expr {-$x - 0.59}]] {
@@ -1120,7 +1132,8 @@ proc resistor_row {row y side middle {dry 0}} {
     for {set column 0} {$column < $rd_columns} {incr column} {
         if {$column == $rd_columns / 2} {set x [expr {$x - $rd_gap + $middle}]}
         set nets [dict get $segment_nets [list $row $column]]
-        lappend pins {*}[resistor rd_[incr ::serial] segment [expr {$x + $segment_width / 2}] $y $side $nets $dry]
+        set kind [dict get $segment_kinds [list $row $column]]
+        lappend pins {*}[resistor rd_[incr ::serial] $kind [expr {$x + $segment_width / 2}] $y $side $nets $dry]
         set x [expr {$x + $segment_width + $rd_gap}]
     }
     return $pins
