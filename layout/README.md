@@ -8,7 +8,7 @@ From the bottom up the core holds the switch rows of the arms, the two trim bloc
 
 | Part | Contents | Arrangement |
 |---|---|---|
-| Discharge resistors | 28 res_high_po segments of eight 0.35 um strips per arm, one res_generic_po section, four bypass switches per arm | four rows of 14 segments in two pairs, ABBA below and BAAB above in each pair, one dummy segment at each row end; the fixed part in the upper pair, the coarse parts and their switches in the lower |
+| Discharge resistors | 28 res_high_po segments of eight 0.35 um strips per arm (13 fixed segments of 35.97 um strips and 15 coarse ones of 33.4 um strips, so that the fixed part is as long as 14 coarse segments), one res_generic_po section, four bypass switches per arm | four rows of 14 segments in two pairs, ABBA below and BAAB above in each pair, one dummy segment at each row end; the fixed part in the upper pair, the coarse parts and their switches in the lower |
 | Discharge capacitors | four MIM units of 15.69 um per arm | two rows, ABBA and BAAB, ring of 2 um dummies |
 | Charge-sharing array | Cc1 and Cc2 fixed parts in 1.83 um MIM units | rows of 16 units per arm, ABBA and BAAB, 2.2 um apart, ring of dummies |
 | Trim blocks | the four trim groups of 1, 2, 4 and 8 units of 1.83 um, each group on one bottom plate, and the bottom-plate NOR of each group | one block per arm, side by side, arm a's mirrored |
@@ -32,10 +32,10 @@ The unit counts of the fixed groups and of each trim group, the NOR device sizes
 
 ## Area
 
-The core is 183 by 369 um, 67,560 um2 (core configuration, `signoff run signoff/core.toml`). The discharge resistors take about a third of it (four rows of 36 um strips, 165 um of the height, 135 um wide and 155 um with the switches at the ends of the lowest row), and the switch rows with the leakage amplifier about a fifth; the leakage amplifier's 8/8 um mirror sets the height of its row, while the T-switches beside it are 12 um tall. The charge-sharing array takes about 9 %, since its rows stand 2.2 um apart for the buses, the trim row about 6 % and the discharge capacitors about 4 %, and the rest is trunks at both sides and space beside the arrays, whose width the switch rows set.
+The core measures 67,828 um2 (core configuration, `signoff run signoff/core.toml`). The discharge resistors take about a third of it (four rows of 36 and 33 um strips, 165 um of the height, 135 um wide and 155 um with the switches at the ends of the lowest row), and the switch rows with the leakage amplifier about a fifth; the leakage amplifier's 8/8 um mirror sets the height of its row, while the T-switches beside it are 12 um tall. The charge-sharing array takes about 9 %, since its rows stand 2.2 um apart for the buses, the trim row about 6 % and the discharge capacitors about 4 %, and the rest is trunks at both sides and space beside the arrays, whose width the switch rows set.
 
 ## Checks
 
-`signoff/core.toml` holds the core's Magic and KLayout DRC, its netgen LVS against `build/layout/flaro_core.spice`, the capacitance-only extraction and the core bench. In `signoff/flaro.toml` the extracted core replaces the arm and core netlists in every bench.
+`signoff/core.toml` holds the core's Magic and KLayout DRC, its netgen LVS against `build/layout/flaro_core.spice`, the capacitance-only extraction and the core bench, with two planted faults: one Cd unit of arm a drawn as arm b's, which LVS catches, and arm b's coarse bits 2 and 3 crossed in the netlist and the layout alike, which the core bench's asymmetry row catches. The extracted generator strip is 0.41 um shorter than the length given to the generator, so the script gives 36.38 and 33.81 um. In `signoff/flaro.toml` the extracted core replaces the arm and core netlists in every bench.
 
 The resistor strips are drawn 36.01 um long, so that each segment of eight extracts at the schematic's 284.8 um. The segments extract as sky130_fd_pr__res_high_po_0p35, the kit's device for the 0.35 um width, so the schematic uses the same device. In the combined models that signoff uses, its resistance equals that of res_high_po at W = 0.35 um.
