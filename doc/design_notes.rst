@@ -209,7 +209,7 @@ Model against the whole circuit
    ``signoff sim signoff/flaro.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3`` (model bench, extracted core, with the delay bench's input started before its first window). At tt, slow_cold and fast_hot: model period 31.123, 39.438 and 24.424 us against 31.116, 39.444 and 24.399 us from the osc deck, an error of +0.022, -0.016 and +0.103 %, and a largest trim step from the model of 1.164, 1.194 and 1.135 %. The parameters read τ of 12.69, 15.27 and 10.24 us for arm A (arm B within 0.1 %), an asymptote of -9.0, -8.4 and -11.6 mV, a of 0.325, 0.322 and 0.328 for arm A at code 1000, a comparator offset of +0.47, +1.96 and -0.67 mV, loop delays without tx of 678/627, 740/645 and 603/574 ns for the two edges, tx of 0.890, 1.968 and 0.461 us, toggle gaps of 11.2, 17.1 and 8.7 ns and a stall time of 55.8, 39.4 and 60.0 us; the fit of the 16 crossing times misses by at most 1.0, 1.3 and 0.8 ns. Each corner takes about 7 minutes. The model's step at slow_cold is smaller than the 1.215 % of the share bench because the comparator's part of the loop delay is not trimmed. The planted fault (arm B's trim bits 2 and 3 crossed) on a patched copy, ``signoff sim signoff/flaro.toml model --corner tt --samples 0``, reads a largest step of 3.35 % with the model still within 0.067 % of the faulty circuit. The trim sweep of the datasheet (``make trim_sweep``) reads steps of 1.08 to 1.235 % from single 200 us osc runs, and 1.195 % from code 0001 to 0010 in hand runs of the same decks to 700 us (17 settled periods), against 1.164 % from the model there.
 
 Datasheet sweeps
-   ``make temperature``, ``make supply_sweep``, ``make trim_sweep``, ``make bias_sweep`` and ``make passives`` on the committed circuit (osc and trim benches, extracted core) record their figures in doc/datasheet/, one CSV each, and the datasheet quotes them. The temperature sweep reads -0.49/-1.48, -1.11/-1.23 and +0.05/-1.75 % at the ends, within 0.05 points of the drift bench of the clean-clone run, and the largest frequency lies at 0 C at every corner. At fast_hot and 1.98 V the osc bench reads 3.9 uW. The clean-clone ``.ci/run`` with the model bench, the jitter bench and the second planted circuit fault (127 tests, commit 0db4471) took 25 min 50 s on 8 cores: the flaro configuration's specification rows 1059 s and its two planted faults 445 s. The core configuration ends SIGNOFF PASS and the flaro configuration SIGNOFF OPEN, with trim_law_step the only failing row, and both faults are caught.
+   ``make temperature``, ``make supply_sweep``, ``make trim_sweep``, ``make bias_sweep`` and ``make passives`` on the committed circuit (osc and trim benches, extracted core) record their figures in doc/datasheet/, one CSV each, and the datasheet quotes them. The temperature sweep reads -0.49/-1.48, -1.11/-1.23 and +0.05/-1.75 % at the ends, within 0.05 points of the drift bench of the clean-clone run, and the largest frequency lies at 0 C at every corner. At fast_hot and 1.98 V the osc bench reads 3.9 uW. The clean-clone ``.ci/run`` with the model bench, the jitter bench and the second planted circuit fault (127 tests, commit 0db4471) took 25 min 50 s on 8 cores: the flaro configuration's specification rows 1059 s and its two planted faults 445 s. The core configuration ends SIGNOFF PASS and the flaro configuration SIGNOFF OPEN, with trim_law_step the only failing row, and both faults are caught. A clean-clone ``.ci/run`` with an empty HOME on commit 3489b90, whose netlists are those of that run, took 31 min 6 s on 8 cores (132 tests; the flaro configuration's specification rows 1304 s and its two planted faults 499 s), gave the same figures to every printed digit, and ended the same way.
 
 Jitter estimate
    ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is an estimate from .noise (jitter bench, extracted core with the bias, comparator and Schmitt trigger schematic). A transient of the core with phases from the bench, as in the core bench, gives arm A's slope at its crossing in phase 3 and the two decay times, whose sum is taken as T. The phase sources' dc values then hold phase 1, and .noise gives the density on voa (arm A decaying) and vob (arm B holding the reference), with the comparator and its Schmitt trigger as the load. A second comparator is set to its trip point by a dc sweep of inp with inn at the reference level of the crossing, and .noise at its output gives its gain and its output noise. benches/measure.py integrates each part from a band edge of 1/(pi e^gamma T), the clock frequency over 5.6 (5.2 to 7.9 kHz at the three corners), to 1 GHz. The edge comes from the swap, which cancels comparator noise slower than a half period like an offset; the node densities are weighted by the comparator's gain relative to its low-frequency gain, and the comparator's output noise is divided by that gain. The reference part also holds the noise that arm A's precharge switches leave on Cc1 and Cc2 when they open (.noise on shra and top2 while the pair precharges, whole band), weighted by a and 1 - a, which is close to the split of the capacitance between the two nodes, because a static .noise cannot see a sampled charge. Two crossings a period give a period jitter of sqrt(2) times the crossing's sigma. ``signoff sim signoff/flaro.toml jitter --corner tt,slow_cold,fast_hot --samples 0 -j 2`` reads, at tt, slow_cold and fast_hot: period_jitter_pct 0.0238, 0.0233 and 0.0227 %, decay_noise_uv 36.1, 30.2 and 41.7, reference_noise_uv 45.6, 36.8 and 81.6 (held part 12.1, 10.2 and 62.3, sampled part 44.0, 35.4 and 52.6), comparator_noise_uv 214, 189 and 213, slope_mv_per_us 46.8, 34.7 and 63.8, T 28.2, 34.2 and 22.7 us, and a crossing sigma of 4.75, 5.62 and 3.64 ns. The comparator sets most of it. The estimate leaves out the loop delays from T (the 32.14 kHz of the osc bench at tt in the README is a period about 10 % longer, so the percentage reads that much high) and the jitter of the delay stage, the Schmitt trigger and the toggle. The decay node restarts from VDD each half period, so its whole-band noise would count, and the band edge drops about a sixth of its rms. In the held phase the reference node floats at the level its leakage sets (0.29 V at tt, against 0.59 V in operation), so its held part is approximate.
