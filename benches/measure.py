@@ -5,10 +5,6 @@ import sys
 
 RAMP_FLOOR = 0.5
 
-# fit levels as fractions of the supply, around the crossings of every code and below the clamp of
-# the output switch, which at slow_cold holds the output under 0.52 of the supply
-LEVELS = (0.38, 0.29, 0.20)
-
 
 class MeasureError(Exception):
     pass
@@ -149,32 +145,6 @@ def supply(folder):
 def trim(folder):
     low, default, high = (frequency(os.path.join(folder, f'trim_{code}.txt')) for code in ('0000', '1000', '1111'))
     return [('low_pct', 100 * (low / default - 1)), ('high_pct', 100 * (high / default - 1))]
-
-
-def decay_fit(times, levels, supply):
-    """tau, asymptote and start of a decay leak + (supply - leak)·exp(-(t - start)/tau) that passes the
-    three falling levels at the three times (all from its release)."""
-    (t1, t2, t3), (l1, l2, l3) = times, levels
-    if not (t1 < t2 < t3 and supply > l1 > l2 > l3 > 0):
-        raise MeasureError(f'decay levels {levels} at times {times} are not in falling order')
-    d12, d23 = t2 - t1, t3 - t2
-
-    def gap(leak):
-        return math.log((l1 - leak) / (l2 - leak)) / d12 - math.log((l2 - leak) / (l3 - leak)) / d23
-
-    low, high = -supply, l3 * (1 - 1e-9)
-    if gap(low) <= 0:
-        raise MeasureError('the decay rises in rate instead of falling; no exponential fits it')
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        if gap(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    leak = 0.5 * (low + high)
-    tau = d12 / math.log((l1 - leak) / (l2 - leak))
-    start = t1 - tau * math.log((supply - leak) / (l1 - leak))
-    return tau, leak, start
 
 
 def shortest_pulse(path):

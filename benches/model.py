@@ -5,10 +5,14 @@ import subprocess
 import sys
 
 import measure
-from measure import LEVELS, MeasureError, crossings, decay_fit, load
+from measure import MeasureError, crossings, load
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 MODEL = os.path.join(BENCHES, '..', 'build', 'model', 'flaro_model')
+
+# fit levels as fractions of the supply, around the crossings of every code and below the clamp of
+# the output switch, which at slow_cold holds the output under 0.52 of the supply
+LEVELS = (0.38, 0.29, 0.20)
 
 # the loop bench holds each half this long past its crossing, longer than any loop delay
 MARGIN = 3e-6
@@ -70,6 +74,32 @@ def value_at(time, value, t):
             span = time[k] - time[k - 1]
             return value[k - 1] + (value[k] - value[k - 1]) * (t - time[k - 1]) / span if span > 0 else value[k]
     raise MeasureError(f'{t:.4g} s lies past the end of the waveform')
+
+
+def decay_fit(times, levels, supply):
+    """tau, asymptote and start of a decay leak + (supply - leak)·exp(-(t - start)/tau) that passes the
+    three falling levels at the three times (all from its release)."""
+    (t1, t2, t3), (l1, l2, l3) = times, levels
+    if not (t1 < t2 < t3 and supply > l1 > l2 > l3 > 0):
+        raise MeasureError(f'decay levels {levels} at times {times} are not in falling order')
+    d12, d23 = t2 - t1, t3 - t2
+
+    def gap(leak):
+        return math.log((l1 - leak) / (l2 - leak)) / d12 - math.log((l2 - leak) / (l3 - leak)) / d23
+
+    low, high = -supply, l3 * (1 - 1e-9)
+    if gap(low) <= 0:
+        raise MeasureError('the decay rises in rate instead of falling; no exponential fits it')
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if gap(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    leak = 0.5 * (low + high)
+    tau = d12 / math.log((l1 - leak) / (l2 - leak))
+    start = t1 - tau * math.log((supply - leak) / (l1 - leak))
+    return tau, leak, start
 
 
 def decay_time(tau, leak, start, supply, level):
