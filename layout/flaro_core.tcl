@@ -1,6 +1,6 @@
 # share bank: units of the fixed groups per arm in fill order, units of each trim group, and the
 # bottom-plate NOR of each trim group (two series PMOS, two parallel NMOS)
-set share_groups {shr 57 top2 137}
+set share_groups {shr 56 top2 133}
 set trim_units {1 2 4 8}
 # the top pin stands off the 8-unit group, and the 1-unit group's plate reaches further under the
 # top strip, so that each group's wiring to the top strip is in proportion to its units
@@ -27,8 +27,8 @@ set cd_patterns {{a b b a} {b a a b}}
 # is 0.41 um longer than the strip that extraction reports.
 set rd_columns 14
 set rd_strips 8
-set rd_strip_length 36.38
-set rd_coarse_length 33.81
+set rd_strip_length 35.01
+set rd_coarse_length 32.54
 set rd_fine_strips 4
 set rd_fine_length 25.0
 # arm a's segments in chain order as {row column}, rows from the bottom; arm b takes the mirror image.

@@ -32,7 +32,7 @@ The unit counts of the fixed groups and of each trim group, the NOR device sizes
 
 ## Area
 
-The core measures 67,828 um2 (core configuration, `signoff run signoff/core.toml`). The discharge resistors take about a third of it (four rows of 36 and 33 um strips, 165 um of the height, 135 um wide and 155 um with the switches at the ends of the lowest row), and the switch rows with the leakage amplifier about a fifth; the leakage amplifier's 8/8 um mirror sets the height of its row, while the T-switches beside it are 12 um tall. The charge-sharing array takes about 9 %, since its rows stand 2.2 um apart for the buses, the trim row about 6 % and the discharge capacitors about 4 %, and the rest is trunks at both sides and space beside the arrays, whose width the switch rows set.
+The core measures 66,825 um2 (core configuration, `signoff run signoff/core.toml`). The discharge resistors take about a third of it (four rows of 35 and 33 um strips, 165 um of the height, 135 um wide and 155 um with the switches at the ends of the lowest row), and the switch rows with the leakage amplifier about a fifth; the leakage amplifier's 8/8 um mirror sets the height of its row, while the T-switches beside it are 12 um tall. The charge-sharing array takes about 9 %, since its rows stand 2.2 um apart for the buses, the trim row about 6 % and the discharge capacitors about 4 %, and the rest is trunks at both sides and space beside the arrays, whose width the switch rows set.
 
 ## Checks
 
