@@ -93,6 +93,8 @@ Electrical characteristics
 
 Min and max are taken over the three sign-off corners: tt (typical transistors and passives, 1.8 V, 27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and fast_hot (ff, low resistors and capacitors, 1.98 V, 85 C). Typ is the tt figure. Figures marked extracted core come from ngspice runs of the whole circuit with the drawn core extracted (capacitance only) and every other block from its schematic. Those marked model come from the real-number model, whose parameters the model bench takes from block simulations at the same corner. Every figure in the table comes from the ``signoff run`` of both configurations that ``.ci/run`` makes on a clean clone, and is written here by ``tools/results.py`` from that run, the same run as the README's results table. Drift shows the change at -40 C and at 85 C against 27 C. The specification's ±5 % on the untrimmed frequency holds at tt. At slow_cold and fast_hot the osc bench reads 25.35 and 40.98 kHz, beyond the trim range (see Untrimmed frequency and trim range).
 
+The plots of this datasheet and the figures quoted from the ``make`` sweeps (trim code, temperature, supply, bias current, passives and start-up) were made on the circuit before the coarse trim and the present delay stage, and have not been rerun on it. The tables come from the current sign-off run.
+
 .. characteristics: written by tools/results.py from build/signoff/flaro and build/signoff/core
 
 .. list-table::
@@ -483,7 +485,7 @@ The power at 1.8 V and 27 C, bias branch included, is given in the table above. 
 Layout
 ------
 
-The core is drawn by one Magic Tcl script. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved in a common-centroid pattern with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis, with the leakage amplifier on the axis. The core passes Magic DRC, the kit's KLayout deck and netgen LVS in the core configuration, and measures 56,631 um2.
+The core is drawn by one Magic Tcl script. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved in a common-centroid pattern with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis, with the leakage amplifier on the axis. The core passes Magic DRC, the kit's KLayout deck and netgen LVS in the core configuration, and measures 66,825 um2.
 
 .. figure:: flaro_core.png
 

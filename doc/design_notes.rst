@@ -6,29 +6,29 @@ Design
 
 Every figure in these notes names the run that made it and whether it came from the schematic (transistor-level netlists with junction areas and estimated wire loads) or from the extracted core (the drawn core extracted with capacitance only, the other blocks schematic). Figures from before the core was drawn are schematic.
 
-Each arm holds a discharge capacitor Cd of four MIM units of 15.69 um (2.0 pF), a discharge resistor Rd, and a charge-sharing pair built from one MIM unit of 1.83 um (about 7.8 fF). Rd is a fixed part of thirteen res_high_po_0p35 segments of 287.76 um and a res_generic_po section of 0.33 x 100 um, followed by a coarse section of fifteen segments of 267.2 um in parts of 8, 4, 2 and 1, about 5.6 Mohm in all at coarse code 1000. The kit extracts the drawn 0.35 um resistor as res_high_po_0p35, which in the combined models has the resistance of res_high_po at that width.
+Each arm holds a discharge capacitor Cd of four MIM units of 15.69 um (2.0 pF), a discharge resistor Rd, and a charge-sharing pair built from one MIM unit of 1.83 um (about 7.8 fF). Rd is a fixed part of thirteen res_high_po_0p35 segments of 276.8 um and a res_generic_po section of 0.33 x 100 um, followed by a coarse section of fifteen segments of 257.04 um in parts of 8, 4, 2 and 1, about 5.4 Mohm in all at coarse code 1000. The kit extracts the drawn 0.35 um resistor as res_high_po_0p35, which in the combined models has the resistance of res_high_po at that width.
 
 The coarse trim bypasses each part of the section with a 1/0.15 um NMOS while its bit of ctrim is high. The parts sit at the cold end of Rd, next to the release switch, with the 8-unit part next to the fixed part, so that a closed switch carries at most a third of the supply at the start of a decay. The fixed part is as long as fourteen coarse units, so R(k) = (14 + 15 - k)/21·R(1000). The delay stage's reference resistor has a section in the same proportions at its source end, so tx, which is proportional to that resistor, scales with τ at every coarse code and the delay share is the same.
 
 In its reference phase an arm joins Cc1 (precharged to VDD) and Cc2 (emptied) and passes the shared node to the comparator. In its decay phase it releases Cd through Rd and passes the Cd node to the comparator through an NMOS T-switch, which limits the node to about VDD - Vtn until Cd has fallen below that. While a T-switch is off, its middle node is tied to vlk, the leakage amplifier's copy of the reference, through a PMOS whose gate is the switch's own on signal. The crossing lies near 0.56 V, where the switch is well on. The release switch sits at the cold end of Rd, so Rd stays at VDD while Cd is held and no charge is shared with its body at release.
 
-The trim bank is switched at the bottom plates. Every trim unit has its top plate on Cc1's node. The bottom plates of each group of 1, 2, 4 and 8 units are driven by a NOR of the group's trim bit and the arm's reference phase, so during precharge a unit whose bit is low has VDD on both plates and holds no charge, and a unit whose bit is high is charged to VDD. All bottom plates fall to vss when the reference phase begins, after the precharge switch has opened. A unit whose bit is low then counts as part of Cc2 and a unit whose bit is high as part of Cc1, and no switch junction moves with the code. Cc1 has 57 fixed units and Cc2 137 on the drawn core.
+The trim bank is switched at the bottom plates. Every trim unit has its top plate on Cc1's node. The bottom plates of each group of 1, 2, 4 and 8 units are driven by a NOR of the group's trim bit and the arm's reference phase, so during precharge a unit whose bit is low has VDD on both plates and holds no charge, and a unit whose bit is high is charged to VDD. All bottom plates fall to vss when the reference phase begins, after the precharge switch has opened. A unit whose bit is low then counts as part of Cc2 and a unit whose bit is high as part of Cc1, and no switch junction moves with the code. Cc1 has 56 fixed units and Cc2 133 on the drawn core.
 
 The comparator is a PMOS-input pair (10/1 um, in its own well, 200 nA tail) with an NMOS diode on each side and a mirror of each side's current to the output. With a diode on each side the conducting device always takes the whole tail current, so the tail and the reference input hold still while the other input decays. The output stage has no static current once it has switched. Its output goes through the Schmitt trigger and the delay stage to the toggle.
 
-The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about 40 times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 1 and 8 units (5/10 um) with a 4.3 Mohm res_high_po (at coarse code 1000), whose current, about 16 nA in each branch at 27 C, rises with temperature, and PMOS mirrors of two 4/20 um devices in series. Ix comes from a 30/5.7 um PMOS on the same gate. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, 8 to 16 nA) pulls the PMOS gates down into the PTAT node while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs. Its current adds to the wide device's side of the pair, so it can only push the reference above its operating point.
+The delay stage adds tx to each half period, on both edges of the Schmitt trigger output, with a negative temperature exponent. While its input and output differ, a PMOS mirror charges Cx with Ix. An NMOS threshold detector on Cx (20/2 um against a load from the host's bias) then opens a latch, the output follows the input, and Cx is cleared. tx is therefore Cx·Vx/Ix plus the detector's own delay. Ix is about eight times the current of a self-biased reference inside the stage: a weak-inversion NMOS pair of 1 and 8 units (10/5 um) with a 1.07 Mohm res_high_po (at coarse code 1000), whose current, about 63 nA in each branch at 27 C, rises with temperature, a PMOS diode of four 8/20 um devices in series and a PMOS mirror of two 4/20 um devices in series. Ix comes from a 15.3/20 um PMOS on the same gate. The reference runs at four times the current that it needs, so that its diode can be large and long without slowing the reference, because the diode's match against the Ix device sets most of tx's spread. The mirror has the diode's width over length on a quarter of its area: its match enters tx only through the PTAT voltage, and its gate area would load pg. The detector's gate-source voltage falls with temperature. Neither term depends on the supply, and the host's bias enters only through the logarithm of the detector load. A start-up path (three 0.42/16 um PMOS in series from pbias, 8 to 16 nA) pulls the PMOS gates down into the PTAT node while the NMOS gate node is low and is switched off by a 10/5 um NMOS once the reference runs. Its current adds to the wide device's side of the pair, so it can only push the reference above its operating point.
 
-Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 16 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind. Cx is 95 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part is sized so that tx(k)/tx(1000) follows ln(1/a(k))/ln(1/a(1000)) from the share bench: 1.092 at code 0000 and 0.921 at code 1111 against 1.101 and 0.919 (schematic). The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 16-unit capacitor. Each latch node carries six MIM units.
+Ix flows only while Cx charges. When the charge current is switched on, the drain of its mirror device falls from VDD to Cx and brings a charge that grows with the supply. A capacitor of 8 MIM units from the switch drive (xb) to Cx takes back a charge of the same kind, and its size splits tx's remaining supply change between slow_cold (tx falls with the supply, through the pair's drain voltage) and fast_hot (tx rises). Cx is 140 fixed MIM units with a binary bank of 2, 4, 8 and 16 units, joined to Cx while their trim bit is low, so that a higher code gives a shorter tx. The fixed part sets how strongly tx follows the code: tx(k)/tx(1000) is 1.093 at code 0000 and 0.918 at code 1111 at tt (delay bench, schematic). tx trims a little less than the drawn core's sharing ratio, because tx's share is 14 % of the period at slow_cold and 3.5 % at fast_hot, and a weaker tx trim with a finer share bank keeps both trim_high and the largest step inside their rows at every corner. The comparison of input and output is a static gate whose inputs are gates only, and its output is buffered before it drives the switches and the 8-unit capacitor. Each latch node carries six MIM units.
 
 The toggle makes the non-overlapping phases ph1 (arm A decays) and ph2 (arm B decays), the precharge drivers pre1 = ph1 or por and pre2 = ph2 or por, and the clock. While the stall cell's output is high, the toggle forces the opposite phase from a held copy of the decision, so the forced swap cannot glitch when the comparator comes round to agree. The held copy sits on a latch whose second inverter is 0.42/2 um and whose two states carry an 8 x 8 um MIM each, and the select gate carries the consensus term of the held copy and the new decision, so that its output holds while the stall output falls. Each phase starts four L = 2 um inverter delays after the other arm's precharge driver output has fallen, so an arm's precharge switches are open before its share switch closes; the phases bench prints that gap. The stall cell holds two timers of 1.2 pF, each charged by about 10 nA while its arm decays and cleared at every decision. clk is qualified by the loop: two pace timers of about 6 us mark a half period as plausibly long, the power-on clear counts as the first long half, and clk is enabled at the next decision once a half period has outlasted its timer. The power-on clear holds clk low directly. It is a level detector that releases at 1.43 V at slow_cold, 1.15 V at tt and 0.91 V at fast_hot on a 1 ms ramp, and holds every Cd and Cc1 at VDD and every Cc2 empty through the precharge drivers.
 
 The leakage amplifier is a 25 nA PMOS-input follower with an 8/8 um NMOS mirror load and an 11 um MIM for its dominant pole. Its input pair is 4/2 um, because its gate loads the reference arm's share node through the input select and a larger pair spread the trim steps between the cap corners.
 
-The core is drawn by one Magic Tcl script, layout/flaro_core.tcl, whose README describes the floorplan. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved ABBA and BAAB with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis. The core measures 56,631 um2 (core configuration), more than twice the plan's 25,000 um2, mostly in the resistors, the switch rows and the trunks.
+The core is drawn by one Magic Tcl script, layout/flaro_core.tcl, whose README describes the floorplan. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved ABBA and BAAB with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis. The core measures 66,825 um2 (core configuration), more than twice the plan's 25,000 um2, mostly in the resistors, the switch rows and the trunks.
 
 The real-number model, model/flaro.sv, runs under Verilator. Each arm's node decays as leak + (VDD - leak)·exp(-(t - start)/τ) from its release, the other arm holds a(code)·VDD, the comparator decides when inp - inn crosses its offset, and the other arm is released after the loop delay of that edge and the delay stage's tx at the code. The stall timer forces a swap when no release has come for its time. a, tx and the loop delays are tables over the 16 codes, and model/README.md describes the parameter file. The model bench, benches/model.py, takes every parameter from simulations at the corner, with the core extracted and the other blocks schematic. The core bench with phases from the bench, at each of the 16 codes, gives each arm's level a at the other arm's crossing, the asymptote from the shape of each decay through 0.38, 0.29 and 0.20 of the supply, and τ and the start from a least-squares fit of the 16 crossing times against ln((VDD - leak)/(a·VDD - leak)), since the comparator's input load near each crossing bends the decay by a few nanoseconds. A dc sweep of the comparator gives its offset. A loop bench drives the comparator's inputs with the fitted decays through 20 kohm into 2 pF, runs the comparator, Schmitt trigger, delay stage, stall cell, toggle and power-on clear with the core as the phases' load, and gives the time from each crossing to the next release, the slope there and the toggle's gap between the phases. A comparator bench with the crossing level of every code gives the change of the comparator's delay along the code, the delay bench gives tx at all 16 codes and the timer bench the stall time. The core bench runs twice: the second pass ends each decay phase where the loop would and leaves the toggle's gap before the next, because each output node joins its shared pair from the level at which its decay ended and carries about a fifth of that level into the reference. The model's period at code 1000 is compared with the osc bench's, run by the model bench itself, and trim_step is the largest step of the model's frequency over the 16 codes.
 
-The coarse bench, benches/coarse.py, runs the whole circuit at coarse codes 0000, 1000 and 1111 for the range, and the core with phases from the bench at all 16 coarse codes. Phases of 30 us leave room for the slowest code at slow_cold. From each arm's decay it fits the time constant through the model bench's three levels, and the largest ratio of the mean time constants of adjacent codes is the coarse step. The fit leaves out the start of the decay, where the body of the resistor, charged to the supply while the arm is held, must first discharge; the decay times themselves are printed too. The trim search, benches/search.py, runs the successive approximation of the production test on whole-circuit runs, each from a 2 us supply step and long enough for four periods at the slowest coarse code with slow passives, and measures the settled frequency of each run as the osc bench does. It writes the codes, the frequency and the number of runs for its corner, and ``make search`` collects them into benches/trim_codes.txt, which signoff/trim.toml reads.
+The coarse bench, benches/coarse.py, runs the whole circuit at coarse codes 0000, 1000 and 1111 for the range, and the core with phases from the bench at all 16 coarse codes. Phases of 40 us leave room for the slowest code at slow_cold. From each arm's decay it fits the time constant through the model bench's three levels, and the largest ratio of the mean time constants of adjacent codes is the coarse step. The fit leaves out the start of the decay, where the body of the resistor, charged to the supply while the arm is held, must first discharge; the decay times themselves are printed too. The trim search, benches/search.py, runs the successive approximation of the production test on whole-circuit runs, each from a 2 us supply step and long enough for four periods at the slowest coarse code with slow passives, and measures the settled frequency of each run as the osc bench does. It writes the codes, the frequency and the number of runs for its corner, and ``make search`` collects them into benches/trim_codes.txt, which signoff/trim.toml reads.
 
 Design failures
 ---------------
@@ -165,6 +165,27 @@ Frequency fell with the coarse section
 Coarse step too large at the top of the code
    Symptom: with the fixed part as long as thirteen coarse units, the decay time fell by 8.42 % from code 1110 to 1111 (core part of the coarse bench at tt, schematic, run by hand in the bench's folder with its .spiceinit), against 7.69 % for the resistance. Cause: the body capacitance of the resistor. Its share of the decaying node's load, and the charge that it holds when the arm is released, shrink with the resistor, so the decay time falls faster than R toward code 1111. Fix: the fixed part is as long as fourteen coarse units, which gives a resistance step of 7.14 % at the top, and the coarse step is taken from the time constant fitted to each decay, which leaves out the discharge of the body at the start. The coarse bench then read a step of 7.27 % (decay times 7.79 %) and a range of -27.36 and +52.26 % at tt on the schematic (``signoff sim signoff/flaro.toml coarse --corner tt --schematic --samples 0``).
 
+Strip length of the drawn coarse segments
+   Symptom: LVS of the redrawn core failed on every segment of Rd. Cause: the generator of res_high_po_0p35 draws a strip 0.41 um longer than the length that extraction reports. Fix: the core script asks for strips 0.41 um longer than the schematic's (35.01 and 32.54 um for 34.6 and 32.13 um).
+
+Mismatch above its limit with the coarse trim
+   Symptom: with the coarse trim in the circuit, sigma/mean of the ten samples read 0.245 % (whole sign-off run, extracted core). Cause: the mismatch draw follows the netlist, so the added devices moved every later sample, and the delay stage and the comparator, which set most of the spread, had no margin left (recorded runs, Mismatch draw). In the delay stage, 48 hand-run samples of tx at code 1000 spread by 1.83 %. Runs with mismatch switched off in a group of devices at a time put most of it in the diode stack of the reference: the stack's devices were 4/20 um at 16 nA, and the Ix device, 13 times their area, matched well against them. Fix: the reference runs at 63 nA with its resistor a quarter as long, its diode is four 8/20 um devices in series, and Ix comes from one 15.3/20 um device. With the mirror as large as the diode, tx spread by 0.92 % (48 samples, schematic), and with the mirror of two 4/20 um devices that the start-up needed (below) by 0.87 %, which is 0.06 % of the period at tt.
+
+Delay stage's supply change doubled by the long Ix device
+   Symptom: with Ix from an 18.9/20 um device, tx rose by 4.8 % from 1.62 to 1.98 V at fast_hot and 1.7 % at tt (delay bench, hand runs), against 2.7 and 0.4 % before. Cause: the 5.7 um device's channel-length modulation had raised Ix with the supply and hidden part of the rise that the 16-unit capacitor on xb gives tx. Hand runs at fast_hot traced the rest to the start of each charge, where Cx begins lower and rises more slowly at 1.98 V, while the detector's trip level moved by only 4 mV. At slow_cold tx falls with the supply instead, because the PTAT voltage rises by 2.8 % over the range through the drain voltage of the wide device of the pair. Fix: the capacitor has 8 units, which leaves tx's change at -2.2 % at slow_cold and +2.5 % at fast_hot (delay bench, hand runs with the final cell).
+
+Start-up late at slow_cold with the larger pair
+   Symptom: with the pair at 20/10 um, the first full period at slow_cold ended at 98.3 us against 91.55 us (startup bench, hand run with the extracted core). Cause: during the 10 us ramp the diode stacks' gate capacitance holds pg near the supply, the start-up switch shares that charge into the PTAT node, and as the node falls back through the resistor, the wide device's gate area of 1600 um2 drags n1 down with it. n1 stayed below 20 mV until 25 us, so the start-up held on and the reference settled within 1 % only after 91 us. A stronger start-up current (the three pull-up devices 0.42/4 um with a 40/5 um shut-off device) and a weaker start-up switch (L = 4 and 10 um) changed the settling by less than 2 us. Fix: the pair is 10/5 um, which keeps its weak inversion at 63 nA with the area of the earlier 5/10 um pair. The reference settles within 68, 80 and 58 us at tt, slow_cold and fast_hot (reference bench), and the first full period ends at 78.4 us at slow_cold.
+
+Start-up late at slow_cold with the four-device mirror
+   Symptom: in the whole sign-off run after the changes above, the first full period at slow_cold ended at 94.7 us against 91.55 us. The first two periods were 3.2 and 1.3 % short. Cause: the reference still settled from above, through the pg node, whose gate load was both four-device stacks and the Ix device, about 1600 um2. Fix: the mirror is two 4/20 um devices in series, which keeps the diode's width over length. Hand runs of the startup bench read 55.5 us at slow_cold with that mirror, and 76.7 us with the Ix device at 9/10 um instead. With the mirror the PTAT voltage rises from 66 to 71 mV at tt and the reference settles within 39, 44 and 34 us. The Ix device became 15.3/20 um to keep tx, and the capacitor on xb 8 units to keep the supply change balanced.
+
+trim_high below 8 % at fast_hot with the coarse trim
+   Symptom: trim_high read 7.96 % at fast_hot (whole sign-off run of the first cut of the coarse trim, extracted core), 8.00 % with the new delay stage and 7.96 % once Rd was shortened for the frequency (trim bench at fast_hot). Cause: the fine trim's range at fast_hot is compressed by fixed capacitance on the share nodes, and the loop delays that do not follow the code take a larger share of a shorter period. tx follows the code more strongly than the compressed sharing ratio, but its share is only 3.5 % at fast_hot against 14 % at slow_cold, where the largest step (1.194 % from the model before) is at its limit. Fix: a finer share bank, with 56 and 133 fixed units for 57 and 137 (each code step 2.5 % larger), together with 140 fixed units on Cx for 132, so that tx follows the code less and slow_cold's steps do not grow. With 150 units trim_high read 7.99 % at slow_cold; with 140 it read 8.13 % at fast_hot and 8.03 % at slow_cold (trim bench), and trim_step 1.187 % at slow_cold (model bench). With the final delay stage (previous entry) the whole sign-off run reads trim_high 8.28, 8.11 and 8.12 % at tt, slow_cold and fast_hot. The finer bank raises the largest step from the sharing ratio alone (trim_law_step, already out of reach) from 1.215 to 1.242 % at slow_cold.
+
+Frequency low with the longer tx
+   Symptom: 31.16 kHz at tt (osc bench, hand run with the extracted core). Cause: the new delay stage's tx is 1.03 us at tt against 0.89 us, a share of 6.7 % against 5.8 %, which the drift needs, because the stage's temperature exponents moved from -1.71 and -1.74 to -1.37 and -1.58 at tt (delaytemp bench at -40 and 85 C, schematic). Hand runs of the drift bench with tx at 0.89 us read -1.87 % at 85 C at fast_hot, and with 1.04 us -1.72 %. Fix: every segment of Rd is 3.8 % shorter (276.8 and 257.04 um), and the osc bench reads 32.34 kHz.
+
 Recorded runs
 -------------
 
@@ -203,6 +224,9 @@ Drift and start-up with the degenerated delay stage (not kept)
 Mismatch budget
    Core bench, ten samples by hand (the sample decks of ``signoff sim signoff/core.toml core --corner tt --samples 10`` with the schematic core put in for the extracted one, and with mismatch switched off in one subcircuit at a time): sigma/mean of the sum of the two decay times 0.179 % with every part, 0.158 % without Rd, 0.180 % without the share cell, 0.185 % without the leakage amplifier, 0.033 % without the NMOS T-switch and 0.038 % without the Cc2 reset switch alone; 0.034 % once the NMOS tie was removed. Delay bench with the mirror at twice the area (``signoff sim signoff/flaro.toml delay --corner tt --samples 10``): tx = 0.886 us, sigma/mean 2.1 %. The paragraph below was recorded before both changes. Ten fixed-seed samples at tt in each block bench (``signoff sim signoff/flaro.toml BENCH --corner tt --samples 10``), in the order the blocks were built. Sharing ratio at code 1000 (share bench, schematic, bottom-plate bank): sigma 8.5e-5 on 0.311, which is 0.017 % of the period with both arms. Decay time of one arm (an arm bench before the core was drawn, schematic): sigma 3.6 ns on 14.77 us, 0.016 % of the period with both arms. Comparator (comparator bench, schematic, diode-load comparator): offset sigma 6.8 mV, which cancels to first order, and sigma of the sum of its two delays 36 ns, 0.12 % of the period. Leakage amplifier (buffer bench, extracted cell, 4/2 um pair): offset sigma 3.3 mV against the plan's 2 mV. Delay stage (delay bench, schematic): tx sigma/mean 2.7 %, 0.16 % of the period at its 5.8 % share. In the whole circuit without the delay stage (osc bench, schematic, ten samples run by hand with the comparator inputs and phases saved) the two arms' decay times together spread by 20 ns and the two loop delays together by 29 ns, and sigma/mean of the frequency was 0.071 % (0.087 % over the periods of the hand analysis); the comparator's two delays cancel better in the loop than in its bench. With the first cut of the delay stage, sigma/mean was 0.191 % on the extracted core (whole run). A per-device breakdown of tx at tt (hand runs of the delay deck, one threshold moved by its sigma at a time) gave 2.28 % for the first cut: the Ix mirror 2.07 % (M2 1.36, M12 1.30, M1 0.83 %), the reference's pair 0.74 %, its PMOS branch ratio 0.58 % and the detector and logic 0.27 %. The same breakdown of the degenerated stage gives about 1.1 %, with the pair's diode (0.53 %), M2 (0.64 %) and M12 (0.44 %) largest. With it, ``signoff sim signoff/flaro.toml osc --corner tt -j 2`` read 0.167 % for the first degenerated sizing and 0.196 % for the last, and 0.204 % for the committed first-cut stage with its start-up into the PTAT node. Ten hand runs of the same ten osc decks with the delay stage's mismatch switched off (first degenerated sizing, which draws the same numbers for every other device) read 0.163 %, so on the extracted core the rest of the circuit alone is at the limit. The full periods also wander from one period to the next (hand runs of the osc deck to 400 us): by about 13 ns at nominal and with a sigma of 27 ns, 0.09 %, in sample 5, which adds noise of that order to a frequency taken from two periods.
 
+Mismatch draw
+   The mismatch row takes ten fixed-seed samples, and ngspice draws each device's mismatch in the order of the netlist, so a device added anywhere before a block gives that block other numbers from the same seeds. ``signoff sim signoff/flaro.toml osc --corner tt --samples 10 -j 3`` (extracted core) reads sigma/mean 0.120 % on the committed netlist and 0.168 % with one extra 10 um res_high_po_0p35 from vss to vss at the top of the flaro subcircuit, which changes no node of the circuit. The first cut of the coarse trim read 0.245 % in the whole sign-off run (design failures, Mismatch above its limit with the coarse trim). Hand runs of its ten sample decks with mismatch switched off in one subcircuit at a time (``.param MC_MM_SWITCH=0`` inside the subcircuit, decks run with the run's .spiceinit) read 0.152 % without the delay stage, 0.173 % without the comparator and 0.219 % without the core, and the delay bench of that netlist read a tx spread of 2.5 % at code 1000 against 2.1 % (``signoff sim signoff/flaro.toml delay --corner tt --samples 10 --schematic``, both netlists). The row's margin therefore depends on the draw, and the delay stage and the comparator set most of the spread.
+
 Bias sensitivity
    ``signoff sim signoff/flaro.toml osc --corner tt --at ibias=8e-8,1.2e-7 --samples 0`` (extracted core): 32.677 and 32.978 kHz against 32.837 kHz at 100 nA, -0.49 and +0.43 %.
 
@@ -219,7 +243,7 @@ Model against the whole circuit
    ``signoff sim signoff/flaro.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3`` (model bench, extracted core, with the delay bench's input started before its first window). At tt, slow_cold and fast_hot: model period 31.123, 39.438 and 24.424 us against 31.116, 39.444 and 24.399 us from the osc deck, an error of +0.022, -0.016 and +0.103 %, and a largest trim step from the model of 1.164, 1.194 and 1.135 %. The parameters read τ of 12.69, 15.27 and 10.24 us for arm A (arm B within 0.1 %), an asymptote of -9.0, -8.4 and -11.6 mV, a of 0.325, 0.322 and 0.328 for arm A at code 1000, a comparator offset of +0.47, +1.96 and -0.67 mV, loop delays without tx of 678/627, 740/645 and 603/574 ns for the two edges, tx of 0.890, 1.968 and 0.461 us, toggle gaps of 11.2, 17.1 and 8.7 ns and a stall time of 55.8, 39.4 and 60.0 us; the fit of the 16 crossing times misses by at most 1.0, 1.3 and 0.8 ns. Each corner takes about 7 minutes. The model's step at slow_cold is smaller than the 1.215 % of the share bench because the comparator's part of the loop delay is not trimmed. The planted fault (arm B's trim bits 2 and 3 crossed) on a patched copy, ``signoff sim signoff/flaro.toml model --corner tt --samples 0``, reads a largest step of 3.35 % with the model still within 0.067 % of the faulty circuit. The trim sweep of the datasheet (``make trim_sweep``) reads steps of 1.08 to 1.235 % from single 200 us osc runs, and 1.195 % from code 0001 to 0010 in hand runs of the same decks to 700 us (17 settled periods), against 1.164 % from the model there.
 
 Datasheet sweeps
-   ``make temperature``, ``make supply_sweep``, ``make trim_sweep``, ``make bias_sweep`` and ``make passives`` on the committed circuit (osc and trim benches, extracted core) record their figures in doc/datasheet/, one CSV each, and the datasheet quotes them. The temperature sweep reads -0.49/-1.48, -1.11/-1.23 and +0.05/-1.75 % at the ends, within 0.05 points of the drift bench of the clean-clone run, and the largest frequency lies at 0 C at every corner. At fast_hot and 1.98 V the osc bench reads 3.9 uW. The clean-clone ``.ci/run`` with the model bench, the jitter bench and the second planted circuit fault (127 tests, commit 0db4471) took 25 min 50 s on 8 cores: the flaro configuration's specification rows 1059 s and its two planted faults 445 s. The core configuration ends SIGNOFF PASS and the flaro configuration SIGNOFF OPEN, with trim_law_step the only failing row, and both faults are caught.
+   ``make temperature``, ``make supply_sweep``, ``make trim_sweep``, ``make bias_sweep`` and ``make passives`` on the committed circuit (osc and trim benches, extracted core) record their figures in doc/datasheet/, one CSV each, and the datasheet quotes them. The temperature sweep reads -0.49/-1.48, -1.11/-1.23 and +0.05/-1.75 % at the ends, within 0.05 points of the drift bench of the clean-clone run, and the largest frequency lies at 0 C at every corner. At fast_hot and 1.98 V the osc bench reads 3.9 uW. The clean-clone ``.ci/run`` with the model bench, the jitter bench and the second planted circuit fault (127 tests, commit 0db4471) took 25 min 50 s on 8 cores: the flaro configuration's specification rows 1059 s and its two planted faults 445 s. The core configuration ends SIGNOFF PASS and the flaro configuration SIGNOFF OPEN, with trim_law_step the only failing row, and both faults are caught. A clean-clone ``.ci/run`` with an empty HOME on commit 3489b90, whose netlists are those of that run, took 31 min 6 s on 8 cores (132 tests; the flaro configuration's specification rows 1304 s and its two planted faults 499 s), gave the same figures to every printed digit, and ended the same way. These sweeps, and the figures above, were made on the circuit before the coarse trim and the present delay stage, and have not been rerun on it.
 
 Jitter estimate
    ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is an estimate from .noise (jitter bench, extracted core with the bias, comparator and Schmitt trigger schematic). A transient of the core with phases from the bench, as in the core bench, gives arm A's slope at its crossing in phase 3 and the two decay times, whose sum is taken as T. The phase sources' dc values then hold phase 1, and .noise gives the density on voa (arm A decaying) and vob (arm B holding the reference), with the comparator and its Schmitt trigger as the load. A second comparator is set to its trip point by a dc sweep of inp with inn at the reference level of the crossing, and .noise at its output gives its gain and its output noise. benches/measure.py integrates each part from a band edge of 1/(pi e^gamma T), the clock frequency over 5.6 (5.2 to 7.9 kHz at the three corners), to 1 GHz. The edge comes from the swap, which cancels comparator noise slower than a half period like an offset; the node densities are weighted by the comparator's gain relative to its low-frequency gain, and the comparator's output noise is divided by that gain. The reference part also holds the noise that arm A's precharge switches leave on Cc1 and Cc2 when they open (.noise on shra and top2 while the pair precharges, whole band), weighted by a and 1 - a, which is close to the split of the capacitance between the two nodes, because a static .noise cannot see a sampled charge. Two crossings a period give a period jitter of sqrt(2) times the crossing's sigma. ``signoff sim signoff/flaro.toml jitter --corner tt,slow_cold,fast_hot --samples 0 -j 2`` reads, at tt, slow_cold and fast_hot: period_jitter_pct 0.0238, 0.0233 and 0.0227 %, decay_noise_uv 36.1, 30.2 and 41.7, reference_noise_uv 45.6, 36.8 and 81.6 (held part 12.1, 10.2 and 62.3, sampled part 44.0, 35.4 and 52.6), comparator_noise_uv 214, 189 and 213, slope_mv_per_us 46.8, 34.7 and 63.8, T 28.2, 34.2 and 22.7 us, and a crossing sigma of 4.75, 5.62 and 3.64 ns. The comparator sets most of it. The estimate leaves out the loop delays from T (the 32.14 kHz of the osc bench at tt in the README is a period about 10 % longer, so the percentage reads that much high) and the jitter of the delay stage, the Schmitt trigger and the toggle. The decay node restarts from VDD each half period, so its whole-band noise would count, and the band edge drops about a sixth of its rms. In the held phase the reference node floats at the level its leakage sets (0.29 V at tt, against 0.59 V in operation), so its held part is approximate.

@@ -125,5 +125,5 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - R23
      - With the 1-unit part next to the fixed part of Rd, code 0001 puts its closed switch at 0.47 of the supply at the start of a decay, where a 1/0.15 um NMOS has 169 kohm at ss, -40 C and 1.62 V.
      - degrades supply for trimmed parts
-     - The weights fall toward the release switch, with the 8-unit part next to the fixed part, so a closed switch sits at most at a third of the supply. Every bypass switch is 1/0.15 um: 2.6 kohm at 0.31 and 4.1 kohm at 0.35 of 1.62 V at ss and -40 C (single-device run), against about 266 kohm a unit.
+     - The weights fall toward the release switch, with the 8-unit part next to the fixed part, so a closed switch sits at most at a third of the supply. Every bypass switch is 1/0.15 um: 2.6 kohm at 0.31 and 4.1 kohm at 0.35 of 1.62 V at ss and -40 C (single-device run), against about 256 kohm a unit.
      - supply bench at coarse codes 0000 and 1111 at slow_cold, run once by make crossings and recorded in the design notes; coarse bench

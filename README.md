@@ -1,6 +1,6 @@
 # Flaro
 
-Flaro is a crystal-less 32.768 kHz clock for the always-on domain of a SKY130 microcontroller. It is a reference-free capacitive-discharging relaxation oscillator. Two arms take turns: one arm shares the charge of a capacitor pair to set Vref = a·VDD, while the other lets a 2 pF MIM capacitor decay through a poly resistor from VDD. A comparator detects the crossing and the arms swap roles, so the period is T = 2·τ·ln(1/a) + 2·td + 2·tx. VDD cancels from the first term and the comparator offset cancels to first order. A delay stage adds tx, which falls with temperature, to each half period and takes back the rise of the poly resistors. A 4-bit fine trim moves capacitance within the charge-sharing pairs, and a 4-bit coarse trim bypasses parts of the discharge resistors and of the delay stage's reference resistor in the same proportion, so that τ and tx scale together; both codes default to 1000 and are found in production test by a successive-approximation search. The clock runs from one 1.62 to 1.98 V supply and a 100 nA bias current drawn by the host, and draws about 1.8 uW at 1.8 V (osc bench, extracted core).
+Flaro is a crystal-less 32.768 kHz clock for the always-on domain of a SKY130 microcontroller. It is a reference-free capacitive-discharging relaxation oscillator. Two arms take turns: one arm shares the charge of a capacitor pair to set Vref = a·VDD, while the other lets a 2 pF MIM capacitor decay through a poly resistor from VDD. A comparator detects the crossing and the arms swap roles, so the period is T = 2·τ·ln(1/a) + 2·td + 2·tx. VDD cancels from the first term and the comparator offset cancels to first order. A delay stage adds tx, which falls with temperature, to each half period and takes back the rise of the poly resistors. A 4-bit fine trim moves capacitance within the charge-sharing pairs, and a 4-bit coarse trim bypasses parts of the discharge resistors and of the delay stage's reference resistor in the same proportion, so that τ and tx scale together; both codes default to 1000 and are found in production test by a successive-approximation search. The clock runs from one 1.62 to 1.98 V supply and a 100 nA bias current drawn by the host, and draws about 2.0 uW at 1.8 V (osc bench, extracted core).
 
 ```
 ibias ─► bias ─pbias─┬──────────────────┬──────────────┬───────────┬────────────┐
