@@ -91,7 +91,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are taken over the three sign-off corners: tt (typical transistors and passives, 1.8 V, 27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and fast_hot (ff, low resistors and capacitors, 1.98 V, 85 C). Typ is the tt figure. Figures marked extracted core come from ngspice runs of the whole circuit with the drawn core extracted (capacitance only) and every other block from its schematic. Those marked model come from the real-number model, whose parameters the model bench takes from block simulations at the same corner. Every figure in the table comes from the ``signoff run`` of both configurations that ``.ci/run`` makes on a clean clone, and is written here by ``tools/results.py`` from that run, the same run as the README's results table. Drift shows the change at -40 C and at 85 C against 27 C. The specification's ±5 % on the untrimmed frequency holds at tt. At slow_cold and fast_hot the osc bench reads 25.35 and 40.98 kHz, beyond the trim range (see Untrimmed frequency and trim range).
+Min and max are taken over the three sign-off corners: tt (typical transistors and passives, 1.8 V, 27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and fast_hot (ff, low resistors and capacitors, 1.98 V, 85 C). Typ is the tt figure. Figures marked extracted core come from ngspice runs of the whole circuit with the drawn core extracted (capacitance only) and every other block from its schematic. Those marked model come from the real-number model, whose parameters the model bench takes from block simulations at the same corner. Every figure in the table comes from the ``signoff run`` of both configurations that ``.ci/run`` makes on a clean clone, and is written here by ``tools/results.py`` from that run, the same run as the README's results table. Drift shows the change at -40 C and at 85 C against 27 C. The specification's ±5 % on the untrimmed frequency holds at tt. At slow_cold and fast_hot the osc bench reads 25.78 and 41.65 kHz, beyond the trim range (see Untrimmed frequency and trim range).
 
 The plots of this datasheet and the figures quoted from the ``make`` sweeps (trim code, temperature, supply, bias current, passives and start-up) were made on the circuit before the coarse trim and the present delay stage, and have not been rerun on it. The tables come from the current sign-off run.
 
@@ -109,106 +109,127 @@ The plots of this datasheet and the figures quoted from the ``make`` sweeps (tri
      - Source
    * - Frequency, untrimmed, code 1000
      - -
-     - 32.14
+     - 32.57
      - -
      - kHz
      - ≥ 31.1296 and ≤ 34.4064
      - extracted core
    * - Duty cycle of clk
-     - 49.91
-     - 49.99
-     - 50.01
+     - 49.92
+     - 50
+     - 50.05
      - %
      - ≥ 45 and ≤ 55
      - extracted core
    * - Frequency change from 27 C to -40 C and to 85 C
-     - -1.739
-     - -0.4526 / -1.458
-     - 0.01735
+     - -1.723
+     - 0.06069 / -1.425
+     - 0.5374
      - %
      - ≥ -2 and ≤ 2
      - extracted core
    * - Frequency change from 1.62 to 1.98 V
-     - 0.1366
-     - 0.2305
-     - 0.5761
+     - 0.2172
+     - 0.4221
+     - 0.7704
      - %
      - ≤ 1
      - extracted core
    * - Frequency spread, sigma/mean of ten samples
      - -
-     - 0.12
+     - 0.139
      - -
      - %
      - ≤ 0.167
      - extracted core
    * - Supply power, bias branch included
      - -
-     - 1.828
+     - 2.045
      - -
      - uW
      - ≤ 3
      - extracted core
    * - End of the first full period after a 10 us supply ramp
-     - 57.69
-     - 73.45
-     - 76.31
+     - 56.15
+     - 72.21
+     - 72.21
      - us
      - ≤ 91.55
      - extracted core
    * - Trim range, code 0000 against 1000
-     - -8.953
-     - -8.77
-     - -8.542
+     - -8.896
+     - -8.83
+     - -8.539
      - %
      - ≤ -8
      - extracted core
    * - Trim range, code 1111 against 1000
-     - 8.132
-     - 8.431
-     - 8.431
+     - 8.112
+     - 8.278
+     - 8.278
      - %
      - ≥ 8
      - extracted core
    * - Largest trim step over all 16 codes
-     - 1.135
-     - 1.164
-     - 1.194
+     - 1.141
+     - 1.167
+     - 1.19
      - %
      - ≤ 1.2
      - model
+   * - Coarse trim range, code 0000 against 1000
+     - -27.37
+     - -27.37
+     - -27.29
+     - %
+     - ≤ -26.5
+     - extracted core
+   * - Coarse trim range, code 1111 against 1000
+     - 53.09
+     - 53.58
+     - 54.27
+     - %
+     - ≥ 35
+     - extracted core
+   * - Largest coarse step over all 16 codes, from the decay time constants
+     - 7.281
+     - 7.306
+     - 7.31
+     - %
+     - ≤ 8
+     - extracted core
    * - Model period against the whole circuit, code 1000
-     - -0.01557
-     - 0.02206
-     - 0.1028
+     - 0.003577
+     - 0.05061
+     - 0.1921
      - %
      - ≥ -1 and ≤ 1
      - model against extracted core
    * - Period jitter, rms
-     - 0.02268
-     - 0.02383
-     - 0.02383
+     - 0.01887
+     - 0.02333
+     - 0.02333
      - %
      - ≤ 0.05 (stretch)
      - estimate from .noise, extracted core
    * - Shortest clk high or low time on a 1 ms supply ramp, in % of the period
-     - 48.05
-     - 49.91
-     - 49.91
+     - 49.75
+     - 49.8
+     - 49.86
      - %
      - ≥ 40
      - extracted core
    * - Leakage amplifier phase margin
-     - 68.51
-     - 70.14
-     - 72.79
+     - 68.49
+     - 70.12
+     - 72.77
      - deg
      - ≥ 45
      - extracted cell
    * - Decay time difference of the two arms
-     - 0.1321
-     - 0.1698
-     - 0.1902
+     - 0.1017
+     - 0.1359
+     - 0.1571
      - %
      - ≤ 0.2
      - extracted core
@@ -235,149 +256,149 @@ The trim code moves capacitance from Cc2 to Cc1 in both arms, and the same code 
      - Step (%), slow_cold
      - Step (%), fast_hot
    * - 0000
-     - 0.2909
-     - 0.2931
-     - 29.309
-     - 23.080
-     - 37.444
+     - 0.2926
+     - 0.2940
+     - 29.687
+     - 23.476
+     - 37.996
      - -
      - -
      - -
    * - 0001
-     - 0.2952
-     - 0.2974
-     - 29.650
-     - 23.351
-     - 37.869
-     - 1.164
-     - 1.174
-     - 1.135
-   * - 0010
-     - 0.2995
-     - 0.3017
-     - 29.996
-     - 23.630
-     - 38.297
-     - 1.164
-     - 1.193
-     - 1.132
-   * - 0011
-     - 0.3038
-     - 0.3060
-     - 30.345
-     - 23.912
-     - 38.731
-     - 1.164
-     - 1.194
-     - 1.132
-   * - 0100
-     - 0.3081
-     - 0.3102
-     - 30.693
-     - 24.193
-     - 39.162
-     - 1.147
-     - 1.178
-     - 1.113
-   * - 0101
-     - 0.3124
-     - 0.3145
-     - 31.048
-     - 24.482
-     - 39.603
-     - 1.159
-     - 1.192
-     - 1.127
-   * - 0110
-     - 0.3167
-     - 0.3189
-     - 31.408
-     - 24.772
-     - 40.048
-     - 1.158
-     - 1.184
-     - 1.123
-   * - 0111
-     - 0.3210
-     - 0.3232
-     - 31.772
-     - 25.065
-     - 40.499
-     - 1.158
-     - 1.186
-     - 1.127
-   * - 1000
-     - 0.3252
-     - 0.3274
-     - 32.131
-     - 25.357
-     - 40.943
-     - 1.131
-     - 1.161
-     - 1.094
-   * - 1001
-     - 0.3295
-     - 0.3317
-     - 32.502
-     - 25.653
-     - 41.402
-     - 1.155
-     - 1.171
-     - 1.123
-   * - 1010
-     - 0.3338
-     - 0.3360
-     - 32.877
-     - 25.952
-     - 41.865
-     - 1.153
+     - 0.2970
+     - 0.2984
+     - 30.033
+     - 23.752
+     - 38.429
      - 1.166
-     - 1.119
-   * - 1011
-     - 0.3381
-     - 0.3403
-     - 33.256
-     - 26.254
-     - 42.335
-     - 1.154
+     - 1.176
+     - 1.141
+   * - 0010
+     - 0.3014
+     - 0.3028
+     - 30.384
+     - 24.034
+     - 38.867
+     - 1.167
+     - 1.188
+     - 1.140
+   * - 0011
+     - 0.3058
+     - 0.3072
+     - 30.738
+     - 24.320
+     - 39.309
+     - 1.167
+     - 1.190
+     - 1.137
+   * - 0100
+     - 0.3102
+     - 0.3116
+     - 31.092
+     - 24.604
+     - 39.750
+     - 1.149
+     - 1.169
+     - 1.120
+   * - 0101
+     - 0.3146
+     - 0.3160
+     - 31.453
+     - 24.895
+     - 40.200
+     - 1.163
+     - 1.183
+     - 1.132
+   * - 0110
+     - 0.3190
+     - 0.3204
+     - 31.818
+     - 25.188
+     - 40.654
+     - 1.159
+     - 1.178
+     - 1.129
+   * - 0111
+     - 0.3234
+     - 0.3248
+     - 32.187
+     - 25.485
+     - 41.114
      - 1.161
-     - 1.122
-   * - 1100
-     - 0.3424
-     - 0.3446
-     - 33.635
-     - 26.551
-     - 42.802
-     - 1.137
-     - 1.134
-     - 1.103
-   * - 1101
-     - 0.3467
-     - 0.3489
-     - 34.023
-     - 26.853
-     - 43.282
-     - 1.156
-     - 1.137
-     - 1.121
-   * - 1110
-     - 0.3510
-     - 0.3532
-     - 34.415
-     - 27.154
-     - 43.765
-     - 1.151
-     - 1.119
-     - 1.116
-   * - 1111
-     - 0.3553
-     - 0.3575
-     - 34.812
-     - 27.455
-     - 44.256
+     - 1.177
+     - 1.132
+   * - 1000
+     - 0.3278
+     - 0.3291
+     - 32.551
+     - 25.777
+     - 41.566
+     - 1.131
+     - 1.145
+     - 1.099
+   * - 1001
+     - 0.3322
+     - 0.3335
+     - 32.928
+     - 26.077
+     - 42.035
+     - 1.158
+     - 1.165
+     - 1.129
+   * - 1010
+     - 0.3366
+     - 0.3379
+     - 33.308
+     - 26.377
+     - 42.508
      - 1.155
-     - 1.110
-     - 1.121
+     - 1.151
+     - 1.124
+   * - 1011
+     - 0.3410
+     - 0.3423
+     - 33.693
+     - 26.680
+     - 42.987
+     - 1.156
+     - 1.148
+     - 1.128
+   * - 1100
+     - 0.3454
+     - 0.3467
+     - 34.078
+     - 26.977
+     - 43.463
+     - 1.141
+     - 1.115
+     - 1.107
+   * - 1101
+     - 0.3498
+     - 0.3511
+     - 34.471
+     - 27.279
+     - 43.953
+     - 1.154
+     - 1.118
+     - 1.127
+   * - 1110
+     - 0.3542
+     - 0.3555
+     - 34.869
+     - 27.578
+     - 44.447
+     - 1.154
+     - 1.099
+     - 1.123
+   * - 1111
+     - 0.3586
+     - 0.3599
+     - 35.271
+     - 27.877
+     - 44.947
+     - 1.154
+     - 1.082
+     - 1.125
 
 .. end of trim
 
@@ -398,6 +419,38 @@ Both codes are found in production test at 27 C and 1.8 V. The tester feeds a re
 The same search on the transistors (``make search``) runs the whole circuit at each code that it tries, at typical transistors with typical, low and high passives, and records the codes that it finds in benches/trim_codes.txt. The check configuration (signoff/trim.toml) runs the whole circuit once at each corner's recorded codes and holds the error to ±0.75 %, half the largest fine step and the count resolution.
 
 .. search: written by tools/results.py from build/signoff/trim and benches/trim_codes.txt
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ctrim
+     - trim
+     - f at the search (kHz)
+     - Error at the search (%)
+     - Runs
+     - Error in the check run (%)
+   * - tt
+     - 1000
+     - 1001
+     - 32.942
+     - +0.531
+     - 7
+     - +0.531
+   * - tt_passive_high
+     - 1101
+     - 0110
+     - 32.875
+     - +0.326
+     - 7
+     - +0.325
+   * - tt_passive_low
+     - 0001
+     - 1000
+     - 32.887
+     - +0.364
+     - 8
+     - +0.364
 
 .. end of search
 
@@ -442,7 +495,7 @@ The host's bias current sets the comparator's current and enters the period only
 Untrimmed frequency and trim range
 ----------------------------------
 
-The untrimmed frequency follows the product of the poly resistor and MIM capacitor corners, which the trim range of about ±8 % does not cover. The figures below are at typical transistors, 1.8 V and 27 C (``make passives``, osc and trim benches, extracted core). At the crossings of the specification's ranges (``make crossings``, design notes) the untrimmed frequency runs from 23.85 kHz (fast transistors, 85 C, 1.62 V, high passives) to 44.01 kHz (slow transistors, -40 C, 1.62 V, low passives). A frequency of 32.768 kHz at every part therefore needs the coarse trim, whose codes the production trim search finds (see Production trim).
+The untrimmed frequency follows the product of the poly resistor and MIM capacitor corners, which the trim range of about ±8 % does not cover. The figures below are at typical transistors, 1.8 V and 27 C (``make passives``, osc and trim benches, extracted core), recorded on the circuit before the coarse trim and the present delay stage. At the crossings of the specification's ranges (``make crossings``, design notes) the untrimmed frequency runs from 23.85 kHz (fast transistors, 85 C, 1.62 V, high passives) to 44.01 kHz (slow transistors, -40 C, 1.62 V, low passives). A frequency of 32.768 kHz at every part therefore needs the coarse trim, whose codes the production trim search finds (see Production trim).
 
 .. list-table::
    :header-rows: 1

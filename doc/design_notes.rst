@@ -237,7 +237,7 @@ Ramp
    ``signoff run signoff/flaro.toml`` (extracted core): the shortest clk high or low time on a 1 ms ramp, worst of codes 0000, 1000 and 1111, was 49.7 % of the settled period at tt and 48.1 % at fast_hot, and 0.078 % at slow_cold, where a short pulse appeared (Short clk pulse after a forced swap on the slow ramp). With the hardened hold latch, the clean-clone ``.ci/run`` reads 49.9, 49.8 and 48.0 %. On the schematic, before the delay stage, the ramp bench read 49.6, 49.6 and 46.4 % and 49.65 and 49.46 % with a 10 us ramp at slow_cold and fast_hot.
 
 Whole sign-off run
-   ``.ci/run`` on a clean clone on 8 cores took 17 min 54 s, while a crossings run shared the cores: 42 tests, the core configuration (DRC, LVS, extraction, core bench at three corners and the planted layout fault) in under half a minute, and the flaro configuration in 991 s for the specification rows and its planted circuit fault. The earlier ``signoff run signoff/flaro.toml -j 8`` alone took 12 min. The flaro configuration ends SIGNOFF OPEN and the core configuration SIGNOFF PASS. The last clean-clone ``.ci/run`` (51 tests, both configurations, the phases bench added) took 17 min 9 s on 8 cores with nothing else running; the flaro configuration's specification rows took 943 s and its planted fault 67 s.
+   ``.ci/run`` on a clean clone on 8 cores took 17 min 54 s, while a crossings run shared the cores: 42 tests, the core configuration (DRC, LVS, extraction, core bench at three corners and the planted layout fault) in under half a minute, and the flaro configuration in 991 s for the specification rows and its planted circuit fault. The earlier ``signoff run signoff/flaro.toml -j 8`` alone took 12 min. The flaro configuration ends SIGNOFF OPEN and the core configuration SIGNOFF PASS. The last clean-clone ``.ci/run`` (51 tests, both configurations, the phases bench added) took 17 min 9 s on 8 cores with nothing else running; the flaro configuration's specification rows took 943 s and its planted fault 67 s. On the circuit with the coarse trim and the present delay stage, a clean-clone ``.ci/run`` with CI=true and an empty HOME on commit 937c2a8 exited 0 after 35 min 52 s on 8 cores, over the 30-minute aim, while a whole sign-off run of the flaro configuration from the working tree was finishing its planted faults for the first few minutes. It ran 163 tests. The core and trim configurations ended SIGNOFF PASS, and the flaro configuration SIGNOFF OPEN with only trim_law_step failing (pending). The flaro configuration's specification rows took about 1640 s and its two planted faults 476 s, and both were caught. The README's and the datasheet's tables come from that run.
 
 Model against the whole circuit
    ``signoff sim signoff/flaro.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3`` (model bench, extracted core, with the delay bench's input started before its first window). At tt, slow_cold and fast_hot: model period 31.123, 39.438 and 24.424 us against 31.116, 39.444 and 24.399 us from the osc deck, an error of +0.022, -0.016 and +0.103 %, and a largest trim step from the model of 1.164, 1.194 and 1.135 %. The parameters read τ of 12.69, 15.27 and 10.24 us for arm A (arm B within 0.1 %), an asymptote of -9.0, -8.4 and -11.6 mV, a of 0.325, 0.322 and 0.328 for arm A at code 1000, a comparator offset of +0.47, +1.96 and -0.67 mV, loop delays without tx of 678/627, 740/645 and 603/574 ns for the two edges, tx of 0.890, 1.968 and 0.461 us, toggle gaps of 11.2, 17.1 and 8.7 ns and a stall time of 55.8, 39.4 and 60.0 us; the fit of the 16 crossing times misses by at most 1.0, 1.3 and 0.8 ns. Each corner takes about 7 minutes. The model's step at slow_cold is smaller than the 1.215 % of the share bench because the comparator's part of the loop delay is not trimmed. The planted fault (arm B's trim bits 2 and 3 crossed) on a patched copy, ``signoff sim signoff/flaro.toml model --corner tt --samples 0``, reads a largest step of 3.35 % with the model still within 0.067 % of the faulty circuit. The trim sweep of the datasheet (``make trim_sweep``) reads steps of 1.08 to 1.235 % from single 200 us osc runs, and 1.195 % from code 0001 to 0010 in hand runs of the same decks to 700 us (17 settled periods), against 1.164 % from the model there.

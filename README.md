@@ -24,33 +24,39 @@ The table is written by `tools/results.py` from the `signoff run` of each config
 <!-- results: written by tools/results.py from build/signoff/flaro and build/signoff/core -->
 | Configuration | Row | Limit | Unit | tt | slow_cold | fast_hot | Signoff netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| flaro | frequency | ≥ 31.1296 and ≤ 34.4064 | kHz | 32.14 |  |  | schematic | pass |
-| flaro | function_typical | ≥ 45 and ≤ 55 | % | 49.99 |  |  | schematic | pass |
-| flaro | function | ≥ 45 and ≤ 55 | % | 49.99 | 49.91 | 50.01 | schematic | pass |
-| flaro | drift | ≥ -2 and ≤ 2 | % | -0.4526 / -1.458 | -1.119 / -1.232 | 0.01735 / -1.739 | schematic | pass |
-| flaro | drift_tight | ≥ -1 and ≤ 1 | % | -0.4526 / -1.458 | -1.119 / -1.232 | 0.01735 / -1.739 | schematic | fail (stretch) |
-| flaro | supply | ≤ 1 | % | 0.2305 | 0.5761 | 0.1366 | schematic | pass |
-| flaro | mismatch | ≤ 0.0016667 |  | 0.0012 |  |  | schematic | pass |
-| flaro | power | ≤ 3 | uW | 1.828 |  |  | schematic | pass |
-| flaro | startup | ≤ 91.55 | us | 73.45 | 76.31 | 57.69 | schematic | pass |
-| flaro | stability | ≥ 45 | deg | 70.14 | 72.79 | 68.51 | schematic | pass |
-| flaro | trim_low | ≤ -8 | % | -8.77 | -8.953 | -8.542 | schematic | pass |
-| flaro | trim_high | ≥ 8 | % | 8.431 | 8.205 | 8.132 | schematic | pass |
-| flaro | trim_step | ≤ 1.2 | % | 1.164 | 1.194 | 1.135 | schematic | pass |
-| flaro | model | ≥ -1 and ≤ 1 | % | 0.02206 | -0.01557 | 0.1028 | schematic | pass |
-| flaro | jitter | ≤ 0.05 | % | 0.02383 | 0.02325 | 0.02268 | schematic | pass (stretch) |
-| flaro | trim_law_step | ≤ 1.2 | % | 1.192 | 1.215 | 1.162 | schematic | fail (pending) |
-| flaro | trim_law_order | ≥ 0.5 | % | 1.152 | 1.166 | 1.117 | schematic | pass |
-| flaro | clock_ramp | ≥ 40 | % | 49.91 | 49.8 | 48.05 | schematic | pass |
-| flaro | share_gap | ≥ 3 | ns | 7.531 | 10.98 | 5.952 | schematic | pass |
-| flaro | reference_start | ≤ 150 | us | 61.62 / 0 | 75.35 / 0 | 51.26 / 0 | schematic | pass |
-| flaro | delay_supply | ≤ 3 | % | 0.3828 | 1.932 | 2.722 | schematic | pass |
-| core | asymmetry | ≤ 0.2 | % | 0.1698 | 0.1321 | 0.1902 | layout | pass |
+| flaro | frequency | ≥ 31.1296 and ≤ 34.4064 | kHz | 32.57 |  |  | schematic | pass |
+| flaro | function_typical | ≥ 45 and ≤ 55 | % | 50 |  |  | schematic | pass |
+| flaro | function | ≥ 45 and ≤ 55 | % | 50 | 49.92 | 50.05 | schematic | pass |
+| flaro | drift | ≥ -2 and ≤ 2 | % | 0.06069 / -1.425 | -0.5004 / -1.067 | 0.5374 / -1.723 | schematic | pass |
+| flaro | drift_tight | ≥ -1 and ≤ 1 | % | 0.06069 / -1.425 | -0.5004 / -1.067 | 0.5374 / -1.723 | schematic | fail (stretch) |
+| flaro | supply | ≤ 1 | % | 0.4221 | 0.7704 | 0.2172 | schematic | pass |
+| flaro | mismatch | ≤ 0.0016667 |  | 0.001394 |  |  | schematic | pass |
+| flaro | power | ≤ 3 | uW | 2.045 |  |  | schematic | pass |
+| flaro | startup | ≤ 91.55 | us | 72.21 | 56.15 | 56.85 | schematic | pass |
+| flaro | stability | ≥ 45 | deg | 70.12 | 72.77 | 68.49 | schematic | pass |
+| flaro | trim_low | ≤ -8 | % | -8.83 | -8.896 | -8.539 | schematic | pass |
+| flaro | trim_high | ≥ 8 | % | 8.278 | 8.112 | 8.124 | schematic | pass |
+| flaro | trim_step | ≤ 1.2 | % | 1.167 | 1.19 | 1.141 | schematic | pass |
+| flaro | model | ≥ -1 and ≤ 1 | % | 0.05061 | 0.003577 | 0.1921 | schematic | pass |
+| flaro | jitter | ≤ 0.05 | % | 0.02333 | 0.02146 | 0.01887 | schematic | pass (stretch) |
+| flaro | coarse_low | ≤ -26.5 | % | -27.37 | -27.31 | -27.29 | schematic | pass |
+| flaro | coarse_high | ≥ 35 | % | 53.58 | 54.27 | 53.09 | schematic | pass |
+| flaro | coarse_step | ≤ 8 | % | 7.306 | 7.31 | 7.281 | schematic | pass |
+| flaro | trim_law_step | ≤ 1.2 | % | 1.219 | 1.242 | 1.189 | schematic | fail (pending) |
+| flaro | trim_law_order | ≥ 0.5 | % | 1.178 | 1.192 | 1.143 | schematic | pass |
+| flaro | clock_ramp | ≥ 40 | % | 49.8 | 49.86 | 49.75 | schematic | pass |
+| flaro | share_gap | ≥ 3 | ns | 7.316 | 10.48 | 5.812 | schematic | pass |
+| flaro | reference_start | ≤ 150 | us | 36.54 / 0 | 41.35 / 0 | 31.84 / 0 | schematic | pass |
+| flaro | delay_supply | ≤ 3 | % | 0.2182 | 2.122 | 2.543 | schematic | pass |
+| core | asymmetry | ≤ 0.2 | % | 0.1359 | 0.1017 | 0.1571 | layout | pass |
 <!-- end of results -->
 
 The trimmed error comes from signoff/trim.toml, which runs the whole circuit once at the codes that `make search` recorded for each production-test corner (27 C and 1.8 V with typical transistors and typical, low and high passives) in `benches/trim_codes.txt`.
 
 <!-- trimmed: written by tools/results.py from build/signoff/trim and benches/trim_codes.txt -->
+| Configuration | Row | Limit | Unit | tt | tt_passive_low | tt_passive_high | Signoff netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| trim | trimmed_error | ≥ -0.75 and ≤ 0.75 | % | 0.5306 | 0.3643 | 0.3255 | schematic | pass |
 <!-- end of trimmed -->
 
 The model and trim_step rows come from the real-number model in `model/`, run under Verilator by the model bench (`benches/model.py`), which takes its parameters from block simulations of the same corner with the extracted core. The jitter row is an estimate from .noise. The rows marked pending are listed, with the reason, in `signoff/pending`, with the plan's budgets that the design misses. The datasheet, `doc/datasheet.rst`, takes its electrical characteristics and its trim table from the same run as this table.
