@@ -227,6 +227,9 @@ Mismatch budget
 Mismatch draw
    The mismatch row takes ten fixed-seed samples, and ngspice draws each device's mismatch in the order of the netlist, so a device added anywhere before a block gives that block other numbers from the same seeds. ``signoff sim signoff/flaro.toml osc --corner tt --samples 10 -j 3`` (extracted core) reads sigma/mean 0.120 % on the committed netlist and 0.168 % with one extra 10 um res_high_po_0p35 from vss to vss at the top of the flaro subcircuit, which changes no node of the circuit. The first cut of the coarse trim read 0.245 % in the whole sign-off run (design failures, Mismatch above its limit with the coarse trim). Hand runs of its ten sample decks with mismatch switched off in one subcircuit at a time (``.param MC_MM_SWITCH=0`` inside the subcircuit, decks run with the run's .spiceinit) read 0.152 % without the delay stage, 0.173 % without the comparator and 0.219 % without the core, and the delay bench of that netlist read a tx spread of 2.5 % at code 1000 against 2.1 % (``signoff sim signoff/flaro.toml delay --corner tt --samples 10 --schematic``, both netlists). The row's margin therefore depends on the draw, and the delay stage and the comparator set most of the spread.
 
+Supply at the coarse ends
+   ``signoff sim signoff/flaro.toml supply --corner slow_cold --at coarse=0,15 --samples 0 -j 2`` (extracted core, the part of ``make crossings`` that was run on the circuit with the coarse trim): the frequency changes by 0.51 % at coarse code 0000 and 0.58 % at 1111 from 1.62 to 1.98 V, against 0.77 % at 1000 in the clean-clone run.
+
 Bias sensitivity
    ``signoff sim signoff/flaro.toml osc --corner tt --at ibias=8e-8,1.2e-7 --samples 0`` (extracted core): 32.677 and 32.978 kHz against 32.837 kHz at 100 nA, -0.49 and +0.43 %.
 
