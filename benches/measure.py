@@ -151,6 +151,14 @@ def trim(folder):
     return [('low_pct', 100 * (low / default - 1)), ('high_pct', 100 * (high / default - 1))]
 
 
+def second_release(path, time, phase, level):
+    """The second rising edge of an arm's phase: its release in phase 3 or 4."""
+    releases = [t for t, sense in crossings(time, phase, 0.5 * level) if sense > 0]
+    if len(releases) < 2:
+        raise MeasureError(f'{path}: {len(releases)} releases, expected 2')
+    return releases[1]
+
+
 def decay_times(path):
     """Each arm's time from its release in phase 3 or 4 to the crossing of the other arm's output."""
     time, out_a, out_b, phase_a, phase_b, supply = load(path, 5)
@@ -158,10 +166,7 @@ def decay_times(path):
     gap = [a - b for a, b in zip(out_a, out_b)]
     result = []
     for phase, sign in ((phase_a, 1), (phase_b, -1)):
-        releases = [t for t, sense in crossings(time, phase, 0.5 * level) if sense > 0]
-        if len(releases) < 2:
-            raise MeasureError(f'{path}: {len(releases)} releases, expected 2')
-        release = releases[1]
+        release = second_release(path, time, phase, level)
         # the released output first rises well clear of the shared level, on the release edge itself
         # where the edge is fast
         above = [t for t, sense in crossings(time, [sign * g for g in gap], 0.1 * level)
@@ -207,10 +212,7 @@ def decay_shapes(path):
     level = supply[-1]
     result = []
     for own, phase in ((out_a, phase_a), (out_b, phase_b)):
-        releases = [t for t, sense in crossings(time, phase, 0.5 * level) if sense > 0]
-        if len(releases) < 2:
-            raise MeasureError(f'{path}: {len(releases)} releases, expected 2')
-        release = releases[1]
+        release = second_release(path, time, phase, level)
         top = [t for t, sense in crossings(time, own, 0.45 * level) if sense > 0 and t > release - 0.1e-6]
         if not top:
             raise MeasureError(f'{path}: no rise after the release at {release:.4g} s')
