@@ -93,8 +93,6 @@ Electrical characteristics
 
 Min and max are taken over the three sign-off corners: tt (typical transistors and passives, 1.8 V, 27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and fast_hot (ff, low resistors and capacitors, 1.98 V, 85 C). Typ is the tt figure. Figures marked extracted core come from ngspice runs of the whole circuit with the drawn core extracted (capacitance only) and every other block from its schematic. Those marked model come from the real-number model, whose parameters the model bench takes from block simulations at the same corner. Every figure in the table comes from the ``signoff run`` of both configurations that ``.ci/run`` makes on a clean clone, and is written here by ``tools/results.py`` from that run, the same run as the README's results table. Drift shows the change at -40 C and at 85 C against 27 C. The specification's ±5 % on the untrimmed frequency holds at tt. At slow_cold and fast_hot the osc bench reads 25.78 and 41.65 kHz, beyond the trim range (see Untrimmed frequency and trim range).
 
-The plots of this datasheet and the figures quoted from the ``make`` sweeps (trim code, temperature, supply, bias current, passives and start-up) were made on the circuit before the coarse trim and the present delay stage, and have not been rerun on it. The tables come from the current sign-off run.
-
 .. characteristics: written by tools/results.py from build/signoff/flaro and build/signoff/core
 
 .. list-table::
@@ -465,7 +463,7 @@ Frequency against temperature and supply
 
    Frequency against supply at code 1000 (``make supply_sweep``, five supplies at each corner's process and temperature, extracted core).
 
-The frequency changes by -0.49 % at -40 C and -1.48 % at 85 C against 27 C at tt, -1.11 and -1.23 % at slow_cold, and +0.05 and -1.75 % at fast_hot. Both ends lie below 27 C, because tx follows a power of absolute temperature while the resistors' rise is nearly linear. Across 1.62 to 1.98 V the frequency moves by 0.23 % at tt, 0.57 % at slow_cold and 0.11 % at fast_hot (``make supply_sweep``).
+The frequency changes by +0.09 % at -40 C and -1.39 % at 85 C against 27 C at tt, -0.51 and -1.05 % at slow_cold, and +0.56 and -1.66 % at fast_hot. The curve bows, with its highest frequency between -20 and 0 C, because tx follows a power of absolute temperature while the resistors' rise is nearly linear. Across 1.62 to 1.98 V the frequency moves by 0.44 % at tt, 0.76 % at slow_cold and 0.28 % at fast_hot (``make supply_sweep``).
 
 Bias current
 ------------
@@ -479,13 +477,13 @@ The host's bias current sets the comparator's current and enters the period only
      - 80 nA
      - 120 nA
    * - tt
-     - -0.52 %
-     - +0.36 %
+     - -0.49 %
+     - +0.35 %
    * - slow_cold
-     - -0.40 %
-     - +0.27 %
+     - -0.35 %
+     - +0.31 %
    * - fast_hot
-     - -0.53 %
+     - -0.56 %
      - +0.41 %
 
 .. figure:: datasheet/bias_sweep.png
@@ -495,7 +493,7 @@ The host's bias current sets the comparator's current and enters the period only
 Untrimmed frequency and trim range
 ----------------------------------
 
-The untrimmed frequency follows the product of the poly resistor and MIM capacitor corners, which the trim range of about ±8 % does not cover. The figures below are at typical transistors, 1.8 V and 27 C (``make passives``, osc and trim benches, extracted core), recorded on the circuit before the coarse trim and the present delay stage. At the crossings of the specification's ranges (``make crossings``, design notes) the untrimmed frequency runs from 23.85 kHz (fast transistors, 85 C, 1.62 V, high passives) to 44.01 kHz (slow transistors, -40 C, 1.62 V, low passives). A frequency of 32.768 kHz at every part therefore needs the coarse trim, whose codes the production trim search finds (see Production trim).
+The untrimmed frequency follows the product of the poly resistor and MIM capacitor corners, which the fine trim range of about ±8 % does not cover. The figures below are at typical transistors, 1.8 V and 27 C (``make passives``, osc and trim benches, extracted core). At the crossings of the specification's ranges (``make crossings``, extracted core, design notes) the untrimmed frequency runs from 24.22 kHz (fast transistors, 85 C, 1.62 V, high passives) to 44.57 kHz (slow transistors, -40 C, 1.62 V, low passives). A frequency of 32.768 kHz at every part therefore needs the coarse trim, whose codes the production trim search finds (see Production trim). With slow or fast transistors and the passives at either end, at 27 C and 1.8 V, the search on the transistors finds codes within -0.51 to +0.07 % of 32.768 kHz (``make crossings``, extracted core). With slow transistors and low passives it ends at coarse code 0000 and fine code 1000, so the fine trim still has its whole downward range there.
 
 .. list-table::
    :header-rows: 1
@@ -505,17 +503,17 @@ The untrimmed frequency follows the product of the poly resistor and MIM capacit
      - Code 0000
      - Code 1111
    * - low resistors and capacitors
-     - 42.98 kHz
-     - -8.56 %
+     - 43.51 kHz
+     - -8.61 %
      - +8.13 %
    * - typical
-     - 32.14 kHz
-     - -8.77 %
-     - +8.43 %
+     - 32.57 kHz
+     - -8.83 %
+     - +8.28 %
    * - high resistors and capacitors
-     - 24.92 kHz
-     - -8.97 %
-     - +8.51 %
+     - 25.28 kHz
+     - -8.94 %
+     - +8.50 %
 
 .. figure:: datasheet/passives.png
 
@@ -533,7 +531,7 @@ The power-on clear holds both arms precharged, every Cd and Cc1 at VDD and every
 Power
 -----
 
-The power at 1.8 V and 27 C, bias branch included, is given in the table above. At fast_hot (85 C, 1.98 V) the osc bench reads 3.9 uW (``make supply_sweep``), where leakage and the faster devices raise it. The specification gives power at the typical corner only.
+The power at 1.8 V and 27 C, bias branch included, is given in the table above. At fast_hot (85 C, 1.98 V) the osc bench reads 4.2 uW (``make supply_sweep``, extracted core), where leakage and the faster devices raise it. The specification gives power at the typical corner only.
 
 Layout
 ------

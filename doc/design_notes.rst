@@ -186,6 +186,9 @@ trim_high below 8 % at fast_hot with the coarse trim
 Frequency low with the longer tx
    Symptom: 31.16 kHz at tt (osc bench, hand run with the extracted core). Cause: the new delay stage's tx is 1.03 us at tt against 0.89 us, a share of 6.7 % against 5.8 %, which the drift needs, because the stage's temperature exponents moved from -1.71 and -1.74 to -1.37 and -1.58 at tt (delaytemp bench at -40 and 85 C, schematic). Hand runs of the drift bench with tx at 0.89 us read -1.87 % at 85 C at fast_hot, and with 1.04 us -1.72 %. Fix: every segment of Rd is 3.8 % shorter (276.8 and 257.04 um), and the osc bench reads 32.34 kHz.
 
+Whole run over 30 minutes with the coarse trim
+   Symptom: the clean-clone ``.ci/run`` of commit 937c2a8 took 35 min 52 s on 8 cores, against the aim of 30 minutes. Cause: in that run's folders the flaro configuration's benches start in the order of the rows that use them, and the ramp bench, three 1.16 ms whole-circuit runs that take 5 to 12 minutes a corner, came after the coarse and share rows, so its fast_hot run started last and ran nearly alone for its final 8 minutes. The planted fault of arm B's crossed trim bits was judged by trim_step, which runs the model bench again at every corner, 476 s after the specification rows. Fix: clock_ramp is the first of the project's rows, and the crossed trim bits are judged by trim_law_order, whose share bench reads a smallest step of -8.01 % at tt on the patched copy (``signoff sim signoff/flaro.toml share --corner tt --samples 0``, extracted core) in about 20 seconds a corner. The model bench's reading of the fault, a step of 3.35 %, stays in the recorded runs (Model against the whole circuit).
+
 Recorded runs
 -------------
 
@@ -212,6 +215,10 @@ Trim window on the drawn core
 Crossings of the ranges
    ``signoff sim crossings/flaro.toml osc startup drift supply trim buffer share ramp delay reference comparator --corner slow_cold_passive_low,fast_hot_passive_high,fast_hot_low_supply --samples 0 -j 3`` and the core bench through ``crossings/core.toml`` (what ``make crossings`` runs, with fewer cores), on the committed design with the extracted core. The three corners are ss at -40 C and 1.62 V with low passives, ff at 85 C and 1.62 V with high passives, and ff at 85 C and 1.62 V with low passives. In that order: untrimmed 44.99, 24.35 and 41.95 kHz, duty 49.9 to 50.0 %, drift -1.48/-0.57, -1.36/-1.16 and -1.50/-0.52 %, supply change 0.62, 0.28 and 0.21 %, first full period 64.0, 98.3 and 73.3 us, trim range -7.84/+6.77, -8.49/+7.95 and -7.88/+7.37 %, largest step from a 1.164, 1.226 and 1.181 %, phase margin 72, 71 and 69 degrees, clock_ramp 0.026, 0.116 and 49.6 %, tx supply change up to 3.51 % at the second, core asymmetry 0.16, 0.11 and 0.15 %. At the first crossing one of the two ramps left the delay stage's reference at 30 mV of PTAT voltage instead of 52 mV, a start-up fault, which is mended (design failures, Delay stage reference held at a second operating point). The other misses (startup, trim_low, trim_high, trim_law_step, clock_ramp, delay_supply at these corners) were listed in the pending list under crossings. A second ``make crossings`` on the design with the new toggle, the T-switch without its NMOS tie and the larger delay mirror gave, in the same order: untrimmed 44.01, 23.85 and 40.94 kHz, duty 49.9 to 50.0 %, drift -1.60/-0.40, -1.30/-0.91 and -1.64/-0.18 %, supply change 0.61, 0.07 and 0.14 %, first full period 60.2, 95.8 and 59.5 us, trim range -8.51/+7.64, -8.98/+8.51 and -8.54/+8.11 %, largest step from a 1.157, 1.218 and 1.163 %, phase margin 72, 70 and 69 degrees, clock_ramp 49.8, 49.8 and 47.5 %, the delay reference settled at 52.6, 78.9 and 79.5 mV after both ramps within 63 us, tx supply change 2.31, 3.39 and 2.81 %, core asymmetry 0.196, 0.119 and 0.191 %. The clock ramp and the reference start-up are mended there; startup with fast transistors and high passives (its untrimmed clock is 23.85 kHz), trim_high with slow transistors and low passives, and trim_law_step and delay_supply with fast transistors and high passives still miss and stay on the pending list.
 
+   A third ``make crossings`` on the circuit with the coarse trim and the present delay stage took 53 min on up to 6 cores, beside the datasheet sweeps. In the same order: untrimmed 44.57, 24.22 and 41.53 kHz, duty 49.9 to 50.0 %, drift -0.01/-1.39, -0.23/-1.26 and +0.33/-1.51 % at -40/85 C, supply change 0.89, 0.11 and 0.22 %, power 1.75, 2.22 and 2.53 uW, first full period 48.6, 94.3 and 58.7 us, trim range -8.49/+7.54, -8.99/+8.52 and -8.61/+8.14 %, coarse range -26.98/+53.49, -27.47/+53.84 and -27.20/+53.11 % with a largest coarse step of 7.29, 7.31 and 7.29 %, largest and smallest step from a 1.182/1.125, 1.245/1.205 and 1.189/1.143 %, phase margin 72, 70 and 69 degrees, clock_ramp 49.8, 49.9 and 47.6 %, the delay reference settled within 33.2, 38.6 and 30.6 us at 57.0, 82.6 and 83.0 mV of PTAT voltage, tx share 6.3, 7.6 and 3.5 %, tx supply change 2.23, 2.61 and 2.61 %, comparator offset +0.58, -0.65 and -0.65 mV, core asymmetry 0.156, 0.094 and 0.153 % (core bench through ``crossings/core.toml``). delay_supply now holds at all three. startup misses with fast transistors and high passives (94.3 us against 91.55 us, at an untrimmed 24.22 kHz), trim_high with slow transistors and low passives (7.54 %) and trim_law_step with fast transistors and high passives (1.245 %); the stretch row drift_tight misses at all three, as at the sign-off corners. These stay on the pending list under crossings. Two runs at trimmed codes of the same corners: ``signoff sim crossings/flaro.toml startup --corner fast_hot_passive_high --at coarse=13 --at code=6 --samples 0`` (the codes that the search finds with high passives at tt) reads a first full period of 74.2 us, and ``signoff sim crossings/flaro.toml trim --corner slow_cold_passive_low --at coarse=1 --samples 0`` reads a fine range of -8.63/+7.70 %. A fine range above the largest coarse step (7.31 %) leaves no frequency between two coarse codes out of reach.
+
+   The search and the drift at the found codes (trimdrift bench, 27 C and 1.8 V for the search, the drift at the corner's process and 1.8 V, extracted core) found, with ss and low passives, coarse 0000 and fine 1000 at 32.601 kHz (-0.51 %, 8 runs), drift +0.18/-1.47 %; ss and high passives, 1100/1001 at 32.742 kHz (-0.08 %, 7 runs), drift -0.24/-1.19 %; ff and low passives, 0010/0111 at 32.791 kHz (+0.07 %, 7 runs), drift +0.46/-1.61 %; ff and high passives, 1101/1000 at 32.697 kHz (-0.22 %, 7 runs), drift +0.01/-1.36 %. Every found code is within the trim check's ±0.75 % and every trimmed part within the drift row. With slow transistors and low passives the search ends at the lowest coarse code, with the fine trim's downward range of about 8.6 % left. The supply bench at coarse codes 0000 and 1111 at slow_cold reads 0.51 and 0.58 %.
+
 Drift on the extracted core
    ``signoff run signoff/flaro.toml`` on the committed design (extracted core): -0.89 % at -40 C and -1.36 % at 85 C at tt, -1.37 and -1.17 % at slow_cold, -0.13 and -1.44 % at fast_hot. The drift row is met at every corner, so no further compensation attempt was needed; the stretch row drift_tight is missed at every corner, as the power law of tx leaves both ends about 1 % low. The same run gives 32.84 kHz at tt, a supply change of 0.12, 0.32 and 0.21 %, the first full period at 75.1, 81.0 and 59.5 us, and 1.80 uW at tt. The clean-clone ``.ci/run`` after the T-switch and delay-mirror changes reads -0.45/-1.46 % at tt, -1.12/-1.23 % at slow_cold and +0.02/-1.74 % at fast_hot, 32.14 kHz at tt, sigma/mean 0.120 % over the ten samples, supply change 0.23, 0.58 and 0.14 %, first full period 73.5, 76.3 and 57.7 us, and trim -8.77/+8.43, -8.95/+8.21 and -8.54/+8.13 %.
 
@@ -228,7 +235,7 @@ Mismatch draw
    The mismatch row takes ten fixed-seed samples, and ngspice draws each device's mismatch in the order of the netlist, so a device added anywhere before a block gives that block other numbers from the same seeds. ``signoff sim signoff/flaro.toml osc --corner tt --samples 10 -j 3`` (extracted core) reads sigma/mean 0.120 % on the committed netlist and 0.168 % with one extra 10 um res_high_po_0p35 from vss to vss at the top of the flaro subcircuit, which changes no node of the circuit. The first cut of the coarse trim read 0.245 % in the whole sign-off run (design failures, Mismatch above its limit with the coarse trim). Hand runs of its ten sample decks with mismatch switched off in one subcircuit at a time (``.param MC_MM_SWITCH=0`` inside the subcircuit, decks run with the run's .spiceinit) read 0.152 % without the delay stage, 0.173 % without the comparator and 0.219 % without the core, and the delay bench of that netlist read a tx spread of 2.5 % at code 1000 against 2.1 % (``signoff sim signoff/flaro.toml delay --corner tt --samples 10 --schematic``, both netlists). The row's margin therefore depends on the draw, and the delay stage and the comparator set most of the spread.
 
 Supply at the coarse ends
-   ``signoff sim signoff/flaro.toml supply --corner slow_cold --at coarse=0,15 --samples 0 -j 2`` (extracted core, the part of ``make crossings`` that was run on the circuit with the coarse trim): the frequency changes by 0.51 % at coarse code 0000 and 0.58 % at 1111 from 1.62 to 1.98 V, against 0.77 % at 1000 in the clean-clone run.
+   ``signoff sim signoff/flaro.toml supply --corner slow_cold --at coarse=0,15 --samples 0 -j 2`` (extracted core, run alone before ``make crossings`` was run whole on the circuit with the coarse trim, and again within it with the same figures): the frequency changes by 0.51 % at coarse code 0000 and 0.58 % at 1111 from 1.62 to 1.98 V, against 0.77 % at 1000 in the clean-clone run.
 
 Bias sensitivity
    ``signoff sim signoff/flaro.toml osc --corner tt --at ibias=8e-8,1.2e-7 --samples 0`` (extracted core): 32.677 and 32.978 kHz against 32.837 kHz at 100 nA, -0.49 and +0.43 %.
@@ -243,10 +250,10 @@ Whole sign-off run
    ``.ci/run`` on a clean clone on 8 cores took 17 min 54 s, while a crossings run shared the cores: 42 tests, the core configuration (DRC, LVS, extraction, core bench at three corners and the planted layout fault) in under half a minute, and the flaro configuration in 991 s for the specification rows and its planted circuit fault. The earlier ``signoff run signoff/flaro.toml -j 8`` alone took 12 min. The flaro configuration ends SIGNOFF OPEN and the core configuration SIGNOFF PASS. The last clean-clone ``.ci/run`` (51 tests, both configurations, the phases bench added) took 17 min 9 s on 8 cores with nothing else running; the flaro configuration's specification rows took 943 s and its planted fault 67 s. On the circuit with the coarse trim and the present delay stage, a clean-clone ``.ci/run`` with CI=true and an empty HOME on commit 937c2a8 exited 0 after 35 min 52 s on 8 cores, over the 30-minute aim, while a whole sign-off run of the flaro configuration from the working tree was finishing its planted faults for the first few minutes. It ran 163 tests. The core and trim configurations ended SIGNOFF PASS, and the flaro configuration SIGNOFF OPEN with only trim_law_step failing (pending). The flaro configuration's specification rows took about 1640 s and its two planted faults 476 s, and both were caught. The README's and the datasheet's tables come from that run.
 
 Model against the whole circuit
-   ``signoff sim signoff/flaro.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3`` (model bench, extracted core, with the delay bench's input started before its first window). At tt, slow_cold and fast_hot: model period 31.123, 39.438 and 24.424 us against 31.116, 39.444 and 24.399 us from the osc deck, an error of +0.022, -0.016 and +0.103 %, and a largest trim step from the model of 1.164, 1.194 and 1.135 %. The parameters read τ of 12.69, 15.27 and 10.24 us for arm A (arm B within 0.1 %), an asymptote of -9.0, -8.4 and -11.6 mV, a of 0.325, 0.322 and 0.328 for arm A at code 1000, a comparator offset of +0.47, +1.96 and -0.67 mV, loop delays without tx of 678/627, 740/645 and 603/574 ns for the two edges, tx of 0.890, 1.968 and 0.461 us, toggle gaps of 11.2, 17.1 and 8.7 ns and a stall time of 55.8, 39.4 and 60.0 us; the fit of the 16 crossing times misses by at most 1.0, 1.3 and 0.8 ns. Each corner takes about 7 minutes. The model's step at slow_cold is smaller than the 1.215 % of the share bench because the comparator's part of the loop delay is not trimmed. The planted fault (arm B's trim bits 2 and 3 crossed) on a patched copy, ``signoff sim signoff/flaro.toml model --corner tt --samples 0``, reads a largest step of 3.35 % with the model still within 0.067 % of the faulty circuit. The trim sweep of the datasheet (``make trim_sweep``) reads steps of 1.08 to 1.235 % from single 200 us osc runs, and 1.195 % from code 0001 to 0010 in hand runs of the same decks to 700 us (17 settled periods), against 1.164 % from the model there.
+   ``signoff sim signoff/flaro.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3`` (model bench, extracted core, with the delay bench's input started before its first window). At tt, slow_cold and fast_hot: model period 31.123, 39.438 and 24.424 us against 31.116, 39.444 and 24.399 us from the osc deck, an error of +0.022, -0.016 and +0.103 %, and a largest trim step from the model of 1.164, 1.194 and 1.135 %. The parameters read τ of 12.69, 15.27 and 10.24 us for arm A (arm B within 0.1 %), an asymptote of -9.0, -8.4 and -11.6 mV, a of 0.325, 0.322 and 0.328 for arm A at code 1000, a comparator offset of +0.47, +1.96 and -0.67 mV, loop delays without tx of 678/627, 740/645 and 603/574 ns for the two edges, tx of 0.890, 1.968 and 0.461 us, toggle gaps of 11.2, 17.1 and 8.7 ns and a stall time of 55.8, 39.4 and 60.0 us; the fit of the 16 crossing times misses by at most 1.0, 1.3 and 0.8 ns. Each corner takes about 7 minutes. The model's step at slow_cold is smaller than the 1.215 % of the share bench because the comparator's part of the loop delay is not trimmed. The planted fault (arm B's trim bits 2 and 3 crossed) on a patched copy, ``signoff sim signoff/flaro.toml model --corner tt --samples 0``, reads a largest step of 3.35 % with the model still within 0.067 % of the faulty circuit. The trim sweep of the datasheet (``make trim_sweep``) read, on that circuit, steps of 1.08 to 1.235 % from single 200 us osc runs, and 1.195 % from code 0001 to 0010 in hand runs of the same decks to 700 us (17 settled periods), against 1.164 % from the model there.
 
 Datasheet sweeps
-   ``make temperature``, ``make supply_sweep``, ``make trim_sweep``, ``make bias_sweep`` and ``make passives`` on the committed circuit (osc and trim benches, extracted core) record their figures in doc/datasheet/, one CSV each, and the datasheet quotes them. The temperature sweep reads -0.49/-1.48, -1.11/-1.23 and +0.05/-1.75 % at the ends, within 0.05 points of the drift bench of the clean-clone run, and the largest frequency lies at 0 C at every corner. At fast_hot and 1.98 V the osc bench reads 3.9 uW. The clean-clone ``.ci/run`` with the model bench, the jitter bench and the second planted circuit fault (127 tests, commit 0db4471) took 25 min 50 s on 8 cores: the flaro configuration's specification rows 1059 s and its two planted faults 445 s. The core configuration ends SIGNOFF PASS and the flaro configuration SIGNOFF OPEN, with trim_law_step the only failing row, and both faults are caught. A clean-clone ``.ci/run`` with an empty HOME on commit 3489b90, whose netlists are those of that run, took 31 min 6 s on 8 cores (132 tests; the flaro configuration's specification rows 1304 s and its two planted faults 499 s), gave the same figures to every printed digit, and ended the same way. These sweeps, and the figures above, were made on the circuit before the coarse trim and the present delay stage, and have not been rerun on it.
+   ``make temperature``, ``make supply_sweep``, ``make trim_sweep``, ``make bias_sweep`` and ``make passives`` on the circuit with the coarse trim and the present delay stage (osc and trim benches, extracted core), two at a time beside ``make crossings``, record their figures in doc/datasheet/, one CSV each, and the datasheet quotes them; ``make plots`` drew the plots from them, from ``signoff sim signoff/flaro.toml model --corner tt --samples 0`` and from ``signoff sim signoff/flaro.toml startup --corner tt --samples 0`` (MODEL_CODES and STARTUP_WAVE set to those runs' files). The temperature sweep reads +0.09/-1.39, -0.51/-1.05 and +0.56/-1.66 % at -40/85 C, within 0.06 points of the drift bench of the clean-clone run on commit 937c2a8, and the largest frequency lies between -20 and 0 C. Across the supply the frequency moves by 0.44, 0.76 and 0.28 %, and at fast_hot and 1.98 V the osc bench reads 4.17 uW. The trim sweep's steps run from 1.11 to 1.19 % at tt, against 1.13 to 1.17 % from the model there. On the circuit before the coarse trim the temperature sweep read -0.49/-1.48, -1.11/-1.23 and +0.05/-1.75 % and the fast_hot power 3.9 uW. The clean-clone ``.ci/run`` with the model bench, the jitter bench and the second planted circuit fault (127 tests, commit 0db4471) took 25 min 50 s on 8 cores: the flaro configuration's specification rows 1059 s and its two planted faults 445 s. The core configuration ends SIGNOFF PASS and the flaro configuration SIGNOFF OPEN, with trim_law_step the only failing row, and both faults are caught. A clean-clone ``.ci/run`` with an empty HOME on commit 3489b90, whose netlists are those of that run, took 31 min 6 s on 8 cores (132 tests; the flaro configuration's specification rows 1304 s and its two planted faults 499 s), gave the same figures to every printed digit, and ended the same way.
 
 Jitter estimate
    ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is an estimate from .noise (jitter bench, extracted core with the bias, comparator and Schmitt trigger schematic). A transient of the core with phases from the bench, as in the core bench, gives arm A's slope at its crossing in phase 3 and the two decay times, whose sum is taken as T. The phase sources' dc values then hold phase 1, and .noise gives the density on voa (arm A decaying) and vob (arm B holding the reference), with the comparator and its Schmitt trigger as the load. A second comparator is set to its trip point by a dc sweep of inp with inn at the reference level of the crossing, and .noise at its output gives its gain and its output noise. benches/measure.py integrates each part from a band edge of 1/(pi e^gamma T), the clock frequency over 5.6 (5.2 to 7.9 kHz at the three corners), to 1 GHz. The edge comes from the swap, which cancels comparator noise slower than a half period like an offset; the node densities are weighted by the comparator's gain relative to its low-frequency gain, and the comparator's output noise is divided by that gain. The reference part also holds the noise that arm A's precharge switches leave on Cc1 and Cc2 when they open (.noise on shra and top2 while the pair precharges, whole band), weighted by a and 1 - a, which is close to the split of the capacitance between the two nodes, because a static .noise cannot see a sampled charge. Two crossings a period give a period jitter of sqrt(2) times the crossing's sigma. ``signoff sim signoff/flaro.toml jitter --corner tt,slow_cold,fast_hot --samples 0 -j 2`` reads, at tt, slow_cold and fast_hot: period_jitter_pct 0.0238, 0.0233 and 0.0227 %, decay_noise_uv 36.1, 30.2 and 41.7, reference_noise_uv 45.6, 36.8 and 81.6 (held part 12.1, 10.2 and 62.3, sampled part 44.0, 35.4 and 52.6), comparator_noise_uv 214, 189 and 213, slope_mv_per_us 46.8, 34.7 and 63.8, T 28.2, 34.2 and 22.7 us, and a crossing sigma of 4.75, 5.62 and 3.64 ns. The comparator sets most of it. The estimate leaves out the loop delays from T (the 32.14 kHz of the osc bench at tt in the README is a period about 10 % longer, so the percentage reads that much high) and the jitter of the delay stage, the Schmitt trigger and the toggle. The decay node restarts from VDD each half period, so its whole-band noise would count, and the band edge drops about a sixth of its rms. In the held phase the reference node floats at the level its leakage sets (0.29 V at tt, against 0.59 V in operation), so its held part is approximate.
