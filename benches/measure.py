@@ -253,8 +253,7 @@ def shortest_pulse(path):
 
 
 def ramp(folder):
-    return [('shortest_pulse_pct', min(shortest_pulse(os.path.join(folder, f'ramp_{code}.txt'))
-                                       for code in ('0000', '1000', '1111')))]
+    return [('shortest_pulse_pct', shortest_pulse(os.path.join(folder, 'ramp.txt')))]
 
 
 def trim_steps(ratios):

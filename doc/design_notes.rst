@@ -187,7 +187,7 @@ Frequency low with the longer tx
    Symptom: 31.16 kHz at tt (osc bench, hand run with the extracted core). Cause: the new delay stage's tx is 1.03 us at tt against 0.89 us, a share of 6.7 % against 5.8 %, which the drift needs, because the stage's temperature exponents moved from -1.71 and -1.74 to -1.37 and -1.58 at tt (delaytemp bench at -40 and 85 C, schematic). Hand runs of the drift bench with tx at 0.89 us read -1.87 % at 85 C at fast_hot, and with 1.04 us -1.72 %. Fix: every segment of Rd is 3.8 % shorter (276.8 and 257.04 um), and the osc bench reads 32.34 kHz.
 
 Whole run over 30 minutes with the coarse trim
-   Symptom: the clean-clone ``.ci/run`` of commit 937c2a8 took 35 min 52 s on 8 cores, against the aim of 30 minutes. Cause: in that run's folders the flaro configuration's benches start in the order of the rows that use them, and the ramp bench, three 1.16 ms whole-circuit runs that take 5 to 12 minutes a corner, came after the coarse and share rows, so its fast_hot run started last and ran nearly alone for its final 8 minutes. The planted fault of arm B's crossed trim bits was judged by trim_step, which runs the model bench again at every corner, 476 s after the specification rows. Fix: clock_ramp is the first of the project's rows, and the crossed trim bits are judged by trim_law_order, whose share bench reads a smallest step of -8.01 % at tt on the patched copy (``signoff sim signoff/flaro.toml share --corner tt --samples 0``, extracted core) in about 20 seconds a corner. The model bench's reading of the fault, a step of 3.35 %, stays in the recorded runs (Model against the whole circuit).
+   Symptom: the clean-clone ``.ci/run`` of commit 937c2a8 took 35 min 52 s on 8 cores, against the aim of 30 minutes. Cause: the flaro configuration runs eight benches at a time, and in that run's folders they start in the order of the rows that use them. The ramp bench ran its three 1.16 ms whole-circuit runs in series, 5 to 12 minutes a corner, and came after the coarse and share rows, so its fast_hot run started last and ran nearly alone for its final 8 minutes. The planted fault of arm B's crossed trim bits was judged by trim_step, which runs the model bench again at every corner, 476 s after the specification rows. First fix (commit 25e1e06): clock_ramp moved to the first of the project's rows, and the crossed trim bits are judged by trim_law_order, whose share bench reads a smallest step of -8.01 % at tt on the patched copy (``signoff sim signoff/flaro.toml share --corner tt --samples 0``, extracted core) in about 20 seconds a corner. The model bench's reading of the fault, a step of 3.35 %, stays in the recorded runs (Model against the whole circuit). The clean-clone run then took 30 min 21 s: the planted faults fell to 108 s, but the specification rows still took 1660 s, with eight benches running until 1320 s and then only the ramp and coarse benches at fast_hot. Fix: the ramp bench runs one code, and the clock_ramp row runs it at codes 0000, 1000 and 1111 (``at`` in the row), so the three ramps of a corner run side by side; ``signoff sim signoff/flaro.toml ramp --corner tt --samples 0 -j 3`` reads 49.90, 49.96 and 49.80 % in 4 minutes, the same worst figure as the single deck, and the row keeps its place after the share rows, behind the longer coarse bench.
 
 Recorded runs
 -------------

@@ -234,8 +234,7 @@ def settled_halves(count=10, half=15.25e-6):
 
 
 def ramp_figure(folder, halves, start):
-    for code in ('0000', '1000', '1111'):
-        write_ramp(folder / f'ramp_{code}.txt', ramp_wave(halves, start=start))
+    write_ramp(folder / 'ramp.txt', ramp_wave(halves, start=start))
     return dict(measure.ramp(str(folder)))['shortest_pulse_pct']
 
 
@@ -264,34 +263,28 @@ def test_ramp_of_a_clean_clock_reads_half_a_period(tmp_path):
     assert figure == pytest.approx(50.0, abs=0.2)
 
 
-@pytest.mark.parametrize('short_code', ['0000', '1111'])
-def test_ramp_takes_the_worst_code(tmp_path, short_code):
-    for code in ('0000', '1000', '1111'):
-        first = 6e-6 if code == short_code else 9e-6 if code == '1000' else 12e-6
-        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave([first, 40e-6] + settled_halves(40), start=0.5e-3))
-    figure = dict(measure.ramp(str(tmp_path)))['shortest_pulse_pct']
-    assert figure == pytest.approx(100 * 6e-6 / 30.5e-6, abs=0.2)
-
-
 def test_ramp_ignores_a_bump_that_stays_below_the_high_level(tmp_path):
     rows = ramp_wave(settled_halves(50), start=0.4e-3)
     bumped = [(t, 0.5 * s if 0.2e-3 < t < 0.201e-3 and c < 0.1 * s else c, s) for t, c, s in rows]
-    for code in ('0000', '1000', '1111'):
-        write_ramp(tmp_path / f'ramp_{code}.txt', bumped)
+    write_ramp(tmp_path / 'ramp.txt', bumped)
     figure = dict(measure.ramp(str(tmp_path)))['shortest_pulse_pct']
     assert figure == pytest.approx(50.0, abs=0.2)
 
 
-def test_ramp_fails_on_a_missing_code(tmp_path):
-    for code in ('0000', '1000'):
-        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave(settled_halves(50), start=0.4e-3))
+def test_ramp_fails_on_a_missing_file(tmp_path):
+    write_ramp(tmp_path / 'ramp_1000.txt', ramp_wave(settled_halves(50), start=0.4e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.ramp(str(tmp_path))
+
+
+def test_ramp_fails_on_a_garbled_file(tmp_path):
+    (tmp_path / 'ramp.txt').write_text('0.0 0.0 0.0\n1e-6 clk 1e-6 0.1\n')
     with pytest.raises(measure.MeasureError):
         measure.ramp(str(tmp_path))
 
 
 def test_ramp_fails_when_the_clock_never_settles(tmp_path):
-    for code in ('0000', '1000', '1111'):
-        write_ramp(tmp_path / f'ramp_{code}.txt', ramp_wave([15e-6, 15e-6, 15e-6], start=0.9e-3))
+    write_ramp(tmp_path / 'ramp.txt', ramp_wave([15e-6, 15e-6, 15e-6], start=0.9e-3))
     with pytest.raises(measure.MeasureError):
         measure.ramp(str(tmp_path))
 def edge_pair_wave(delays, period=30.5e-6, start=150e-6, edge=20e-9, stop_after=2e-6):

@@ -64,7 +64,8 @@ def figures(name):
     netlists = {}
     with open(f'{run}/spec/values.csv') as f:
         for record in csv.DictReader(f):
-            corner = record['where'].split(',')[0]
+            # a row with conditions reads 'tt code=0'
+            corner = record['where'].replace(',', ' ').split()[0]
             values.setdefault((record['row'], corner), []).append(float(record['value']))
             netlists.setdefault(record['row'], set()).add(record['netlist'])
     return values, netlists
