@@ -212,8 +212,8 @@ Min and max are taken over the three sign-off corners: tt (typical transistors a
      - estimate from .noise, extracted core
    * - Shortest clk high or low time on a 1 ms supply ramp, in % of the period
      - 49.75
-     - 49.8
-     - 49.86
+     - 49.9 / 49.96 / 49.8
+     - 49.96
      - %
      - ≥ 40
      - extracted core

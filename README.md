@@ -44,7 +44,7 @@ The table is written by `tools/results.py` from the `signoff run` of each config
 | flaro | coarse_step | ≤ 8 | % | 7.306 | 7.31 | 7.281 | schematic | pass |
 | flaro | trim_law_step | ≤ 1.2 | % | 1.219 | 1.242 | 1.189 | schematic | fail (pending) |
 | flaro | trim_law_order | ≥ 0.5 | % | 1.178 | 1.192 | 1.143 | schematic | pass |
-| flaro | clock_ramp | ≥ 40 | % | 49.8 | 49.86 | 49.75 | schematic | pass |
+| flaro | clock_ramp | ≥ 40 | % | 49.9 / 49.96 / 49.8 | 49.89 / 49.87 / 49.86 | 49.78 / 49.82 / 49.75 | schematic | pass |
 | flaro | share_gap | ≥ 3 | ns | 7.316 | 10.48 | 5.812 | schematic | pass |
 | flaro | reference_start | ≤ 150 | us | 36.54 / 0 | 41.35 / 0 | 31.84 / 0 | schematic | pass |
 | flaro | delay_supply | ≤ 3 | % | 0.2182 | 2.122 | 2.543 | schematic | pass |
