@@ -60,25 +60,28 @@ def with_codes(text, coarse, code):
     return text.replace('.control', f'.param code={code} coarse={coarse}\n\n.control', 1)
 
 
-def read_codes(path=CODES_FILE):
+def read_table(path=CODES_FILE):
+    """The recorded rows in file order, each as a dict by column."""
     if not os.path.isfile(path):
         raise MeasureError(f'{path}: no recorded codes (make search)')
-    rows = {}
     with open(path) as f:
         lines = [line.split() for line in f if line.strip() and not line.startswith('#')]
     if not lines or lines[0] != COLUMNS:
         raise MeasureError(f'{path}: the first line is not {" ".join(COLUMNS)}')
+    records = []
     for words in lines[1:]:
         if len(words) != len(COLUMNS):
             raise MeasureError(f'{path}: unreadable line {" ".join(words)!r}')
-        try:
-            coarse, code = int(words[1], 2), int(words[2], 2)
-        except ValueError:
+        if not all(len(bits) == 4 and set(bits) <= set('01') for bits in words[1:3]):
             raise MeasureError(f'{path}: unreadable codes in {" ".join(words)!r}')
-        if len(words[1]) != 4 or len(words[2]) != 4 or words[0] in rows:
-            raise MeasureError(f'{path}: bad line {" ".join(words)!r}')
-        rows[words[0]] = (coarse, code)
-    return rows
+        if words[0] in (record['corner'] for record in records):
+            raise MeasureError(f'{path}: a second line for {words[0]}')
+        records.append(dict(zip(COLUMNS, words)))
+    return records
+
+
+def read_codes(path=CODES_FILE):
+    return {record['corner']: (int(record['ctrim'], 2), int(record['trim'], 2)) for record in read_table(path)}
 
 
 def collect(folder):
@@ -119,11 +122,12 @@ def main(argv):
         found = circuit.frequency(coarse, code)
     else:
         coarse, code, found = search(circuit)
-        error = 100 * (found / TARGET_KHZ - 1)
+    error = 100 * (found / TARGET_KHZ - 1)
+    if argv[1] != 'check':
         with open(os.path.join(folder, 'search_result.txt'), 'w') as f:
             f.write(f'{coarse:04b} {code:04b} {found:.5f} {error:+.4f} {len(circuit.frequencies)}\n')
 
-    figures = [('ctrim', coarse), ('trim', code), ('freq_khz', found), ('error_pct', 100 * (found / TARGET_KHZ - 1)),
+    figures = [('ctrim', coarse), ('trim', code), ('freq_khz', found), ('error_pct', error),
                ('runs', len(circuit.frequencies))]
     if argv[1] == 'drift':
         simulate(folder, 'drift', with_codes(deck('drift.sp', circuit.header, circuit.netlist), coarse, code))

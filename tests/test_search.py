@@ -82,6 +82,15 @@ def test_read_codes_reads_each_corner(tmp_path):
     assert codes == {'tt': (8, 7), 'tt_passive_high': (3, 10)}
 
 
+def test_read_table_keeps_the_order_and_every_column(tmp_path):
+    write_codes(tmp_path / 'codes.txt', ['tt_passive_low 0001 1000 32.89 +0.36 8 build/search',
+                                         'tt 1000 1001 32.94 +0.53 7 build/search'])
+    records = search.read_table(str(tmp_path / 'codes.txt'))
+    assert [record['corner'] for record in records] == ['tt_passive_low', 'tt']
+    assert records[1] == {'corner': 'tt', 'ctrim': '1000', 'trim': '1001', 'freq_khz': '32.94', 'error_pct': '+0.53',
+                          'runs': '7', 'run': 'build/search'}
+
+
 @pytest.mark.parametrize('lines', [['tt 1000 0111 32.70 -0.2 9'], ['tt 10x0 0111 32.70 -0.2 9 run'],
                                    ['tt 100 0111 32.70 -0.2 9 run'],
                                    ['tt 1000 0111 32.70 -0.2 9 run', 'tt 1000 0110 32.70 -0.2 9 run']])

@@ -2,9 +2,14 @@
 last `signoff run` of each configuration in signoff/."""
 import csv
 import json
+import os
 import re
 import sys
 import tomllib
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'benches'))
+import search  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 CORNERS = ['tt', 'slow_cold', 'fast_hot']
 CONFIGURATIONS = [('flaro', ['signoff/flaro.limits.toml', 'signoff/flaro.toml']), ('core', ['signoff/core.toml'])]
@@ -115,14 +120,10 @@ def trimmed_table():
 
 
 def recorded_codes():
-    codes = []
-    with open('benches/trim_codes.txt') as f:
-        lines = [line.split() for line in f if line.strip() and not line.startswith('#')]
-    if not lines or lines[0][:6] != ['corner', 'ctrim', 'trim', 'freq_khz', 'error_pct', 'runs']:
-        raise SystemExit('results: benches/trim_codes.txt has no table')
-    for words in lines[1:]:
-        codes.append(dict(zip(lines[0], words)))
-    return codes
+    try:
+        return search.read_table()
+    except MeasureError as error:
+        raise SystemExit(f'results: {error}')
 
 
 def search_table():
