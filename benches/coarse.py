@@ -1,8 +1,6 @@
 import os
-import sys
 
 import measure
-from measure import MeasureError
 from model import deck, simulate
 
 
@@ -16,8 +14,4 @@ def main():
 
 
 if __name__ == '__main__':
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        print(f'coarse: {error}', file=sys.stderr)
-        sys.exit(1)
+    measure.command('coarse', main)

@@ -454,6 +454,14 @@ def jitter(folder):
             ('period_jitter_pct', 100 * math.sqrt(2) * crossing / period)]
 
 
+def command(name, main, *args):
+    """Runs a bench script's main; a failed measure, a missing variable or a missing file ends it with 1."""
+    try:
+        main(*args)
+    except (MeasureError, KeyError, OSError) as error:
+        print(f'{name}: {error}', file=sys.stderr)
+        sys.exit(1)
+
 BENCHES = {'osc': osc, 'ramp': ramp, 'startup': startup, 'drift': drift, 'supply': supply, 'trim': trim, 'share': share,
            'delay': delay, 'delay_temp': delay_temp, 'reference': reference,
            'phases': phases, 'jitter': jitter, 'coarse': coarse}

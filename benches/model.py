@@ -2,7 +2,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import measure
 from measure import LEVELS, MeasureError, crossings, decay_fit, load
@@ -378,8 +377,4 @@ def main():
 
 
 if __name__ == '__main__':
-    try:
-        main()
-    except (MeasureError, KeyError, OSError) as error:
-        print(f'model: {error}', file=sys.stderr)
-        sys.exit(1)
+    measure.command('model', main)

@@ -137,8 +137,4 @@ def main(argv):
 
 
 if __name__ == '__main__':
-    try:
-        main(sys.argv)
-    except (MeasureError, KeyError, OSError) as error:
-        print(f'search: {error}', file=sys.stderr)
-        sys.exit(1)
+    measure.command('search', main, sys.argv)
