@@ -187,7 +187,7 @@ Frequency low with the longer tx
    Symptom: 31.16 kHz at tt (osc bench, hand run with the extracted core). Cause: the new delay stage's tx is 1.03 us at tt against 0.89 us, a share of 6.7 % against 5.8 %, which the drift needs, because the stage's temperature exponents moved from -1.71 and -1.74 to -1.37 and -1.58 at tt (delaytemp bench at -40 and 85 C, schematic). Hand runs of the drift bench with tx at 0.89 us read -1.87 % at 85 C at fast_hot, and with 1.04 us -1.72 %. Fix: every segment of Rd is 3.8 % shorter (276.8 and 257.04 um), and the osc bench reads 32.34 kHz.
 
 Whole run over 30 minutes with the coarse trim
-   Symptom: the clean-clone ``.ci/run`` of commit 937c2a8 took 35 min 52 s on 8 cores, against the aim of 30 minutes. Cause: the flaro configuration runs eight benches at a time, and in that run's folders they start in the order of the rows that use them. The ramp bench ran its three 1.16 ms whole-circuit runs in series, 5 to 12 minutes a corner, and came after the coarse and share rows, so its fast_hot run started last and ran nearly alone for its final 8 minutes. The planted fault of arm B's crossed trim bits was judged by trim_step, which runs the model bench again at every corner, 476 s after the specification rows. First fix (commit 25e1e06): clock_ramp moved to the first of the project's rows, and the crossed trim bits are judged by trim_law_order, whose share bench reads a smallest step of -8.01 % at tt on the patched copy (``signoff sim signoff/flaro.toml share --corner tt --samples 0``, extracted core) in about 20 seconds a corner. The model bench's reading of the fault, a step of 3.35 %, stays in the recorded runs (Model against the whole circuit). The clean-clone run then took 30 min 21 s: the planted faults fell to 108 s, but the specification rows still took 1660 s, with eight benches running until 1320 s and then only the ramp and coarse benches at fast_hot. Fix: the ramp bench runs one code, and the clock_ramp row runs it at codes 0000, 1000 and 1111 (``at`` in the row), so the three ramps of a corner run side by side; ``signoff sim signoff/flaro.toml ramp --corner tt --samples 0 -j 3`` reads 49.90, 49.96 and 49.80 % in 4 minutes, the same worst figure as the single deck, and the row keeps its place after the share rows, behind the longer coarse bench. The clean-clone ``.ci/run`` of commit f22ff61 then took 29 min 53 s: the specification rows 1612 s, with eight benches running until about 1400 s, and the planted faults 134 s. The margin is under a minute, so each later configuration is timed before it is added.
+   Symptom: the clean-clone ``.ci/run`` of commit 937c2a8 took 35 min 52 s on 8 cores, against the aim of 30 minutes. Cause: the flaro configuration runs eight benches at a time, and in that run's folders they start in the order of the rows that use them. The ramp bench ran its three 1.16 ms whole-circuit runs in series, 5 to 12 minutes a corner, and came after the coarse and share rows, so its fast_hot run started last and ran nearly alone for its final 8 minutes. The planted fault of arm B's crossed trim bits was judged by trim_step, which runs the model bench again at every corner, 476 s after the specification rows. First fix (commit 25e1e06): clock_ramp moved to the first of the project's rows, and the crossed trim bits are judged by trim_law_order, whose share bench reads a smallest step of -8.01 % at tt on the patched copy (``signoff sim signoff/flaro.toml share --corner tt --samples 0``, extracted core) in about 20 seconds a corner. The model bench's reading of the fault, a step of 3.35 %, stays in the recorded runs (Model against the whole circuit). The clean-clone run then took 30 min 21 s: the planted faults fell to 108 s, but the specification rows still took 1660 s, with eight benches running until 1320 s and then only the ramp and coarse benches at fast_hot. Fix: the ramp bench runs one code, and the clock_ramp row runs it at codes 0000, 1000 and 1111 (``at`` in the row), so the three ramps of a corner run side by side; ``signoff sim signoff/flaro.toml ramp --corner tt --samples 0 -j 3`` reads 49.90, 49.96 and 49.80 % in 4 minutes, the same worst figure as the single deck, and the row keeps its place after the share rows, behind the longer coarse bench. The clean-clone ``.ci/run`` of commit f22ff61 then took 29 min 53 s: the specification rows 1612 s, with eight benches running until about 1400 s, and the planted faults 134 s. A second clean-clone run, on commit e95d964 (the same benches, with the trim-code reader and the scripts' error handler shared), took 30 min 11 s: the specification rows 1652 s, with eight benches running until about 1500 s and 12,500 core-seconds of bench runs against about 11,500 in the run before, and the planted faults 98 s. The run is bound by the work of its benches, and two runs of the same work fall on either side of 30 minutes. The whole-circuit runs at code 1000 that the model and coarse benches make for themselves, beside the osc bench's, are the next work to take out, and each later configuration is timed before it is added.
 
 Recorded runs
 -------------
@@ -247,7 +247,7 @@ Ramp
    ``signoff run signoff/flaro.toml`` (extracted core): the shortest clk high or low time on a 1 ms ramp, worst of codes 0000, 1000 and 1111, was 49.7 % of the settled period at tt and 48.1 % at fast_hot, and 0.078 % at slow_cold, where a short pulse appeared (Short clk pulse after a forced swap on the slow ramp). With the hardened hold latch, the clean-clone ``.ci/run`` reads 49.9, 49.8 and 48.0 %. On the schematic, before the delay stage, the ramp bench read 49.6, 49.6 and 46.4 % and 49.65 and 49.46 % with a 10 us ramp at slow_cold and fast_hot.
 
 Whole sign-off run
-   ``.ci/run`` on a clean clone on 8 cores took 17 min 54 s, while a crossings run shared the cores: 42 tests, the core configuration (DRC, LVS, extraction, core bench at three corners and the planted layout fault) in under half a minute, and the flaro configuration in 991 s for the specification rows and its planted circuit fault. The earlier ``signoff run signoff/flaro.toml -j 8`` alone took 12 min. The flaro configuration ends SIGNOFF OPEN and the core configuration SIGNOFF PASS. The last clean-clone ``.ci/run`` (51 tests, both configurations, the phases bench added) took 17 min 9 s on 8 cores with nothing else running; the flaro configuration's specification rows took 943 s and its planted fault 67 s. On the circuit with the coarse trim and the present delay stage, a clean-clone ``.ci/run`` with CI=true and an empty HOME on commit 937c2a8 exited 0 after 35 min 52 s on 8 cores, over the 30-minute aim, while a whole sign-off run of the flaro configuration from the working tree was finishing its planted faults for the first few minutes. It ran 163 tests. The core and trim configurations ended SIGNOFF PASS, and the flaro configuration SIGNOFF OPEN with only trim_law_step failing (pending). The flaro configuration's specification rows took about 1640 s and its two planted faults 476 s, and both were caught. After the changes in Whole run over 30 minutes with the coarse trim, a clean-clone ``.ci/run`` with CI=true and an empty HOME on commit f22ff61, with nothing else running, exited 0 after 29 min 53 s on 8 cores. It ran 162 tests; the core and trim configurations ended SIGNOFF PASS, and the flaro configuration SIGNOFF OPEN with only trim_law_step failing (pending); both planted circuit faults and both planted layout faults were caught. Every figure of the results table read as in the run of 937c2a8, and clock_ramp now prints one figure a code. The README's and the datasheet's tables come from that run.
+   ``.ci/run`` on a clean clone on 8 cores took 17 min 54 s, while a crossings run shared the cores: 42 tests, the core configuration (DRC, LVS, extraction, core bench at three corners and the planted layout fault) in under half a minute, and the flaro configuration in 991 s for the specification rows and its planted circuit fault. The earlier ``signoff run signoff/flaro.toml -j 8`` alone took 12 min. The flaro configuration ends SIGNOFF OPEN and the core configuration SIGNOFF PASS. The last clean-clone ``.ci/run`` (51 tests, both configurations, the phases bench added) took 17 min 9 s on 8 cores with nothing else running; the flaro configuration's specification rows took 943 s and its planted fault 67 s. On the circuit with the coarse trim and the present delay stage, a clean-clone ``.ci/run`` with CI=true and an empty HOME on commit 937c2a8 exited 0 after 35 min 52 s on 8 cores, over the 30-minute aim, while a whole sign-off run of the flaro configuration from the working tree was finishing its planted faults for the first few minutes. It ran 163 tests. The core and trim configurations ended SIGNOFF PASS, and the flaro configuration SIGNOFF OPEN with only trim_law_step failing (pending). The flaro configuration's specification rows took about 1640 s and its two planted faults 476 s, and both were caught. After the changes in Whole run over 30 minutes with the coarse trim, a clean-clone ``.ci/run`` with CI=true and an empty HOME on commit f22ff61, with nothing else running, exited 0 after 29 min 53 s on 8 cores. It ran 162 tests; the core and trim configurations ended SIGNOFF PASS, and the flaro configuration SIGNOFF OPEN with only trim_law_step failing (pending); both planted circuit faults and both planted layout faults were caught. Every figure of the results table read as in the run of 937c2a8, and clock_ramp now prints one figure a code. The README's and the datasheet's tables come from that run. A clean-clone ``.ci/run`` with CI=true and an empty HOME on commit e95d964 (163 tests) exited 0 after 30 min 11 s, ended the same way and wrote the same tables to every digit.
 
 Model against the whole circuit
    ``signoff sim signoff/flaro.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3`` (model bench, extracted core, with the delay bench's input started before its first window). At tt, slow_cold and fast_hot: model period 31.123, 39.438 and 24.424 us against 31.116, 39.444 and 24.399 us from the osc deck, an error of +0.022, -0.016 and +0.103 %, and a largest trim step from the model of 1.164, 1.194 and 1.135 %. The parameters read τ of 12.69, 15.27 and 10.24 us for arm A (arm B within 0.1 %), an asymptote of -9.0, -8.4 and -11.6 mV, a of 0.325, 0.322 and 0.328 for arm A at code 1000, a comparator offset of +0.47, +1.96 and -0.67 mV, loop delays without tx of 678/627, 740/645 and 603/574 ns for the two edges, tx of 0.890, 1.968 and 0.461 us, toggle gaps of 11.2, 17.1 and 8.7 ns and a stall time of 55.8, 39.4 and 60.0 us; the fit of the 16 crossing times misses by at most 1.0, 1.3 and 0.8 ns. Each corner takes about 7 minutes. The model's step at slow_cold is smaller than the 1.215 % of the share bench because the comparator's part of the loop delay is not trimmed. The planted fault (arm B's trim bits 2 and 3 crossed) on a patched copy, ``signoff sim signoff/flaro.toml model --corner tt --samples 0``, reads a largest step of 3.35 % with the model still within 0.067 % of the faulty circuit. The trim sweep of the datasheet (``make trim_sweep``) read, on that circuit, steps of 1.08 to 1.235 % from single 200 us osc runs, and 1.195 % from code 0001 to 0010 in hand runs of the same decks to 700 us (17 settled periods), against 1.164 % from the model there.
