@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A second reading of the plan and the specification added R9 and R10. R11 to R13 come from the review of the first cut (its netlists, its waveforms and a slow supply ramp), R14 to R18 from the review of the revised plan (hand calculation and short single-block runs), and R19 to R23 from the review of the extension beyond the specification (production trim, divided clocks, enable and the whole macro drawn), by hand calculation, the kit's Liberty and a few single-device runs. Each line gives the failing case, its severity, the fix, and the test or run that covers it.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second reading of the plan and the specification added R9 and R10. R11 to R13 come from the review of the first cut (its netlists, its waveforms and a slow supply ramp), R14 to R18 from the review of the revised plan (hand calculation and short single-block runs), and R19 to R23 from the review of the extension beyond the specification (production trim, divided clocks, enable and the whole macro drawn), by hand calculation, the kit's Liberty and a few single-device runs. R29 comes from the review of the coarse trim. Each line gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - degrades supply for trimmed parts
      - The weights fall toward the release switch, with the 8-unit part next to the fixed part, so a closed switch sits at most at a third of the supply. Every bypass switch is 1/0.15 um: 2.6 kohm at 0.31 and 4.1 kohm at 0.35 of 1.62 V at ss and -40 C (single-device run), against about 256 kohm a unit.
      - supply bench at coarse codes 0000 and 1111 at slow_cold, run once by make crossings and recorded in the design notes; coarse bench
+   * - R29
+     - The unmet list named five of the plan's missed budgets but not the drift (-1.72 % at fast_hot against +-1.5 %), the supply change (0.77 % at slow_cold against 0.5 %), the fine trim's largest step (1.19 % from the model against 1.18 %) or the total power (2.05 uW at tt against the plan's figure).
+     - degrades the unmet list
+     - Every missed budget of the plan has a key in signoff/pending with its figure and run until it is met.
+     - signoff/pending, printed by CI (keys drift-budget, supply-budget, trim-step-budget and power-budget)
