@@ -23,7 +23,7 @@ PASSIVE_CORNERS := tt,tt_passive_low,tt_passive_high
 MODEL_CODES ?= build/signoff/flaro/spec/model/tt/model_codes.txt
 STARTUP_WAVE ?= build/signoff/flaro/spec/startup/tt/osc.txt
 
-.PHONY: netlists layout picture model sim test signoff check stall crossings search clean
+.PHONY: netlists layout picture model cosim sim test signoff check stall crossings search clean
 .PHONY: temperature supply_sweep trim_sweep bias_sweep passives plots
 
 netlists: $(NETLISTS) build/layout/flaro_core.spice
@@ -53,19 +53,28 @@ build/xschem/%.spice: xschem/%.sch
 
 model: build/model/flaro_model build/model/flaro_check
 
+# the dividers and the stop of run for d_cosim in the whole-circuit decks; Icarus needs a time
+# unit, which the RTL leaves to the flow
+cosim: build/cosim/flaro_div.vvp
+
+build/cosim/flaro_div.vvp: rtl/flaro_div.sv
+	@mkdir -p $(@D)
+	echo '+timescale+1ns/1ps' >$(@D)/timescale.f
+	iverilog -g2012 -c $(@D)/timescale.f -o $@ $<
+
 build/model/%: $(MODEL_SOURCES) model/%.sv
 	@mkdir -p $@.obj
 	verilator $(VERILATOR_FLAGS) --top-module $* --Mdir $@.obj -o ../$* $^
 	@test -x $@
 
-sim: netlists layout model
+sim: netlists layout model cosim
 	signoff sim signoff/flaro.toml $(BENCH) --corner $(CORNER)
 
 test: netlists model
 	python3 -m pytest -q tests
 
 # the configurations run side by side, each into its own log, printed in turn when all have ended
-signoff: netlists layout model
+signoff: netlists layout model cosim
 	@mkdir -p build; status=0; pids=; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
@@ -76,13 +85,13 @@ signoff: netlists layout model
 
 check: test signoff
 
-stall: netlists layout
+stall: netlists layout cosim
 	signoff sim signoff/flaro.toml stall --corner tt --samples 0 --at decision=0,1.8
 	signoff sim signoff/flaro.toml stall --corner slow_cold --samples 0 --at decision=0,1.62
 	for corner in tt slow_cold fast_hot; do \
 	    signoff sim signoff/flaro.toml timer --corner $$corner --samples 0 --at level=0,1; done
 
-crossings: netlists layout
+crossings: netlists layout cosim
 	@mkdir -p build
 	signoff sim crossings/flaro.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 > build/crossings.log 2>&1; \
 	status=$$?; signoff sim crossings/core.toml core --corner $(CROSSINGS) --samples 0 -j 3 >> build/crossings.log 2>&1 || status=1; \
@@ -91,7 +100,7 @@ crossings: netlists layout
 	cat build/crossings.log; exit $$status
 
 # the production trim search on the transistors; its codes are what signoff/trim.toml checks
-search: netlists layout
+search: netlists layout cosim
 	signoff sim crossings/flaro.toml search --corner $(SEARCH_CORNERS) --samples 0 -j 3 --out build/search
 	python3 benches/search.py collect build/search > build/trim_codes.txt
 	mv build/trim_codes.txt benches/trim_codes.txt
@@ -99,23 +108,23 @@ search: netlists layout
 # datasheet sweeps
 # signoff sim exits 1 when a row is missed at a swept point, which is expected away from the
 # nominal point; the extraction then fails on any point that was not measured
-temperature: netlists layout
+temperature: netlists layout cosim
 	-signoff sim signoff/flaro.toml osc --corner $(SWEEP_CORNERS) --at temp=$(TEMPERATURES) --samples 0 -j 2 --out build/sweeps/$@
 	python3 tools/datasheet.py extract $@
 
-supply_sweep: netlists layout
+supply_sweep: netlists layout cosim
 	-signoff sim signoff/flaro.toml osc --corner $(SWEEP_CORNERS) --at vdd=$(SUPPLIES) --samples 0 -j 2 --out build/sweeps/$@
 	python3 tools/datasheet.py extract $@
 
-trim_sweep: netlists layout
+trim_sweep: netlists layout cosim
 	-signoff sim signoff/flaro.toml osc --corner tt --at code=$(CODES) --samples 0 -j 2 --out build/sweeps/$@
 	python3 tools/datasheet.py extract $@
 
-bias_sweep: netlists layout
+bias_sweep: netlists layout cosim
 	-signoff sim signoff/flaro.toml osc --corner $(SWEEP_CORNERS) --at ibias=$(BIASES) --samples 0 -j 2 --out build/sweeps/$@
 	python3 tools/datasheet.py extract $@
 
-passives: netlists layout
+passives: netlists layout cosim
 	-signoff sim crossings/flaro.toml osc trim --corner $(PASSIVE_CORNERS) --samples 0 -j 2 --out build/sweeps/$@
 	python3 tools/datasheet.py extract $@
 

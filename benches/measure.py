@@ -252,8 +252,26 @@ def shortest_pulse(path):
     return 100 * min(b - a for a, b in zip(times, times[1:])) / period
 
 
+def shortest_divided_pulse(path, period):
+    """Shortest high or low time of a divided clock after its first edge, in % of its period."""
+    time, clock, supply = load(path, 2)
+    times = [t for t, _ in ramp_edges(time, clock, supply)]
+    if len(times) < 2:
+        raise MeasureError(f'{path}: {len(times)} edges of the divided clock, a whole pulse needs 2')
+    return 100 * min(b - a for a, b in zip(times, times[1:])) / period
+
+
 def ramp(folder):
-    return [('shortest_pulse_pct', shortest_pulse(os.path.join(folder, 'ramp.txt')))]
+    """The run at the default code also saves clk_1k, divided by 32 from clk, and runs until it has
+    made a whole pulse."""
+    path = os.path.join(folder, 'ramp.txt')
+    figures = [('shortest_pulse_pct', shortest_pulse(path))]
+    divided = os.path.join(folder, 'ramp_1k.txt')
+    if os.path.exists(divided):
+        time, clock, supply = load(path, 2)
+        period = 32 * settled(ramp_edges(time, clock, supply))[2]
+        figures.append(('shortest_1k_pct', shortest_divided_pulse(divided, period)))
+    return figures
 
 
 def trim_steps(ratios):

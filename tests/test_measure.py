@@ -287,6 +287,47 @@ def test_ramp_fails_when_the_clock_never_settles(tmp_path):
     write_ramp(tmp_path / 'ramp.txt', ramp_wave([15e-6, 15e-6, 15e-6], start=0.9e-3))
     with pytest.raises(measure.MeasureError):
         measure.ramp(str(tmp_path))
+def divided_halves(glitch=None):
+    """clk_1k's first edge, a high time of 16 clk periods and part of the low time after it."""
+    halves = [16 * 30.5e-6, 16 * 30.5e-6]
+    return halves if glitch is None else glitch + halves
+
+
+def write_divided(folder, halves):
+    write_ramp(folder / 'ramp.txt', ramp_wave(settled_halves(50), start=0.4e-3, stop_after=1.2e-3))
+    write_ramp(folder / 'ramp_1k.txt', ramp_wave(halves, start=0.9e-3, stop_after=0.1e-3))
+    return dict(measure.ramp(str(folder)))
+
+
+def test_ramp_reads_half_a_period_of_a_clean_divided_clock(tmp_path):
+    figures = write_divided(tmp_path, divided_halves())
+    assert figures['shortest_1k_pct'] == pytest.approx(50.0, abs=0.2)
+    assert figures['shortest_pulse_pct'] == pytest.approx(50.0, abs=0.2)
+
+
+@pytest.mark.parametrize('glitch', [[4e-6, 30.5e-6], [30.5e-6, 4e-6]])
+def test_ramp_finds_a_short_divided_pulse_in_either_place(tmp_path, glitch):
+    figures = write_divided(tmp_path, divided_halves(glitch))
+    assert figures['shortest_1k_pct'] == pytest.approx(100 * 4e-6 / (32 * 30.5e-6), abs=0.02)
+
+
+def test_ramp_prints_no_divided_figure_without_its_file(tmp_path):
+    write_ramp(tmp_path / 'ramp.txt', ramp_wave(settled_halves(50), start=0.4e-3))
+    assert [name for name, _ in measure.ramp(str(tmp_path))] == ['shortest_pulse_pct']
+
+
+def test_ramp_fails_when_the_divided_clock_makes_no_whole_pulse(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        write_divided(tmp_path, [16 * 30.5e-6])
+
+
+def test_ramp_fails_on_a_garbled_divided_file(tmp_path):
+    write_ramp(tmp_path / 'ramp.txt', ramp_wave(settled_halves(50), start=0.4e-3))
+    (tmp_path / 'ramp_1k.txt').write_text('0.0 0.0 0.0 1.8\n1e-6 clk_1k 1e-6 1.8\n')
+    with pytest.raises(measure.MeasureError):
+        measure.ramp(str(tmp_path))
+
+
 def edge_pair_wave(delays, period=30.5e-6, start=150e-6, edge=20e-9, stop_after=2e-6):
     """in as a square wave from start, out following each edge of in after the given delay."""
     half = period / 2
