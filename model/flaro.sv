@@ -1,16 +1,22 @@
 module flaro (
   input  flaro_params::params_t p,
-  input  logic                  por,
+  input  logic                  run,
   input  logic [3:0]            trim,
+  input  logic [3:0]            ctrim,
   output logic                  clk,
+  output logic                  por,
   output real                   t_clk,
   output logic                  forced
 );
   timeunit 1s;
   timeprecision 1fs;
 
-  flaro_arm arm_a (.vdd(p.vdd), .tau(p.tau_a), .leak(p.leak_a), .start(p.start_a), .ratio(p.ratio_a[trim]));
-  flaro_arm arm_b (.vdd(p.vdd), .tau(p.tau_b), .leak(p.leak_b), .start(p.start_b), .ratio(p.ratio_b[trim]));
+  flaro_arm arm_a (.vdd(p.vdd), .tau(flaro_params::tau_a_at(p, ctrim)), .leak(p.leak_a), .start(p.start_a),
+                   .ratio(p.ratio_a[trim]));
+  flaro_arm arm_b (.vdd(p.vdd), .tau(flaro_params::tau_b_at(p, ctrim)), .leak(p.leak_b), .start(p.start_b),
+                   .ratio(p.ratio_b[trim]));
+
+  assign por = !run;
 
   // Events are scheduled on the simulator's femtosecond grid but carry their exact times, so
   // that the edges of clk (t_clk) are exact. An event left over from an earlier half is void.
@@ -37,9 +43,9 @@ module flaro (
     -> released;
   endtask
 
-  // power-on clear: both arms ready, arm a released first
-  always @(por) begin
-    if (por) begin
+  // run low acts as the power-on clear: both arms ready, arm a released first when run rises
+  always @(run) begin
+    if (!run) begin
       half++;
       a_decays = 1'b0;
       clk = 1'b0;
@@ -66,11 +72,12 @@ module flaro (
     end
   join_none
 
-  // loop delay and the delay stage's tx at the trim code
+  // loop delay and the delay stage's tx at the trim codes
   always @(decided) fork
     begin
       automatic int unsigned this_half = half;
-      automatic real t_swap = t_decision + (a_decays ? p.loop_a[trim] : p.loop_b[trim]) + p.tx[trim];
+      automatic real t_swap = t_decision + (a_decays ? p.loop_a[trim] : p.loop_b[trim])
+                              + flaro_params::tx_at(p, trim, ctrim);
       #(t_swap - $realtime);
       if (this_half == half) swap(t_swap, 1'b0);
     end

@@ -7,7 +7,7 @@ module flaro_check;
   localparam real PERIOD_TOLERANCE = 1e-4;
   localparam real STALL_TOLERANCE = 1e-9;
   localparam real TEST_OFFSET = 5e-3;
-  localparam int DEFAULT_CODE = 8;
+  localparam real SAME_TOLERANCE = 1e-12;
 
   typedef struct {
     real high [CODES];
@@ -44,21 +44,30 @@ module flaro_check;
     return crossing + loop_delay + tx < stall ? crossing + loop_delay + tx : stall;
   endfunction
 
-  // high: arm a decays to arm b's level + offset; low: arm b decays to arm a's level - offset
-  function automatic real high_closed_form(params_t q, int k);
-    return half_closed_form(q.vdd, q.tau_a, q.leak_a, q.start_a, q.loop_a[k], q.tx[k], q.stall,
+  // high: arm a decays to arm b's level + offset; low: arm b decays to arm a's level - offset;
+  // coarse code c scales tau and tx by their tables against the default code
+  function automatic real high_closed_form(params_t q, int k, int c = DEFAULT_CODE);
+    return half_closed_form(q.vdd, q.tau_a * q.coarse_tau_a[c] / q.coarse_tau_a[DEFAULT_CODE], q.leak_a, q.start_a,
+                            q.loop_a[k], q.tx[k] * q.coarse_tx[c] / q.coarse_tx[DEFAULT_CODE], q.stall,
                             q.ratio_b[k] * q.vdd + q.offset);
   endfunction
 
-  function automatic real low_closed_form(params_t q, int k);
-    return half_closed_form(q.vdd, q.tau_b, q.leak_b, q.start_b, q.loop_b[k], q.tx[k], q.stall,
+  function automatic real low_closed_form(params_t q, int k, int c = DEFAULT_CODE);
+    return half_closed_form(q.vdd, q.tau_b * q.coarse_tau_b[c] / q.coarse_tau_b[DEFAULT_CODE], q.leak_b, q.start_b,
+                            q.loop_b[k], q.tx[k] * q.coarse_tx[c] / q.coarse_tx[DEFAULT_CODE], q.stall,
                             q.ratio_a[k] * q.vdd - q.offset);
   endfunction
 
   task automatic run_codes(params_t q, output run_t r);
     p = q;
     for (int k = 0; k < CODES; k++)
-      meter.measure(k, r.high[k], r.low[k], r.high_forced[k], r.low_forced[k]);
+      meter.measure(k, DEFAULT_CODE, r.high[k], r.low[k], r.high_forced[k], r.low_forced[k]);
+  endtask
+
+  task automatic run_coarse(params_t q, output run_t r);
+    p = q;
+    for (int c = 0; c < CODES; c++)
+      meter.measure(DEFAULT_CODE, c, r.high[c], r.low[c], r.high_forced[c], r.low_forced[c]);
   endtask
 
   task automatic check_closed_form(run_t r);
@@ -150,13 +159,59 @@ module flaro_check;
     $display("trim_step_pct = %.6f", 100 * step_max);
   endtask
 
+  // every coarse code at the default fine code against the closed form, the default coarse code
+  // against the fine run, and the frequency against the order of the coarse tables
+  task automatic check_coarse(run_t fine, run_t r);
+    real period;
+    real expected;
+    real worst = 0;
+    real f [CODES];
+    bit falls;
+    bit rises;
+    int ordered = 0;
+    for (int c = 0; c < CODES; c++) begin
+      expect_that(!(r.high_forced[c] && r.low_forced[c]),
+                  $sformatf("coarse code %0d never crosses, the stall timer forced every swap", c));
+      period = r.high[c] + r.low[c];
+      expected = high_closed_form(given, DEFAULT_CODE, c) + low_closed_form(given, DEFAULT_CODE, c);
+      expect_that(magnitude(period / expected - 1) <= PERIOD_TOLERANCE,
+                  $sformatf("coarse code %0d: period %.9e s against %.9e s from the closed form", c, period, expected));
+      expect_that(magnitude(r.high[c] - high_closed_form(given, DEFAULT_CODE, c)) <= PERIOD_TOLERANCE * expected,
+                  $sformatf("coarse code %0d: high time %.9e s against %.9e s from the closed form", c, r.high[c],
+                            high_closed_form(given, DEFAULT_CODE, c)));
+      expect_that(magnitude(r.low[c] - low_closed_form(given, DEFAULT_CODE, c)) <= PERIOD_TOLERANCE * expected,
+                  $sformatf("coarse code %0d: low time %.9e s against %.9e s from the closed form", c, r.low[c],
+                            low_closed_form(given, DEFAULT_CODE, c)));
+      if (magnitude(period / expected - 1) > worst) worst = magnitude(period / expected - 1);
+      f[c] = 1 / period;
+    end
+    // the runs start at other times, so the edges' rounding differs in the last digits
+    expect_that(magnitude(r.high[DEFAULT_CODE] - fine.high[DEFAULT_CODE]) <= SAME_TOLERANCE * r.high[DEFAULT_CODE]
+                && magnitude(r.low[DEFAULT_CODE] - fine.low[DEFAULT_CODE]) <= SAME_TOLERANCE * r.low[DEFAULT_CODE],
+                $sformatf("the default coarse code gives %.9e + %.9e s against %.9e + %.9e s at the default fine code",
+                          r.high[DEFAULT_CODE], r.low[DEFAULT_CODE], fine.high[DEFAULT_CODE], fine.low[DEFAULT_CODE]));
+    for (int c = 0; c + 1 < CODES; c++) begin
+      falls = given.coarse_tau_a[c + 1] < given.coarse_tau_a[c] && given.coarse_tau_b[c + 1] < given.coarse_tau_b[c]
+              && given.coarse_tx[c + 1] <= given.coarse_tx[c];
+      rises = given.coarse_tau_a[c + 1] > given.coarse_tau_a[c] && given.coarse_tau_b[c + 1] > given.coarse_tau_b[c]
+              && given.coarse_tx[c + 1] >= given.coarse_tx[c];
+      if (falls) expect_that(f[c + 1] > f[c], $sformatf("coarse codes %0d to %0d: tau and tx fall, frequency does not rise", c, c + 1));
+      if (rises) expect_that(f[c + 1] < f[c], $sformatf("coarse codes %0d to %0d: tau and tx rise, frequency does not fall", c, c + 1));
+      if (falls || rises) ordered++;
+    end
+    expect_that(ordered > 0, "no pair of coarse codes in which tau of both arms and tx move the same way");
+    $display("coarse_error_max = %.3e", worst);
+    $display("coarse_low_pct = %.6f", 100 * (f[0] / f[DEFAULT_CODE] - 1));
+    $display("coarse_high_pct = %.6f", 100 * (f[CODES - 1] / f[DEFAULT_CODE] - 1));
+  endtask
+
   task automatic expect_halves(params_t q, string what, bit high_stalls, bit low_stalls);
     real high;
     real low;
     logic high_forced;
     logic low_forced;
     p = q;
-    meter.measure(DEFAULT_CODE, high, low, high_forced, low_forced);
+    meter.measure(DEFAULT_CODE, DEFAULT_CODE, high, low, high_forced, low_forced);
     if (high_stalls)
       expect_that(high_forced && magnitude(high - q.stall) <= STALL_TOLERANCE * q.stall,
                   $sformatf("%s: high time %.9e s, forced %0d, against a forced swap at the stall time %.9e s",
@@ -229,12 +284,15 @@ module flaro_check;
   initial begin
     string file;
     run_t r;
+    run_t rc;
     $c("Verilated::threadContextp()->quiet(true);");
     if (!$value$plusargs("params=%s", file)) $fatal(1, "flaro_check: no parameter file, run with +params=FILE");
     given = read(file);
     run_codes(given, r);
     check_closed_form(r);
     check_order(r);
+    run_coarse(given, rc);
+    check_coarse(r, rc);
     check_offset();
     check_stall();
     $display("flaro_check: %0d checks passed on %s", checks, file);

@@ -6,33 +6,36 @@ module flaro_meter (
 
   localparam int PERIODS = 4;
 
-  logic por = 1'b1;
+  logic run = 1'b0;
   logic [3:0] trim = 4'd0;
+  logic [3:0] ctrim = 4'(flaro_params::DEFAULT_CODE);
   logic clk;
+  logic por;
   real t_clk;
   logic forced;
   real edge_time [2 * PERIODS + 1];
   logic edge_forced [2 * PERIODS + 1];
   int edges = 0;
 
-  flaro dut (.p, .por, .trim, .clk, .t_clk, .forced);
+  flaro dut (.p, .run, .trim, .ctrim, .clk, .por, .t_clk, .forced);
 
   always @(clk) begin
-    if (!por && edges < 2 * PERIODS + 1) begin
+    if (run && edges < 2 * PERIODS + 1) begin
       edge_time[edges] = t_clk;
       edge_forced[edges] = forced;
       edges++;
     end
   end
 
-  // one code from the power-on clear; the last of the periods is measured
-  task automatic measure(input int code, output real high, output real low,
+  // one pair of codes from the power-on clear; the last of the periods is measured
+  task automatic measure(input int code, input int coarse, output real high, output real low,
                          output logic high_forced, output logic low_forced);
-    por = 1'b1;
+    run = 1'b0;
     trim = 4'(code);
+    ctrim = 4'(coarse);
     #1e-6;
     edges = 0;
-    por = 1'b0;
+    run = 1'b1;
     wait (edges == 2 * PERIODS + 1);
     high = edge_time[2 * PERIODS - 1] - edge_time[2 * PERIODS - 2];
     low = edge_time[2 * PERIODS] - edge_time[2 * PERIODS - 1];
@@ -41,6 +44,6 @@ module flaro_meter (
   endtask
 
   task automatic stop();
-    por = 1'b1;
+    run = 1'b0;
   endtask
 endmodule

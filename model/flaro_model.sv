@@ -8,6 +8,15 @@ module flaro_model;
   flaro_meter meter (.p);
   bit done = 1'b0;
 
+  function automatic void report(string what, int code, real high, real low, logic high_forced, logic low_forced);
+    if (high_forced && low_forced)
+      $fatal(1, "flaro_model: %s %0d never crosses, the stall timer forced every swap", what, code);
+    if (high_forced || low_forced)
+      $fwrite(STDERR, "flaro_model: %s %0d: the stall timer forced the %s half\n", what, code,
+              high_forced ? "high" : "low");
+    $display("%s %0d period_s %.12e high_s %.12e low_s %.12e", what, code, high + low, high, low);
+  endfunction
+
   initial begin
     string file;
     real high;
@@ -19,13 +28,12 @@ module flaro_model;
     if (!$value$plusargs("params=%s", file)) $fatal(1, "flaro_model: no parameter file, run with +params=FILE");
     p = flaro_params::read(file);
     for (int code = 0; code < flaro_params::CODES; code++) begin
-      meter.measure(code, high, low, high_forced, low_forced);
-      if (high_forced && low_forced)
-        $fatal(1, "flaro_model: code %0d never crosses, the stall timer forced every swap", code);
-      if (high_forced || low_forced)
-        $fwrite(STDERR, "flaro_model: code %0d: the stall timer forced the %s half\n", code,
-                high_forced ? "high" : "low");
-      $display("code %0d period_s %.12e high_s %.12e low_s %.12e", code, high + low, high, low);
+      meter.measure(code, flaro_params::DEFAULT_CODE, high, low, high_forced, low_forced);
+      report("code", code, high, low, high_forced, low_forced);
+    end
+    for (int coarse = 0; coarse < flaro_params::CODES; coarse++) begin
+      meter.measure(flaro_params::DEFAULT_CODE, coarse, high, low, high_forced, low_forced);
+      report("coarse", coarse, high, low, high_forced, low_forced);
     end
     $display("model done");
     // the run ends when the stopped loop has no events left; $finish would print to stdout

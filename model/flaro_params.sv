@@ -3,6 +3,7 @@ package flaro_params;
   timeprecision 1fs;
 
   localparam int CODES = 16;
+  localparam int DEFAULT_CODE = 8;
   localparam real NEVER = 1.0e30;
 
   typedef struct {
@@ -20,10 +21,14 @@ package flaro_params;
     real ratio_a [CODES];
     real ratio_b [CODES];
     real tx [CODES];
+    real coarse_tau_a [CODES];
+    real coarse_tau_b [CODES];
+    real coarse_tx [CODES];
   } params_t;
 
-  localparam string KEYS [14] = '{"vdd", "tau_a", "tau_b", "leak_a", "leak_b", "start_a", "start_b",
-                                  "offset", "loop_a", "loop_b", "stall", "ratio_a", "ratio_b", "tx"};
+  localparam string KEYS [17] = '{"vdd", "tau_a", "tau_b", "leak_a", "leak_b", "start_a", "start_b",
+                                  "offset", "loop_a", "loop_b", "stall", "ratio_a", "ratio_b", "tx",
+                                  "coarse_tau_a", "coarse_tau_b", "coarse_tx"};
 
   function automatic bit is_digit(byte c);
     return c >= "0" && c <= "9";
@@ -68,7 +73,8 @@ package flaro_params;
   endfunction
 
   function automatic int count_of(string key);
-    return key == "loop_a" || key == "loop_b" || key == "ratio_a" || key == "ratio_b" || key == "tx" ? CODES : 1;
+    return key == "loop_a" || key == "loop_b" || key == "ratio_a" || key == "ratio_b" || key == "tx"
+           || key == "coarse_tau_a" || key == "coarse_tau_b" || key == "coarse_tx" ? CODES : 1;
   endfunction
 
   function automatic bit known(string key);
@@ -92,6 +98,9 @@ package flaro_params;
       "ratio_a": p.ratio_a[index] = value;
       "ratio_b": p.ratio_b[index] = value;
       "tx":      p.tx[index] = value;
+      "coarse_tau_a": p.coarse_tau_a[index] = value;
+      "coarse_tau_b": p.coarse_tau_b[index] = value;
+      "coarse_tx":    p.coarse_tx[index] = value;
       default:   $fatal(1, "flaro_params: no field for key %s", key);
     endcase
   endfunction
@@ -113,7 +122,27 @@ package flaro_params;
       require(p.ratio_b[k] > 0 && p.ratio_b[k] < 1, file,
               $sformatf("ratio_b at code %0d is %g, not between 0 and 1", k, p.ratio_b[k]));
       require(p.tx[k] >= 0, file, $sformatf("tx at code %0d is %g, negative", k, p.tx[k]));
+      require(p.coarse_tau_a[k] > 0, file,
+              $sformatf("coarse_tau_a at coarse code %0d is %g, not positive", k, p.coarse_tau_a[k]));
+      require(p.coarse_tau_b[k] > 0, file,
+              $sformatf("coarse_tau_b at coarse code %0d is %g, not positive", k, p.coarse_tau_b[k]));
+      require(p.coarse_tx[k] > 0, file,
+              $sformatf("coarse_tx at coarse code %0d is %g, not positive", k, p.coarse_tx[k]));
     end
+  endfunction
+
+  // The coarse code scales each arm's tau and the delay stage's tx by the ratio of its measured
+  // table to the default code's; the ratio is taken first, so that the default code is exact.
+  function automatic real tau_a_at(params_t p, logic [3:0] ctrim);
+    return p.tau_a * (p.coarse_tau_a[ctrim] / p.coarse_tau_a[DEFAULT_CODE]);
+  endfunction
+
+  function automatic real tau_b_at(params_t p, logic [3:0] ctrim);
+    return p.tau_b * (p.coarse_tau_b[ctrim] / p.coarse_tau_b[DEFAULT_CODE]);
+  endfunction
+
+  function automatic real tx_at(params_t p, logic [3:0] trim, logic [3:0] ctrim);
+    return p.tx[trim] * (p.coarse_tx[ctrim] / p.coarse_tx[DEFAULT_CODE]);
   endfunction
 
   // a missing, repeated or unknown key, a bad number or a wrong count stops the run

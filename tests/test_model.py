@@ -10,8 +10,9 @@ ROOT = os.path.join(HERE, '..')
 CASES = os.path.join(HERE, 'cases')
 MODEL = os.path.join(ROOT, 'build', 'model', 'flaro_model')
 CHECK = os.path.join(ROOT, 'build', 'model', 'flaro_check')
-LINE = re.compile(r'code (\d+) period_s (\S+) high_s (\S+) low_s (\S+)$')
+LINE = re.compile(r'(code|coarse) (\d+) period_s (\S+) high_s (\S+) low_s (\S+)$')
 TABLES = ('loop_a', 'loop_b', 'ratio_a', 'ratio_b', 'tx')
+COARSE_TABLES = ('coarse_tau_a', 'coarse_tau_b', 'coarse_tx')
 
 GARBLED = {
     'model_missing_key.txt': 'key leak_b missing',
@@ -23,6 +24,10 @@ GARBLED = {
     'model_negative_tx.txt': 'tx at code 15 is -8.49e-07, negative',
     'model_zero_tau.txt': 'tau_a 0 is not positive',
     'model_never_crosses.txt': 'code 0 never crosses',
+    'model_missing_coarse.txt': 'key coarse_tx missing',
+    'model_bad_coarse.txt': "value '1.2.5e-05' of coarse_tau_b is not a number",
+    'model_zero_coarse.txt': 'coarse_tau_a at coarse code 15 is 0, not positive',
+    'model_short_coarse.txt': 'key coarse_tau_b takes 16 value(s), found 15',
 }
 
 
@@ -44,41 +49,48 @@ def read_params(path):
             if not words or words[0].startswith('#'):
                 continue
             values = [float(w) for w in words[1:]]
-            params[words[0]] = values if words[0] in TABLES else values[0]
+            params[words[0]] = values if words[0] in TABLES + COARSE_TABLES else values[0]
     return params
 
 
 def write_params(path, params):
     with open(path, 'w') as f:
         for key, value in params.items():
-            values = value if key in TABLES else [value]
+            values = value if key in TABLES + COARSE_TABLES else [value]
             f.write(key + ' ' + ' '.join(repr(v) for v in values) + '\n')
 
 
-def model_output(params):
+def model_output(params, kind='code'):
+    """The model's 16 lines of one kind (fine codes at coarse code 1000, or coarse codes at fine code
+    1000) as (period, high, low)."""
     result = run(MODEL, params)
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
     assert lines[-1] == 'model done'
     rows = [LINE.match(line) for line in lines[:-1]]
-    assert all(rows) and len(rows) == 16, result.stdout
+    assert all(rows) and len(rows) == 32, result.stdout
+    assert [row.group(1) for row in rows] == ['code'] * 16 + ['coarse'] * 16
     for row in rows:
-        for number in row.groups()[1:]:
+        for number in row.groups()[2:]:
             assert len(re.sub(r'[^0-9]', '', number.split('e')[0]).lstrip('0')) >= 9, number
-    assert [int(row.group(1)) for row in rows] == list(range(16))
-    return [tuple(float(row.group(i)) for i in (2, 3, 4)) for row in rows]
+    rows = [row for row in rows if row.group(1) == kind]
+    assert [int(row.group(2)) for row in rows] == list(range(16))
+    return [tuple(float(row.group(i)) for i in (3, 4, 5)) for row in rows]
 
 
 def half(vdd, tau, leak, start, loop, tx, threshold):
     return start + tau * math.log((vdd - leak) / (threshold - leak)) + loop + tx
 
 
-def closed_form(p, code, tau_swapped=False, offset_sign=1):
+def closed_form(p, code, tau_swapped=False, offset_sign=1, coarse=8):
     tau_a, tau_b = (p['tau_b'], p['tau_a']) if tau_swapped else (p['tau_a'], p['tau_b'])
+    tau_a *= p['coarse_tau_a'][coarse] / p['coarse_tau_a'][8]
+    tau_b *= p['coarse_tau_b'][coarse] / p['coarse_tau_b'][8]
+    tx = p['tx'][code] * p['coarse_tx'][coarse] / p['coarse_tx'][8]
     offset = offset_sign * p['offset']
-    high = half(p['vdd'], tau_a, p['leak_a'], p['start_a'], p['loop_a'][code], p['tx'][code],
+    high = half(p['vdd'], tau_a, p['leak_a'], p['start_a'], p['loop_a'][code], tx,
                 p['ratio_b'][code] * p['vdd'] + offset)
-    low = half(p['vdd'], tau_b, p['leak_b'], p['start_b'], p['loop_b'][code], p['tx'][code],
+    low = half(p['vdd'], tau_b, p['leak_b'], p['start_b'], p['loop_b'][code], tx,
                p['ratio_a'][code] * p['vdd'] - offset)
     return high + low, high, low
 
@@ -96,6 +108,67 @@ def test_periods_match_closed_form(name):
     for code, measured in enumerate(model_output(case(name))):
         for got, expected in zip(measured, closed_form(p, code)):
             assert got == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize('name', ['model_nominal.txt', 'model_offset.txt'])
+def test_coarse_periods_match_closed_form(name):
+    p = read_params(case(name))
+    fine = model_output(case(name))
+    coarse = model_output(case(name), 'coarse')
+    for code, measured in enumerate(coarse):
+        for got, expected in zip(measured, closed_form(p, 8, coarse=code)):
+            assert got == pytest.approx(expected, rel=1e-6, abs=0)
+    # the default coarse code gives the default fine code's figures exactly
+    assert coarse[8] == fine[8]
+    # code 0000 lengthens the period by about its tables' 1.4 and code 1111 shortens it by about 0.65
+    assert coarse[0][0] / coarse[8][0] == pytest.approx(1.4, abs=0.03)
+    assert coarse[15][0] / coarse[8][0] == pytest.approx(0.65, abs=0.03)
+
+
+def test_coarse_tables_act_on_their_own_arm(tmp_path):
+    """Arm a's table shorter than arm b's at the low codes and longer at the high codes, then the
+    tables exchanged: each arm's half follows its own table."""
+    p = read_params(case('model_nominal.txt'))
+    law = [1 + 0.05 * (8 - k) for k in range(16)]
+    steep = [1 + 0.06 * (8 - k) for k in range(16)]
+    for first, second in ((law, steep), (steep, law)):
+        tables = dict(p, coarse_tau_a=[1.2e-5 * x for x in first], coarse_tau_b=[1.25e-5 * x for x in second])
+        write_params(tmp_path / 'tables.txt', tables)
+        coarse = model_output(str(tmp_path / 'tables.txt'), 'coarse')
+        for code in (0, 3, 12, 15):
+            _, high, low = coarse[code]
+            _, high_8, low_8 = coarse[8]
+            assert high == pytest.approx(closed_form(tables, 8, coarse=code)[1], rel=1e-6, abs=0)
+            assert low == pytest.approx(closed_form(tables, 8, coarse=code)[2], rel=1e-6, abs=0)
+            # the steeper table moves its arm's half further from code 1000
+            steeper_high = abs(high / high_8 - 1) > abs(low / low_8 - 1)
+            assert steeper_high == (first is steep)
+
+
+def test_coarse_frequency_follows_the_tables_both_ways(tmp_path):
+    p = read_params(case('model_nominal.txt'))
+    rising = [period for period, _, _ in model_output(case('model_nominal.txt'), 'coarse')]
+    assert all(later < earlier for earlier, later in zip(rising, rising[1:]))
+    reversed_tables = dict(p, **{key: p[key][::-1] for key in COARSE_TABLES})
+    write_params(tmp_path / 'reversed.txt', reversed_tables)
+    falling = [period for period, _, _ in model_output(str(tmp_path / 'reversed.txt'), 'coarse')]
+    assert all(later > earlier for earlier, later in zip(falling, falling[1:]))
+    assert falling[8] == pytest.approx(rising[8], rel=1e-12)
+    result = run(CHECK, str(tmp_path / 'reversed.txt'))
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_coarse_tx_scales_the_delay_stage_alone(tmp_path):
+    p = read_params(case('model_nominal.txt'))
+    doubled = dict(p, coarse_tx=[2 * x if k == 3 else x for k, x in enumerate(p['coarse_tx'])])
+    write_params(tmp_path / 'doubled.txt', doubled)
+    before = model_output(case('model_nominal.txt'), 'coarse')
+    after = model_output(str(tmp_path / 'doubled.txt'), 'coarse')
+    added = p['tx'][8] * p['coarse_tx'][3] / p['coarse_tx'][8]
+    assert after[3][1] - before[3][1] == pytest.approx(added, rel=1e-6)
+    assert after[3][2] - before[3][2] == pytest.approx(added, rel=1e-6)
+    for code in set(range(16)) - {3}:
+        assert after[code] == before[code]
 
 
 def test_closed_form_tells_swaps_apart():
