@@ -6,7 +6,7 @@ BENCH ?= osc
 CORNER ?= tt
 
 CROSSINGS := slow_cold_passive_low,fast_hot_passive_high,fast_hot_low_supply
-CROSSING_BENCHES := osc startup drift supply trim buffer share ramp delay reference comparator coarse
+CROSSING_BENCHES := osc startup drift supply trim buffer share ramp delay reference comparator model
 SEARCH_CORNERS := tt,tt_passive_low,tt_passive_high
 TRIMMED_CROSSINGS := ss_passive_low,ss_passive_high,ff_passive_low,ff_passive_high
 CORE_CELLS := flaro_rd flaro_tsw_n flaro_tsw_p flaro_leakamp flaro_share
@@ -23,7 +23,7 @@ PASSIVE_CORNERS := tt,tt_passive_low,tt_passive_high
 MODEL_CODES ?= build/signoff/flaro/spec/model/tt/model_codes.txt
 STARTUP_WAVE ?= build/signoff/flaro/spec/startup/tt/osc.txt
 
-.PHONY: netlists layout picture model sim test signoff check stall crossings search clean
+.PHONY: netlists layout picture model sim test signoff check stall crossings search logic_params clean
 .PHONY: temperature supply_sweep trim_sweep bias_sweep passives plots
 
 netlists: $(NETLISTS) build/layout/flaro_core.spice
@@ -95,6 +95,17 @@ search: netlists layout
 	signoff sim crossings/flaro.toml search --corner $(SEARCH_CORNERS) --samples 0 -j 3 --out build/search
 	python3 benches/search.py collect build/search > build/trim_codes.txt
 	mv build/trim_codes.txt benches/trim_codes.txt
+
+# the model's parameter files at the sign-off corners, which the logic bench reads; the model bench
+# runs two simulations at a time itself
+logic_params: netlists layout model
+	signoff sim signoff/flaro.toml model --corner $(SWEEP_CORNERS) --samples 0 -j 1 --out build/logic_params
+	for corner in $$(echo $(SWEEP_CORNERS) | tr , ' '); do \
+	    file=tests/cases/model_$$corner.txt; \
+	    { echo "# written by make logic_params from the model bench at $$corner"; \
+	      cat build/logic_params/spec/model/$$corner/model_parameters.txt; } > $$file.new \
+	    && mv $$file.new $$file || { rm -f $$file.new; exit 1; }; \
+	done
 
 # datasheet sweeps
 # signoff sim exits 1 when a row is missed at a swept point, which is expected away from the

@@ -1,8 +1,9 @@
-flaro core decay time of each arm at every coarse code
+flaro core decay time of each arm at one coarse code
 .include ../build/xschem/flaro_bias.spice
 .include ../build/xschem/flaro_comp.spice
 .option num_threads=1
 .param code=8 edge=20n
+@parameters@
 
 vsup vdd 0 {vdd}
 .include bias.inc
@@ -10,9 +11,9 @@ xbias vdd 0 ibias pbias flaro_bias
 .include trim_pins.inc
 
 * phases as the toggle makes them, through its driver resistance: both arms precharge until 2 us,
-* then arm a decays in phases 1 and 3 and arm b in phases 2 and 4, each phase long enough for the
-* slowest coarse code at slow_cold, with 0.2 us of non-overlap
-.param half=40u sa1=2.2u ea1={sa1+half} sb1={ea1+0.2u} eb1={sb1+half} sa2={eb1+0.2u} ea2={sa2+half} sb2={ea2+0.2u} eb2={sb2+half}
+* then arm a decays in phases 1 and 3 and arm b in phases 2 and 4, each phase half long, with 0.2 us
+* of non-overlap
+.param sa1=2.2u ea1={sa1+half} sb1={ea1+0.2u} eb1={sb1+half} sa2={eb1+0.2u} ea2={sa2+half} sb2={ea2+0.2u} eb2={sb2+half}
 vph1 ph1s 0 pwl(0 0 {sa1} 0 {sa1+edge} {vdd} {ea1} {vdd} {ea1+edge} 0 {sa2} 0 {sa2+edge} {vdd} {ea2} {vdd} {ea2+edge} 0)
 vph2 ph2s 0 pwl(0 0 {sb1} 0 {sb1+edge} {vdd} {eb1} {vdd} {eb1+edge} 0 {sb2} 0 {sb2+edge} {vdd} {eb2} {vdd} {eb2+edge} 0)
 vpre1 pre1s 0 pwl(0 {vdd} {ea1} {vdd} {ea1+edge} 0 {sa2} 0 {sa2+edge} {vdd} {ea2} {vdd} {ea2+edge} 0)
@@ -46,13 +47,6 @@ cwpbias pbias 0 20f
 
 .control
 save voa vob ph1 ph2 vdd
-let coarse_code = 0
-while coarse_code < 16
-  alterparam coarse = $&coarse_code
-  reset
-  tran 10n 165u
-  wrdata coarse_core_{$&coarse_code}.txt v(voa) v(vob) v(ph1) v(ph2) v(vdd)
-  let coarse_code = coarse_code + 1
-end
+@runs@
 .endc
 .end

@@ -231,11 +231,25 @@ def coarse_steps(times):
     return [100 * (low / high - 1) for low, high in zip(times, times[1:])]
 
 
-def coarse(folder):
-    low, default, high = (frequency(os.path.join(folder, f'coarse_{code}.txt')) for code in ('0000', '1000', '1111'))
-    paths = [os.path.join(folder, f'coarse_core_{code}.txt') for code in range(16)]
-    decays = [sum(decay_times(path)) for path in paths]
-    taus = [sum(decay_shapes(path)) / 2 for path in paths]
+def coarse_core(folder):
+    """Each arm's decay time and fitted time constant at every coarse code, in the order of the codes."""
+    result = {'decay_a': [], 'decay_b': [], 'tau_a': [], 'tau_b': []}
+    for code in range(16):
+        path = os.path.join(folder, f'coarse_core_{code}.txt')
+        for arm, decay, tau in zip('ab', decay_times(path), decay_shapes(path)):
+            result[f'decay_{arm}'].append(decay)
+            result[f'tau_{arm}'].append(tau)
+    return result
+
+
+def coarse(folder, default, core):
+    """Coarse range of the whole circuit against its frequency at coarse code 1000 (default, in kHz),
+    and the steps of the core's decay times and mean time constants over the coarse codes."""
+    low, high = (frequency(os.path.join(folder, f'coarse_{code}.txt')) for code in ('0000', '1111'))
+    decays = [a + b for a, b in zip(core['decay_a'], core['decay_b'])]
+    taus = [(a + b) / 2 for a, b in zip(core['tau_a'], core['tau_b'])]
+    if len(taus) != 16:
+        raise MeasureError(f'{len(taus)} coarse codes of the core, expected 16')
     steps = coarse_steps(taus)
     return [('low_pct', 100 * (low / default - 1)), ('high_pct', 100 * (high / default - 1)),
             ('tau_0000_us', 1e6 * taus[0]), ('tau_1000_us', 1e6 * taus[8]), ('tau_1111_us', 1e6 * taus[15]),
@@ -301,6 +315,15 @@ def delay_codes(folder):
     for window in range(16):
         tx[(window + 8) % 16] = sum(codes[4 * window:4 * window + 4]) / 4
     return tx, period
+
+
+def coarse_delays(folder):
+    """tx at each coarse code, window k holding code k. The stage's reference settles over about a
+    period after each step of its resistor, so each window's last rising and falling edges count."""
+    codes, _ = delays(os.path.join(folder, 'delay_coarse.txt'))
+    if len(codes) != 64:
+        raise MeasureError(f'delay_coarse.txt: {len(codes)} input edges, expected 64')
+    return [(codes[4 * window + 2] + codes[4 * window + 3]) / 2 for window in range(16)]
 
 
 def delay(folder):
@@ -464,7 +487,7 @@ def command(name, main, *args):
 
 BENCHES = {'osc': osc, 'ramp': ramp, 'startup': startup, 'drift': drift, 'supply': supply, 'trim': trim, 'share': share,
            'delay': delay, 'delay_temp': delay_temp, 'reference': reference,
-           'phases': phases, 'jitter': jitter, 'coarse': coarse}
+           'phases': phases, 'jitter': jitter}
 
 
 def main(argv):

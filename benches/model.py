@@ -1,7 +1,10 @@
+import heapq
+import itertools
 import math
 import os
 import re
 import subprocess
+import threading
 
 import measure
 from measure import LEVELS, MeasureError, crossings, decay_fit, load
@@ -18,6 +21,14 @@ START = 20e-6
 STEP = 100e-9
 # gap between phases in the first pass, near the toggle's
 GAP = 10e-9
+# simulations at once: the chain of core, loop and core again takes about half the bench's work
+JOBS = 2
+# whole-circuit runs at coarse codes 0000 and 1111; code 0000 runs longer, since its period is up to
+# 55 us with fast transistors at 85 C and high passives
+WHOLE = {0: 320e-6, 15: 160e-6}
+# each phase of the coarse core runs lasts the first pass's time to the lowest fit level at code 1000,
+# scaled by 1 + 0.05·(8 - k) with a tenth to spare, and 1 us more
+COARSE_SPARE = 1.1
 
 
 def deck(template, header, netlist, replace=None):
@@ -44,16 +55,93 @@ def deck(template, header, netlist, replace=None):
     return text
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, started=None):
     path = os.path.join(folder, f'{name}.sp')
     with open(path, 'w') as f:
         f.write(text)
     with open(os.path.join(folder, f'{name}.log'), 'w') as log:
-        result = subprocess.run(['ngspice', '-b', path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasureError(f'{name}: ngspice exited with {result.returncode}')
+        process = subprocess.Popen(['ngspice', '-b', path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        if started is not None:
+            started(process)
+        status = process.wait()
+    if status != 0:
+        raise MeasureError(f'{name}: ngspice exited with {status}')
     with open(os.path.join(folder, f'{name}.log')) as f:
         return f.read()
+
+
+class Done:
+    def __init__(self):
+        self.event = threading.Event()
+        self.log = None
+        self.error = None
+
+    def result(self):
+        self.event.wait()
+        if self.error is not None:
+            raise self.error
+        return self.log
+
+
+class Simulations:
+    """Runs the bench's simulations, JOBS at a time, lowest priority number first and in the order given
+    within one priority. Leaving it stops every simulation still running or waiting."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.waiting = []
+        self.order = itertools.count()
+        self.running = set()
+        self.lock = threading.Condition()
+        self.closed = False
+        self.workers = [threading.Thread(target=self.work, daemon=True) for _ in range(JOBS)]
+        for worker in self.workers:
+            worker.start()
+
+    def submit(self, name, text, priority):
+        done = Done()
+        with self.lock:
+            heapq.heappush(self.waiting, (priority, next(self.order), name, text, done))
+            self.lock.notify()
+        return done
+
+    def work(self):
+        while True:
+            with self.lock:
+                while not self.waiting and not self.closed:
+                    self.lock.wait()
+                if self.closed:
+                    return
+                _, _, name, text, done = heapq.heappop(self.waiting)
+            try:
+                done.log = simulate(self.folder, name, text, self.started)
+            except Exception as error:
+                done.error = error
+            done.event.set()
+
+    def started(self, process):
+        with self.lock:
+            self.running.add(process)
+            if self.closed:
+                process.kill()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        with self.lock:
+            self.closed = True
+            self.lock.notify_all()
+            for process in self.running:
+                if process.poll() is None:
+                    process.kill()
+        for worker in self.workers:
+            worker.join()
+        return False
+
+
+def wait(runs):
+    return [run.result() for run in runs]
 
 
 def after(edges, start, sense):
@@ -105,9 +193,25 @@ def core_run(code, first, second, gaps, name):
             'runs': f'tran 10n {stop:.6e} {release - 2e-6:.6e}\nwrdata {name}_{code} v(voa) v(vob) v(ph1) v(ph2) v(vdd)'}
 
 
-def run_core(folder, header, netlist, halves, gaps, name):
-    for code, (first, second) in enumerate(halves):
-        simulate(folder, f'{name}_{code}', deck('model_core.sp', header, netlist, core_run(code, first, second, gaps, name)))
+def run_core(runs, header, netlist, halves, gaps, name):
+    return [runs.submit(f'{name}_{code}', deck('model_core.sp', header, netlist, core_run(code, first, second, gaps, name)), 0)
+            for code, (first, second) in enumerate(halves)]
+
+
+def coarse_run(code, half):
+    """Parameters and control lines that run the coarse core bench at one coarse code with phases half long."""
+    stop = 2.2e-6 + 4 * half + 0.8e-6
+    return {'parameters': f'.param half={half:.6e}',
+            'runs': f'alterparam coarse={code}\nreset\ntran 10n {stop:.6e}\n'
+                    f'wrdata coarse_core_{code}.txt v(voa) v(vob) v(ph1) v(ph2) v(vdd)'}
+
+
+def coarse_halves(core):
+    """Phase length of the coarse core runs at each coarse code, from the decay of the slower arm at code 1000."""
+    supply = core['vdd']
+    lowest = max(decay_time(core[f'tau_{arm}'], core[f'leak_{arm}'], core[f'start_{arm}'], supply, LEVELS[-1] * supply)
+                 for arm in 'ab')
+    return [COARSE_SPARE * (1 + 0.05 * (8 - code)) * lowest + 1e-6 for code in range(16)]
 
 
 def core_parameters(folder, name='core', leak=None):
@@ -207,8 +311,8 @@ def falling_slope(time, value, t, what):
     return slope
 
 
-def write_inputs(folder, points):
-    with open(os.path.join(folder, 'inputs.inc'), 'w') as f:
+def write_inputs(folder, points, name):
+    with open(os.path.join(folder, name), 'w') as f:
         f.write(pwl('vsrca', 'srca', points['a']) + pwl('vsrcb', 'srcb', points['b']))
 
 
@@ -261,14 +365,15 @@ def comparator_delays(folder, codes):
     return result
 
 
-def model_periods(text):
+def model_periods(text, kind='code'):
+    """The model's 16 periods at the fine codes (kind code) or the coarse codes (kind coarse)."""
     periods = {}
     done = False
     for line in text.splitlines():
         words = line.split()
         if words == ['model', 'done']:
             done = True
-        elif words and words[0] == 'code':
+        elif words and words[0] == kind:
             if len(words) != 8 or words[2::2] != ['period_s', 'high_s', 'low_s']:
                 raise MeasureError(f'model output: unreadable line {line!r}')
             try:
@@ -279,7 +384,8 @@ def model_periods(text):
                 raise MeasureError(f'model output: bad line {line!r}')
             periods[code] = period
     if not done or sorted(periods) != list(range(16)):
-        raise MeasureError(f'model output: {len(periods)} codes, done {done}')
+        names = 'codes' if kind == 'code' else 'coarse codes'
+        raise MeasureError(f'model output: {len(periods)} {names}, done {done}')
     return [periods[code] for code in range(16)]
 
 
@@ -292,7 +398,7 @@ def parameter_file(values):
     lines = []
     for key in ('vdd', 'tau_a', 'tau_b', 'leak_a', 'leak_b', 'start_a', 'start_b', 'offset', 'stall'):
         lines.append(f'{key} {values[key]:.9e}')
-    for key in ('loop_a', 'loop_b', 'ratio_a', 'ratio_b', 'tx'):
+    for key in ('loop_a', 'loop_b', 'ratio_a', 'ratio_b', 'tx', 'coarse_tau_a', 'coarse_tau_b', 'coarse_tx'):
         if len(values[key]) != 16:
             raise MeasureError(f'{key}: {len(values[key])} values')
         lines.append(key + ' ' + ' '.join(f'{v:.9e}' for v in values[key]))
@@ -303,52 +409,70 @@ def main():
     folder = os.environ['SIGNOFF_DIR']
     header, netlist = os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST']
     code = 8
+    with Simulations(folder) as runs:
+        # the delay stage and the first pass come first, since the rest of the chain waits on them;
+        # the whole-circuit runs, the timer and the coarse core fill the other slot
+        delay = runs.submit('delay', deck('model_delay.sp', header, netlist), 0)
+        first_pass = run_core(runs, header, netlist, [(25e-6, 25e-6)] * 16, (GAP, GAP), 'long')
+        whole = [runs.submit(f'coarse_{coarse:04b}', deck('coarse.sp', header, netlist,
+                             {'coarse': str(coarse), 'name': f'{coarse:04b}', 'stop': f'{stop:.6e}'}), 1)
+                 for coarse, stop in WHOLE.items()]
+        osc = runs.submit('osc', deck('osc.sp', header, netlist), 1)
+        coarse_delay = runs.submit('coarse_delay', deck('model_coarse_delay.sp', header, netlist), 1)
+        timer = runs.submit('timer', deck('timer.sp', header, netlist), 1)
 
-    # first pass with long phases, for the decay times and the loop bench's inputs
-    run_core(folder, header, netlist, [(25e-6, 25e-6)] * 16, (GAP, GAP), 'long')
-    first = core_parameters(folder, 'long')
-    supply = first['vdd']
+        # first pass with long phases, for the decay times and the loop bench's inputs
+        wait(first_pass)
+        first = core_parameters(folder, 'long')
+        supply = first['vdd']
+        coarse_core = [runs.submit(f'coarse_core_{coarse}', deck('coarse_core.sp', header, netlist, coarse_run(coarse, half)), 1)
+                       for coarse, half in enumerate(coarse_halves(first))]
 
-    simulate(folder, 'offset', deck('model_offset.sp', header, netlist, {'ratio': f'{first["ratio_b"][code]:.6f}'}))
-    comparator_offset = offset(folder)
+        offset_run = runs.submit('offset', deck('model_offset.sp', header, netlist, {'ratio': f'{first["ratio_b"][code]:.6f}'}), 0)
+        points, stop = input_waveforms(first, LOOP_CODES, supply)
+        write_inputs(folder, points, 'loop_inputs.inc')
+        loop_run = runs.submit('loop', deck('model_loop.sp', header, netlist, {'stop': f'{stop:.6e}', 'inputs': 'loop_inputs.inc'}), 0)
+        points, stop = input_waveforms(first, COMPARATOR_CODES, supply)
+        write_inputs(folder, points, 'comparator_inputs.inc')
+        comparator_run = runs.submit('comparator', deck('model_comparator.sp', header, netlist,
+                                                        {'stop': f'{stop:.6e}', 'inputs': 'comparator_inputs.inc'}), 0)
 
-    points, stop = input_waveforms(first, LOOP_CODES, supply)
-    write_inputs(folder, points)
-    simulate(folder, 'loop', deck('model_loop.sp', header, netlist, {'stop': f'{stop:.6e}'}))
-    loops = loop_delays(folder)
+        wait([offset_run, loop_run, comparator_run, delay])
+        comparator_offset = offset(folder)
+        loops = loop_delays(folder)
+        comparator = comparator_delays(folder, COMPARATOR_CODES)
+        tx = measure.delay_codes(folder)[0]
 
-    points, stop = input_waveforms(first, COMPARATOR_CODES, supply)
-    write_inputs(folder, points)
-    simulate(folder, 'comparator', deck('model_comparator.sp', header, netlist, {'stop': f'{stop:.6e}'}))
-    comparator = comparator_delays(folder, COMPARATOR_CODES)
+        # the comparator's own delay at each code, with its offset taken out, on top of the loop at the default code
+        own = {arm: [comparator[arm][k][0] + sign * comparator_offset / comparator[arm][k][1] for k in range(16)]
+               for arm, sign in (('a', 1), ('b', -1))}
+        loop = {arm: [loops[arm][0] + sign * comparator_offset / loops[arm][1] - tx[code] + own[arm][k] - own[arm][code]
+                      for k in range(16)] for arm, sign in (('a', 1), ('b', -1))}
 
-    simulate(folder, 'delay', deck('model_delay.sp', header, netlist))
-    tx = measure.delay_codes(folder)[0]
+        # second pass: each decay phase ends where the loop would end it and the next begins after the
+        # toggle's gap, so that each output node comes to its shared level from the level and after the
+        # time at which it does in the loop; a fifth of its voltage there reaches the shared level
+        gaps = (loops['a'][2], loops['b'][2])
+        halves = [(first['decay_a'][k] + loop['a'][k] + tx[k] - gaps[0], first['decay_b'][k] + loop['b'][k] + tx[k] - gaps[1])
+                  for k in range(16)]
+        wait(run_core(runs, header, netlist, halves, gaps, 'core'))
+        core = core_parameters(folder, 'core', {'a': first['leak_a'], 'b': first['leak_b']})
 
-    # the comparator's own delay at each code, with its offset taken out, on top of the loop at the default code
-    own = {arm: [comparator[arm][k][0] + sign * comparator_offset / comparator[arm][k][1] for k in range(16)]
-           for arm, sign in (('a', 1), ('b', -1))}
-    loop = {arm: [loops[arm][0] + sign * comparator_offset / loops[arm][1] - tx[code] + own[arm][k] - own[arm][code]
-                  for k in range(16)] for arm, sign in (('a', 1), ('b', -1))}
+        log = timer.result()
+        stall = [float(line.split('=')[1]) for line in log.splitlines() if line.startswith('swap_us =')]
+        if len(stall) != 1 or not stall[0] > 0:
+            raise MeasureError('timer: no forced swap')
 
-    # second pass: each decay phase ends where the loop would end it and the next begins after the
-    # toggle's gap, so that each output node comes to its shared level from the level and after the
-    # time at which it does in the loop; a fifth of its voltage there reaches the shared level
-    gaps = (loops['a'][2], loops['b'][2])
-    halves = [(first['decay_a'][k] + loop['a'][k] + tx[k] - gaps[0], first['decay_b'][k] + loop['b'][k] + tx[k] - gaps[1])
-              for k in range(16)]
-    run_core(folder, header, netlist, halves, gaps, 'core')
-    core = core_parameters(folder, 'core', {'a': first['leak_a'], 'b': first['leak_b']})
+        wait([osc, coarse_delay] + whole + coarse_core)
 
-    log = simulate(folder, 'timer', deck('timer.sp', header, netlist))
-    stall = [float(line.split('=')[1]) for line in log.splitlines() if line.startswith('swap_us =')]
-    if len(stall) != 1 or not stall[0] > 0:
-        raise MeasureError('timer: no forced swap')
-
-    simulate(folder, 'osc', deck('osc.sp', header, netlist))
     period = 1e-3 / dict(measure.osc(folder))['freq_khz']
+    coarse_tx = measure.coarse_delays(folder)
+    shapes = measure.coarse_core(folder)
+    coarse_figures = measure.coarse(folder, 1e-3 / period, shapes)
+    whole_periods = [1e-3 / measure.frequency(os.path.join(folder, f'coarse_{coarse:04b}.txt')) for coarse in WHOLE]
 
-    values = dict(core, offset=comparator_offset, tx=tx, stall=1e-6 * stall[0], loop_a=loop['a'], loop_b=loop['b'])
+    values = dict(core, offset=comparator_offset, tx=tx, stall=1e-6 * stall[0], loop_a=loop['a'], loop_b=loop['b'],
+                  coarse_tau_a=shapes['tau_a'], coarse_tau_b=shapes['tau_b'], coarse_tx=coarse_tx)
     path = os.path.join(folder, 'model_parameters.txt')
     with open(path, 'w') as f:
         f.write(parameter_file(values))
@@ -360,6 +484,7 @@ def main():
     if run.returncode != 0:
         raise MeasureError(f'model exited with {run.returncode}: {run.stderr.strip()}')
     periods = model_periods(run.stdout)
+    coarse_periods = model_periods(run.stdout, 'coarse')
 
     figures = [('tau_a_us', 1e6 * values['tau_a']), ('tau_b_us', 1e6 * values['tau_b']),
                ('leak_a_mv', 1e3 * values['leak_a']), ('leak_b_mv', 1e3 * values['leak_b']),
@@ -372,6 +497,11 @@ def main():
                ('gap_a_ns', 1e9 * gaps[0]), ('gap_b_ns', 1e9 * gaps[1]), ('tx_default_us', 1e6 * tx[code]), ('stall_us', stall[0]),
                ('circuit_period_us', 1e6 * period), ('model_period_us', 1e6 * periods[code]),
                ('error_pct', 100 * (periods[code] / period - 1)), ('trim_step_pct', trim_step(periods))]
+    figures += coarse_figures
+    figures += [('tx_0000_us', 1e6 * coarse_tx[0]), ('tx_1111_us', 1e6 * coarse_tx[15])]
+    for coarse, circuit in zip(WHOLE, whole_periods):
+        figures += [(f'circuit_{coarse:04b}_us', 1e6 * circuit), (f'model_{coarse:04b}_us', 1e6 * coarse_periods[coarse]),
+                    (f'error_{coarse:04b}_pct', 100 * (coarse_periods[coarse] / circuit - 1))]
     for name, value in figures:
         print(f'{name} = {value:.6g}')
 

@@ -6,7 +6,7 @@ vsup vdd 0 {vdd}
 xbias vdd 0 ibias pbias flaro_bias
 
 * the comparator inputs as in the loop bench, with the crossing level of each code in turn
-.include inputs.inc
+.include @inputs@
 rinp srca voa 20k
 cinp voa 0 2p
 rinn srcb vob 20k

@@ -1,6 +1,7 @@
 flaro delay stage at every trim code, without the supply runs
 .option num_threads=1
 .include delay_stage.inc
+.include delay_codes.inc
 
 .control
 save in out vdd

@@ -11,7 +11,7 @@ csup vdd 0 10p
 
 * the comparator inputs: each arm's output node as the core bench's fit gives it, decaying
 * and holding the reference level in turn, through a switch's resistance into an arm's capacitance
-.include inputs.inc
+.include @inputs@
 rinp srca voa 20k
 cinp voa 0 2p
 rinn srcb vob 20k

@@ -381,6 +381,43 @@ def test_delay_codes_need_no_supply_runs(tmp_path):
     assert tx[15] == pytest.approx(code_delay(15), abs=2e-10)
 
 
+def coarse_tx(code):
+    return 1e-6 * (1 + 0.05 * (8 - code))
+
+
+def write_coarse_delays(path, settling=0.3):
+    """Window k at coarse code k; the first edges of each window lag from the code before it."""
+    delays = []
+    for code in range(16):
+        before = coarse_tx(code - 1) if code else coarse_tx(0)
+        delays += [coarse_tx(code) + (before - coarse_tx(code)) * settling ** n for n in (1, 2)] + [coarse_tx(code)] * 2
+    write_pair(path, delays)
+
+
+def test_coarse_delays_take_each_window_once_settled(tmp_path):
+    write_coarse_delays(tmp_path / 'delay_coarse.txt')
+    tx = measure.coarse_delays(str(tmp_path))
+    for code in range(16):
+        assert tx[code] == pytest.approx(coarse_tx(code), abs=2e-10)
+    assert tx[0] == pytest.approx(1.4e-6, abs=2e-10) and tx[15] == pytest.approx(0.65e-6, abs=2e-10)
+
+
+def test_coarse_delays_average_a_rising_and_a_falling_edge(tmp_path):
+    delays = []
+    for code in range(16):
+        delays += [coarse_tx(code), coarse_tx(code), coarse_tx(code) + 2e-9, coarse_tx(code) - 2e-9]
+    write_pair(tmp_path / 'delay_coarse.txt', delays)
+    assert measure.coarse_delays(str(tmp_path))[3] == pytest.approx(coarse_tx(3), abs=2e-10)
+
+
+@pytest.mark.parametrize('count', [60, 0])
+def test_coarse_delays_fail_on_a_short_or_missing_run(tmp_path, count):
+    if count:
+        write_pair(tmp_path / 'delay_coarse.txt', [1e-6] * count)
+    with pytest.raises(measure.MeasureError):
+        measure.coarse_delays(str(tmp_path))
+
+
 def test_delay_fails_on_a_short_run(tmp_path):
     write_delay_codes(tmp_path)
     write_pair(tmp_path / 'delay_codes.txt', [1e-6] * 40)
@@ -709,17 +746,32 @@ def test_coarse_steps_keep_the_sign_of_a_reversed_pair(low, high):
 
 def test_coarse_reads_range_and_steps(tmp_path):
     write(tmp_path / 'coarse_0000.txt', clock_wave(square(24e3, 0.5)))
-    write(tmp_path / 'coarse_1000.txt', clock_wave(square(32e3, 0.5)))
     write(tmp_path / 'coarse_1111.txt', clock_wave(square(46e3, 0.5)))
     for code in range(16):
         decay = 10e-6 * (1 + 0.05 * (8 - code))
         write_phases(tmp_path / f'coarse_core_{code}.txt', core_rows(decay, decay))
-    figures = dict(measure.coarse(str(tmp_path)))
+    figures = dict(measure.coarse(str(tmp_path), 32.0, measure.coarse_core(str(tmp_path))))
     assert figures['low_pct'] == pytest.approx(-25.0, abs=0.01)
     assert figures['high_pct'] == pytest.approx(43.75, abs=0.01)
     assert figures['step_max_pct'] == pytest.approx(100 * (0.70 / 0.65 - 1), abs=0.02)
     assert figures['decay_step_max_pct'] == pytest.approx(100 * (0.70 / 0.65 - 1), abs=0.02)
     assert figures['tau_0000_us'] == pytest.approx(14.0 / math.log(SUPPLY / 0.55), rel=1e-3)
+
+
+@pytest.mark.parametrize('slow', ['a', 'b'])
+def test_coarse_core_keeps_each_arm_apart(tmp_path, slow):
+    """One arm follows 6 % a code and the other 4 %; the tables keep each arm's own."""
+    steep = [10e-6 * (1 + 0.06 * (8 - code)) for code in range(16)]
+    gentle = [10.5e-6 * (1 + 0.04 * (8 - code)) for code in range(16)]
+    decays = {'a': steep, 'b': gentle} if slow == 'a' else {'a': gentle, 'b': steep}
+    for code in range(16):
+        write_phases(tmp_path / f'coarse_core_{code}.txt', core_rows(decays['a'][code], decays['b'][code]))
+    core = measure.coarse_core(str(tmp_path))
+    scale = 1 / math.log(SUPPLY / 0.55)
+    for arm in 'ab':
+        for code in (0, 8, 15):
+            assert core[f'decay_{arm}'][code] == pytest.approx(decays[arm][code], abs=20e-9)
+            assert core[f'tau_{arm}'][code] == pytest.approx(scale * decays[arm][code], rel=1e-3)
 
 
 def test_decay_shapes_read_each_arm_time_constant(tmp_path):
@@ -730,9 +782,15 @@ def test_decay_shapes_read_each_arm_time_constant(tmp_path):
 
 
 def test_coarse_fails_on_a_missing_code(tmp_path):
-    for code in ('0000', '1000', '1111'):
-        write(tmp_path / f'coarse_{code}.txt', clock_wave(square(32e3, 0.5)))
     for code in range(15):
         write_phases(tmp_path / f'coarse_core_{code}.txt', core_rows(10e-6, 10e-6))
     with pytest.raises(measure.MeasureError):
-        measure.coarse(str(tmp_path))
+        measure.coarse_core(str(tmp_path))
+
+
+def test_coarse_fails_on_a_missing_whole_circuit_run(tmp_path):
+    write(tmp_path / 'coarse_0000.txt', clock_wave(square(24e3, 0.5)))
+    for code in range(16):
+        write_phases(tmp_path / f'coarse_core_{code}.txt', core_rows(10e-6, 10e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.coarse(str(tmp_path), 32.0, measure.coarse_core(str(tmp_path)))

@@ -172,12 +172,59 @@ def test_model_periods_garbled_fail(text):
 
 def test_parameter_file_wrong_count_fails():
     values = {key: 1.0 for key in ('vdd', 'tau_a', 'tau_b', 'leak_a', 'leak_b', 'start_a', 'start_b', 'offset', 'stall')}
-    values.update(loop_a=[5e-7] * 16, loop_b=[5e-7] * 16, ratio_a=[0.3] * 16, ratio_b=[0.3] * 16, tx=[1e-6] * 15)
+    values.update(loop_a=[5e-7] * 16, loop_b=[5e-7] * 16, ratio_a=[0.3] * 16, ratio_b=[0.3] * 16, tx=[1e-6] * 15,
+                  coarse_tau_a=[1.2e-5] * 16, coarse_tau_b=[1.2e-5] * 16, coarse_tx=[1e-6] * 16)
     with pytest.raises(MeasureError):
         model.parameter_file(values)
     values['tx'] = [1e-6] * 16
-    text = model.parameter_file(values)
-    assert text.splitlines()[-1].split()[0] == 'tx' and len(text.splitlines()[-1].split()) == 17
+    values['coarse_tx'] = [1e-6] * 17
+    with pytest.raises(MeasureError):
+        model.parameter_file(values)
+    values['coarse_tx'] = [1e-6 * (1 + 0.05 * (8 - k)) for k in range(16)]
+    lines = model.parameter_file(values).splitlines()
+    assert [line.split()[0] for line in lines[-4:]] == ['tx', 'coarse_tau_a', 'coarse_tau_b', 'coarse_tx']
+    assert all(len(line.split()) == 17 for line in lines[-4:])
+    assert float(lines[-1].split()[1]) == pytest.approx(1.4e-6)
+
+
+def test_model_periods_reads_fine_and_coarse_lines_apart():
+    fine = [32e-6 / (1.01 ** code) for code in range(16)]
+    coarse = [32e-6 * (1 + 0.05 * (8 - code)) for code in range(16)]
+    lines = [f'code {k} period_s {p:.9e} high_s {p / 2:.9e} low_s {p / 2:.9e}' for k, p in enumerate(fine)]
+    lines += [f'coarse {k} period_s {p:.9e} high_s {p / 2:.9e} low_s {p / 2:.9e}' for k, p in enumerate(coarse)]
+    text = '\n'.join(lines + ['model done']) + '\n'
+    assert model.model_periods(text) == pytest.approx(fine, rel=1e-8)
+    assert model.model_periods(text, 'coarse') == pytest.approx(coarse, rel=1e-8)
+    with pytest.raises(MeasureError, match='bad line'):
+        model.model_periods(text.replace('coarse 15 ', 'coarse 14 '), 'coarse')
+    with pytest.raises(MeasureError, match='15 coarse codes'):
+        model.model_periods('\n'.join(line for line in text.splitlines() if not line.startswith('coarse 15 ')), 'coarse')
+    with pytest.raises(MeasureError, match='0 coarse codes'):
+        model.model_periods(model_output(fine), 'coarse')
+
+
+def coarse_core_figures():
+    return {'vdd': 1.8, 'tau_a': 12e-6, 'tau_b': 12.5e-6, 'leak_a': -0.01, 'leak_b': -0.01, 'start_a': 0.2e-6, 'start_b': 0.3e-6}
+
+
+def test_coarse_halves_follow_the_slower_arm():
+    core = coarse_core_figures()
+    halves = model.coarse_halves(core)
+    lowest = 0.3e-6 + 12.5e-6 * math.log(1.81 / (0.2 * 1.8 + 0.01))
+    assert halves[8] == pytest.approx(1.1 * lowest + 1e-6, rel=1e-9)
+    assert halves[0] == pytest.approx(1.1 * 1.4 * lowest + 1e-6, rel=1e-9)
+    assert halves[15] == pytest.approx(1.1 * 0.65 * lowest + 1e-6, rel=1e-9)
+    swapped = dict(core, tau_a=core['tau_b'], tau_b=core['tau_a'], start_a=core['start_b'], start_b=core['start_a'])
+    assert model.coarse_halves(swapped) == pytest.approx(halves, rel=1e-12)
+
+
+def test_coarse_run_sets_the_code_and_the_phases():
+    run = model.coarse_run(3, 20e-6)
+    assert run['parameters'] == '.param half=2.000000e-05'
+    lines = run['runs'].splitlines()
+    assert lines[0] == 'alterparam coarse=3' and lines[1] == 'reset'
+    assert float(lines[2].split()[2]) == pytest.approx(2.2e-6 + 80e-6 + 0.8e-6)
+    assert lines[3].startswith('wrdata coarse_core_3.txt ')
 
 
 def test_comparator_delays_known_answer(tmp_path):
