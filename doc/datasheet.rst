@@ -407,7 +407,7 @@ The trim code moves capacitance from Cc2 to Cc1 in both arms, and the same code 
 Coarse trim
 -----------
 
-The coarse code scales the two time constants of the period together. Each discharge resistor ends in a section of four parts of 8, 4, 2 and 1 units next to its release switch, with the 8-unit part next to the 14 fixed units, and a part is bypassed by a 1/0.15 um NMOS while its bit is high. The delay stage's reference resistor has a section in the same proportions at its source end, so tx, which is proportional to that resistor, follows τ and the temperature compensation holds at every coarse code. The resistance follows R(k) = (1 + (8 - k)/21)·R(1000), from 1.38 at code 0000 to 0.67 at code 1111. The body capacitance of the resistor makes the decay time constant grow slightly faster than R, so the fixed part is one unit longer than a law of 5 % a code, which keeps the largest step between coarse codes within 8 %. The comparator's and the Schmitt trigger's delay is not scaled, so the frequency steps are smaller than the steps of τ. Every coarse step is smaller than the fine trim's range, so together the two codes reach every frequency between their ends. The coarse rows in the table above come from the coarse bench: the whole circuit at coarse codes 0000 and 1111 against 1000, and the largest step of the time constant fitted to each arm's decay over all 16 coarse codes (core with phases from the bench).
+The coarse code scales the two time constants of the period together. Each discharge resistor ends in a section of four parts of 8, 4, 2 and 1 units next to its release switch, with the 8-unit part next to the 14 fixed units, and a part is bypassed by a 1/0.15 um NMOS while its bit is high. The delay stage's reference resistor has a section in the same proportions at its source end, so tx, which is proportional to that resistor, follows τ and the temperature compensation holds at every coarse code. The resistance follows R(k) = (1 + (8 - k)/21)·R(1000), from 1.38 at code 0000 to 0.67 at code 1111. The body capacitance of the resistor makes the decay time constant grow slightly faster than R, so the fixed part is one unit longer than a law of 5 % a code, which keeps the largest step between coarse codes within 8 %. The comparator's and the Schmitt trigger's delay is not scaled, so the frequency steps are smaller than the steps of τ. Every coarse step is smaller than the fine trim's range, so together the two codes reach every frequency between their ends. The coarse rows in the table above come from the model bench: the whole circuit at coarse codes 0000 and 1111 against 1000, and the largest step of the time constant fitted to each arm's decay over all 16 coarse codes (core with phases from the bench).
 
 Production trim
 ---------------

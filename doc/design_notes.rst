@@ -26,9 +26,9 @@ The leakage amplifier is a 25 nA PMOS-input follower with an 8/8 um NMOS mirror 
 
 The core is drawn by one Magic Tcl script, layout/flaro_core.tcl, whose README describes the floorplan. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved ABBA and BAAB with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis. The core measures 66,825 um2 (core configuration), more than twice the plan's 25,000 um2, mostly in the resistors, the switch rows and the trunks.
 
-The real-number model, model/flaro.sv, runs under Verilator. Each arm's node decays as leak + (VDD - leak)·exp(-(t - start)/τ) from its release, the other arm holds a(code)·VDD, the comparator decides when inp - inn crosses its offset, and the other arm is released after the loop delay of that edge and the delay stage's tx at the code. The stall timer forces a swap when no release has come for its time. a, tx and the loop delays are tables over the 16 codes, and model/README.md describes the parameter file. The model bench, benches/model.py, takes every parameter from simulations at the corner, with the core extracted and the other blocks schematic. The core bench with phases from the bench, at each of the 16 codes, gives each arm's level a at the other arm's crossing, the asymptote from the shape of each decay through 0.38, 0.29 and 0.20 of the supply, and τ and the start from a least-squares fit of the 16 crossing times against ln((VDD - leak)/(a·VDD - leak)), since the comparator's input load near each crossing bends the decay by a few nanoseconds. A dc sweep of the comparator gives its offset. A loop bench drives the comparator's inputs with the fitted decays through 20 kohm into 2 pF, runs the comparator, Schmitt trigger, delay stage, stall cell, toggle and power-on clear with the core as the phases' load, and gives the time from each crossing to the next release, the slope there and the toggle's gap between the phases. A comparator bench with the crossing level of every code gives the change of the comparator's delay along the code, the delay bench gives tx at all 16 codes and the timer bench the stall time. The core bench runs twice: the second pass ends each decay phase where the loop would and leaves the toggle's gap before the next, because each output node joins its shared pair from the level at which its decay ended and carries about a fifth of that level into the reference. The model's period at code 1000 is compared with the osc bench's, run by the model bench itself, and trim_step is the largest step of the model's frequency over the 16 codes.
+The real-number model, model/flaro.sv, runs under Verilator. Each arm's node decays as leak + (VDD - leak)·exp(-(t - start)/τ) from its release, the other arm holds a(code)·VDD, the comparator decides when inp - inn crosses its offset, and the other arm is released after the loop delay of that edge and the delay stage's tx at the code. The stall timer forces a swap when no release has come for its time. a, tx and the loop delays are tables over the 16 codes, and model/README.md describes the parameter file. The model bench, benches/model.py, takes every parameter from simulations at the corner, with the core extracted and the other blocks schematic. The core bench with phases from the bench, at each of the 16 codes, gives each arm's level a at the other arm's crossing, the asymptote from the shape of each decay through 0.38, 0.29 and 0.20 of the supply, and τ and the start from a least-squares fit of the 16 crossing times against ln((VDD - leak)/(a·VDD - leak)), since the comparator's input load near each crossing bends the decay by a few nanoseconds. A dc sweep of the comparator gives its offset. A loop bench drives the comparator's inputs with the fitted decays through 20 kohm into 2 pF, runs the comparator, Schmitt trigger, delay stage, stall cell, toggle and power-on clear with the core as the phases' load, and gives the time from each crossing to the next release, the slope there and the toggle's gap between the phases. A comparator bench with the crossing level of every code gives the change of the comparator's delay along the code, the delay bench gives tx at all 16 codes and the timer bench the stall time. The core bench runs twice: the second pass ends each decay phase where the loop would and leaves the toggle's gap before the next, because each output node joins its shared pair from the level at which its decay ended and carries about a fifth of that level into the reference. The model's period at code 1000 is compared with the osc bench's, run by the model bench itself, and trim_step is the largest step of the model's frequency over the 16 codes. The coarse code scales each arm's τ and tx by tables over the 16 coarse codes at fine code 1000, as ratios to code 1000: τ from the coarse runs of the core (below) and tx from the delay stage stepped over the coarse codes in ascending order, each window's last rising and falling edges taken, since the stage's reference settles over about a period after each step of its resistor. The bench runs two simulations at a time, the chain of core, loop and core again first and the rest beside it.
 
-The coarse bench, benches/coarse.py, runs the whole circuit at coarse codes 0000, 1000 and 1111 for the range, and the core with phases from the bench at all 16 coarse codes. Phases of 40 us leave room for the slowest code at slow_cold. From each arm's decay it fits the time constant through the model bench's three levels, and the largest ratio of the mean time constants of adjacent codes is the coarse step. The fit leaves out the start of the decay, where the body of the resistor, charged to the supply while the arm is held, must first discharge; the decay times themselves are printed too. The trim search, benches/search.py, runs the successive approximation of the production test on whole-circuit runs, each from a 2 us supply step and long enough for four periods at the slowest coarse code with slow passives, and measures the settled frequency of each run as the osc bench does. It writes the codes, the frequency and the number of runs for its corner, and ``make search`` collects them into benches/trim_codes.txt, which signoff/trim.toml reads.
+The coarse rows come from the model bench too: the whole circuit at coarse codes 0000 and 1111 against its own osc run at 1000 for the range, and the core with phases from the bench at all 16 coarse codes. Each phase lasts the first pass's time to 0.20 of the supply at code 1000, scaled by 1 + 0.05·(8 - k) with a tenth to spare, and 1 us more. From each arm's decay it fits the time constant through the three levels, and the largest ratio of the mean time constants of adjacent codes is the coarse step. The fit leaves out the start of the decay, where the body of the resistor, charged to the supply while the arm is held, must first discharge; the decay times themselves are printed too. The trim search, benches/search.py, runs the successive approximation of the production test on whole-circuit runs, each from a 2 us supply step and long enough for four periods at the slowest coarse code with slow passives, and measures the settled frequency of each run as the osc bench does. It writes the codes, the frequency and the number of runs for its corner, and ``make search`` collects them into benches/trim_codes.txt, which signoff/trim.toml reads.
 
 Design failures
 ---------------

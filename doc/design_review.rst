@@ -106,7 +106,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - With parts shorted while their bit is high and τ from 0.72 to 1.40 in linear steps, today's τ fell at code 8.8. The coarse trim scales the RC part and tx but not the 1.3 us of comparator and Schmitt trigger delay, so code 0110 would give 28.6 kHz and 1000 31.0 kHz, both below the frequency limit.
      - blocks frequency at the default codes
      - The law is τ(k) = (1 + 0.05·(8 - k))·τ(1000), with the default at 1000. Rd has 14 fixed units and a coarse section of 8, 4, 2 and 1 units, and the delay stage's reference resistor the same proportions. The body capacitance of the resistor makes the decay time grow faster than R, so the fixed part is one unit longer than the law alone asks, which keeps the largest step within its row.
-     - osc at tt (frequency row) at the default codes; coarse bench at every corner (coarse_low, coarse_high, coarse_step); make search at the production-test corners
+     - osc at tt (frequency row) at the default codes; model bench at every corner (coarse_low, coarse_high, coarse_step); make search at the production-test corners
    * - R20
      - If en acts directly as the power-on clear, en falling 3 us after a rising clk edge leaves a high time of 9.6 % of the period, and the divided outputs are cut the same way.
      - blocks the enable row
@@ -126,4 +126,4 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - With the 1-unit part next to the fixed part of Rd, code 0001 puts its closed switch at 0.47 of the supply at the start of a decay, where a 1/0.15 um NMOS has 169 kohm at ss, -40 C and 1.62 V.
      - degrades supply for trimmed parts
      - The weights fall toward the release switch, with the 8-unit part next to the fixed part, so a closed switch sits at most at a third of the supply. Every bypass switch is 1/0.15 um: 2.6 kohm at 0.31 and 4.1 kohm at 0.35 of 1.62 V at ss and -40 C (single-device run), against about 256 kohm a unit.
-     - supply bench at coarse codes 0000 and 1111 at slow_cold, run once by make crossings and recorded in the design notes; coarse bench
+     - supply bench at coarse codes 0000 and 1111 at slow_cold, run once by make crossings and recorded in the design notes; model bench (coarse rows)

@@ -262,3 +262,18 @@ def test_missing_file_stops(binary, tmp_path):
     assert result.returncode != 0
     assert 'cannot open parameter file' in result.stdout + result.stderr
     assert run(binary, None).returncode != 0
+
+
+@pytest.mark.parametrize('corner', ['tt', 'slow_cold', 'fast_hot'])
+def test_corner_files_pass_the_check_bench(corner):
+    path = case(f'model_{corner}.txt')
+    with open(path) as f:
+        assert f.readline() == f'# written by make logic_params from the model bench at {corner}\n'
+    result = run(CHECK, path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    p = read_params(path)
+    coarse = model_output(path, 'coarse')
+    assert coarse[0][0] > coarse[8][0] > coarse[15][0]
+    for code in (0, 8, 15):
+        for got, expected in zip(coarse[code], closed_form(p, 8, coarse=code)):
+            assert got == pytest.approx(expected, rel=1e-6, abs=0)
