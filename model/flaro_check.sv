@@ -230,18 +230,20 @@ module flaro_check;
                             low, low_forced, low_closed_form(q, DEFAULT_CODE)));
   endtask
 
-  // shared level of the other arm that puts the decaying arm's crossing at time t after its release
-  function automatic real ratio_for_crossing(real t, real vdd, real tau, real leak, real start, real offset_shift,
-                                             string what);
-    real ratio = (leak + (vdd - leak) * $exp(-(t - start) / tau) - offset_shift) / vdd;
-    expect_that(ratio > 0 && ratio < 1, $sformatf("%s: no ratio between 0 and 1 places the crossing at %.6e s", what, t));
-    return ratio;
+  // time constant that puts the decaying arm's crossing of level at time t after its release; a
+  // shared level cannot do it at every corner, since a negative asymptote ends the decay early
+  function automatic real tau_for_crossing(real t, real vdd, real leak, real start, real level, string what);
+    expect_that(level > leak && level < vdd && t > start,
+                $sformatf("%s: no time constant places the crossing of %.6e V at %.6e s", what, level, t));
+    return (t - start) / $ln((vdd - leak) / (level - leak));
   endfunction
 
   task automatic check_stall();
     params_t q;
     real delay_a = given.loop_a[DEFAULT_CODE] + given.tx[DEFAULT_CODE];
     real delay_b = given.loop_b[DEFAULT_CODE] + given.tx[DEFAULT_CODE];
+    real level_a = given.ratio_b[DEFAULT_CODE] * given.vdd + given.offset;
+    real level_b = given.ratio_a[DEFAULT_CODE] * given.vdd - given.offset;
     expect_that(delay_a > 0 && delay_b > 0, "the stall check needs a loop delay to place a crossing inside it");
 
     q = given;
@@ -256,28 +258,26 @@ module flaro_check;
     expect_halves(q, "neither arm crosses", 1, 1);
 
     q = given;
-    q.ratio_b[DEFAULT_CODE] = ratio_for_crossing(1.25 * given.stall, given.vdd, given.tau_a, given.leak_a,
-                                               given.start_a, given.offset, "arm a crosses late");
+    q.tau_a = tau_for_crossing(1.25 * given.stall, given.vdd, given.leak_a, given.start_a, level_a, "arm a crosses late");
     expect_halves(q, "arm a crosses after the stall time", 1, 0);
     q = given;
-    q.ratio_a[DEFAULT_CODE] = ratio_for_crossing(1.25 * given.stall, given.vdd, given.tau_b, given.leak_b,
-                                               given.start_b, -given.offset, "arm b crosses late");
+    q.tau_b = tau_for_crossing(1.25 * given.stall, given.vdd, given.leak_b, given.start_b, level_b, "arm b crosses late");
     expect_halves(q, "arm b crosses after the stall time", 0, 1);
 
     q = given;
-    q.ratio_b[DEFAULT_CODE] = ratio_for_crossing(given.stall - delay_a / 2, given.vdd, given.tau_a, given.leak_a,
-                                               given.start_a, given.offset, "arm a's release comes late");
+    q.tau_a = tau_for_crossing(given.stall - delay_a / 2, given.vdd, given.leak_a, given.start_a, level_a,
+                               "arm a's release comes late");
     expect_halves(q, "arm a crosses but its release would follow the stall time", 1, 0);
     q = given;
-    q.ratio_a[DEFAULT_CODE] = ratio_for_crossing(given.stall - delay_b / 2, given.vdd, given.tau_b, given.leak_b,
-                                               given.start_b, -given.offset, "arm b's release comes late");
+    q.tau_b = tau_for_crossing(given.stall - delay_b / 2, given.vdd, given.leak_b, given.start_b, level_b,
+                               "arm b's release comes late");
     expect_halves(q, "arm b crosses but its release would follow the stall time", 0, 1);
 
     q = given;
-    q.ratio_b[DEFAULT_CODE] = ratio_for_crossing(given.stall - 2 * delay_a, given.vdd, given.tau_a, given.leak_a,
-                                               given.start_a, given.offset, "arm a's release comes early");
-    q.ratio_a[DEFAULT_CODE] = ratio_for_crossing(given.stall - 2 * delay_b, given.vdd, given.tau_b, given.leak_b,
-                                               given.start_b, -given.offset, "arm b's release comes early");
+    q.tau_a = tau_for_crossing(given.stall - 2 * delay_a, given.vdd, given.leak_a, given.start_a, level_a,
+                               "arm a's release comes early");
+    q.tau_b = tau_for_crossing(given.stall - 2 * delay_b, given.vdd, given.leak_b, given.start_b, level_b,
+                               "arm b's release comes early");
     expect_halves(q, "both arms released just before the stall time", 0, 0);
   endtask
 

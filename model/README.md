@@ -75,7 +75,7 @@ with the 16 code lines first, H the time clk is high and L the time it is low, i
 - Order: from each code to the next, frequency rises when ln(1/a) of both arms and the sum of loop_a, loop_b and tx fall, and falls when they rise; every step follows the closed form within 2e-4. At least one pair of codes must qualify.
 - Coarse codes: the period, high time and low time at every coarse code at fine code 1000 against the closed form with tau and tx scaled by the tables, within 1e-4 of the period; coarse code 1000 against fine code 1000 within 1e-12; from each coarse code to the next, frequency rises when coarse_tau_a, coarse_tau_b and coarse_tx fall, and falls when they rise, and at least one pair must qualify.
 - Offset: with the file's offset, or 5 mV if it is zero, against a run with no offset, high minus low moves by -(tau_a·x_high + tau_b·x_low), with x_high = offset/(level_b - leak_a) and x_low = offset/(level_a - leak_b), and the period by tau_b·x_low - tau_a·x_high, each within tau_a·x_high² + tau_b·x_low².
-- Stall, at code 8: for each arm, an asymptote above the threshold, a crossing at 1.25 times the stall time, and a crossing whose release would come after the stall time each give a forced swap at the stall time, while the other half follows the closed form; neither arm crossing gives two forced halves; releases just before the stall time are not forced.
+- Stall, at code 8: for each arm, an asymptote above the threshold, a crossing at 1.25 times the stall time, and a crossing whose release would come after the stall time (the crossings placed by the arm's tau, since with a negative asymptote no shared level puts a crossing after the stall time at fast_hot) each give a forced swap at the stall time, while the other half follows the closed form; neither arm crossing gives two forced halves; releases just before the stall time are not forced.
 
 It prints `period_error_max`, the largest relative error of the period, `trim_step_pct`, the largest step |f(k+1)/f(k) - 1| over the 16 codes, `coarse_error_max`, `coarse_low_pct` and `coarse_high_pct` (frequency at coarse codes 0000 and 1111 against 1000), and the offset's effect at code 8, then the count of checks passed.
 
