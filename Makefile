@@ -107,7 +107,7 @@ search: netlists layout cosim
 
 # the model's parameter files at the sign-off corners, which the logic bench reads; the model bench
 # runs two simulations at a time itself
-logic_params: netlists layout model
+logic_params: netlists layout model cosim
 	signoff sim signoff/flaro.toml model --corner $(SWEEP_CORNERS) --samples 0 -j 1 --out build/logic_params
 	for corner in $$(echo $(SWEEP_CORNERS) | tr , ' '); do \
 	    file=tests/cases/model_$$corner.txt; \
