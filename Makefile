@@ -13,6 +13,9 @@ CORE_CELLS := flaro_rd flaro_tsw_n flaro_tsw_p flaro_leakamp flaro_share
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODEL_SOURCES := model/flaro_params.sv model/flaro_arm.sv model/flaro.sv model/flaro_meter.sv
 VERILATOR_FLAGS := --binary --timing --quiet -O2 -CFLAGS -O2 -Wno-ZERODLY -j 2
+LOGIC_SOURCES := rtl/flaro_div.sv rtl/flaro_trim.sv rtl/flaro_logic.sv
+LOGIC_MODEL_DIR ?= model
+LOGIC_MODEL_SOURCES := $(addprefix $(LOGIC_MODEL_DIR)/,flaro_params.sv flaro_arm.sv flaro.sv)
 
 SWEEP_CORNERS := tt,slow_cold,fast_hot
 TEMPERATURES := -40,-20,0,27,45,65,85
@@ -24,6 +27,7 @@ MODEL_CODES ?= build/signoff/flaro/spec/model/tt/model_codes.txt
 STARTUP_WAVE ?= build/signoff/flaro/spec/startup/tt/osc.txt
 
 .PHONY: netlists layout picture model sim test signoff check stall crossings search clean
+.PHONY: logic logic_build logic_spice flow
 .PHONY: temperature supply_sweep trim_sweep bias_sweep passives plots
 
 netlists: $(NETLISTS) build/layout/flaro_core.spice
@@ -57,6 +61,21 @@ build/model/%: $(MODEL_SOURCES) model/%.sv
 	@mkdir -p $@.obj
 	verilator $(VERILATOR_FLAGS) --top-module $* --Mdir $@.obj -o ../$* $^
 	@test -x $@
+
+# logic bench: the Verilator bench around the model at each corner and the Icarus reset test
+logic:
+	python3 benches/logic.py
+
+logic_build: build/logic/flaro_logic_check build/logic/flaro_logic_reset.vvp
+
+build/logic/flaro_logic_check: $(LOGIC_MODEL_SOURCES) $(LOGIC_SOURCES) model/flaro_logic_check.sv
+	@mkdir -p $@.obj
+	verilator $(VERILATOR_FLAGS) --timescale 1s/1fs --top-module flaro_logic_check --Mdir $@.obj -o ../$(@F) $^
+	@test -x $@
+
+build/logic/flaro_logic_reset.vvp: $(LOGIC_SOURCES) benches/flaro_logic_reset.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 sim: netlists layout model
 	signoff sim signoff/flaro.toml $(BENCH) --corner $(CORNER)
