@@ -77,6 +77,18 @@ build/logic/flaro_logic_reset.vvp: $(LOGIC_SOURCES) benches/flaro_logic_reset.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# the stock OpenROAD flow on flaro_logic, into build/flow
+flow:
+	sh flow/run.sh
+
+# synthesised netlist of flaro_logic as calls of the kit's cells, for the enable bench
+logic_spice: build/logic/flaro_logic.spice
+
+build/logic/flaro_logic.spice: $(LOGIC_SOURCES) flow/spice.tcl
+	@mkdir -p $(@D)
+	FLARO_ROOT=$(CURDIR) yosys -q -l $(@D)/spice.log -c flow/spice.tcl >/dev/null
+	@test -s $@
+
 sim: netlists layout model
 	signoff sim signoff/flaro.toml $(BENCH) --corner $(CORNER)
 
