@@ -42,7 +42,7 @@ The nearer code is judged by the count, that is by the period. The frequency err
 
 ### Duration
 
-The search starts three ref_clk cycles after search rises. Each measurement takes 258 to 259 periods of clk and up to five ref_clk cycles. A search makes four measurements a pass, and one more in a pass whose trials were all above the target, so 8 to 10 measurements, about 2,070 to 2,590 periods or 63 to 79 ms at 32.768 kHz. The bench reads 62 to 65 ms for targets in the range at the model's three corners.
+The search starts three ref_clk cycles after search rises. Each measurement takes 258 to 259 periods of clk and up to five ref_clk cycles. A search makes four measurements a pass, and one more in a pass whose trials were all above the target, so 8 to 10 measurements, about 2,070 to 2,590 periods or 63 to 79 ms at 32.768 kHz. The bench reads 60 to 65 ms for targets in the range at the model's three corners, and 136 ms for a target below the range at slow_cold, where every measurement runs at the lowest codes.
 
 ## Dividers and stop
 
@@ -63,6 +63,8 @@ The bench checks, at each corner: searches for 32.768 kHz and for 0.8 % above it
 The reset test powers up 16 copies of flaro_logic, with en, search, a running clk and a running ref_clk in every combination, and counts output bits that are x or z during and after the power-on clear.
 
 The flow's clock on clk is 10 us rather than the 30.5 us period, because the stop register works on the falling edge (a half-period path) and the highest codes of a fast part reach about 70 kHz, whose half period is about 7 us. ref_clk is 62.5 ns. The two clocks are asynchronous, with a derate of 5 % (early 0.95, late 1.05). The slow corner is ss at -40 C and 1.60 V, the fast one ff at -40 C and 1.95 V, and the flow repairs both.
+
+The power report loads the tt cells with clk at 32.768 kHz, ref_clk and every other input static, and each divider bit toggling at its own rate. It reads 81 nW for the whole of flaro_logic: 45 nW in the clock tree that the flow builds on clk, 29 nW in the divider's 20 flip-flops and 4 nW of leakage. The plan's budget for the dividers is 40 nW, which a synchronous counter with every flip-flop on clk cannot meet.
 
 ## Netlist
 
