@@ -189,6 +189,36 @@ Frequency low with the longer tx
 Whole run over 30 minutes with the coarse trim
    Symptom: the clean-clone ``.ci/run`` of commit 937c2a8 took 35 min 52 s on 8 cores, against the aim of 30 minutes. Cause: the flaro configuration runs eight benches at a time, and in that run's folders they start in the order of the rows that use them. The ramp bench ran its three 1.16 ms whole-circuit runs in series, 5 to 12 minutes a corner, and came after the coarse and share rows, so its fast_hot run started last and ran nearly alone for its final 8 minutes. The planted fault of arm B's crossed trim bits was judged by trim_step, which runs the model bench again at every corner, 476 s after the specification rows. First fix (commit 25e1e06): clock_ramp moved to the first of the project's rows, and the crossed trim bits are judged by trim_law_order, whose share bench reads a smallest step of -8.01 % at tt on the patched copy (``signoff sim signoff/flaro.toml share --corner tt --samples 0``, extracted core) in about 20 seconds a corner. The model bench's reading of the fault, a step of 3.35 %, stays in the recorded runs (Model against the whole circuit). The clean-clone run then took 30 min 21 s: the planted faults fell to 108 s, but the specification rows still took 1660 s, with eight benches running until 1320 s and then only the ramp and coarse benches at fast_hot. Fix: the ramp bench runs one code, and the clock_ramp row runs it at codes 0000, 1000 and 1111 (``at`` in the row), so the three ramps of a corner run side by side; ``signoff sim signoff/flaro.toml ramp --corner tt --samples 0 -j 3`` reads 49.90, 49.96 and 49.80 % in 4 minutes, the same worst figure as the single deck, and the row keeps its place after the share rows, behind the longer coarse bench. The clean-clone ``.ci/run`` of commit f22ff61 then took 29 min 53 s: the specification rows 1612 s, with eight benches running until about 1400 s, and the planted faults 134 s. A second clean-clone run, on commit e95d964 (the same benches, with the trim-code reader and the scripts' error handler shared), took 30 min 11 s: the specification rows 1652 s, with eight benches running until about 1500 s and 12,500 core-seconds of bench runs against about 11,500 in the run before, and the planted faults 98 s. The run is bound by the work of its benches, and two runs of the same work fall on either side of 30 minutes. The whole-circuit runs at code 1000 that the model and coarse benches make for themselves, beside the osc bench's, are the next work to take out, and each later configuration is timed before it is added.
 
+Divided clocks never moved in the whole-circuit decks
+   Symptom: in a first deck with the dividers by d_cosim, clk_1k and clk_1hz stayed low while clk ran. Cause: two faults. The RTL has no time unit, and Icarus then counts in seconds, so every event of a microsecond run fell on time zero. And a power-on clear that is high from the first time point gives the reset synchroniser no rising edge, so the counter stayed unknown. Fix: ``make cosim`` compiles the RTL with a time unit of 1 ns, and the decks read por against half the supply of the moment, so that on a supply ramp por rises with the supply and sets the synchroniser. With the thresholds fixed at 0.3 and 0.7 of 1.8 V, por at tt would have gone from unknown to low without ever reading high, because the power-on clear lets go at 1.15 V.
+
+Ramp run at the default code too long for CI
+   Symptom: the ramp deck at code 1000 with a fixed end at 2.4 ms, long enough for clk_1k's first whole pulse at slow_cold, took 10 minutes at tt (``signoff sim signoff/flaro.toml ramp --corner tt --samples 0 --at code=8``, extracted core), against about 4 minutes for the 1.16 ms run. Fix: the deck stops when clk_1k has risen and fallen once, plus 1 us, with 2.4 ms only as the limit; the same run then took 7.6 minutes and read shortest_pulse_pct 49.94 % and shortest_1k_pct 46.87 %. clk_1k's first high time is shorter than half its period because the clk periods during the last part of the supply ramp are shorter than the settled ones.
+
+Coarse delay table out of order
+   Symptom: the first coarse delay deck of the model bench read tx 1.324 us at coarse code 0000 against 1.445 us at 0001 at tt. Cause: the delay stage's reference takes about 1.5 periods to settle after its resistor changes, and the window order copied from the fine deck stepped from 1111 to 0000, which doubles the resistor. Fix: the windows go up from code 0000, one unit of resistor a step, and only each window's last rising and falling edges count. It reads 1.4937 us at 0000, and code 1000 agrees with the fine deck within 0.08 %.
+
+Model check failed on the corner files
+   Symptom: flaro_check stopped on the parameter files of tt and fast_hot ("no ratio between 0 and 1 places the crossing" after the stall time). Cause: with the measured negative asymptote of 9 to 12 mV, the decay passes every positive shared level before the stall time, so the stall check could not place a late crossing by the level. The check had only run on the test cases before. Fix: the stall check places its crossings by setting the arm's τ.
+
+Model slow at coarse code 1111
+   Symptom: the model bench reads the model's period 3.8 % off the whole circuit at coarse code 1111 at every corner, and within 0.3 % at 0000 (``signoff sim signoff/flaro.toml model --corner tt,slow_cold,fast_hot --samples 0``, extracted core). Cause: the τ fitted through the three levels falls less with the code than the decay time from release to crossing, because of the resistor's body capacitance (0.657 against 0.642 of code 1000 at 1111 at tt), and start, asymptote and loop delays are held at their values of code 1000. Fix: none yet. A table scaled by the decay times instead gives about +1.2 % at 1111 and -0.3 % at 0000 at tt by hand calculation. No row judges the coarse codes on the model.
+
+Divider phase off in the logic bench
+   Symptom: in the Verilator bench the divided clocks' first edges came two clk edges off. Cause: Verilator simulates two states, and a por that is high from time zero has no rising edge, so the reset synchroniser never loaded. Fix: the bench gives por a 1 us power-on pulse, which stands for the supply ramp that the model leaves out.
+
+Run register refused by the flow's synthesis
+   Symptom: the flow stopped with "multiple asynchronous loads unsupported". Cause: the run register has an asynchronous set (en) and an asynchronous clear (the power-on clear while en is low), which the flow's SystemVerilog reader does not take. Fix: the flow reads the RTL with Yosys's own Verilog reader, which maps the register to a kit flip-flop with set and reset (dfbbn_1).
+
+Ideal sources in the logic's SPICE netlist
+   Symptom: Yosys's SPICE netlist of flaro_logic held zero-volt sources between aliased wires and no subcircuit. Cause: wire aliases left by flattening, and the top attribute. Fix: split ports and purge aliases before writing, and unset the top attribute.
+
+Host sink through the open bias switch (enable first cut, not in the circuit)
+   Symptom: the bias block drew 96 nA while stopped. Cause: the benches' ideal current sink pulled the open ibias pin to -0.42 V, where the switch's NMOS conducts. Fix: the enable bench models the host's sink as an NMOS mirror, which cannot pull below vss.
+
+Stop of run early and shutdown current high (enable first cut, not in the circuit)
+   Symptom: in the enable bench with the dividers synthesised on the kit's cells, run fell at the first falling clk edge after en fell at slow_cold, so the second restart ended before a whole period, and at tt run fell at 164.58 us with no clk edge. With en low the IP drew 614 nA at fast_hot and 7.46 nA at tt (toggle 2.88, dividers 0.98, core 0.36, delay stage 0.34, power-on clear 0.29 nA at tt, hand run). Cause: not traced; the first suspect is the hold margin of the enable synchroniser, whose 21 flip-flops sit on clk with no clock buffer or hold repair in that netlist. Fix: none yet, so the first cut stays out of the circuit.
+
 Recorded runs
 -------------
 
