@@ -5,7 +5,7 @@ flaro leakage amplifier loop gain
 
 vsup vdd 0 {vdd}
 .include bias.inc
-xbias vdd 0 ibias pbias flaro_bias
+xbias vdd 0 ibias vdd pbias flaro_bias
 
 * reference arm's pair, seen through the input select
 vshare share 0 {vref}

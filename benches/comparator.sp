@@ -4,7 +4,7 @@ flaro comparator delay and offset
 
 vsup vdd 0 {vdd}
 .include bias.inc
-xbias vdd 0 ibias pbias flaro_bias
+xbias vdd 0 ibias vdd pbias flaro_bias
 rhalf1 vdd half 1meg
 rhalf2 half 0 1meg
 
@@ -15,7 +15,7 @@ cfall inp 0 2p
 vhold b 0 pwl(0 {vref} 12u {vref} 12.01u {vdd} 14u {vdd} 14.01u {vref+0.045} 15u {vref+0.045} 17u {vref-0.045})
 rhold b inn 50k
 chold inn 0 1.8p
-xcomp vdd 0 inp inn pbias cmp flaro_comp
+xcomp vdd 0 inp inn pbias vdd cmp flaro_comp
 xschmitt vdd 0 cmp sch flaro_schmitt
 csch sch 0 5f
 

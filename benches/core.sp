@@ -6,7 +6,7 @@ flaro core decay time of each arm
 
 vsup vdd 0 {vdd}
 .include bias.inc
-xbias vdd 0 ibias pbias flaro_bias
+xbias vdd 0 ibias vdd pbias flaro_bias
 .include trim_pins.inc
 
 * phases as the toggle makes them, through its driver resistance: both arms precharge until 2 us,
@@ -28,9 +28,9 @@ xcore vdd 0 voa vob ph1 ph2 pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 
 
 * the comparator and the top level's wires load the outputs; each output carries one input of each
 * polarity, because the comparator's inputs load unequally and that is not the core's asymmetry
-xcomp vdd 0 voa vob pbias cmp flaro_comp
+xcomp vdd 0 voa vob pbias vdd cmp flaro_comp
 ccmp cmp 0 5f
-xcompx vdd 0 vob voa pbias cmpx flaro_comp
+xcompx vdd 0 vob voa pbias vdd cmpx flaro_comp
 ccmpx cmpx 0 5f
 cwvoa voa 0 10f
 cwvob vob 0 10f

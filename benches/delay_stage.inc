@@ -7,7 +7,7 @@ rsup src vdd 1
 csup vdd 0 10p
 
 .include bias.inc
-xbias vdd 0 ibias pbias flaro_bias
+xbias vdd 0 ibias vdd pbias flaro_bias
 
 * the Schmitt trigger output: a square wave at the oscillator's rate, 20 ns edges through 10 kohm;
 * it starts four periods before the first window, since tx is about 1 % short on the first edges
@@ -30,6 +30,6 @@ rc2 ctrim2 0 10k
 rc1 ctrim1 0 10k
 rc0 ctrim0 0 10k
 
-xdelay vdd 0 in out pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_delay
+xdelay vdd 0 in out pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 vdd flaro_delay
 * the toggle input and its wire
 cout out 0 6f

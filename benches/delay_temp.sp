@@ -7,13 +7,13 @@ rsup src vdd 1
 csup vdd 0 10p
 
 .include bias.inc
-xbias vdd 0 ibias pbias flaro_bias
+xbias vdd 0 ibias vdd pbias flaro_bias
 
 vin in0 0 pulse(0 {vdd} {settle} 20n 20n {period/2-20n} {period})
 rin in0 in 10k
 .include trim_pins.inc
 
-xdelay vdd 0 in out pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_delay
+xdelay vdd 0 in out pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 vdd flaro_delay
 cout out 0 6f
 
 .control

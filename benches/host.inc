@@ -8,7 +8,10 @@ csup vdd 0 10p
 .include bias.inc
 .include trim_pins.inc
 
-xdut vdd 0 ibias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 clk flaro
+* run tied high through 10 kohm; por loaded as by the logic's input
+rrun vdd run 10k
+xdut vdd 0 ibias run trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 clk por flaro
+cpor por 0 5f
 
 * clock load: a flip-flop and 20 fF of wire
 xff clk q 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1

@@ -7,7 +7,7 @@ flaro period jitter estimate from .noise
 
 vsup vdd 0 {vdd}
 .include bias.inc
-xbias vdd 0 ibias pbias flaro_bias
+xbias vdd 0 ibias vdd pbias flaro_bias
 .include trim_pins.inc
 
 * phases through the toggle's driver resistance: the transient runs them as the core bench does,
@@ -26,7 +26,7 @@ rpre2 pre2s pre2 1k
 rpre2b pre2bs pre2b 1k
 
 xcore vdd 0 voa vob ph1 ph2 pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_core
-xcomp vdd 0 voa vob pbias cmp flaro_comp
+xcomp vdd 0 voa vob pbias vdd cmp flaro_comp
 xschmitt vdd 0 cmp sch flaro_schmitt
 csch sch 0 5f
 cwvoa voa 0 10f
@@ -47,7 +47,7 @@ ctrip inp 0 2p
 vhold holdp 0 dc {0.3*vdd}
 rhold holdp inn 50k noisy=0
 chold inn 0 2p
-xtrip vdd 0 inp inn pbias trip flaro_comp
+xtrip vdd 0 inp inn pbias vdd trip flaro_comp
 xtripschmitt vdd 0 trip tripsch flaro_schmitt
 ctripsch tripsch 0 5f
 rhalf1 vdd half 1meg

@@ -3,7 +3,7 @@ flaro model parameters: comparator and Schmitt trigger delay at the crossing of 
 
 vsup vdd 0 {vdd}
 .include bias.inc
-xbias vdd 0 ibias pbias flaro_bias
+xbias vdd 0 ibias vdd pbias flaro_bias
 
 * the comparator inputs as in the loop bench, with the crossing level of each code in turn
 .include inputs.inc
@@ -12,7 +12,7 @@ cinp voa 0 2p
 rinn srcb vob 20k
 cinn vob 0 2p
 
-xcomp vdd 0 voa vob pbias cmp flaro_comp
+xcomp vdd 0 voa vob pbias vdd cmp flaro_comp
 xschmitt vdd 0 cmp sch flaro_schmitt
 cwvoa voa 0 10f
 cwvob vob 0 10f

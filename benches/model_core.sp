@@ -4,7 +4,7 @@ flaro model parameters: both arms of the core at every trim code
 
 vsup vdd 0 {vdd}
 .include bias.inc
-xbias vdd 0 ibias pbias flaro_bias
+xbias vdd 0 ibias vdd pbias flaro_bias
 .include trim_pins.inc
 
 * phases as the toggle makes them, through its driver resistance: both arms precharge until 2 us,
@@ -26,7 +26,7 @@ rpre2b pre2bs pre2b 1k
 xcore vdd 0 voa vob ph1 ph2 pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_core
 
 * the comparator and the top level's wires load the outputs
-xcomp vdd 0 voa vob pbias cmp flaro_comp
+xcomp vdd 0 voa vob pbias vdd cmp flaro_comp
 ccmp cmp 0 5f
 cwvoa voa 0 10f
 cwvob vob 0 10f

@@ -17,11 +17,11 @@ cinp voa 0 2p
 rinn srcb vob 20k
 cinn vob 0 2p
 
-xbias vdd 0 ibias pbias flaro_bias
-xpor vdd 0 pbias por flaro_por
-xcomp vdd 0 voa vob pbias cmp flaro_comp
+xbias vdd 0 ibias vdd pbias flaro_bias
+xpor vdd 0 pbias vdd por flaro_por
+xcomp vdd 0 voa vob pbias vdd cmp flaro_comp
 xschmitt vdd 0 cmp sch flaro_schmitt
-xdelay vdd 0 sch dly pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_delay
+xdelay vdd 0 sch dly pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 vdd flaro_delay
 xstall vdd 0 dly por pbias stall flaro_stall
 xtoggle vdd 0 dly por stall pbias ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b clk flaro_toggle
 

@@ -8,12 +8,12 @@ rsup src vdd 1
 csup vdd 0 10p
 
 .include bias.inc
-xbias vdd 0 ibias pbias flaro_bias
+xbias vdd 0 ibias vdd pbias flaro_bias
 
 vin in 0 0
 .param code=8
 .include trim_pins.inc
-xdelay vdd 0 in out pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_delay
+xdelay vdd 0 in out pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 vdd flaro_delay
 cout out 0 6f
 
 .control

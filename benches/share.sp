@@ -4,7 +4,7 @@ flaro charge-sharing ratio at every trim code
 
 vsup vdd 0 {vdd}
 .include bias.inc
-xbias vdd 0 ibias pbias flaro_bias
+xbias vdd 0 ibias vdd pbias flaro_bias
 
 * phases through the toggle's driver resistance: both arms precharge until 1 us,
 * then phase 1 from 1.2 us, in which arm b is the reference arm and shares its pair onto vob
@@ -26,7 +26,7 @@ rpre2b pre2bs pre2b 1k
 xcore vdd 0 voa vob ph1 ph2 pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_core
 
 * the comparator and the top level's wires load the outputs
-xcomp vdd 0 voa vob pbias cmp flaro_comp
+xcomp vdd 0 voa vob pbias vdd cmp flaro_comp
 ccmp cmp 0 5f
 cwvoa voa 0 10f
 cwvob vob 0 10f

@@ -4,7 +4,7 @@ flaro stall timer with a frozen comparator
 
 vsup vdd 0 {vdd}
 .include bias.inc
-xbias vdd 0 ibias pbias flaro_bias
+xbias vdd 0 ibias vdd pbias flaro_bias
 
 * the Schmitt trigger output held at one level through 10 kohm
 vin in0 0 {level*vdd}

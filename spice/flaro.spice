@@ -1,10 +1,10 @@
-.subckt flaro vdd vss ibias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 clk
-xbias vdd vss ibias pbias flaro_bias
-xpor vdd vss pbias por flaro_por
+.subckt flaro vdd vss ibias run trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 clk por
+xbias vdd vss ibias run pbias flaro_bias
+xpor vdd vss pbias run por flaro_por
 xcore vdd vss voa vob ph1 ph2 pre1 pre1b pre2 pre2b pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_core
-xcomp vdd vss voa vob pbias cmp flaro_comp
+xcomp vdd vss voa vob pbias run cmp flaro_comp
 xschmitt vdd vss cmp sch flaro_schmitt
-xdelay vdd vss sch dly pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 flaro_delay
+xdelay vdd vss sch dly pbias trim3 trim2 trim1 trim0 ctrim3 ctrim2 ctrim1 ctrim0 run flaro_delay
 xstall vdd vss dly por pbias stall flaro_stall
 xtoggle vdd vss dly por stall pbias ph1 ph1b ph2 ph2b pre1 pre1b pre2 pre2b clk flaro_toggle
 
@@ -24,6 +24,7 @@ cwpre1b pre1b vss 15f
 cwpre2 pre2 vss 15f
 cwpre2b pre2b vss 15f
 cwibias ibias vss 10f
+cwrun run vss 8f
 cwclk clk vss 5f
 cwtrim3 trim3 vss 4f
 cwtrim2 trim2 vss 4f

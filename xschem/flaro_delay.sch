@@ -78,115 +78,122 @@ T {joins 2 units} 365 -242 0 0 0.15 0.15 {}
 T {joins 4 units} 515 -242 0 0 0.15 0.15 {}
 T {joins 8 units} 665 -242 0 0 0.15 0.15 {}
 T {joins 16 units} 815 -242 0 0 0.15 0.15 {}
-N -780 -370 -780 -340 {}
-N -780 -340 -780 -310 {}
-N -580 -370 -580 -340 {}
-N -580 -340 -580 -310 {}
-N -620 -340 -620 -280 {}
-N -620 -340 -580 -340 {}
-N -380 -470 -380 -430 {}
-N -380 -370 -380 -330 {}
-N -380 -270 -380 -240 {}
-N -380 -240 -380 -210 {}
-N 20 -470 20 -450 {}
-N 20 -450 20 -430 {}
-N 20 -370 20 -340 {}
-N 20 -340 20 -310 {}
-N 20 -340 150 -340 {}
-N 150 -340 250 -340 {}
-N 250 -340 340 -340 {}
-N 340 -340 490 -340 {}
-N 490 -340 640 -340 {}
-N 640 -340 790 -340 {}
-N 790 -340 880 -340 {}
-N 150 -340 150 -310 {}
-N 250 -340 250 -310 {}
-N 340 -340 340 -280 {}
-N 490 -340 490 -280 {}
-N 640 -340 640 -280 {}
-N 790 -340 790 -280 {}
-N 340 -220 340 -190 {}
-N 490 -220 490 -190 {}
-N 640 -220 640 -190 {}
-N 790 -220 790 -190 {}
-N 920 -490 920 -430 {}
-N 920 -430 920 -370 {}
-N 920 -430 1070 -430 {}
-N 1070 -430 1150 -430 {}
-N 1150 -500 1150 -430 {}
-N 1150 -430 1150 -360 {}
-N 1190 -470 1190 -430 {}
-N 1190 -430 1190 -390 {}
-N 1190 -430 1280 -430 {}
-N 1280 -500 1280 -430 {}
-N 1280 -430 1280 -360 {}
-N 1320 -470 1320 -430 {}
-N 1320 -430 1320 -390 {}
-N 1470 -470 1470 -430 {}
-N 1470 -370 1470 -340 {}
-N 1470 -340 1470 -310 {}
-N 1470 -250 1470 -210 {}
-N 1620 -470 1620 -430 {}
-N 1620 -370 1620 -340 {}
-N 1620 -340 1620 -310 {}
-N 1620 -250 1620 -210 {}
-N 1470 -340 1620 -340 {}
-N 1620 -340 1700 -340 {}
-N 1700 -400 1700 -340 {}
-N 1700 -340 1700 -280 {}
-N 1740 -370 1740 -340 {}
-N 1740 -340 1740 -310 {}
-N 1740 -340 1900 -340 {}
-N 1430 40 1430 100 {}
-N 1430 100 1430 160 {}
-N 1470 70 1470 100 {}
-N 1470 100 1470 130 {}
-N 1830 40 1830 100 {}
-N 1830 100 1830 160 {}
-N 1870 70 1870 100 {}
-N 1870 100 1870 130 {}
-N 1870 100 1950 100 {}
-N 1950 40 1950 100 {}
-N 1950 100 1950 160 {}
-N 1990 70 1990 100 {}
-N 1990 100 1990 130 {}
-N -1180 70 -1180 100 {}
-N -1180 100 -1180 130 {}
-N -1220 40 -1220 100 {}
-N -1220 100 -1220 160 {}
-N -1300 100 -1220 100 {}
-N -1180 100 -1100 100 {}
-N -1180 320 -1180 350 {}
-N -1180 350 -1180 380 {}
-N -1220 290 -1220 350 {}
-N -1220 350 -1220 410 {}
-N -1300 350 -1220 350 {}
-N -1180 350 -1100 350 {}
-N -1180 570 -1180 600 {}
-N -1180 600 -1180 630 {}
-N -1220 540 -1220 600 {}
-N -1220 600 -1220 660 {}
-N -1300 600 -1220 600 {}
-N -1180 600 -1100 600 {}
-N -1180 820 -1180 850 {}
-N -1180 850 -1180 880 {}
-N -1220 790 -1220 850 {}
-N -1220 850 -1220 910 {}
-N -1300 850 -1220 850 {}
-N -1180 850 -1100 850 {}
-N 1620 50 1620 70 {}
-N 1620 70 1620 90 {}
-N 1720 50 1720 70 {}
-N 1720 70 1720 90 {}
-N 1620 70 1720 70 {}
-N 1620 150 1620 180 {}
-N 1720 150 1720 180 {}
-N 1620 180 1720 180 {}
-N 1620 180 1620 210 {}
-N 1720 180 1720 210 {}
-N 1620 270 1620 310 {}
-N 1720 270 1720 310 {}
-N -580 -470 -580 -430 {}
+T {stop: the reference is self-biased and would keep running with pbias at vdd, so its gate nodes go to the rails} -2400 1200 0 0 0.2 0.2 {}
+T {inverter; L = 0.5 um for leakage} -2180 1400 0 0 0.2 0.2 {}
+T {pg to vdd; L = 2 um, since its leakage while running takes current from the diode} -1480 1310 0 0 0.2 0.2 {}
+T {n1 to vss, as long} -1480 1470 0 0 0.2 0.2 {}
+T {start-up switch off, so that the reference starts from zero current as after the supply rises} -1480 1630 0 0 0.2 0.2 {}
+T {Cx empty: with Ix off it would float while the latch waits for an edge, and the detector would draw current} -480 1310 0 0 0.2 0.2 {}
+T {detector output to vdd: its load is off with pbias at vdd; L = 2 um, since its leakage while running adds to the load} -480 1470 0 0 0.2 0.2 {}
+N -780 -370 -780 -340 {lab=pg}
+N -780 -340 -780 -310 {lab=pg}
+N -580 -370 -580 -340 {lab=n1}
+N -580 -340 -580 -310 {lab=n1}
+N -620 -340 -620 -280 {lab=n1}
+N -620 -340 -580 -340 {lab=n1}
+N -380 -470 -380 -430 {lab=#net1}
+N -380 -370 -380 -330 {lab=#net2}
+N -380 -270 -380 -240 {lab=st}
+N -380 -240 -380 -210 {lab=st}
+N 20 -470 20 -450 {lab=ix}
+N 20 -450 20 -430 {lab=ix}
+N 20 -370 20 -340 {lab=cx}
+N 20 -340 20 -310 {lab=cx}
+N 20 -340 150 -340 {lab=cx}
+N 150 -340 250 -340 {lab=cx}
+N 250 -340 340 -340 {lab=cx}
+N 340 -340 490 -340 {lab=cx}
+N 490 -340 640 -340 {lab=cx}
+N 640 -340 790 -340 {lab=cx}
+N 790 -340 880 -340 {lab=cx}
+N 150 -340 150 -310 {lab=cx}
+N 250 -340 250 -310 {lab=cx}
+N 340 -340 340 -280 {lab=cx}
+N 490 -340 490 -280 {lab=cx}
+N 640 -340 640 -280 {lab=cx}
+N 790 -340 790 -280 {lab=cx}
+N 340 -220 340 -190 {lab=g0}
+N 490 -220 490 -190 {lab=g1}
+N 640 -220 640 -190 {lab=g2}
+N 790 -220 790 -190 {lab=g3}
+N 920 -490 920 -430 {lab=det}
+N 920 -430 920 -370 {lab=det}
+N 920 -430 1070 -430 {lab=det}
+N 1070 -430 1150 -430 {lab=det}
+N 1150 -500 1150 -430 {lab=det}
+N 1150 -430 1150 -360 {lab=det}
+N 1190 -470 1190 -430 {lab=en}
+N 1190 -430 1190 -390 {lab=en}
+N 1190 -430 1280 -430 {lab=en}
+N 1280 -500 1280 -430 {lab=en}
+N 1280 -430 1280 -360 {lab=en}
+N 1320 -470 1320 -430 {lab=enb}
+N 1320 -430 1320 -390 {lab=enb}
+N 1470 -470 1470 -430 {lab=#net3}
+N 1470 -370 1470 -340 {lab=nq}
+N 1470 -340 1470 -310 {lab=nq}
+N 1470 -250 1470 -210 {lab=#net4}
+N 1620 -470 1620 -430 {lab=#net5}
+N 1620 -370 1620 -340 {lab=nq}
+N 1620 -340 1620 -310 {lab=nq}
+N 1620 -250 1620 -210 {lab=#net6}
+N 1470 -340 1620 -340 {lab=nq}
+N 1620 -340 1700 -340 {lab=nq}
+N 1700 -400 1700 -340 {lab=nq}
+N 1700 -340 1700 -280 {lab=nq}
+N 1740 -370 1740 -340 {lab=out}
+N 1740 -340 1740 -310 {lab=out}
+N 1740 -340 1900 -340 {lab=out}
+N 1430 40 1430 100 {lab=in}
+N 1430 100 1430 160 {lab=in}
+N 1470 70 1470 100 {lab=inb}
+N 1470 100 1470 130 {lab=inb}
+N 1830 40 1830 100 {lab=eq}
+N 1830 100 1830 160 {lab=eq}
+N 1870 70 1870 100 {lab=x}
+N 1870 100 1870 130 {lab=x}
+N 1870 100 1950 100 {lab=x}
+N 1950 40 1950 100 {lab=x}
+N 1950 100 1950 160 {lab=x}
+N 1990 70 1990 100 {lab=xb}
+N 1990 100 1990 130 {lab=xb}
+N -1180 70 -1180 100 {lab=tb0}
+N -1180 100 -1180 130 {lab=tb0}
+N -1220 40 -1220 100 {lab=trim0}
+N -1220 100 -1220 160 {lab=trim0}
+N -1300 100 -1220 100 {lab=trim0}
+N -1180 100 -1100 100 {lab=tb0}
+N -1180 320 -1180 350 {lab=tb1}
+N -1180 350 -1180 380 {lab=tb1}
+N -1220 290 -1220 350 {lab=trim1}
+N -1220 350 -1220 410 {lab=trim1}
+N -1300 350 -1220 350 {lab=trim1}
+N -1180 350 -1100 350 {lab=tb1}
+N -1180 570 -1180 600 {lab=tb2}
+N -1180 600 -1180 630 {lab=tb2}
+N -1220 540 -1220 600 {lab=trim2}
+N -1220 600 -1220 660 {lab=trim2}
+N -1300 600 -1220 600 {lab=trim2}
+N -1180 600 -1100 600 {lab=tb2}
+N -1180 820 -1180 850 {lab=tb3}
+N -1180 850 -1180 880 {lab=tb3}
+N -1220 790 -1220 850 {lab=trim3}
+N -1220 850 -1220 910 {lab=trim3}
+N -1300 850 -1220 850 {lab=trim3}
+N -1180 850 -1100 850 {lab=tb3}
+N 1620 50 1620 70 {lab=#net7}
+N 1620 70 1620 90 {lab=#net7}
+N 1720 50 1720 70 {lab=#net7}
+N 1720 70 1720 90 {lab=#net7}
+N 1620 70 1720 70 {lab=#net7}
+N 1620 150 1620 180 {lab=eq}
+N 1720 150 1720 180 {lab=eq}
+N 1620 180 1720 180 {lab=eq}
+N 1620 180 1620 210 {lab=eq}
+N 1720 180 1720 210 {lab=eq}
+N 1620 270 1620 310 {lab=#net8}
+N 1720 270 1720 310 {lab=#net9}
+N -580 -470 -580 -430 {lab=#net10}
 C {iopin.sym} -1400 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1400 1000 0 0 {name=p2 lab=vss}
 C {ipin.sym} -1400 -600 0 0 {name=p3 lab=in}
@@ -500,3 +507,39 @@ C {lab_pin.sym} -980 -830 0 1 {name=l408 lab=diode2}
 C {lab_pin.sym} -980 -770 0 1 {name=l409 lab=diode3}
 C {lab_pin.sym} -1020 -800 0 0 {name=l410 lab=pg}
 C {lab_pin.sym} -980 -800 0 1 {name=l411 lab=vdd}
+C {ipin.sym} -1400 -440 0 0 {name=p14 lab=run}
+C {sky130_fd_pr/pfet_01v8.sym} -2300 1320 0 0 {name=M90 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -2280 1290 0 1 {name=lx901 lab=vdd}
+C {lab_pin.sym} -2320 1320 0 0 {name=lx902 lab=run}
+C {lab_pin.sym} -2280 1350 0 1 {name=lx903 lab=runb}
+C {lab_pin.sym} -2280 1320 0 1 {name=lx904 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -2300 1480 0 0 {name=M91 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -2280 1450 0 1 {name=lx905 lab=runb}
+C {lab_pin.sym} -2320 1480 0 0 {name=lx906 lab=run}
+C {lab_pin.sym} -2280 1510 0 1 {name=lx907 lab=vss}
+C {lab_pin.sym} -2280 1480 0 1 {name=lx908 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -1600 1320 0 0 {name=M92 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1580 1290 0 1 {name=lx909 lab=vdd}
+C {lab_pin.sym} -1620 1320 0 0 {name=lx910 lab=run}
+C {lab_pin.sym} -1580 1350 0 1 {name=lx911 lab=pg}
+C {lab_pin.sym} -1580 1320 0 1 {name=lx912 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 1480 0 0 {name=M93 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1580 1450 0 1 {name=lx913 lab=n1}
+C {lab_pin.sym} -1620 1480 0 0 {name=lx914 lab=runb}
+C {lab_pin.sym} -1580 1510 0 1 {name=lx915 lab=vss}
+C {lab_pin.sym} -1580 1480 0 1 {name=lx916 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 1640 0 0 {name=M94 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1580 1610 0 1 {name=lx917 lab=st}
+C {lab_pin.sym} -1620 1640 0 0 {name=lx918 lab=runb}
+C {lab_pin.sym} -1580 1670 0 1 {name=lx919 lab=vss}
+C {lab_pin.sym} -1580 1640 0 1 {name=lx920 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -600 1320 0 0 {name=M95 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 1290 0 1 {name=lx921 lab=cx}
+C {lab_pin.sym} -620 1320 0 0 {name=lx922 lab=runb}
+C {lab_pin.sym} -580 1350 0 1 {name=lx923 lab=vss}
+C {lab_pin.sym} -580 1320 0 1 {name=lx924 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -600 1480 0 0 {name=M96 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 1450 0 1 {name=lx925 lab=vdd}
+C {lab_pin.sym} -620 1480 0 0 {name=lx926 lab=run}
+C {lab_pin.sym} -580 1510 0 1 {name=lx927 lab=det}
+C {lab_pin.sym} -580 1480 0 1 {name=lx928 lab=vdd}
