@@ -26,7 +26,7 @@ STARTUP_WAVE ?= build/signoff/flaro/spec/startup/tt/osc.txt
 .PHONY: netlists layout picture model sim test signoff check stall crossings search clean
 .PHONY: temperature supply_sweep trim_sweep bias_sweep passives plots
 
-netlists: $(NETLISTS) build/layout/flaro_core.spice
+netlists: $(NETLISTS) build/layout/flaro_core.spice build/logic/flaro_div.spice
 
 # the drawn core and the subcells that the buffer bench uses on their own
 layout: build/layout/flaro_core.gds
@@ -50,6 +50,20 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# the dividers on the kit's cells for the enable bench; lpflow cells are for power-gated domains
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+DIV_SYNTH := read_verilog -sv rtl/flaro_div.sv; synth -top flaro_div -flatten;
+DIV_SYNTH += dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; abc -liberty $(LIBERTY) -dont_use *lpflow*; opt_clean;
+DIV_SYNTH += hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO;
+DIV_SYNTH += write_verilog -noattr -noexpr build/logic/flaro_div.v
+
+build/logic/flaro_div.spice: rtl/flaro_div.sv tools/logic_spice.py
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/flaro_div.log -p '$(DIV_SYNTH)'
+	python3 tools/logic_spice.py $(CELL_SPICE) $(@D)/flaro_div.v >$@
 
 model: build/model/flaro_model build/model/flaro_check
 

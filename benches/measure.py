@@ -5,6 +5,9 @@ import sys
 
 RAMP_FLOOR = 0.5
 
+# the IP's current while stopped is the mean over this last part of the run
+SHUTDOWN_WINDOW = 10e-6
+
 # fit levels as fractions of the supply, around the crossings of every code and below the clamp of
 # the output switch, which at slow_cold holds the output under 0.52 of the supply
 LEVELS = (0.38, 0.29, 0.20)
@@ -256,6 +259,54 @@ def ramp(folder):
     return [('shortest_pulse_pct', shortest_pulse(os.path.join(folder, 'ramp.txt')))]
 
 
+def level_edges(time, value, supply):
+    """Crossings of half the settled supply."""
+    return crossings(time, value, 0.5 * supply[-1])
+
+
+def enable(folder):
+    """Stops and restarts through en: the IP's current at the end of the last stop, the latest end of
+    a first full period after en rises, and the shortest high or low time on clk and on clk_1k."""
+    time, clock, divided, run, en, supply, current = load(os.path.join(folder, 'enable.txt'), 6)
+    en_edges = level_edges(time, en, supply)
+    falls = [t for t, sense in en_edges if sense < 0]
+    if not falls:
+        raise MeasureError('en never falls')
+    rises = [t for t, sense in en_edges if sense > 0 and t > falls[0]]
+    if not rises:
+        raise MeasureError('en never rises after a stop')
+    run_edges = level_edges(time, run, supply)
+    stops = []
+    for k, fall in enumerate(falls):
+        after = [t for t, sense in run_edges if sense < 0 and t > fall]
+        limit = rises[k] if k < len(rises) else time[-1]
+        if not after or after[0] > limit:
+            raise MeasureError(f'run does not fall after en falls at {1e6 * fall:.3f} us')
+        stops.append(after[0])
+    edges = ramp_edges(time, clock, supply)
+    period = settled([e for e in edges if e[0] <= stops[0]])[2]
+    figures = []
+    for k, fall in enumerate(falls, 1):
+        rising = [t for t, sense in edges if sense > 0 and t < fall]
+        if not rising:
+            raise MeasureError(f'no rising clk edge before en falls at {1e6 * fall:.3f} us')
+        figures.append((f'fall_phase_{k}', (fall - rising[-1]) / period))
+    first = 0.0
+    for k, rise in enumerate(rises):
+        end = stops[k + 1] if k + 1 < len(stops) else time[-1]
+        first = max(first, first_period([e for e in edges if rise < e[0] <= end], period) - rise)
+    times = [t for t, _ in edges]
+    shortest = min(b - a for a, b in zip(times, times[1:])) / period
+    divided_times = [t for t, _ in ramp_edges(time, divided, supply)]
+    if len(divided_times) > 1:
+        shortest = min(shortest, min(b - a for a, b in zip(divided_times, divided_times[1:])) / (32 * period))
+    if time[-1] - stops[-1] < 2 * SHUTDOWN_WINDOW:
+        raise MeasureError('the last stop is too short to read the settled current')
+    shutdown = mean_over(time, current, time[-1] - SHUTDOWN_WINDOW, time[-1])
+    return figures + [('shutdown_na', 1e9 * shutdown), ('first_period_us', 1e6 * first),
+                      ('shortest_pulse_pct', 100 * shortest), ('clk_1k_edges', len(divided_times))]
+
+
 def trim_steps(ratios):
     """Frequency steps between adjacent codes from the sharing ratio alone, with the loop delay left out."""
     logs = [math.log(1 / a) for a in ratios]
@@ -464,7 +515,7 @@ def command(name, main, *args):
 
 BENCHES = {'osc': osc, 'ramp': ramp, 'startup': startup, 'drift': drift, 'supply': supply, 'trim': trim, 'share': share,
            'delay': delay, 'delay_temp': delay_temp, 'reference': reference,
-           'phases': phases, 'jitter': jitter, 'coarse': coarse}
+           'phases': phases, 'jitter': jitter, 'coarse': coarse, 'enable': enable}
 
 
 def main(argv):

@@ -736,3 +736,114 @@ def test_coarse_fails_on_a_missing_code(tmp_path):
         write_phases(tmp_path / f'coarse_core_{code}.txt', core_rows(10e-6, 10e-6))
     with pytest.raises(measure.MeasureError):
         measure.coarse(str(tmp_path))
+
+
+def logic_wave(events, stop, edge=20e-9):
+    """A full-swing signal from (time, level) events, starting low."""
+    points = [(0.0, 0.0)]
+    for t, high in events:
+        points += [(t, points[-1][1]), (t + edge, SUPPLY if high else 0.0)]
+    return points + [(stop, points[-1][1])]
+
+
+def sample(points, t):
+    for (ta, va), (tb, vb) in zip(points, points[1:]):
+        if ta <= t <= tb:
+            return va if tb == ta else va + (vb - va) * (t - ta) / (tb - ta)
+    return points[-1][1]
+
+
+def write_enable(path, clock, divided, run, en, current, stop, step=0.25e-6):
+    times = sorted({t for wave in (clock, divided, run, en) for t, _ in wave}
+                   | {k * step for k in range(int(stop / step) + 1)})
+    with open(path, 'w') as f:
+        for t in times:
+            values = [sample(clock, t), sample(divided, t), sample(run, t), sample(en, t), SUPPLY, current(t)]
+            f.write(' '.join(f'{t: .10e} {v: .10e}' for v in values) + '\n')
+
+
+def clock_events(start, halves):
+    events, t, high = [], start, True
+    for half in halves:
+        events.append((t, high))
+        t += half
+        high = not high
+    return events, t
+
+
+HALF = 15e-6
+
+
+def enable_case(folder, first_halves=(), restart_at=(200e-6, 420e-6), divided=(), stop=600e-6, current=5e-9):
+    """Clock from 10 us; en falls at 100, 320 and 500 us and rises at 200 and 420 us; each stop
+    comes on the third falling clk edge after en falls; clk restarts 20 us after en rises, its first
+    half periods given per restart."""
+    events, _ = clock_events(10e-6, [HALF] * 12)
+    run_events = [(0.0, True)]
+    en_events = [(0.0, True)]
+    for fall, rise, halves in zip((100e-6, 320e-6), restart_at, first_halves or ([HALF] * 14, [HALF] * 14)):
+        falling = [t for t, high in events if not high and t > fall]
+        events = [e for e in events if e[0] <= falling[2]]
+        run_events += [(falling[2] + 1e-6, False), (rise, True)]
+        en_events += [(fall, False), (rise, True)]
+        more, _ = clock_events(rise + 20e-6, halves)
+        events += more
+    falling = [t for t, high in events if not high and t > 500e-6]
+    events = [e for e in events if e[0] <= falling[2]]
+    run_events.append((falling[2] + 1e-6, False))
+    en_events.append((500e-6, False))
+    write_enable(folder / 'enable.txt', logic_wave(events, stop), logic_wave(list(divided), stop),
+                 logic_wave(run_events, stop), logic_wave(en_events, stop), lambda t: current if t > 570e-6 else 1e-6, stop)
+    return dict(measure.enable(str(folder)))
+
+
+def test_enable_reads_a_clean_stop_and_restart(tmp_path):
+    figures = enable_case(tmp_path)
+    assert figures['shutdown_na'] == pytest.approx(5.0, rel=1e-3)
+    # the first full period after each restart ends two half periods after the first edge
+    assert figures['first_period_us'] == pytest.approx(20 + 2 * HALF * 1e6, abs=0.05)
+    assert figures['shortest_pulse_pct'] == pytest.approx(50.0, abs=0.1)
+    assert figures['clk_1k_edges'] == 0
+    assert figures['fall_phase_1'] == pytest.approx((100 - 70) / 30, abs=1e-3)
+
+
+@pytest.mark.parametrize('late', [0, 1])
+def test_enable_takes_the_later_first_period_of_either_restart(tmp_path, late):
+    slow = [4e-6, 20e-6] + [HALF] * 12
+    halves = [[HALF] * 14, [HALF] * 14]
+    halves[late] = slow
+    figures = enable_case(tmp_path, first_halves=halves)
+    # pairs of the slow restart: 24 and 35 us, then 30 us ending four half periods after its first edge
+    assert figures['first_period_us'] == pytest.approx(20 + 4 + 20 + 15 + 15, abs=0.05)
+
+
+def test_enable_finds_a_short_clk_pulse_after_a_restart(tmp_path):
+    figures = enable_case(tmp_path, first_halves=([3e-6, 27e-6] + [HALF] * 12, [HALF] * 14))
+    assert figures['shortest_pulse_pct'] == pytest.approx(100 * 3 / 30, abs=0.1)
+
+
+def test_enable_finds_a_short_clk_1k_pulse(tmp_path):
+    figures = enable_case(tmp_path, divided=[(250e-6, True), (310e-6, False)])
+    assert figures['clk_1k_edges'] == 2
+    assert figures['shortest_pulse_pct'] == pytest.approx(100 * 60 / (32 * 30), abs=0.05)
+
+
+def test_enable_fails_when_run_never_falls(tmp_path):
+    enable_case(tmp_path)
+    rows = (tmp_path / 'enable.txt').read_text().splitlines()
+    with open(tmp_path / 'enable.txt', 'w') as f:
+        for row in rows:
+            fields = row.split()
+            if float(fields[0]) > 300e-6:
+                fields[5] = f'{SUPPLY: .10e}'
+            f.write(' '.join(fields) + '\n')
+    with pytest.raises(measure.MeasureError, match='run does not fall'):
+        measure.enable(str(tmp_path))
+
+
+def test_enable_fails_on_a_missing_or_garbled_waveform(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.enable(str(tmp_path))
+    (tmp_path / 'enable.txt').write_text('0 0 0 0 0 0 0 0 0 0 0 0\n1e-6 clk 1e-6 0 1e-6 0 1e-6 0 1e-6 0 1e-6 0\n')
+    with pytest.raises(measure.MeasureError):
+        measure.enable(str(tmp_path))
