@@ -22,6 +22,8 @@ Ix flows only while Cx charges. When the charge current is switched on, the drai
 
 The toggle makes the non-overlapping phases ph1 (arm A decays) and ph2 (arm B decays), the precharge drivers pre1 = ph1 or por and pre2 = ph2 or por, and the clock. While the stall cell's output is high, the toggle forces the opposite phase from a held copy of the decision, so the forced swap cannot glitch when the comparator comes round to agree. The held copy sits on a latch whose second inverter is 0.42/2 um and whose two states carry an 8 x 8 um MIM each, and the select gate carries the consensus term of the held copy and the new decision, so that its output holds while the stall output falls. Each phase starts four L = 2 um inverter delays after the other arm's precharge driver output has fallen, so an arm's precharge switches are open before its share switch closes; the phases bench prints that gap. The stall cell holds two timers of 1.2 pF, each charged by about 10 nA while its arm decays and cleared at every decision. clk is qualified by the loop: two pace timers of about 6 us mark a half period as plausibly long, the power-on clear counts as the first long half, and clk is enabled at the next decision once a half period has outlasted its timer. The power-on clear holds clk low directly. It is a level detector that releases at 1.43 V at slow_cold, 1.15 V at tt and 0.91 V at fast_hot on a 1 ms ramp, and holds every Cd and Cc1 at VDD and every Cc2 empty through the precharge drivers.
 
+The analog block's input run stops it. While run is low, a transmission gate of 1/1 um devices between the ibias pin and the bias diode opens, so the host's sink draws nothing through the IP, and a 0.42/2 um PMOS pulls pbias to vdd, which turns off every mirror. A mirror that is off leaves its node floating, so each node that drives a gate is held: the comparator's output goes to vdd through a 0.42/0.5 um PMOS, since its output stage then carries only leakage and would leave the Schmitt trigger's input near mid-supply; in the delay stage, pg goes to vdd and n1 to vss, the start-up node and Cx are emptied, and the detector's output goes to vdd, because the reference is self-biased and the detector's load is off. The power-on clear empties its release ramp while run is low, so por is high, and when run rises por falls after the same ramp as after the supply rises, about 8 us at tt; the toggle and the stall timers then start as from a supply ramp. por is an output of the block for the logic. Devices whose leakage while running would move a current (the pull-ups on pbias, pg and the detector, the pull-down on n1) are 2 um long. The leakage amplifier's output floats while run is low, but it drives only its own input and the T-switches' middle nodes, so it draws no current there.
+
 The leakage amplifier is a 25 nA PMOS-input follower with an 8/8 um NMOS mirror load and an 11 um MIM for its dominant pole. Its input pair is 4/2 um, because its gate loads the reference arm's share node through the input select and a larger pair spread the trim steps between the cap corners.
 
 The core is drawn by one Magic Tcl script, layout/flaro_core.tcl, whose README describes the floorplan. The discharge resistors, the Cd units and the fixed charge-sharing units of both arms are interleaved ABBA and BAAB with dummies at the array edges, arm B is drawn as the mirror of arm A, and the trim units sit in one block per arm beside the axis. The core measures 66,825 um2 (core configuration), more than twice the plan's 25,000 um2, mostly in the resistors, the switch rows and the trunks.
@@ -189,6 +191,12 @@ Frequency low with the longer tx
 Whole run over 30 minutes with the coarse trim
    Symptom: the clean-clone ``.ci/run`` of commit 937c2a8 took 35 min 52 s on 8 cores, against the aim of 30 minutes. Cause: the flaro configuration runs eight benches at a time, and in that run's folders they start in the order of the rows that use them. The ramp bench ran its three 1.16 ms whole-circuit runs in series, 5 to 12 minutes a corner, and came after the coarse and share rows, so its fast_hot run started last and ran nearly alone for its final 8 minutes. The planted fault of arm B's crossed trim bits was judged by trim_step, which runs the model bench again at every corner, 476 s after the specification rows. First fix (commit 25e1e06): clock_ramp moved to the first of the project's rows, and the crossed trim bits are judged by trim_law_order, whose share bench reads a smallest step of -8.01 % at tt on the patched copy (``signoff sim signoff/flaro.toml share --corner tt --samples 0``, extracted core) in about 20 seconds a corner. The model bench's reading of the fault, a step of 3.35 %, stays in the recorded runs (Model against the whole circuit). The clean-clone run then took 30 min 21 s: the planted faults fell to 108 s, but the specification rows still took 1660 s, with eight benches running until 1320 s and then only the ramp and coarse benches at fast_hot. Fix: the ramp bench runs one code, and the clock_ramp row runs it at codes 0000, 1000 and 1111 (``at`` in the row), so the three ramps of a corner run side by side; ``signoff sim signoff/flaro.toml ramp --corner tt --samples 0 -j 3`` reads 49.90, 49.96 and 49.80 % in 4 minutes, the same worst figure as the single deck, and the row keeps its place after the share rows, behind the longer coarse bench. The clean-clone ``.ci/run`` of commit f22ff61 then took 29 min 53 s: the specification rows 1612 s, with eight benches running until about 1400 s, and the planted faults 134 s. A second clean-clone run, on commit e95d964 (the same benches, with the trim-code reader and the scripts' error handler shared), took 30 min 11 s: the specification rows 1652 s, with eight benches running until about 1500 s and 12,500 core-seconds of bench runs against about 11,500 in the run before, and the planted faults 98 s. The run is bound by the work of its benches, and two runs of the same work fall on either side of 30 minutes. The whole-circuit runs at code 1000 that the model and coarse benches make for themselves, beside the osc bench's, are the next work to take out, and each later configuration is timed before it is added.
 
+Host sink drew its current through the open bias switch
+   Symptom: with run low, the bias block drew 96 nA from vdd (hand run of the whole circuit with the dividers at tt, a supply probe on each block). Cause: the benches' host sink is a current source, which pulled the open ibias pin to -0.42 V, where the switch's NMOS, its gate at vss, conducts, so the sink took its 100 nA from vdd through the pbias pull-up, R1 and the switch. Fix: the enable bench models the host's sink as the NMOS mirror it is (2/4 um), whose current falls to nothing as the pin reaches vss; a real sink cannot pull the pin below vss.
+
+Stop of run early in the enable bench
+   Symptom: in ``signoff sim signoff/flaro.toml enable --corner tt,slow_cold,fast_hot --samples 0 -j 2`` (extracted core, dividers on the kit's cells), run fell at the first falling clk edge after en fell at slow_cold, in both stops, where the dividers' two-stage synchroniser should give two rising edges first; the second restart then ended before a full period and the bench failed. At tt run fell at 164.58 us with no clk edge, where the next rising edge was due. Cause: not traced. The synthesised netlist has 21 flip-flops on clk with no clock buffer and no hold repair, so a hold race in the synchroniser is the first suspect. Fix: none yet.
+
 Recorded runs
 -------------
 
@@ -261,3 +269,6 @@ Jitter estimate
    Resistor noise. A hand deck with the tt model header of the bench's run folder, one flaro_rd, one res_high_po_0p35 of l = 712 and one res_generic_po of 0.33 by 100 um, each fed by a 10 nA source with ac 1 (``ngspice -b`` with SPICE_USERINIT_DIR at a .spiceinit holding ``set ngbehavior=hsa``), gives .noise densities equal to sqrt(4kTR) at 27 C to four digits: 307.18 nV/rtHz for flaro_rd at 5.692 Mohm, 108.44 nV/rtHz for the segment at 709.4 kohm and 17.08 nV/rtHz for the res_generic_po section at 17.59 kohm. Through the extracted core, the bench compares voa's density a decade below the band edge with sqrt(4kTR) of the flaro_rd in its own deck and fails outside 0.95 to 1.05; it reads 0.9996, 0.9996 and 1.0084 at tt, slow_cold and fast_hot. Below a few hundred hertz at fast_hot an excess of 1/f shape, not traced to its device, raises voa's density to 2.5 times the thermal figure at 1 Hz.
 
    Solver. ngspice 45 on this machine uses Sparse 1.3 unless told otherwise: every log of the runs above, and the bench's tt deck run by hand with ``.options sparse`` removed, prints "Using SPARSE 1.3 as Direct Linear Solver" and gives the same figures to every printed digit. With ``.options klu`` in its place (``sed -i 's/^.options sparse/.options klu/' run.sp`` on a copy of the tt run folder, then ``ngspice -b run.sp`` as above) ngspice prints "Noise simulation is not (yet) supported with 'option KLU'", runs no noise analysis and exits with 1, and the post script fails on the missing noise file. The deck names ``.options sparse`` so that a changed default cannot reach the noise runs.
+
+Enable
+   ``signoff sim signoff/flaro.toml osc startup --corner tt,slow_cold,fast_hot --samples 0 -j 2`` (extracted core) before and after the run input's devices: 32.568 and 32.553 kHz at tt; power 2.0452 and 2.0419 uW at tt, 1.4995 and 1.4780 uW at slow_cold, 4.1704 and 4.1901 uW at fast_hot; first full period after the supply ramp 72.99, 56.24 and 58.15 us after (72.21, 56.15 and 56.85 us in the README's run). ``signoff sim signoff/flaro.toml delay reference phases --corner tt --samples 0`` and ``delay reference`` at slow_cold and fast_hot after: share_gap 7.315 ns, reference_start 36.58, 41.44 and 31.91 us after the 10 us ramp and 0 after the 1 ms ramp, delay_supply 0.210, 2.119 and 2.526 %. A hand run of the whole circuit with the dividers at tt, with a supply probe on each block 70 to 110 us after run fell: toggle 2.88 nA, dividers 0.98, core 0.36, delay stage 0.34, power-on clear 0.29, comparator 0.06 to 0.18 (still falling), stall timers 0.05 and Schmitt trigger 0.01 nA; por fell 8 us after run rose and the first full period ended 53.3 us after en rose. The enable bench at tt reads shutdown_na 7.46, first_period_us 53.78 and shortest_pulse_pct 46.58, with en falling at 0.36 and 0.55 of the period after a rising edge; each corner took about 620 s on one core (tt 625 s, slow_cold 620 s), about three times the osc bench's time per microsecond, from the dividers' 75 cells.
