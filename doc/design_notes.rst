@@ -271,4 +271,4 @@ Jitter estimate
    Solver. ngspice 45 on this machine uses Sparse 1.3 unless told otherwise: every log of the runs above, and the bench's tt deck run by hand with ``.options sparse`` removed, prints "Using SPARSE 1.3 as Direct Linear Solver" and gives the same figures to every printed digit. With ``.options klu`` in its place (``sed -i 's/^.options sparse/.options klu/' run.sp`` on a copy of the tt run folder, then ``ngspice -b run.sp`` as above) ngspice prints "Noise simulation is not (yet) supported with 'option KLU'", runs no noise analysis and exits with 1, and the post script fails on the missing noise file. The deck names ``.options sparse`` so that a changed default cannot reach the noise runs.
 
 Enable
-   ``signoff sim signoff/flaro.toml osc startup --corner tt,slow_cold,fast_hot --samples 0 -j 2`` (extracted core) before and after the run input's devices: 32.568 and 32.553 kHz at tt; power 2.0452 and 2.0419 uW at tt, 1.4995 and 1.4780 uW at slow_cold, 4.1704 and 4.1901 uW at fast_hot; first full period after the supply ramp 72.99, 56.24 and 58.15 us after (72.21, 56.15 and 56.85 us in the README's run). ``signoff sim signoff/flaro.toml delay reference phases --corner tt --samples 0`` and ``delay reference`` at slow_cold and fast_hot after: share_gap 7.315 ns, reference_start 36.58, 41.44 and 31.91 us after the 10 us ramp and 0 after the 1 ms ramp, delay_supply 0.210, 2.119 and 2.526 %. A hand run of the whole circuit with the dividers at tt, with a supply probe on each block 70 to 110 us after run fell: toggle 2.88 nA, dividers 0.98, core 0.36, delay stage 0.34, power-on clear 0.29, comparator 0.06 to 0.18 (still falling), stall timers 0.05 and Schmitt trigger 0.01 nA; por fell 8 us after run rose and the first full period ended 53.3 us after en rose. The enable bench at tt reads shutdown_na 7.46, first_period_us 53.78 and shortest_pulse_pct 46.58, with en falling at 0.36 and 0.55 of the period after a rising edge; each corner took about 620 s on one core (tt 625 s, slow_cold 620 s), about three times the osc bench's time per microsecond, from the dividers' 75 cells.
+   ``signoff sim signoff/flaro.toml osc startup --corner tt,slow_cold,fast_hot --samples 0 -j 2`` (extracted core) before and after the run input's devices: 32.568 and 32.553 kHz at tt; power 2.0452 and 2.0419 uW at tt, 1.4995 and 1.4780 uW at slow_cold, 4.1704 and 4.1901 uW at fast_hot; first full period after the supply ramp 72.99, 56.24 and 58.15 us after (72.21, 56.15 and 56.85 us in the README's run). ``signoff sim signoff/flaro.toml delay reference phases --corner tt --samples 0`` and ``delay reference`` at slow_cold and fast_hot after: share_gap 7.315 ns, reference_start 36.58, 41.44 and 31.91 us after the 10 us ramp and 0 after the 1 ms ramp, delay_supply 0.210, 2.119 and 2.526 %. A hand run of the whole circuit with the dividers at tt, with a supply probe on each block 70 to 110 us after run fell: toggle 2.88 nA, dividers 0.98, core 0.36, delay stage 0.34, power-on clear 0.29, comparator 0.06 to 0.18 (still falling), stall timers 0.05 and Schmitt trigger 0.01 nA; por fell 8 us after run rose and the first full period ended 53.3 us after en rose. The enable bench at tt reads shutdown_na 7.46, first_period_us 53.78 and shortest_pulse_pct 46.58, with en falling at 0.36 and 0.55 of the period after a rising edge; at fast_hot shutdown_na 613.9 (steady from 20 to 135 us after the last stop), first_period_us 42.95 and shortest_pulse_pct 49.61, with en falling at 0.42 and 0.87 of the period; at slow_cold the bench failed (design failures, Stop of run early in the enable bench). The three corners took 625, 620 and 727 s on one core, 1975 core-seconds in all, about three times the osc bench's time per microsecond, from the dividers' 75 cells. At tt the mean current over the last 10 us read 7.46 nA against 5.02 to 5.16 nA in earlier windows of the stops, which is not traced either.
