@@ -2,6 +2,7 @@ flaro clock through a slow supply ramp
 .include ../spice/flaro.spice
 .param vsupply={vdd} vstart=0 ramp=1m code=8
 .include host.inc
+.include logic.inc
 .option num_threads=1
 
 * the run at the default code goes on until clk_1k has made a whole pulse, which ends 34 clk periods

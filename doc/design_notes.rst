@@ -219,6 +219,9 @@ Host sink through the open bias switch (enable first cut, not in the circuit)
 Stop of run early and shutdown current high (enable first cut, not in the circuit)
    Symptom: in the enable bench with the dividers synthesised on the kit's cells, run fell at the first falling clk edge after en fell at slow_cold, so the second restart ended before a whole period, and at tt run fell at 164.58 us with no clk edge. With en low the IP drew 614 nA at fast_hot and 7.46 nA at tt (toggle 2.88, dividers 0.98, core 0.36, delay stage 0.34, power-on clear 0.29 nA at tt, hand run). Cause: not traced; the first suspect is the hold margin of the enable synchroniser, whose 21 flip-flops sit on clk with no clock buffer or hold repair in that netlist. Fix: none yet, so the first cut stays out of the circuit.
 
+d_cosim broke the decks with several transients
+   Symptom: in the clean-clone run of commit 50c4c14, with the dividers by d_cosim in every whole-circuit deck, the drift and trim decks gave no value ("mismatched XSPICE/co-simulator input counts: 3/0" after the first reset), the supply deck had not finished after 30 minutes at any corner, and the phases deck at fast_hot stopped with "time reversal (3.895e-09->3.249e-09) in Icarus Shim VPI". Cause: ngspice's d_cosim of Icarus does not survive a reset between transients, and it cannot follow the simulator when a time step is rejected and time goes back. Fix: only the ramp deck, one transient, holds the dividers (benches/logic.inc), and the other decks load clk with a flip-flop as before. The ramp runs of that clean-clone run gave values at every corner and code.
+
 Recorded runs
 -------------
 

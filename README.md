@@ -72,6 +72,6 @@ make check
 
 The first command installs what the project uses and checks that the kit and the tools are in place. The second builds the netlists from the schematics and the real-number model with Verilator (`make model`), runs the tests of the measurement scripts and the model's self-checking bench, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run` does both. While designing, `make sim BENCH=osc CORNER=tt` runs one bench at one corner, `make stall` repeats the stall-recovery runs of the design notes, `make crossings` runs the benches at the crossings of the specification's ranges (configurations in `crossings/`, which CI does not run), the trim search and the drift at the found codes with slow and fast transistors at either end of the passives, and the supply bench at coarse codes 0000 and 1111 at slow_cold, `make search` runs the production trim search on the transistors and rewrites `benches/trim_codes.txt`, `make layout` draws the core and `make picture` renders its picture. The datasheet's sweeps are `make temperature`, `make supply_sweep`, `make trim_sweep`, `make bias_sweep` and `make passives`, each of which records its figures in `doc/datasheet/`, and `make plots` draws the datasheet's plots from those files and from a sign-off run; it needs matplotlib, which `python3 -m pip install matplotlib` installs from PyPI and CI does not use.
 
-The logic (the trim search and the dividers with the stop of run) is synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. Its bench runs it around the real-number model at each corner's parameter file with an Icarus reset test (`make logic`), `make flow` runs the kit's stock OpenROAD flow on it, and every whole-circuit deck holds the dividers through d_cosim of their RTL (`make cosim`).
+The logic (the trim search and the dividers with the stop of run) is synthesisable SystemVerilog in `rtl/`, described in `rtl/README.md`. Its bench runs it around the real-number model at each corner's parameter file with an Icarus reset test (`make logic`), `make flow` runs the kit's stock OpenROAD flow on it, and the ramp deck holds the dividers through d_cosim of their RTL (`make cosim`).
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is where the design stands.
