@@ -176,23 +176,23 @@ Min and max are taken over the three sign-off corners: tt (typical transistors a
      - ≤ 1.2
      - model
    * - Coarse trim range, code 0000 against 1000
-     - -27.37
-     - -27.37
-     - -27.29
+     - -27.35
+     - -27.35
+     - -27.31
      - %
      - ≤ -26.5
      - extracted core
    * - Coarse trim range, code 1111 against 1000
-     - 53.09
-     - 53.58
+     - 53.03
+     - 53.62
      - 54.27
      - %
      - ≥ 35
      - extracted core
    * - Largest coarse step over all 16 codes, from the decay time constants
-     - 7.281
-     - 7.306
-     - 7.31
+     - 7.284
+     - 7.308
+     - 7.312
      - %
      - ≤ 8
      - extracted core
@@ -211,9 +211,9 @@ Min and max are taken over the three sign-off corners: tt (typical transistors a
      - ≤ 0.05 (stretch)
      - estimate from .noise, extracted core
    * - Shortest clk high or low time on a 1 ms supply ramp, in % of the period
-     - 49.75
-     - 49.9 / 49.96 / 49.8
-     - 49.96
+     - 49.77
+     - 49.93 / 49.94 / 49.83
+     - 49.95
      - %
      - ≥ 40
      - extracted core

@@ -222,6 +222,9 @@ Stop of run early and shutdown current high (enable first cut, not in the circui
 d_cosim broke the decks with several transients
    Symptom: in the clean-clone run of commit 50c4c14, with the dividers by d_cosim in every whole-circuit deck, the drift and trim decks gave no value ("mismatched XSPICE/co-simulator input counts: 3/0" after the first reset), the supply deck had not finished after 30 minutes at any corner, and the phases deck at fast_hot stopped with "time reversal (3.895e-09->3.249e-09) in Icarus Shim VPI". Cause: ngspice's d_cosim of Icarus does not survive a reset between transients, and it cannot follow the simulator when a time step is rejected and time goes back. Fix: only the ramp deck, one transient, holds the dividers (benches/logic.inc), and the other decks load clk with a flip-flop as before. The ramp runs of that clean-clone run gave values at every corner and code.
 
+CI time with the logic
+   Symptom: the clean-clone ``.ci/run`` of commit cfda1bf (CI=true, empty HOME, 8 cores) exited 0 after 32 min 49 s, with 13,495 s of user and 118 s of system CPU time, against the aim of 10,500 s. It ran 214 tests; the core and trim configurations ended SIGNOFF PASS and the flaro configuration SIGNOFF OPEN with only trim_law_step failing (pending); all five planted faults were caught, three in the flaro configuration and two in the core configuration. Cause: not broken down by bench yet. The new work in that run is the model bench with the coarse tables (two simulations at a time), the ramp run at code 1000 to clk_1k's first whole pulse, the logic bench and the flow. Fix: none yet.
+
 Recorded runs
 -------------
 

@@ -19,7 +19,7 @@ The circuit is transistor level on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1,
 
 ## Results
 
-The table is written by `tools/results.py` from the `signoff run` of each configuration that `.ci/run` makes on a clean clone. The column Signoff netlist is signoff's own label. In the core configuration, layout means the extracted core alone. In the flaro configuration signoff labels every row schematic, because the blocks other than the core are simulated from their schematics, while every bench that holds the core (osc, startup, drift, supply, trim, ramp, phases, share) and the buffer bench's amplifier and T-switches run on their extracted layouts, with capacitance only. Two values in one cell are the figures at -40 and 85 C, or, for reference_start, after a 10 us and a 1 ms supply ramp, where 0 means settled before the ramp ended. Mismatch is sigma/mean of ten fixed-seed samples at tt.
+The table is written by `tools/results.py` from the `signoff run` of each configuration that `.ci/run` makes on a clean clone. The column Signoff netlist is signoff's own label. In the core configuration, layout means the extracted core alone. In the flaro configuration signoff labels every row schematic, because the blocks other than the core are simulated from their schematics, while every bench that holds the core (osc, startup, drift, supply, trim, ramp, phases, share) and the buffer bench's amplifier and T-switches run on their extracted layouts, with capacitance only. Two values in one cell are the figures at -40 and 85 C, or, for reference_start, after a 10 us and a 1 ms supply ramp, where 0 means settled before the ramp ended. Mismatch is sigma/mean of ten fixed-seed samples at tt. The logic rows, which signoff labels configured, run once with no corner: logic_bench and logic_reset come from the logic's bench around the real-number model at the three corners' parameter files and from the Icarus reset test, and the slack and violation rows from the stock OpenROAD flow on the routed logic with its slow and fast cells. clock_1k_ramp is read from the ramp deck at code 1000, which holds the dividers by d_cosim of their RTL.
 
 <!-- results: written by tools/results.py from build/signoff/flaro and build/signoff/core -->
 | Configuration | Row | Limit | Unit | tt | slow_cold | fast_hot | Signoff netlist | Status |
@@ -39,15 +39,22 @@ The table is written by `tools/results.py` from the `signoff run` of each config
 | flaro | trim_step | ≤ 1.2 | % | 1.167 | 1.19 | 1.141 | schematic | pass |
 | flaro | model | ≥ -1 and ≤ 1 | % | 0.05061 | 0.003577 | 0.1921 | schematic | pass |
 | flaro | jitter | ≤ 0.05 | % | 0.02333 | 0.02146 | 0.01887 | schematic | pass (stretch) |
-| flaro | coarse_low | ≤ -26.5 | % | -27.37 | -27.31 | -27.29 | schematic | pass |
-| flaro | coarse_high | ≥ 35 | % | 53.58 | 54.27 | 53.09 | schematic | pass |
-| flaro | coarse_step | ≤ 8 | % | 7.306 | 7.31 | 7.281 | schematic | pass |
+| flaro | coarse_low | ≤ -26.5 | % | -27.35 | -27.31 | -27.32 | schematic | pass |
+| flaro | coarse_high | ≥ 35 | % | 53.62 | 54.27 | 53.03 | schematic | pass |
+| flaro | coarse_step | ≤ 8 | % | 7.308 | 7.312 | 7.284 | schematic | pass |
 | flaro | trim_law_step | ≤ 1.2 | % | 1.219 | 1.242 | 1.189 | schematic | fail (pending) |
 | flaro | trim_law_order | ≥ 0.5 | % | 1.178 | 1.192 | 1.143 | schematic | pass |
-| flaro | clock_ramp | ≥ 40 | % | 49.9 / 49.96 / 49.8 | 49.89 / 49.87 / 49.86 | 49.78 / 49.82 / 49.75 | schematic | pass |
+| flaro | clock_ramp | ≥ 40 | % | 49.93 / 49.94 / 49.83 | 49.89 / 49.85 / 49.95 | 49.83 / 49.78 / 49.77 | schematic | pass |
+| flaro | clock_1k_ramp | ≥ 40 | % | 46.87 | 50 | 46.89 | schematic | pass |
 | flaro | share_gap | ≥ 3 | ns | 7.316 | 10.48 | 5.812 | schematic | pass |
 | flaro | reference_start | ≤ 150 | us | 36.54 / 0 | 41.35 / 0 | 31.84 / 0 | schematic | pass |
 | flaro | delay_supply | ≤ 3 | % | 0.2182 | 2.122 | 2.543 | schematic | pass |
+| flaro | logic_bench | ≤ 0 |  | 0 |  |  | configured | pass |
+| flaro | logic_reset | ≤ 0 |  | 0 |  |  | configured | pass |
+| flaro | logic_slack_slow | ≥ 0 | ns | 36.32 |  |  | configured | pass |
+| flaro | logic_slack_fast | ≥ 0 | ns | 48.59 |  |  | configured | pass |
+| flaro | logic_hold | ≥ 0 | ns | 0.1439 |  |  | configured | pass |
+| flaro | logic_violations | ≤ 0 |  | 0 |  |  | configured | pass |
 | core | asymmetry | ≤ 0.2 | % | 0.1359 | 0.1017 | 0.1571 | layout | pass |
 <!-- end of results -->
 
