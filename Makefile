@@ -57,7 +57,7 @@ build/xschem/%.spice: xschem/%.sch
 
 model: build/model/flaro_model build/model/flaro_check
 
-# the dividers and the stop of run for d_cosim in the whole-circuit decks; Icarus needs a time
+# the dividers and the stop of run for d_cosim in the ramp deck; Icarus needs a time
 # unit, which the RTL leaves to the flow
 cosim: build/cosim/flaro_div.vvp
 
@@ -116,7 +116,7 @@ signoff: netlists layout model cosim
 
 check: test signoff
 
-stall: netlists layout cosim
+stall: netlists layout
 	signoff sim signoff/flaro.toml stall --corner tt --samples 0 --at decision=0,1.8
 	signoff sim signoff/flaro.toml stall --corner slow_cold --samples 0 --at decision=0,1.62
 	for corner in tt slow_cold fast_hot; do \
@@ -131,14 +131,14 @@ crossings: netlists layout cosim
 	cat build/crossings.log; exit $$status
 
 # the production trim search on the transistors; its codes are what signoff/trim.toml checks
-search: netlists layout cosim
+search: netlists layout
 	signoff sim crossings/flaro.toml search --corner $(SEARCH_CORNERS) --samples 0 -j 3 --out build/search
 	python3 benches/search.py collect build/search > build/trim_codes.txt
 	mv build/trim_codes.txt benches/trim_codes.txt
 
 # the model's parameter files at the sign-off corners, which the logic bench reads; the model bench
 # runs two simulations at a time itself
-logic_params: netlists layout model cosim
+logic_params: netlists layout model
 	signoff sim signoff/flaro.toml model --corner $(SWEEP_CORNERS) --samples 0 -j 1 --out build/logic_params
 	for corner in $$(echo $(SWEEP_CORNERS) | tr , ' '); do \
 	    file=tests/cases/model_$$corner.txt; \
@@ -150,23 +150,23 @@ logic_params: netlists layout model cosim
 # datasheet sweeps
 # signoff sim exits 1 when a row is missed at a swept point, which is expected away from the
 # nominal point; the extraction then fails on any point that was not measured
-temperature: netlists layout cosim
+temperature: netlists layout
 	-signoff sim signoff/flaro.toml osc --corner $(SWEEP_CORNERS) --at temp=$(TEMPERATURES) --samples 0 -j 2 --out build/sweeps/$@
 	python3 tools/datasheet.py extract $@
 
-supply_sweep: netlists layout cosim
+supply_sweep: netlists layout
 	-signoff sim signoff/flaro.toml osc --corner $(SWEEP_CORNERS) --at vdd=$(SUPPLIES) --samples 0 -j 2 --out build/sweeps/$@
 	python3 tools/datasheet.py extract $@
 
-trim_sweep: netlists layout cosim
+trim_sweep: netlists layout
 	-signoff sim signoff/flaro.toml osc --corner tt --at code=$(CODES) --samples 0 -j 2 --out build/sweeps/$@
 	python3 tools/datasheet.py extract $@
 
-bias_sweep: netlists layout cosim
+bias_sweep: netlists layout
 	-signoff sim signoff/flaro.toml osc --corner $(SWEEP_CORNERS) --at ibias=$(BIASES) --samples 0 -j 2 --out build/sweeps/$@
 	python3 tools/datasheet.py extract $@
 
-passives: netlists layout cosim
+passives: netlists layout
 	-signoff sim crossings/flaro.toml osc trim --corner $(PASSIVE_CORNERS) --samples 0 -j 2 --out build/sweeps/$@
 	python3 tools/datasheet.py extract $@
 

@@ -37,35 +37,23 @@ def deck(template, header, netlist, replace=None):
     netlists of the schematic benches out, includes beside the bench made absolute."""
     with open(os.path.join(BENCHES, template)) as f:
         lines = f.read().splitlines()
-    result = [lines[0], f'.include {header}', f'.include {netlist}'] + localised(lines[1:], BENCHES)
+    result = [lines[0], f'.include {header}', f'.include {netlist}']
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == '.include':
+            name = words[1].strip('"')
+            if name.startswith('../build/'):
+                continue
+            local = os.path.normpath(os.path.join(BENCHES, name))
+            if os.path.isfile(local):
+                line = f'.include {local}'
+        result.append(line)
     text = '\n'.join(result) + '\n'
     for key, value in (replace or {}).items():
         text = text.replace(f'@{key}@', value)
     if re.search(r'@\w+@', text):
         raise MeasureError(f'{template}: a placeholder is left')
     return text
-
-
-def localised(lines, base):
-    """Includes made absolute; a file that names $ROOT (the d_cosim of the logic) is written in
-    place with the project's root, as signoff does in its own decks."""
-    result = []
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == '.include':
-            name = words[1].strip('"')
-            if name.startswith('../build/'):
-                continue
-            local = os.path.normpath(os.path.join(base, name))
-            if os.path.isfile(local):
-                with open(local) as f:
-                    text = f.read()
-                if '$ROOT' in text:
-                    result += localised(text.replace('$ROOT', ROOT).splitlines(), os.path.dirname(local))
-                    continue
-                line = f'.include {local}'
-        result.append(line)
-    return result
 
 
 def simulate(folder, name, text, started=None):
