@@ -91,7 +91,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are taken over the three sign-off corners: tt (typical transistors and passives, 1.8 V, 27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and fast_hot (ff, low resistors and capacitors, 1.98 V, 85 C). Typ is the tt figure. Figures marked extracted core come from ngspice runs of the whole circuit with the drawn core extracted (capacitance only) and every other block from its schematic. Those marked model come from the real-number model, whose parameters the model bench takes from block simulations at the same corner. Every figure in the table comes from the ``signoff run`` of both configurations that ``.ci/run`` makes on a clean clone, and is written here by ``tools/results.py`` from that run, the same run as the README's results table. Drift shows the change at -40 C and at 85 C against 27 C. The specification's ±5 % on the untrimmed frequency holds at tt. At slow_cold and fast_hot the osc bench reads 25.78 and 41.65 kHz, beyond the trim range (see Untrimmed frequency and trim range).
+Min and max are taken over the three sign-off corners: tt (typical transistors and passives, 1.8 V, 27 C), slow_cold (ss, high resistors and capacitors, 1.62 V, -40 C) and fast_hot (ff, low resistors and capacitors, 1.98 V, 85 C). Typ is the tt figure. Figures marked extracted core come from ngspice runs of the whole circuit with the drawn core extracted (capacitance only), every other block from its schematic, and an ideal 100 nA sink on ibias, which draws its full current from the start of a supply ramp. Those marked model come from the real-number model, whose parameters the model bench takes from block simulations at the same corner. Every figure in the table comes from the ``signoff run`` of both configurations that ``.ci/run`` makes on a clean clone, and is written here by ``tools/results.py`` from that run, the same run as the README's results table. Drift shows the change at -40 C and at 85 C against 27 C. The specification's ±5 % on the untrimmed frequency holds at tt. At slow_cold and fast_hot the osc bench reads 25.78 and 41.65 kHz, beyond the trim range (see Untrimmed frequency and trim range).
 
 .. characteristics: written by tools/results.py from build/signoff/flaro and build/signoff/core
 
@@ -522,7 +522,7 @@ The untrimmed frequency follows the product of the poly resistor and MIM capacit
 Start-up and power-up
 ---------------------
 
-The power-on clear holds both arms precharged, every Cd and Cc1 at VDD and every Cc2 empty, until the supply can run the comparator, and holds clk low. clk is then qualified by the loop itself: it stays low until a half period has outlasted a pace timer of about 6 us, so a slow supply ramp gives no short clk pulse. The first full period after a 10 us supply ramp ends within three nominal periods (startup row), and on a 1 ms ramp no clk high or low time is shorter than 40 % of the settled period at codes 0000, 1000 and 1111 (clock_ramp row). If no decision comes for about 40 to 60 us, the stall timer forces one swap, which recovers the loop from any stalled state.
+The power-on clear holds both arms precharged, every Cd and Cc1 at VDD and every Cc2 empty, until the supply can run the comparator, and holds clk low. clk is then qualified by the loop itself: it stays low until a half period has outlasted a pace timer of about 6 us, so a slow supply ramp gives no short clk pulse. The first full period after a 10 us supply ramp ends within three nominal periods (startup row), and on a 1 ms ramp no clk high or low time is shorter than 40 % of the settled period at codes 0000, 1000 and 1111 (clock_ramp row). A sink that cannot pull ibias below vss, such as an NMOS mirror, moves the start of the clock and its first pulses on a supply ramp. If no decision comes for about 40 to 60 us, the stall timer forces one swap, which recovers the loop from any stalled state.
 
 .. figure:: datasheet/startup.png
 
