@@ -133,7 +133,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - Every missed budget of the plan has a key in signoff/pending with its figure and run until it is met.
      - signoff/pending, printed by CI (keys drift-budget, supply-budget, trim-step-budget and power-budget)
    * - R30
-     - The start-up and ramp figures did not name the benches' ideal ibias sink, which can pull below vss on a ramp, as a mirror cannot.
+     - The ramp figures did not name the benches' ideal ibias sink, which can pull below vss on a ramp, unlike a mirror.
      - degrades the datasheet
-     - The datasheet names it and what a mirror moves.
-     - no bench
+     - Name the sink and what a mirror moves.
+     - datasheet: Electrical characteristics; Start-up and power-up
